@@ -30,7 +30,6 @@ CURVE = (0.2, 0.275, 0.35, 0.425, 0.5)
 SEARCH = range(28, 35)
 
 
-
 def header(vdd, temp):
     lines = []
     for line in corner.header("tt").splitlines():
@@ -80,12 +79,22 @@ def points(bench, name, plan):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workdir", default=os.path.join(ROOT, "build", "runs", "ring", "drift"))
+    parser.add_argument("--ring", default=os.path.join(ROOT, "circuits", "ring.sp"),
+                        help="ring netlist, for trying a variant")
+    parser.add_argument("--search", default=f"{SEARCH.start}:{SEARCH.stop}",
+                        help="first:last + 1 of the bands searched for 4.0 GHz at mid-supply control")
     args = parser.parse_args()
+    args.workdir, args.ring = os.path.abspath(args.workdir), os.path.abspath(args.ring)
+    first, last = (int(word) for word in args.search.split(":"))
+    search_bands = range(first, last)
     os.makedirs(args.workdir, exist_ok=True)
+    with open(os.path.join(HERE, "spiceinit")) as source, \
+            open(os.path.join(args.workdir, ".spiceinit"), "w") as target:
+        target.write(source.read())
 
     netlist = os.path.join(args.workdir, "netlist.spice")
     with open(netlist, "w") as out:
-        for part in ("build/kit/asap7sc7p5t_28_R.sp", "circuits/ring.sp", "circuits/bank.sp",
+        for part in ("build/kit/asap7sc7p5t_28_R.sp", args.ring, "circuits/bank.sp",
                      "circuits/outbuf.sp", "circuits/bias.sp"):
             with open(os.path.join(ROOT, part)) as source:
                 out.write(source.read() + "\n")
@@ -104,8 +113,8 @@ def main():
     middle = nominal.vdd / 2
 
     # band and control for 4.0 GHz
-    search = points(nominal, "search", [(band, middle) for band in SEARCH])
-    band = min(SEARCH, key=lambda code: abs(search[(code, middle)] - TARGET))
+    search = points(nominal, "search", [(band, middle) for band in search_bands])
+    band = min(search_bands, key=lambda code: abs(search[(code, middle)] - TARGET))
     curve = points(nominal, "curve", [(band, vctrl) for vctrl in CURVE])
     frequencies = np.array([curve[(band, vctrl)] for vctrl in CURVE])
     if np.any(np.diff(frequencies) <= 0) or not frequencies[0] <= TARGET <= frequencies[-1]:

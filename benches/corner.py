@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Write the ngspice header of one corner of signoff/pll.limits.toml, as signoff does for its runs."""
+"""Corner headers of signoff/pll.limits.toml, and the run folders of the plain block benches."""
 import os
+import re
+import subprocess
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(ROOT, "build", "kit", "asap7sc7p5t_28_R.sp")
 
 
 def corners():
@@ -26,7 +29,74 @@ def header(name, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def prepare(rundir, name, cells, seed=1):
+    """Fill a run folder with header.spice, netlist.spice (kit cells and the listed blocks) and .spiceinit."""
+    os.makedirs(rundir, exist_ok=True)
+    with open(os.path.join(rundir, "header.spice"), "w") as handle:
+        handle.write(header(name, seed))
+    with open(os.path.join(rundir, "netlist.spice"), "w") as handle:
+        for part in [KIT] + [os.path.join(ROOT, "circuits", f"{cell}.sp") for cell in cells]:
+            with open(part) as source:
+                handle.write(source.read() + "\n")
+    with open(os.path.join(ROOT, "benches", "spiceinit")) as source, \
+            open(os.path.join(rundir, ".spiceinit"), "w") as target:
+        target.write(source.read())
+
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)")
+FAILED = re.compile(r"^\s*\.meas\S*\s+\S+\s+(\S+).*failed!", re.IGNORECASE)
+
+
+def run(rundir, deck, may_fail=()):
+    """Run a plain deck in its run folder and return its measures; any error or failed measure stops."""
+    name = os.path.splitext(os.path.basename(deck))[0]
+    log = os.path.join(rundir, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    failed = [found.group(1).lower() for found in map(FAILED.match, text.splitlines()) if found]
+    failed = [measure for measure in failed if measure not in may_fail]
+    errors = [line for line in text.splitlines() if "Error" in line and not line.startswith("Error: measure")]
+    if result.returncode != 0 or errors or "Transient solution failed" in text \
+            or "imestep too small" in text or failed:
+        detail = f", measures {' '.join(failed)}" if failed else ""
+        raise SystemExit(f"{name}: ngspice failed (exit {result.returncode}{detail}), see {log}")
+    values = {}
+    for line in text.splitlines():
+        found = MEASURE.match(line)
+        if found and not line.rstrip().endswith("bytes."):
+            values[found.group(1).lower()] = float(found.group(2))
+    return values
+
+
+def cells_of(deck):
+    """The blocks a plain deck names on its line '* cells: a b c'."""
+    with open(deck) as handle:
+        for line in handle:
+            if line.lower().startswith("* cells:"):
+                return line.split(":", 1)[1].split()
+    raise SystemExit(f"{deck}: no '* cells:' line")
+
+
+def bench(deck, names, may_fail=()):
+    """Run a plain block deck at each named corner, each in build/runs/DECK/CORNER, and print its measures."""
+    deck = os.path.abspath(deck)
+    stem = os.path.splitext(os.path.basename(deck))[0]
+    results = {}
+    for name in names:
+        rundir = os.path.join(ROOT, "build", "runs", stem, name)
+        prepare(rundir, name, cells_of(deck))
+        results[name] = run(rundir, deck, may_fail)
+        for key, value in results[name].items():
+            print(f"{stem} {name}: {key} = {value:.6g}")
+    return results
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in corners():
-        sys.exit(f"usage: corner.py {{{'|'.join(corners())}}}")
-    sys.stdout.write(header(sys.argv[1]))
+    if len(sys.argv) == 2 and sys.argv[1] in corners():
+        sys.stdout.write(header(sys.argv[1]))
+    elif len(sys.argv) >= 2 and sys.argv[1].endswith(".sp"):
+        bench(sys.argv[1], sys.argv[2:] or list(corners()))
+    else:
+        sys.exit(f"usage: corner.py {{{'|'.join(corners())}}} | corner.py DECK.sp [CORNER ...]")

@@ -1,4 +1,4 @@
-.subckt bias nbias pbias vmid vref_duty vdd vss
+.subckt bias nbias pbias pring vmid vref_duty vdd vss
 
 * beta multiplier
 Np1 pbias pbias vdd vdd pmos_lvt l=40n nfin=4 $ pbias diode, 10 uA at 2.5 uA a fin
@@ -8,6 +8,10 @@ Nn2 pbias nbias degen vss nmos_lvt l=40n nfin=16 $ quarter density of nn1, so rd
 rdegen degen vss {6.2k*res_scale} $ 10 uA at tt, measured from 6.2 kohm in a dc sweep
 cnbias nbias vss {1p*cap_scale} $ holds nbias against gate kicks from the users
 cpbias pbias vdd {1p*cap_scale} $ holds pbias against gate kicks, referred to vdd
+
+* ring header branch
+Nringsink pring nbias vss vss nmos_lvt l=40n nfin=4 $ 10 uA, the same density as nn1
+Nringdiode pring pring vdd vdd pmos_lvt l=40n nfin=4 $ same density as np1, so the header sees the pbias it was sized for
 
 * start-up
 * rstart pulls kick up while nbias is low. Once nbias is up, nsense holds kick near vss and nkick stays off.

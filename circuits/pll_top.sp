@@ -4,7 +4,7 @@
 + ref_i div div_q lock_ind dcomp0 dcomp1 dcomp2 dcomp3 lock ph0 ph1 ph2 ph3 vdd vss
 
 * references
-Xbias nbias pbias vmid vref_duty vdd vss bias
+Xbias nbias pbias pring vmid vref_duty vdd vss bias
 Xrefbuf ref_in ref_i vdd vss refbuf
 
 * detectors and pumps
@@ -16,7 +16,7 @@ Xcp_weak x xb en_weak icp0 icp1 icp2 vctrl nbias pbias vdd vss cp_weak
 Xfilter vctrl vmid pre vdd vss filter
 
 * oscillator
-Xring vctrl band0 band1 band2 band3 band4 band5 pbias p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
+Xring vctrl band0 band1 band2 band3 band4 band5 pring p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
 
 * phase buffers
 Xbuf0 p0 trim_lo trim_lo trim_lo trim_lo trim_hi ph0 vdd vss outbuf
@@ -50,6 +50,7 @@ Cwire_ref_in ref_in vss {1f*wire_scale}
 Cwire_ref_i ref_i vss {1f*wire_scale}
 Cwire_nbias nbias vss {1f*wire_scale}
 Cwire_pbias pbias vss {1f*wire_scale}
+Cwire_pring pring vss {1f*wire_scale}
 Cwire_vmid vmid vss {1f*wire_scale}
 Cwire_vref_duty vref_duty vss {1f*wire_scale}
 Cwire_up up vss {1f*wire_scale}

@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 CORNER ?= tt
 
-.PHONY: setup venv kit test unit signoff lock osc pending clean
+.PHONY: setup venv kit test unit signoff lock lock-full osc pending clean
 
 setup: venv kit cosim
 
@@ -35,6 +35,10 @@ pending:
 lock: setup
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/lock_$(CORNER).png
+
+# the whole transistor lock run, outside CI: two to five CPU hours a corner
+lock-full: setup
+	$(PYTHON) benches/lock_full.py --corner $(CORNER) --out build/lock_full/$(CORNER)
 
 osc: setup
 	signoff sim signoff/pll.toml osc --corner $(CORNER)

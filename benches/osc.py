@@ -14,32 +14,46 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import edges  # noqa: E402
 
-EDGE = 20e-12
-SKIP = 1.5e-9
-PERIODS = 10
-SETTLE = 1.0
-STEPS = 50
+# The sign-off netlist holds only the listed cells (ring, bank, outbuf), so the bias block is included
+# from the repository.
+NEIGHBOURS = [os.path.join(ROOT, "circuits", "bias.sp")]
+
+# The kit's MOS capacitors (bank, varactors) stop a transient at a larger step.
+TMAX = 2e-12
 MARGIN = 0.2
-GROUP = 16
-TIMING_MARGIN = 0.03
-RETRIES = 2
 TARGET = 4.0e9
 KVCO_STEP = 0.025
+
+# segment timing, in ring periods of the expected frequency
+PERIODS = 2
+SETTLE = 2
+SLACK = 0.06
+FIRST_SETTLE = 6e-9
+LOGIC_EDGE = 20e-12
+CONTROL_EDGE = 20e-12
+
+# The band nets are driven through 200 ohm, which settles the bit-5 net (about 1.7 pF of bank) within
+# 3 ns. ctrlbuf's hold buffers slew that net at about 30 mV/ns and would add some 150 ns to the sweep.
+BAND_SOURCE = 200
+BIT_SETTLE = (0.2e-9, 0.2e-9, 0.4e-9, 0.8e-9, 1.5e-9, 3.0e-9)
+BIT_TOLERANCE = 0.010
+DRIFT_LIMIT = 1e-3
+
+# start-up
 SEED = 1
 SIGMA = 0.020
-STARTUP = 3e-9
 RAMP = 1e-9
-FRAME_WINDOWS = (0.8e-9, 1.4e-9)
-FRAME_PERIODS = 2
-# Tighter truncation control (trtol 3) moves a period by 0.02% and costs 18% more iterations, so it
-# is a fallback. Damped trapezoidal steps move a period by 0.5%, so only a start-up run may fall back
-# on them, and damping can only slow the escape from the latched state.
-SOLVERS = ("klu", "klu trtol=3", "sparse trtol=3")
-DAMPED = ("sparse trtol=3 xmu=0.4",)
+START_WINDOW = 4e-9
+START_BANDS = (0, 63)
+LATCHED = {"p0": 0, "p4": 0, "p1": 1, "p5": 1, "p2": 0, "p6": 0, "p3": 1, "p7": 1}
 
 NODES = [f"p{k}" for k in range(8)]
 PHASE_NODES = ("p0", "p2", "p4", "p6")
-LATCHED = {"p0": 0, "p4": 0, "p1": 1, "p5": 1, "p2": 0, "p6": 0, "p3": 1, "p7": 1}
+CLOCK_NODES = ("p1", "p3", "p5", "p7")
+
+# The divider is left out; its clock inputs remain as gate loads on the clock buffers (c0 also
+# clocks the first 2/3 cell).
+DIVIDER_GATES = {"c0": (18, 16), "c1": (2, 2), "c2": (2, 2), "c3": (2, 2)}
 
 
 class BenchError(Exception):
@@ -49,9 +63,10 @@ class BenchError(Exception):
 # measurements
 
 def frequency_over(time, diff, current, start, end, periods=PERIODS, swing=0.0):
-    """Frequency and mean current over the first 2 x periods half cycles of diff that start after start.
+    """Frequency, mean current and drift over the first 2 x periods half cycles of diff after start.
 
-    Both directions of zero crossing count, so a window needs only half a period of slack.
+    Both directions of zero crossing count, so a window needs only half a period of slack. The
+    drift is the relative change from the first to the last whole period of the window.
     """
     rises = edges.crossings(time, diff, 0.0, rising=True)
     falls = edges.crossings(time, diff, 0.0, rising=False)
@@ -63,8 +78,10 @@ def frequency_over(time, diff, current, start, end, periods=PERIODS, swing=0.0):
     inside = (time >= first) & (time <= last)
     if np.ptp(diff[inside]) < swing:
         return None
-    charge = np.trapezoid(current[inside], time[inside])
-    return periods / (last - first), charge / (last - first)
+    span = np.concatenate([[first], time[inside], [last]])
+    charge = np.trapezoid(np.interp(span, time, current), span)
+    drift = (cross[2 * periods] - cross[2 * periods - 2]) / (cross[2] - cross[0]) - 1
+    return periods / (last - first), charge / (last - first), drift
 
 
 def worst_overlap(f_low, f_high):
@@ -82,7 +99,7 @@ def worst_overlap(f_low, f_high):
     return worst
 
 
-# mismatch
+# netlist text
 
 def logical_lines(text):
     lines = []
@@ -111,6 +128,21 @@ def subcircuits(text):
     return cells
 
 
+def ports(cells, name):
+    if name not in cells:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    return [word.lower() for word in cells[name][0].split()[2:] if "=" not in word]
+
+
+def instance(cells, label, name, nets):
+    """An instance line that connects each port of cell name to nets[port]."""
+    pins = ports(cells, name)
+    missing = [pin for pin in pins if pin not in nets]
+    if missing:
+        raise BenchError(f"{label}: no net for the {name} ports {' '.join(missing)}")
+    return f"{label} " + " ".join(nets[pin] for pin in pins) + f" {name}"
+
+
 def instance_cell(words):
     names = [word for word in words[1:] if "=" not in word]
     return names[-1].lower()
@@ -119,11 +151,24 @@ def instance_cell(words):
 class Mismatch:
     """Own copies of every cell below the bench's instances, each FinFET with its own threshold draw."""
 
-    def __init__(self, netlist_text, seed):
-        self.cells = subcircuits(netlist_text)
+    def __init__(self, cells, seed):
+        self.cells = cells
         self.rng = random.Random(seed)
         self.copies = []
         self.devices = 0
+        self.active = {}
+
+    def has_finfets(self, cell):
+        if cell not in self.active:
+            found = False
+            for line in self.cells[cell][1:-1]:
+                first = line.split()[0] if line.split() else ""
+                if first[:1] in ("N", "n"):
+                    found = True
+                elif first[:1] in ("X", "x") and instance_cell(line.split()) in self.cells:
+                    found = found or self.has_finfets(instance_cell(line.split()))
+            self.active[cell] = found
+        return self.active[cell]
 
     def device(self, line):
         # ngspice works out sigma from nfin, which may be a parameter of the cell
@@ -138,7 +183,7 @@ class Mismatch:
     def instance(self, line, path):
         words = line.split()
         cell = instance_cell(words)
-        if cell not in self.cells:
+        if cell not in self.cells or not self.has_finfets(cell):
             return line
         copy = f"{cell}__{path}".lower()
         body = self.cells[cell]
@@ -171,38 +216,66 @@ class Mismatch:
         return out
 
 
-# decks
+# stimuli
+
+def ring_instant(vdd):
+    """Ring nodes at one instant of the cycle, so the run leaves the symmetric operating point at once."""
+    return {f"p{k}": vdd / 2 * (1 - np.cos(np.pi * k / 4)) for k in range(8)}
+
 
 def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def steps(starts, values):
-    """PWL points for a value that takes values[i] from starts[i] on, with EDGE ramps."""
+def steps(starts, values, edge):
+    """PWL points for a value that takes values[i] from starts[i] on, with linear edges."""
     points = [(0.0, values[0])]
     for start, value, previous in zip(starts[1:], values[1:], values[:-1]):
         if value != previous:
-            points += [(start, previous), (start + EDGE, value)]
+            points += [(start, previous), (start + edge, value)]
     return points
 
 
+class Run:
+    """Waveforms and solver figures of one finished ngspice run."""
+
+    def __init__(self, name, data, stats):
+        self.name = name
+        # points closer than the printed precision, as at source breakpoints, come out with equal times
+        data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
+        self.time, self.diff, self.current, self.vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+        self.bands = data[:, 4:10]
+        self.stats = stats
+
+    def band_error(self, begin, end, code, vdd):
+        """Largest distance of a band net's mean over begin to end from its rail."""
+        inside = (self.time >= begin) & (self.time <= end)
+        target = np.array([vdd * ((code >> i) & 1) for i in range(6)])
+        return float(np.max(np.abs(self.bands[inside].mean(axis=0) - target)))
+
+
 class Bench:
-    def __init__(self, header, netlist, workdir, corner, vdd, pbias=None):
-        for path in (header, netlist):
+    def __init__(self, header, netlist, workdir, corner, vdd):
+        for path in [header, netlist] + NEIGHBOURS:
             if not os.path.isfile(path):
                 raise BenchError(f"{path} is missing")
         self.header, self.netlist, self.workdir = header, netlist, workdir
         self.corner, self.vdd = corner, vdd
-        self.pbias = pbias
         os.makedirs(workdir, exist_ok=True)
         with open(os.path.join(ROOT, "benches", "spiceinit")) as source:
             init = source.read()
         with open(os.path.join(workdir, ".spiceinit"), "w") as target:
             target.write(init)
+        self.cells = {}
+        for path in NEIGHBOURS + [netlist]:
+            with open(path) as handle:
+                self.cells.update(subcircuits(handle.read()))
+        if "pring" not in ports(self.cells, "bias"):
+            raise BenchError("the bias block has no pring port for the ring header")
         self.low = MARGIN
         self.high = vdd - MARGIN
-        self.runs = 0
-        self.pbias_level = None
+        self.runs = []
+        self.band_errors = []
 
     @classmethod
     def from_environment(cls):
@@ -212,278 +285,281 @@ class Bench:
         except (KeyError, ValueError) as error:
             raise BenchError(f"environment: {error}") from error
 
-    def pbias_voltage(self):
-        """The shared convention's pbias at this corner: a 4-fin diode at 10 uA."""
-        if self.pbias_level is None:
-            deck = [f"* oscillator bench, pbias", f".include {self.header}", "Vdd vdd 0 {vdd}",
-                    "Ibias pbias 0 10u", "Nbias pbias pbias vdd vdd pmos_lvt l=40n nfin=4",
-                    ".control", "op", "print v(pbias)", ".endc", ".end"]
-            with open(os.path.join(self.workdir, "pbias.sp"), "w") as handle:
-                handle.write("\n".join(deck) + "\n")
-            result = subprocess.run(["ngspice", "-b", "pbias.sp"], cwd=self.workdir,
-                                    capture_output=True, text=True)
-            self.runs += 1
-            found = re.search(r"^v\(pbias\)\s*=\s*(\S+)", result.stdout, re.M)
-            if result.returncode != 0 or not found:
-                raise BenchError("pbias: the diode's operating point gave no voltage")
-            self.pbias_level = float(found.group(1))
-            if not 0.1 < self.vdd - self.pbias_level < self.vdd:
-                raise BenchError(f"pbias: {self.pbias_level:.4f} V is not a pmos diode voltage")
-        return self.pbias_level
-
-    def circuit(self, control, bits, ramp=False, mismatch=None):
-        """The ring with its real loads, around the given control and band bit sources."""
+    def circuit(self, logic, control, ramp=False):
+        """The ring in its place: bias block, band buffers, eight output buffers and their loads."""
         def supply(value):
             return pwl([(0, 0), (RAMP, value)]) if ramp else f"{value:.6g}"
 
         lines = [
             f".include {self.header}",
+        ] + [f".include {path}" for path in NEIGHBOURS] + [
             f".include {self.netlist}",
             "",
-            f"Vdd vdd 0 {pwl([(0, 0), (RAMP, self.vdd)]) if ramp else '{vdd}'}",
+            f"Vdd vdd 0 {supply(self.vdd)}",
             "Vring vdd vdd_ring 0",
             "",
         ]
-        if self.pbias is not None:
-            lines += self.pbias
-        else:
-            # A current into a diode node sends Newton astray at some operating points, so the
-            # header gate is held at the diode's voltage instead.
-            lines += ["* pbias at the shared convention's 2.5 uA a fin",
-                      f"Vpbias pbias 0 {supply(self.pbias_voltage())}"]
-        lines += [
-            "",
-            "* control through the filter's high-frequency impedance",
-        ]
-        lines += control
+
+        bias_nets = {"nbias": "nbias", "pbias": "pbias", "pring": "pring", "vmid": "vmid",
+                     "vref_duty": "vref_duty", "vdd": "vdd", "vss": "0"}
+        lines += [instance(self.cells, "Xbias", "bias", bias_nets), ""]
+
+        lines += ["* band code and trim ties"] + logic
+        lines += [f"Rband{i} band{i}_l band{i} {{{BAND_SOURCE}*res_scale}}" for i in range(6)]
+        lines += [f"Vtrim_hi trim_hi 0 {supply(self.vdd)}", "Vtrim_lo trim_lo 0 0", ""]
+
+        lines += ["* control through the filter's shunt capacitor"] + control
         lines += ["Cfilter vctrl 0 {0.8p*cap_scale}", ""]
-        lines += bits
-        lines += [
-            "",
-            "Xring vctrl b0 b1 b2 b3 b4 b5 pbias p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ring",
-            "",
-            "* buffers at mid trim code, sampling switches on the phases",
-            f"Vsig vsig 0 {supply(self.vdd / 2)}",
-        ]
-        for k, node in enumerate(NODES):
-            lines.append(f"Xbuf{k} {node} 0 0 0 0 vdd out{k} vdd 0 outbuf")
-            if node in PHASE_NODES:
-                lines += [f"Nadc{k} vsig out{k} hold{k} 0 nmos_lvt l=20n nfin=32",
-                          f"Csample{k} hold{k} 0 {{100f*cap_scale}}"]
-            else:
-                lines.append(f"Cdummy{k} out{k} 0 {{2f*cap_scale}}")
+
+        ring_nets = {"vctrl": "vctrl", "pbias": "pring", "vdd": "vdd_ring", "vss": "0"}
+        ring_nets.update({f"b{i}": f"band{i}" for i in range(6)})
+        ring_nets.update({node: node for node in NODES})
+        lines += [instance(self.cells, "Xring", "ring", ring_nets), ""]
+
+        lines += ["* phase and clock buffers at mid trim code"]
+        trim = {"t0": "trim_lo", "t1": "trim_lo", "t2": "trim_lo", "t3": "trim_lo", "t4": "trim_hi",
+                "vdd": "vdd", "vss": "0"}
+        outputs = {}
+        for k, node in enumerate(PHASE_NODES):
+            outputs[node] = f"ph{k}"
+        for k, node in enumerate(CLOCK_NODES):
+            outputs[node] = f"c{k}"
+        for node in NODES:
+            label = f"Xbuf{node[1:]}"
+            lines.append(instance(self.cells, label, "outbuf", dict(trim, p_in=node, ph_out=outputs[node])))
+        lines += ["", "* ADC sampling switches"]
+        lines.append(f"Vsig vsig 0 {supply(self.vdd / 2)}")
+        for k in range(4):
+            lines += [f"Nadc{k} vsig ph{k} hold{k} 0 nmos_lvt l=20n nfin=32",
+                      f"Csample{k} hold{k} 0 {{100f*cap_scale}}"]
+        lines += ["", "* divider clock inputs"]
+        for net, (pfins, nfins) in DIVIDER_GATES.items():
+            lines += [f"Ndivp_{net} div_{net} {net} vdd vdd pmos_lvt l=20n nfin={pfins}",
+                      f"Ndivn_{net} div_{net} {net} 0 0 nmos_lvt l=20n nfin={nfins}",
+                      f"Cwire_div_{net} div_{net} 0 {{0.15f*wire_scale}}"]
+
         lines += ["", "* wires between blocks"]
-        wired = NODES + [f"out{k}" for k in range(8)] + ["vctrl", "pbias"] + [f"b{i}" for i in range(6)]
+        wired = (NODES + [f"ph{k}" for k in range(4)] + list(DIVIDER_GATES) + ["vctrl"]
+                 + [f"band{i}" for i in range(6)]
+                 + [net for net in bias_nets.values() if net not in ("0", "vdd")])
         lines += [f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in wired]
-        if mismatch is not None:
-            lines = mismatch.top(lines)
         return lines
 
-    def run(self, name, lines, stop, tmax, initial, settings=SOLVERS):
-        """One ngspice run, repeated with the next solver setting while it fails."""
+    def logic(self, starts, codes, ramp=False):
+        lines = []
+        for i in range(6):
+            levels = [self.vdd * ((code >> i) & 1) for code in codes]
+            if ramp:
+                points = [(0.0, 0.0), (RAMP, levels[0])]
+            else:
+                points = steps(starts, levels, LOGIC_EDGE)
+            lines.append(f"Vband{i} band{i}_l 0 {pwl(points)}")
+        return lines
+
+    def control(self, starts, levels, ramp=False):
+        points = [(0.0, 0.0), (RAMP, levels[0])] if ramp else steps(starts, levels, CONTROL_EDGE)
+        return [f"Vctrl vsource 0 {pwl(points)}", "Rfilter vsource vctrl {50*res_scale}"]
+
+    def run(self, name, lines, stop, initial=None, options=""):
+        """One ngspice run at the fixed maximum step; anything short of the stop time fails the bench."""
         datafile = os.path.join(self.workdir, f"{name}.dat")
-        failure = None
-        for solver in settings:
-            deck = [f"* oscillator bench, {name}"] + lines + [""]
-            if initial:
-                deck.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
-            # reltol 2e-3 moves a period by 0.01% and saves 14% of the iterations. rshunt and the
-            # solver settings are workarounds for operating points and time steps that fail.
-            deck += [
-                f".options method=trap {solver} rshunt=1e12 reltol=2e-3",
-                f".tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e}",
-                ".control",
-                "set wr_singlescale",
-                "set wr_vecnames",
-                "option numdgt=12",
-                "run",
-                "rusage all",
-                "let diff = v(p0) - v(p4)",
-                f"wrdata {name}.dat diff i(vring)",
-                ".endc",
-                ".end",
-            ]
-            with open(os.path.join(self.workdir, f"{name}.sp"), "w") as handle:
-                handle.write("\n".join(deck) + "\n")
-            if os.path.exists(datafile):
-                os.remove(datafile)
-            with open(os.path.join(self.workdir, f"{name}.log"), "w") as log:
-                result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.workdir,
-                                        stdout=log, stderr=subprocess.STDOUT)
-            self.runs += 1
-            failure = self.check(result.returncode, datafile, stop)
-            if failure is None:
-                break
-            print(f"{name}: {failure} with solver setting '{solver}'")
-        if failure is not None:
-            raise BenchError(f"{name}: {failure} with every solver setting, see {name}.log")
-        data = np.loadtxt(datafile, skiprows=1, ndmin=2)
-        return data[:, 0], data[:, 1], data[:, 2]
+        deck = [f"* oscillator bench, {name}"] + lines + [""]
+        if initial:
+            deck.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
+        # reltol 2e-3 moves a period by 0.01% and saves 14% of the iterations
+        deck += [
+            f".options method=trap klu reltol=2e-3 {options}".rstrip(),
+            f".tran {TMAX:.4e} {stop:.6e} 0 {TMAX:.4e}",
+            ".save v(p0) v(p4) i(vring) v(vctrl) " + " ".join(f"v(band{i})" for i in range(6)),
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            "run",
+            "rusage all",
+            "let diff = v(p0) - v(p4)",
+            f"wrdata {name}.dat diff i(vring) v(vctrl) " + " ".join(f"v(band{i})" for i in range(6)),
+            ".endc",
+            ".end",
+        ]
+        with open(os.path.join(self.workdir, f"{name}.sp"), "w") as handle:
+            handle.write("\n".join(deck) + "\n")
+        if os.path.exists(datafile):
+            os.remove(datafile)
+        log = os.path.join(self.workdir, f"{name}.log")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.workdir,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        with open(log) as handle:
+            text = handle.read()
+        failure = self.failure(result.returncode, text, datafile, stop)
+        if failure:
+            raise BenchError(f"{name}: {failure}, see {log}")
+        stats = {"cpu": cpu, "stop": stop}
+        for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
+                             ("accepted", r"Accepted timepoints\s*=\s*(\d+)"),
+                             ("rejected", r"Rejected timepoints\s*=\s*(\d+)"),
+                             ("iterations", r"Transient iterations\s*=\s*(\d+)")):
+            found = re.search(pattern, text)
+            stats[key] = int(found.group(1)) if found else -1
+        self.runs.append((name, stats))
+        print(f"{name}: {stop * 1e9:.2f} ns, {stats['accepted']} time points accepted, "
+              f"{stats['rejected']} rejected, {stats['iterations']} iterations, {cpu:.1f} s cpu")
+        return Run(name, np.loadtxt(datafile, skiprows=1, ndmin=2), stats)
 
     @staticmethod
-    def check(returncode, datafile, stop):
-        if returncode != 0 or not os.path.exists(datafile):
-            return f"ngspice failed (exit {returncode})"
+    def failure(returncode, text, datafile, stop):
+        if returncode != 0:
+            return f"ngspice exit {returncode}"
+        # gmin stepping may meet a singular matrix on its way to the operating point; after that it is fatal
+        start = text.find("Initial Transient Solution")
+        if start < 0:
+            return "no operating point"
+        signs = [("imestep too small", text), ("Transient solution failed", text), ("no convergence", text),
+                 ("Error", text), ("singular matrix", text[start:])]
+        for sign, part in signs:
+            if sign in part:
+                line = next(line for line in part.splitlines() if sign in line)
+                return f"ngspice reported '{line.strip()[:120]}'"
+        if not os.path.exists(datafile):
+            return "no waveform written"
         data = np.loadtxt(datafile, skiprows=1, ndmin=2)
-        if data.shape[0] < 2 or data.shape[1] != 3:
+        if data.shape[0] < 2 or data.shape[1] != 10:
             return "no waveform written"
         if data[-1, 0] < stop * (1 - 1e-6):
             return f"the run stopped at {data[-1, 0] * 1e9:.3f} ns of {stop * 1e9:.3f} ns"
         return None
 
-    def transient(self, name, plan, tmax):
-        """One run through plan, a list of (band, vctrl, length); returns the segment starts and waveforms."""
-        starts = list(np.cumsum([0.0] + [length for _, _, length in plan[:-1]]))
-        stop = starts[-1] + plan[-1][2]
-        control = [f"Vctrl vsource 0 {pwl(steps(starts, [vctrl for _, vctrl, _ in plan]))}",
-                   "Rfilter vsource vctrl {50*res_scale}"]
-        bits = []
-        for i in range(6):
-            levels = [self.vdd * ((band >> i) & 1) for band, _, _ in plan]
-            bits.append(f"Vb{i} b{i} 0 {pwl(steps(starts, levels))}")
-        # A forced start (.ic) leaves the buffers' operating point unsolvable, so the ring leaves
-        # its symmetric operating point on a 2 fC kick instead.
-        kick = ["Ikick 0 p0 PULSE(0 100u 10p 10p 10p 10p)"]
-        lines = self.circuit(control, bits + kick)
-        return starts, self.run(name, lines, stop, tmax, {})
+    # segments at a fixed code and control
 
-    # band sweep
+    def plan(self, segments):
+        """Start, settle and window of each (band, vctrl, expected frequency) in one run."""
+        timed, time, previous = [], 0.0, None
+        for band, vctrl, expected in segments:
+            period = 1 / expected
+            if previous is None:
+                settle = FIRST_SETTLE
+            else:
+                settle = SETTLE * period
+                changed = band ^ previous[0]
+                if changed:
+                    settle = max(settle, BIT_SETTLE[changed.bit_length() - 1] + SETTLE * period)
+            window = (PERIODS + 0.5) * period * (1 + SLACK)
+            timed.append((band, vctrl, time, time + settle, time + settle + window))
+            time += settle + window
+            previous = (band, vctrl)
+        return timed
 
     def sweep(self, name, segments):
-        """segments: (band, vctrl, expected frequency). Returns measured {(band, vctrl): (f, current)} and the misses."""
-        plan = []
-        for index, (band, vctrl, expected) in enumerate(segments):
-            length = (SETTLE + PERIODS + 0.5) / expected * (1 + TIMING_MARGIN)
-            plan.append((band, vctrl, length + (SKIP if index == 0 else 0.0)))
-        tmax = min(1 / (STEPS * expected * (1 + TIMING_MARGIN)) for _, _, expected in segments)
-        starts, (time, diff, current) = self.transient(name, plan, tmax)
-        results, short = {}, []
-        for start, (band, vctrl, length), (_, _, expected) in zip(starts, plan, segments):
-            begin = start + (SKIP if start == 0 else 0.0) + SETTLE / expected
-            found = frequency_over(time, diff, current, begin, start + length, swing=self.vdd)
-            if found is None:
-                short.append((band, vctrl, expected))
-            else:
-                results[(band, vctrl)] = found
-        return results, short
-
-    def measure(self, name, segments):
-        """Sweep, then again at twice the length for whatever fell short."""
-        results, short = self.sweep(name, segments)
-        for attempt in range(RETRIES):
-            if not short:
-                break
-            retry = [(band, vctrl, expected / 2) for band, vctrl, expected in short]
-            found, short = self.sweep(f"{name}_retry{attempt + 1}", retry)
-            results.update(found)
-        if short:
-            missing = ", ".join(f"band {band} at {vctrl:.3f} V" for band, vctrl, _ in short)
-            raise BenchError(f"{name}: no full-swing oscillation over {PERIODS} periods for {missing}")
-        return results
+        """One run through segments; returns {(band, vctrl): (frequency, current, drift)}."""
+        timed = self.plan(segments)
+        starts = [start for _, _, start, _, _ in timed]
+        logic = self.logic(starts, [band for band, _, _, _, _ in timed])
+        control = self.control(starts, [vctrl for _, vctrl, _, _, _ in timed])
+        run = self.run(name, self.circuit(logic, control), timed[-1][4], ring_instant(self.vdd))
+        found = {}
+        for band, vctrl, start, begin, end in timed:
+            error = run.band_error(begin, end, band, self.vdd)
+            self.band_errors.append(error)
+            if error > BIT_TOLERANCE:
+                raise BenchError(f"{name}: a band net is {error * 1e3:.1f} mV from its rail on average when band "
+                                 f"{band} at {vctrl:.3f} V is read")
+            result = frequency_over(run.time, run.diff, run.current, begin, end, swing=self.vdd)
+            if result is None:
+                raise BenchError(f"{name}: no full-swing oscillation over {PERIODS} periods for band {band} "
+                                 f"at {vctrl:.3f} V ({begin * 1e9:.3f} to {end * 1e9:.3f} ns)")
+            if abs(result[2]) > DRIFT_LIMIT:
+                raise BenchError(f"{name}: band {band} at {vctrl:.3f} V still moves "
+                                 f"{100 * result[2]:.3f}% a window after its settling time")
+            found[(band, vctrl)] = result
+        return found
 
     def frame(self):
-        """Rough frequencies at both window ends of bands 63 and 0, to time the sweep."""
-        order = [(63, self.high), (63, self.low), (0, self.low), (0, self.high)]
-        for attempt in range(RETRIES + 1):
-            scale = 2 ** attempt
-            windows = [FRAME_WINDOWS[0] * scale] * 2 + [FRAME_WINDOWS[1] * scale] * 2
-            plan = [(band, vctrl, window + (SKIP if index == 0 else 0.0))
-                    for index, ((band, vctrl), window) in enumerate(zip(order, windows))]
-            starts, (time, diff, current) = self.transient(f"frame{attempt}", plan, 2e-12 * scale)
-            rough = {}
-            for start, (band, vctrl, length) in zip(starts, plan):
-                begin = start + (SKIP if start == 0 else 0.0) + 0.2e-9 * scale
-                found = frequency_over(time, diff, current, begin, start + length,
-                                       periods=FRAME_PERIODS, swing=self.vdd)
-                if found is not None:
-                    rough[(band, vctrl)] = found
-            if len(rough) == len(order):
-                return rough
-        raise BenchError("frame: bands 0 and 63 give no full-swing oscillation")
+        """Bands 0, 32 and 63 at both window ends, from a deliberately low estimate."""
+        guess = 2.0e9
+        segments = [(band, vctrl, guess) for band in (0, 32, 63)
+                    for vctrl in (self.low, self.high)]
+        return self.sweep("frame", segments)
 
-    def estimate(self, measured, band, vctrl):
-        """Frequency expected at a band, from 1/f linear in the code at that window end."""
-        points = [(code, 1 / found[0]) for (code, end), found in measured.items() if end == vctrl]
+    @staticmethod
+    def estimate(measured, band, vctrl):
+        """Frequency expected at a band from a quadratic in the code through the measured periods."""
+        points = sorted((code, 1 / found[0]) for (code, end), found in measured.items() if end == vctrl)
         codes = np.array([code for code, _ in points], dtype=float)
         periods = np.array([period for _, period in points])
-        slope, intercept = np.polyfit(codes, periods, 1)
-        return 1 / (intercept + slope * band)
+        fit = np.polyfit(codes, periods, min(2, len(points) - 1))
+        return 1 / np.polyval(fit, band)
 
     def bands(self):
+        """Every band at both window ends in one run, alternating the window end."""
         known = self.frame()
-        sweep = {}
-        for group in range(64 // GROUP):
-            segments = []
-            for index, band in enumerate(range(group * GROUP, (group + 1) * GROUP)):
-                for vctrl in ((self.low, self.high) if index % 2 == 0 else (self.high, self.low)):
-                    segments.append((band, vctrl, self.estimate(known, band, vctrl)))
-            found = self.measure(f"bands{group}", segments)
-            sweep.update(found)
-            known.update(found)
-        return sweep
-
-    # gain near 4 GHz
+        segments = []
+        for band in range(64):
+            order = (self.low, self.high) if band % 2 == 0 else (self.high, self.low)
+            segments += [(band, vctrl, self.estimate(known, band, vctrl)) for vctrl in order]
+        return self.sweep("bands", segments)
 
     def kvco(self, sweep):
-        """The band nearest 4 GHz at mid-supply control, its frequency, gain and ring power there."""
+        """The band nearest 4 GHz at mid control, its frequency, gain, ring power and the points measured."""
         middle = self.vdd / 2
-        # mid-supply control sits about 70% of the way up a band, where the varactor flattens
-        centre = {band: sweep[(band, self.low)][0] + 0.7 * (sweep[(band, self.high)][0] - sweep[(band, self.low)][0])
-                  for band in range(64)}
-        candidates = sorted(sorted(range(64), key=lambda band: abs(centre[band] - TARGET))[:3])
-        guess = min(candidates, key=lambda band: abs(centre[band] - TARGET))
-        sides = [(guess, middle - KVCO_STEP, centre[guess]), (guess, middle + KVCO_STEP, centre[guess])]
-        found = self.measure("kvco", [(band, middle, centre[band]) for band in candidates] + sides)
+        inside = [band for band in range(64)
+                  if sweep[(band, self.low)][0] <= TARGET <= sweep[(band, self.high)][0]]
+        if not inside:
+            inside = [min(range(64), key=lambda band: min(abs(sweep[(band, self.low)][0] - TARGET),
+                                                          abs(sweep[(band, self.high)][0] - TARGET)))]
+        candidates = range(max(0, min(inside) - 1), min(63, max(inside) + 1) + 1)
+        segments = []
+        for band in candidates:
+            low, high = sweep[(band, self.low)][0], sweep[(band, self.high)][0]
+            for vctrl in (middle - KVCO_STEP, middle, middle + KVCO_STEP):
+                segments.append((band, vctrl, low + (high - low) * (vctrl - self.low) / (self.high - self.low)))
+        found = self.sweep("kvco", segments)
         band = min(candidates, key=lambda code: abs(found[(code, middle)][0] - TARGET))
-        if band != guess:
-            found.update(self.measure("kvco_sides", [(band, middle - KVCO_STEP, centre[band]),
-                                                     (band, middle + KVCO_STEP, centre[band])]))
-        frequency, current = found[(band, middle)]
+        frequency, current, _ = found[(band, middle)]
         gain = (found[(band, middle + KVCO_STEP)][0] - found[(band, middle - KVCO_STEP)][0]) / (2 * KVCO_STEP)
         return band, frequency, gain, current * self.vdd, found
 
     # start-up
 
-    def startup(self, netlist_text, band, latched, slowest, fastest):
-        """Start from the latched state or a supply ramp, with one mismatch draw."""
+    def startup(self, band, latched, expected):
+        """Start from the latched state or from a supply ramp, with the bench's mismatch draw."""
         name = f"start_{'latched' if latched else 'ramp'}_band{band}"
-        if latched:
-            control = ["Vctrl vsource 0 {vdd/2}", "Rfilter vsource vctrl {50*res_scale}"]
-            bits = [f"Vb{i} b{i} 0 {self.vdd * ((band >> i) & 1):.6g}" for i in range(6)]
-            initial = {node: self.vdd * level for node, level in LATCHED.items()}
-        else:
-            control = [f"Vctrl vsource 0 {pwl([(0, 0), (RAMP, self.vdd / 2)])}",
-                       "Rfilter vsource vctrl {50*res_scale}"]
-            bits = [f"Vb{i} b{i} 0 {pwl([(0, 0), (RAMP, self.vdd * ((band >> i) & 1))])}"
-                    for i in range(6)]
-            initial = {}
-        mismatch = Mismatch(netlist_text, SEED)
-        lines = self.circuit(control, bits, ramp=not latched, mismatch=mismatch)
+        logic = self.logic([0.0], [band], ramp=not latched)
+        control = self.control([0.0], [self.vdd / 2], ramp=not latched)
+        mismatch = Mismatch(self.cells, SEED)
+        lines = mismatch.top(self.circuit(logic, control, ramp=not latched))
         cells = f"{name}_cells.spice"
         with open(os.path.join(self.workdir, cells), "w") as handle:
             handle.write("\n\n".join(mismatch.copies) + "\n")
         lines.insert(2, f".include {cells}")
-        stop = STARTUP + (PERIODS + 1.5) / slowest
-        tmax = 1 / (STEPS * fastest * (1 + TIMING_MARGIN))
-        time, diff, current = self.run(name, lines, stop, tmax, initial, SOLVERS + DAMPED)
-        found = frequency_over(time, diff, current, STARTUP, stop, swing=self.vdd)
+        begin = 0.0 if latched else RAMP
+        stop = begin + START_WINDOW + (PERIODS + 1) / expected
+        if latched:
+            initial = {node: self.vdd * level for node, level in LATCHED.items()}
+            run = self.run(name, lines, stop, initial, "rshunt=1e12")
+        else:
+            run = self.run(name, lines, stop)
+        found = frequency_over(run.time, run.diff, run.current, begin + START_WINDOW, stop, swing=self.vdd)
+        late = run.diff[run.time > begin + START_WINDOW]
         if found is None:
-            raise BenchError(f"{name}: no full-swing oscillation {STARTUP * 1e9:.0f} ns after the start "
-                             f"(differential swing {np.ptp(diff[time > STARTUP]):.3f} V at the end)")
-        started = time[np.argmax(np.abs(diff) > 0.45 * np.ptp(diff[time > STARTUP]))]
+            raise BenchError(f"{name}: no full-swing oscillation {START_WINDOW * 1e9:.0f} ns after the start "
+                             f"(differential swing {np.ptp(late):.3f} V at the end)")
+        started = run.time[np.argmax(np.abs(run.diff) > 0.45 * np.ptp(late))] - begin
         return found[0], started, mismatch.devices
 
 
 def main():
     bench = Bench.from_environment()
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"osc: corner {bench.corner}, vdd {bench.vdd:.3f} V, "
-          f"control window {bench.low:.3f} to {bench.high:.3f} V")
+          f"control window {bench.low:.3f} to {bench.high:.3f} V, maximum step {TMAX * 1e12:.0f} ps")
 
     sweep = bench.bands()
     f_low = [sweep[(band, bench.low)][0] for band in range(64)]
     f_high = [sweep[(band, bench.high)][0] for band in range(64)]
     overlap, pair = worst_overlap(f_low, f_high)
+    drift = max(abs(found[2]) for found in sweep.values())
     band, frequency, gain, power, kvco_points = bench.kvco(sweep)
 
     with open(os.path.join(bench.workdir, "tuning.csv"), "w", newline="") as handle:
@@ -491,31 +567,31 @@ def main():
         writer.writerow(["band", "vctrl_v", "frequency_ghz", "ring_current_ma"])
         points = dict(sweep)
         points.update(kvco_points)
-        for (code, vctrl), (freq, current) in sorted(points.items()):
+        for (code, vctrl), (freq, current, _) in sorted(points.items()):
             writer.writerow([code, f"{vctrl:.4f}", f"{freq / 1e9:.5f}", f"{current * 1e3:.4f}"])
 
     step = [f_low[k + 1] / f_low[k] - 1 for k in range(63)]
     span = [(f_high[k] - f_low[k]) / (f_low[k + 1] - f_low[k]) for k in range(63)]
     print(f"bank: {f_low[0] / 1e9:.3f} to {f_high[63] / 1e9:.3f} GHz, band step {100 * min(step):.2f} "
-          f"to {100 * max(step):.2f} %, span {min(span):.2f} to {max(span):.2f} steps")
+          f"to {100 * max(step):.2f} %, span {min(span):.2f} to {max(span):.2f} steps, "
+          f"largest drift within a window {100 * drift:.3f} %")
     print(f"overlap: worst {overlap:.1f} % between bands {pair} and {pair + 1}")
     print(f"near 4 GHz: band {band} gives {frequency / 1e9:.4f} GHz at vctrl {bench.vdd / 2:.3f} V, "
           f"kvco {gain / 1e6:.0f} MHz/V, ring power {power * 1e3:.2f} mW")
 
-    with open(bench.netlist) as handle:
-        netlist_text = handle.read()
     print(f"mismatch: delvtrand sigma {SIGMA * 1e3:.0f} mV over the square root of the fin count, "
           f"Python random seed {SEED}")
-    for start_band in (0, 63):
+    for start_band in START_BANDS:
         for latched in (True, False):
-            found, started, devices = bench.startup(netlist_text, start_band, latched,
-                                                    f_low[start_band], f_high[start_band])
-            how = "the latched state" if latched else "a 1 ns supply ramp"
+            expected = f_low[start_band] if start_band == 0 else f_high[start_band]
+            found, started, devices = bench.startup(start_band, latched, expected)
+            how = "the latched state" if latched else f"a {RAMP * 1e9:.0f} ns supply ramp"
             print(f"start-up from {how} at band {start_band}: {found / 1e9:.3f} GHz, "
                   f"full swing {started * 1e9:.2f} ns after the start, {devices} FinFETs drawn")
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
-    print(f"cpu: {cpu:.0f} s in {bench.runs} ngspice runs")
+    cpu = sum(stats["cpu"] for _, stats in bench.runs)
+    points = sum(stats["accepted"] for _, stats in bench.runs)
+    print(f"cpu: {cpu:.0f} s in {len(bench.runs)} ngspice runs, {points} time points accepted")
     print(f"f_low_ghz = {min(f_low) / 1e9:.4f}")
     print(f"f_high_ghz = {max(f_high) / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")

@@ -1,58 +1,117 @@
 .subckt pfd ref div up upb dn dnb vdd vss
 
-* clock buffers
-* both flip-flops are clocked through equal buffers because the clock-to-qn delay follows the input edge, and the divider's edge is slower than the receiver's
-Nn_ref_n ref_n ref vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on ref_i and div
-Np_ref_n ref_n ref vdd vdd pmos_lvt l=20n nfin=1 $ same as the nmos
-Nn_clk_up clk_up ref_n vss vss nmos_lvt l=20n nfin=2 $ 2 fins: about 10 ps edge into the clock pin
-Np_clk_up clk_up ref_n vdd vdd pmos_lvt l=20n nfin=2 $ same as the nmos
-Nn_div_n div_n div vss vss nmos_lvt l=20n nfin=1 $ same as on the ref side
-Np_div_n div_n div vdd vdd pmos_lvt l=20n nfin=1 $ same as on the ref side
-Nn_clk_dn clk_dn div_n vss vss nmos_lvt l=20n nfin=2 $ same as on the ref side
-Np_clk_dn clk_dn div_n vdd vdd pmos_lvt l=20n nfin=2 $ same as on the ref side
+* input buffers
+Nn_refb refb ref vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on ref_i and div
+Np_refb refb ref vdd vdd pmos_lvt l=20n nfin=1 $ same as the nmos
+Nn_clk_up clk_up refb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sharp edge into the state gate whatever the input edge
+Np_clk_up clk_up refb vdd vdd pmos_lvt l=20n nfin=2 $ same as the nmos
+Nn_divb divb div vss vss nmos_lvt l=20n nfin=1 $ same as on the ref side
+Np_divb divb div vdd vdd pmos_lvt l=20n nfin=1 $ same as on the ref side
+Nn_clk_dn clk_dn divb vss vss nmos_lvt l=20n nfin=2 $ same as on the ref side
+Np_clk_dn clk_dn divb vdd vdd pmos_lvt l=20n nfin=2 $ same as on the ref side
 
-* flip-flops
-Xtie_up vss vdd hi_up TIEHIx1_ASAP7_75t_R
-Xtie_dn vss vdd hi_dn TIEHIx1_ASAP7_75t_R
-Xff_up vss vdd clk_up hi_up rstn hi_up qn_up DFFASRHQNx1_ASAP7_75t_R
-Xff_dn vss vdd clk_dn hi_dn rstn hi_dn qn_dn DFFASRHQNx1_ASAP7_75t_R
+* arm latch, up side
+* arm_up is set while ref is low and cleared by a reset while ref is high, so one edge sets the state once
+Nn_arm_clk armb_up refb vss vss nmos_lvt l=20n nfin=1 $ set path, only has to win against the 1-fin pull-up
+Nn_arm_hold armb_up arm_up sarm_up vss nmos_lvt l=20n nfin=1 $ keeper, series pair of 1 fin is enough at 250 MHz
+Nn_arm_rst sarm_up rstb vss vss nmos_lvt l=20n nfin=1 $ keeper
+Np_arm_clk parm_up refb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: pull-up only has to follow the reset
+Np_arm_hold armb_up arm_up parm_up vdd pmos_lvt l=20n nfin=1 $ same as above
+Np_arm_rst armb_up rstb parm_up vdd pmos_lvt l=20n nfin=1 $ same as above
+Nn_arm arm_up armb_up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: drives two gates
+Np_arm arm_up armb_up vdd vdd pmos_lvt l=20n nfin=1 $ same as the nmos
 
-* reset
-* no delay cell is placed: the flip-flop's own reset-to-qn (about 65 ps at tt) already keeps both outputs high for about 100 ps
-Xrst vss vdd a_up a_dn rstn NAND2xp33_ASAP7_75t_R
+* state latch, up side
+Nn_st_rst stb_up rstb sst_up vss nmos_lvt l=20n nfin=3 $ 3 fins: the set path is three devices in series
+Nn_st_clk sst_up clk_up sset_up vss nmos_lvt l=20n nfin=3 $ same as above
+Nn_st_arm sset_up arm_up vss vss nmos_lvt l=20n nfin=3 $ same as above
+Nn_st_hold sst_up q_up vss vss nmos_lvt l=20n nfin=1 $ keeper
+Np_st_rst stb_up rstb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: the reset edge sets the pulse width
+Np_st_clk pst_up clk_up vdd vdd pmos_lvt l=20n nfin=1 $ keeper
+Np_st_arm pst_up arm_up vdd vdd pmos_lvt l=20n nfin=1 $ keeper
+Np_st_hold stb_up q_up pst_up vdd pmos_lvt l=20n nfin=1 $ keeper
+Nn_q_up q_up stb_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the reset nand, the keepers and upb
+Np_q_up q_up stb_up vdd vdd pmos_lvt l=20n nfin=2 $ same as the nmos
+
+* arm latch, dn side
+Nn_arm_clk_dn armb_dn divb vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
+Nn_arm_hold_dn armb_dn arm_dn sarm_dn vss nmos_lvt l=20n nfin=1 $ mirror of the up side
+Nn_arm_rst_dn sarm_dn rstb vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
+Np_arm_clk_dn parm_dn divb vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+Np_arm_hold_dn armb_dn arm_dn parm_dn vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+Np_arm_rst_dn armb_dn rstb parm_dn vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+Nn_arm_dn arm_dn armb_dn vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
+Np_arm_dn arm_dn armb_dn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+
+* state latch, dn side
+Nn_st_rst_dn stb_dn rstb sst_dn vss nmos_lvt l=20n nfin=3 $ mirror of the up side
+Nn_st_clk_dn sst_dn clk_dn sset_dn vss nmos_lvt l=20n nfin=3 $ mirror of the up side
+Nn_st_arm_dn sset_dn arm_dn vss vss nmos_lvt l=20n nfin=3 $ mirror of the up side
+Nn_st_hold_dn sst_dn q_dn vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
+Np_st_rst_dn stb_dn rstb vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
+Np_st_clk_dn pst_dn clk_dn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+Np_st_arm_dn pst_dn arm_dn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+Np_st_hold_dn stb_dn q_dn pst_dn vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+Nn_q_dn q_dn stb_dn vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
+Np_q_dn q_dn stb_dn vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
+
+* reset with its delay
+Np_both_up both q_up vdd vdd pmos_lvt l=20n nfin=1 $ nand of both states, 1 fin
+Np_both_dn both q_dn vdd vdd pmos_lvt l=20n nfin=1 $ nand
+Nn_both_up both q_up sboth vss nmos_lvt l=20n nfin=2 $ nand, series pair at twice the fins
+Nn_both_dn sboth q_dn vss vss nmos_lvt l=20n nfin=2 $ nand
+Nn_delay1 delay1 both vss vss nmos_lvt l=40n nfin=1 $ long device, sets the reset delay
+Np_delay1 delay1 both vdd vdd pmos_lvt l=40n nfin=1 $ long device, sets the reset delay
+Nn_rstb rstb delay1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives eight gates
+Np_rstb rstb delay1 vdd vdd pmos_lvt l=20n nfin=2 $ same as the nmos
 
 * up and upb
-Nn_aup a_up qn_up vss vss nmos_lvt l=20n nfin=3 $ 3 fins: with 2, upb rose up to 3.2 ps after up fell
-Np_aup a_up qn_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: with 1, upb fell 6.6 ps after up rose
-Nn_bup qn_up vdd b_up vss nmos_lvt l=20n nfin=1 $ always-on pass gate, delay equal to the inverter beside it
-Np_bup qn_up vss b_up vdd pmos_lvt l=20n nfin=1 $ same as the nmos
-Nn_up up b_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: 20 ps edge at tt, 30 ps at ss_hot, into a 4-fin steering gate, the lock indicator and 1 fF
-Np_up up b_up vdd vdd pmos_lvt l=20n nfin=2 $ same as the nmos
-Nn_upb upb a_up vss vss nmos_lvt l=20n nfin=2 $ same driver as up, so the edges line up
-Np_upb upb a_up vdd vdd pmos_lvt l=20n nfin=2 $ same as the nmos
+Nn_pass_up stb_up vdd pass_up vss nmos_lvt l=20n nfin=1 $ always-on pass gate, same delay as the inverter beside it
+Np_pass_up stb_up vss pass_up vdd pmos_lvt l=20n nfin=1 $ same as the nmos
+Nn_up up pass_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives a pump steering gate, the lock indicator and 1 fF
+Np_up up pass_up vdd vdd pmos_lvt l=20n nfin=2 $ same as the nmos
+Nn_upb upb q_up vss vss nmos_lvt l=20n nfin=2 $ same driver as up, so the edges line up
+Np_upb upb q_up vdd vdd pmos_lvt l=20n nfin=2 $ same as the nmos
 
 * dn and dnb
-Nn_adn a_dn qn_dn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: the nmos switch loads here, and 3 fins put dnb 2.8 ps early
-Np_adn a_dn qn_dn vdd vdd pmos_lvt l=20n nfin=2 $ same as on the up side
-Nn_bdn qn_dn vdd b_dn vss nmos_lvt l=20n nfin=1 $ mirror of the up side
-Np_bdn qn_dn vss b_dn vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
-Nn_dn dn b_dn vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
-Np_dn dn b_dn vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
-Nn_dnb dnb a_dn vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
-Np_dnb dnb a_dn vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
+Nn_pass_dn stb_dn vdd pass_dn vss nmos_lvt l=20n nfin=1 $ mirror of the up side
+Np_pass_dn stb_dn vss pass_dn vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+Nn_dn dn pass_dn vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
+Np_dn dn pass_dn vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
+Nn_dnb dnb q_dn vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
+Np_dnb dnb q_dn vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
 
 * local wires
-Cw_ref_n ref_n vss {0.15f*wire_scale}
-Cw_div_n div_n vss {0.15f*wire_scale}
+Cw_refb refb vss {0.15f*wire_scale}
 Cw_clk_up clk_up vss {0.15f*wire_scale}
+Cw_divb divb vss {0.15f*wire_scale}
 Cw_clk_dn clk_dn vss {0.15f*wire_scale}
-Cw_hi_up hi_up vss {0.15f*wire_scale}
-Cw_hi_dn hi_dn vss {0.15f*wire_scale}
-Cw_qn_up qn_up vss {0.15f*wire_scale}
-Cw_qn_dn qn_dn vss {0.15f*wire_scale}
-Cw_a_up a_up vss {0.15f*wire_scale}
-Cw_a_dn a_dn vss {0.15f*wire_scale}
-Cw_b_up b_up vss {0.15f*wire_scale}
-Cw_b_dn b_dn vss {0.15f*wire_scale}
-Cw_rstn rstn vss {0.15f*wire_scale}
+Cw_armb_up armb_up vss {0.15f*wire_scale}
+Cw_arm_up arm_up vss {0.15f*wire_scale}
+Cw_sarm_up sarm_up vss {0.15f*wire_scale}
+Cw_parm_up parm_up vss {0.15f*wire_scale}
+Cw_stb_up stb_up vss {0.15f*wire_scale}
+Cw_sst_up sst_up vss {0.15f*wire_scale}
+Cw_sset_up sset_up vss {0.15f*wire_scale}
+Cw_pst_up pst_up vss {0.15f*wire_scale}
+Cw_q_up q_up vss {0.15f*wire_scale}
+Cw_armb_dn armb_dn vss {0.15f*wire_scale}
+Cw_arm_dn arm_dn vss {0.15f*wire_scale}
+Cw_sarm_dn sarm_dn vss {0.15f*wire_scale}
+Cw_parm_dn parm_dn vss {0.15f*wire_scale}
+Cw_stb_dn stb_dn vss {0.15f*wire_scale}
+Cw_sst_dn sst_dn vss {0.15f*wire_scale}
+Cw_sset_dn sset_dn vss {0.15f*wire_scale}
+Cw_pst_dn pst_dn vss {0.15f*wire_scale}
+Cw_q_dn q_dn vss {0.15f*wire_scale}
+Cw_both both vss {0.15f*wire_scale}
+Cw_sboth sboth vss {0.15f*wire_scale}
+Cw_delay1 delay1 vss {0.15f*wire_scale}
+Cw_rstb rstb vss {0.15f*wire_scale}
+Cw_pass_up pass_up vss {0.15f*wire_scale}
+Cw_pass_dn pass_dn vss {0.15f*wire_scale}
+
+* idle state
+* The reset loop has a midpoint solution at dc with both clocks low, which gmin stepping finds, so the op is held at the idle state.
+.ic v(q_up)=0 v(q_dn)=0 v(rstb)={vdd}
 .ends

@@ -26,9 +26,10 @@ KVCO_STEP = 0.025
 
 # segment timing, in ring periods of the expected frequency
 PERIODS = 2
-SETTLE = 2
+SETTLE = 1.5
 SLACK = 0.06
 FIRST_SETTLE = 6e-9
+FRAME_SETTLE = 2e-9
 LOGIC_EDGE = 20e-12
 CONTROL_EDGE = 20e-12
 
@@ -43,7 +44,10 @@ DRIFT_LIMIT = 1e-3
 SEED = 1
 SIGMA = 0.020
 RAMP = 1e-9
-START_WINDOW = 4e-9
+# The bias block starts some 22 ns after a 1 ns supply ramp at tt, and pring then pulls the header on
+# over another 10 ns. Until then the ring runs starved at about 0.5 mA and 0.8 GHz.
+LATCHED_WINDOW = 4e-9
+RAMP_WINDOW = 40e-9
 START_BANDS = (0, 63)
 LATCHED = {"p0": 0, "p4": 0, "p1": 1, "p5": 1, "p2": 0, "p6": 0, "p3": 1, "p7": 1}
 
@@ -368,7 +372,7 @@ class Bench:
             deck.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
         # reltol 2e-3 moves a period by 0.01% and saves 14% of the iterations
         deck += [
-            f".options method=trap klu reltol=2e-3 {options}".rstrip(),
+            f".options method=trap {options or 'klu'} reltol=2e-3",
             f".tran {TMAX:.4e} {stop:.6e} 0 {TMAX:.4e}",
             ".save v(p0) v(p4) i(vring) v(vctrl) " + " ".join(f"v(band{i})" for i in range(6)),
             ".control",
@@ -434,13 +438,13 @@ class Bench:
 
     # segments at a fixed code and control
 
-    def plan(self, segments):
+    def plan(self, segments, first_settle=FIRST_SETTLE):
         """Start, settle and window of each (band, vctrl, expected frequency) in one run."""
         timed, time, previous = [], 0.0, None
         for band, vctrl, expected in segments:
             period = 1 / expected
             if previous is None:
-                settle = FIRST_SETTLE
+                settle = first_settle
             else:
                 settle = SETTLE * period
                 changed = band ^ previous[0]
@@ -452,9 +456,9 @@ class Bench:
             previous = (band, vctrl)
         return timed
 
-    def sweep(self, name, segments):
+    def sweep(self, name, segments, first_settle=FIRST_SETTLE, drift_limit=DRIFT_LIMIT):
         """One run through segments; returns {(band, vctrl): (frequency, current, drift)}."""
-        timed = self.plan(segments)
+        timed = self.plan(segments, first_settle)
         starts = [start for _, _, start, _, _ in timed]
         logic = self.logic(starts, [band for band, _, _, _, _ in timed])
         control = self.control(starts, [vctrl for _, vctrl, _, _, _ in timed])
@@ -470,18 +474,21 @@ class Bench:
             if result is None:
                 raise BenchError(f"{name}: no full-swing oscillation over {PERIODS} periods for band {band} "
                                  f"at {vctrl:.3f} V ({begin * 1e9:.3f} to {end * 1e9:.3f} ns)")
-            if abs(result[2]) > DRIFT_LIMIT:
+            if abs(result[2]) > drift_limit:
                 raise BenchError(f"{name}: band {band} at {vctrl:.3f} V still moves "
                                  f"{100 * result[2]:.3f}% a window after its settling time")
             found[(band, vctrl)] = result
         return found
 
     def frame(self):
-        """Bands 0, 32 and 63 at both window ends, from a deliberately low estimate."""
+        """Bands 0, 32 and 63 at both window ends, from a deliberately low estimate.
+
+        These figures only time the sweep, so the first window comes before the header has settled.
+        """
         guess = 2.0e9
         segments = [(band, vctrl, guess) for band in (0, 32, 63)
                     for vctrl in (self.low, self.high)]
-        return self.sweep("frame", segments)
+        return self.sweep("frame", segments, FRAME_SETTLE, drift_limit=0.01)
 
     @staticmethod
     def estimate(measured, band, vctrl):
@@ -493,33 +500,27 @@ class Bench:
         return 1 / np.polyval(fit, band)
 
     def bands(self):
-        """Every band at both window ends in one run, alternating the window end."""
+        """Every band at both window ends, then the band nearest 4 GHz around mid control, in one run."""
         known = self.frame()
         segments = []
         for band in range(64):
             order = (self.low, self.high) if band % 2 == 0 else (self.high, self.low)
             segments += [(band, vctrl, self.estimate(known, band, vctrl)) for vctrl in order]
+        middle = self.vdd / 2
+        estimate = {band: (self.estimate(known, band, self.low) + self.estimate(known, band, self.high)) / 2
+                    for band in range(64)}
+        self.kvco_band = min(range(64), key=lambda band: abs(estimate[band] - TARGET))
+        segments += [(self.kvco_band, vctrl, estimate[self.kvco_band])
+                     for vctrl in (middle - KVCO_STEP, middle, middle + KVCO_STEP)]
         return self.sweep("bands", segments)
 
     def kvco(self, sweep):
-        """The band nearest 4 GHz at mid control, its frequency, gain, ring power and the points measured."""
+        """Frequency, gain and ring power of the band nearest 4 GHz at mid control."""
         middle = self.vdd / 2
-        inside = [band for band in range(64)
-                  if sweep[(band, self.low)][0] <= TARGET <= sweep[(band, self.high)][0]]
-        if not inside:
-            inside = [min(range(64), key=lambda band: min(abs(sweep[(band, self.low)][0] - TARGET),
-                                                          abs(sweep[(band, self.high)][0] - TARGET)))]
-        candidates = range(max(0, min(inside) - 1), min(63, max(inside) + 1) + 1)
-        segments = []
-        for band in candidates:
-            low, high = sweep[(band, self.low)][0], sweep[(band, self.high)][0]
-            for vctrl in (middle - KVCO_STEP, middle, middle + KVCO_STEP):
-                segments.append((band, vctrl, low + (high - low) * (vctrl - self.low) / (self.high - self.low)))
-        found = self.sweep("kvco", segments)
-        band = min(candidates, key=lambda code: abs(found[(code, middle)][0] - TARGET))
-        frequency, current, _ = found[(band, middle)]
-        gain = (found[(band, middle + KVCO_STEP)][0] - found[(band, middle - KVCO_STEP)][0]) / (2 * KVCO_STEP)
-        return band, frequency, gain, current * self.vdd, found
+        frequency, current, _ = sweep[(self.kvco_band, middle)]
+        gain = (sweep[(self.kvco_band, middle + KVCO_STEP)][0]
+                - sweep[(self.kvco_band, middle - KVCO_STEP)][0]) / (2 * KVCO_STEP)
+        return self.kvco_band, frequency, gain, current * self.vdd
 
     # start-up
 
@@ -535,18 +536,20 @@ class Bench:
             handle.write("\n\n".join(mismatch.copies) + "\n")
         lines.insert(2, f".include {cells}")
         begin = 0.0 if latched else RAMP
-        stop = begin + START_WINDOW + (PERIODS + 1) / expected
+        window = LATCHED_WINDOW if latched else RAMP_WINDOW
+        stop = begin + window + (PERIODS + 1) / expected
         if latched:
             initial = {node: self.vdd * level for node, level in LATCHED.items()}
-            run = self.run(name, lines, stop, initial, "rshunt=1e12")
+            # only Sparse with a 1 pA shunt on every node finds the operating point with the ring held latched
+            run = self.run(name, lines, stop, initial, "sparse rshunt=1e12")
         else:
             run = self.run(name, lines, stop)
-        found = frequency_over(run.time, run.diff, run.current, begin + START_WINDOW, stop, swing=self.vdd)
-        late = run.diff[run.time > begin + START_WINDOW]
+        found = frequency_over(run.time, run.diff, run.current, begin + window, stop, swing=self.vdd)
+        late = run.diff[run.time > begin + window]
         if found is None:
-            raise BenchError(f"{name}: no full-swing oscillation {START_WINDOW * 1e9:.0f} ns after the start "
+            raise BenchError(f"{name}: no full-swing oscillation {window * 1e9:.0f} ns after the start "
                              f"(differential swing {np.ptp(late):.3f} V at the end)")
-        started = run.time[np.argmax(np.abs(run.diff) > 0.45 * np.ptp(late))] - begin
+        started = run.time[np.argmax(np.abs(run.diff) > self.vdd / 2)] - begin
         return found[0], started, mismatch.devices
 
 
@@ -560,14 +563,12 @@ def main():
     f_high = [sweep[(band, bench.high)][0] for band in range(64)]
     overlap, pair = worst_overlap(f_low, f_high)
     drift = max(abs(found[2]) for found in sweep.values())
-    band, frequency, gain, power, kvco_points = bench.kvco(sweep)
+    band, frequency, gain, power = bench.kvco(sweep)
 
     with open(os.path.join(bench.workdir, "tuning.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "frequency_ghz", "ring_current_ma"])
-        points = dict(sweep)
-        points.update(kvco_points)
-        for (code, vctrl), (freq, current, _) in sorted(points.items()):
+        for (code, vctrl), (freq, current, _) in sorted(sweep.items()):
             writer.writerow([code, f"{vctrl:.4f}", f"{freq / 1e9:.5f}", f"{current * 1e3:.4f}"])
 
     step = [f_low[k + 1] / f_low[k] - 1 for k in range(63)]
@@ -583,7 +584,7 @@ def main():
           f"Python random seed {SEED}")
     for start_band in START_BANDS:
         for latched in (True, False):
-            expected = f_low[start_band] if start_band == 0 else f_high[start_band]
+            expected = f_low[start_band]
             found, started, devices = bench.startup(start_band, latched, expected)
             how = "the latched state" if latched else f"a {RAMP * 1e9:.0f} ns supply ramp"
             print(f"start-up from {how} at band {start_band}: {found / 1e9:.3f} GHz, "

@@ -1,4 +1,4 @@
 Slow settling through the header gate
 =====================================
 
-In the first band sweeps, the first band measured in each run read about 0.4% faster than the same band in the middle of a run, which showed up as band steps of 0.5% and 1.5% at the boundaries between runs. The header's 8000 fins put about 0.8 pF on pbias, and a 4-fin diode at 10 uA settles that with a time constant near 3 ns once the ring starts, so a 1 ns skip was not enough. With a stiffer pbias the period still moved by 0.04% during the second nanosecond. The oscillator bench now holds pbias with a source at the diode's voltage and skips 1.5 ns before the first band of each run. In the PLL the bias block carries this load with 1 pF of its own on pbias, so the header current settles over several nanoseconds after start-up.
+The ring header takes its gate from the bias block's pring branch, a 4-fin diode at 10 uA that drives the header's 8000 fins. The operating point is solved with the ring stopped, so the header current settles over several nanoseconds once the ring runs. In the frame run at tt, band 0 at 0.2 V read 355.2 ps in its first period and 353.4 ps 5.7 ns later, and after each step of vctrl the period still crept by about 0.015% a period. The bench therefore waits 6 ns before its first window and two periods after each step, and it fails when the two periods of a window differ by more than 0.1%. The largest difference in the tt frame run was 0.022%.

@@ -115,14 +115,16 @@ module pll_ctrl #(
   // sequencer
   state_t                state;
   logic [TIMER_BITS-1:0] timer;
+  logic [5:0]            band_found;
+  logic                  precharge;
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
       state        <= STATE_PRECHARGE;
       timer        <= PRECHARGE_LOAD;
-      band         <= BAND_START;
+      band_found   <= BAND_START;
       restart      <= 1'b1;
-      pre          <= 1'b1;
+      precharge    <= 1'b1;
       en_strong    <= 1'b0;
       en_weak      <= 1'b0;
       hold         <= 1'b0;
@@ -131,11 +133,11 @@ module pll_ctrl #(
     end else begin
       case (state)
         STATE_PRECHARGE: begin
-          if (band_override) band <= band_value;
+          if (band_override) band_found <= band_value;
           if (band_override || timer == '0) begin
             state     <= STATE_ACQUIRE;
             restart   <= 1'b0;
-            pre       <= 1'b0;
+            precharge <= 1'b0;
             en_strong <= 1'b1;
           end else begin
             timer <= timer - 1'b1;
@@ -170,6 +172,11 @@ module pll_ctrl #(
           end
       endcase
     end
+
+  // An overridden band reaches the ring from reset and the filter is not precharged, so a
+  // preset control voltage is kept into acquisition.
+  assign band   = band_override ? band_value : band_found;
+  assign pre    = precharge & ~band_override;
 
   assign n      = ndiv;
   assign icp    = ICP_HOLD;

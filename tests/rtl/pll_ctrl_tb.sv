@@ -11,6 +11,7 @@ module pll_ctrl_tb;
 
   // band, restart, pre, en_strong, en_weak, lock, hold
   localparam logic [11:0] RESET_OUT = {6'd32, 6'b110000};
+  localparam logic [11:0] OVERRIDE_RESET_OUT = {6'd45, 6'b100000};
   localparam logic [5:0] ACQUIRE_OUT = 6'b001000;
   localparam logic [5:0] HOLD_OUT = 6'b000101;
   localparam logic [5:0] LOCK_OUT = 6'b000111;
@@ -103,14 +104,18 @@ module pll_ctrl_tb;
   endtask
 
   task automatic assert_reset;
-    #(0.7) rst_n = 1'b0;
-    #(0.01) expect_out("reset asserted", RESET_OUT);
+    assert_reset_expect(RESET_OUT);
   endtask
 
-  task automatic release_reset;
+  task automatic assert_reset_expect(input logic [11:0] expected);
+    #(0.7) rst_n = 1'b0;
+    #(0.01) expect_out("reset asserted", expected);
+  endtask
+
+  task automatic release_reset(input logic [11:0] expected);
     @(negedge ref_clk);
     #(0.7) rst_n = 1'b1;
-    #(0.01) expect_out("reset released", RESET_OUT);
+    #(0.01) expect_out("reset released", expected);
   endtask
 
   task automatic raise_lock_ind;
@@ -130,7 +135,7 @@ module pll_ctrl_tb;
     expect_for(3, "reset held", RESET_OUT);
 
     // precharge at band 32
-    release_reset();
+    release_reset(RESET_OUT);
     expect_for(SYNC + PRECHARGE - 1, "precharge", RESET_OUT);
     acquire_out = {6'd32, ACQUIRE_OUT};
     expect_for(1, "acquisition", acquire_out);
@@ -175,11 +180,12 @@ module pll_ctrl_tb;
     assert_reset();
     expect_for(3, "reset held", RESET_OUT);
 
-    // band override goes straight to acquisition
+    // band override reaches the outputs in reset, holds pre low and goes straight to acquisition
     band_override = 1'b1;
     band_value = 6'd45;
-    release_reset();
-    expect_for(SYNC, "override reset sync", RESET_OUT);
+    #(0.01) expect_out("override in reset", OVERRIDE_RESET_OUT);
+    release_reset(OVERRIDE_RESET_OUT);
+    expect_for(SYNC, "override reset sync", OVERRIDE_RESET_OUT);
     acquire_out = {6'd45, ACQUIRE_OUT};
     hold_out = {6'd45, HOLD_OUT};
     lock_out = {6'd45, LOCK_OUT};
@@ -201,7 +207,12 @@ module pll_ctrl_tb;
       end
     join
 
-    assert_reset();
+    // a reset with the override held keeps the band and leaves the filter alone
+    assert_reset_expect(OVERRIDE_RESET_OUT);
+    expect_for(2, "override reset", OVERRIDE_RESET_OUT);
+
+    band_override = 1'b0;
+    #(0.01) expect_out("override cleared in reset", RESET_OUT);
     expect_for(2, "final reset", RESET_OUT);
 
     $display("pll_ctrl_tb: failures %0d unknowns %0d", failures, unknowns);

@@ -31,10 +31,11 @@ signoff: setup
 pending:
 	@cat signoff/pending
 
-# the lock run at one corner, with its plot
+# the loop bench at one corner; the settling run is plotted even when a later part fails
 lock: setup
-	signoff sim signoff/pll.toml loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/lock_$(CORNER).png
+	signoff sim signoff/pll.toml loop --corner $(CORNER); status=$$?; \
+		$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/lock_$(CORNER).png \
+		|| exit 1; exit $$status
 
 # the whole transistor lock run, outside CI: two to five CPU hours a corner
 lock-full: setup

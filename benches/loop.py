@@ -1,35 +1,40 @@
 #!/usr/bin/env python3
-"""Lock run of the whole transistor PLL at one corner, with the logic cosimulated through d_cosim."""
+"""Loop bench at one corner: block simulations, the settling run, then the ten transistor cycles."""
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
 sys.path.insert(0, ROOT)
+sys.path.insert(0, HERE)
+import blocksim  # noqa: E402
 from model import edges  # noqa: E402
 
+SETTLING = "settling run"
 FREF = 250e6
 TREF = 1 / FREF
-NDIV = 16
+NDIV = blocksim.NDIV
 EDGE = 20e-12
-STEP_DEG = 20.0
-STEP_AT = 30e-9
-RESET_RELEASE = 6e-9
-STOP = 590e-9
-TMAX = 5e-12
-FINAL_CYCLES = 16
-DRIFT_CYCLES = 10
+MARGIN = 0.2
 
-# preset band and control voltage for 4.0 GHz at each corner, from the osc bench's tuning curves
-PRESET = {
-    "tt": (31, 0.34),
-    "ss_hot": (32, 0.33),
-    "ff_cold": (32, 0.37),
-}
+# timeline of the settling run
+# The first div edge comes within a quarter reference period of the start, so div and div_q are low
+# at the operating point. With div high ngspice finds no operating point of the detectors.
+FIRST_REF = 0.6e-9
+RESET_FALL = 1e-12
+RESET_RELEASE = 0.3e-9
+START_DEG = 20.0
+STEP_DEG = 20.0
+STEP_AT = 600e-9
+STOP = 1100e-9
+TMAX = 5e-12
+DRIFT_CYCLES = 10
 
 DIN = ["ref_i", "rst_n", "div", "div_q", "lock_ind", "dcomp0", "dcomp1", "dcomp2", "dcomp3",
        "band_override"] + [f"band_value{i}" for i in range(6)] + [f"ndiv{i}" for i in range(5)]
@@ -41,321 +46,274 @@ TOP_INSTANCE = [
     "Xpll ref_in",
     "+ band0_l band1_l band2_l band3_l band4_l band5_l n0_l n1_l n2_l n3_l n4_l restart_l pre_l",
     "+ en_strong_l en_weak_l icp0_l icp1_l icp2_l dd_clk_l lock_l",
-    "+ ref_i div div_q lock_ind dcomp0 dcomp1 dcomp2 dcomp3 lock ph0 ph1 ph2 ph3 vdd vss pll_top",
+    "+ ref_i div div_q lock_ind dcomp0 dcomp1 dcomp2 dcomp3 lock ph_idle ph_idle ph_idle ph_idle vdd vss pll_settle",
 ]
 
-# one ADC sampling switch on each phase, its capacitor at vdd/2
-ADC_SWITCHES = [line for k in range(4) for line in (
-    f"Nadc{k} vsig ph{k} hold{k} vss nmos_lvt l=20n nfin=32",
-    f"Csample{k} hold{k} 0 {{100f*cap_scale}}")]
+PROBES = ["ref_i", "div", "div_q", "lock_ind", "lock", "hold_l", "en_strong_l", "xpll.vctrl"]
 
-PROBES = ["ref_i", "ph0", "div", "div_q", "lock_ind", "lock", "hold_l", "xpll.vctrl"]
+# the oscillator and divider leave pll_top for the behavioural block
+REMOVED = re.compile(r"^(Xring|Xbuf\d|Xclk\d|Xdivider|Cwire_p\d|Cwire_c\d)\b")
+
+
+class LoopError(Exception):
+    pass
+
+
+def settle_top(params):
+    """pll_top with the ring, its eight buffers and the divider replaced by bhv_oscillator."""
+    with open(os.path.join(ROOT, "circuits", "pll_top.sp")) as handle:
+        text = handle.read()
+    lines = []
+    for line in text.splitlines():
+        if REMOVED.match(line):
+            continue
+        if line.startswith(".subckt pll_top"):
+            line = line.replace("pll_top", "pll_settle")
+        if line.startswith(".ends"):
+            lines.append("Xosc vctrl band0 band1 band2 band3 band4 band5 div div_q vdd vss bhv_oscillator")
+            lines.append("+ " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
+            lines.append(".ends pll_settle")
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_params(preset, vdd):
+    curve = preset["curves"][preset["band"]]
+    frequency = curve["frequency"][::-1]
+    capacitance = preset["curves"][preset["band"]]["capacitance"][::-1]
+    # div rises on a whole ring cycle count; start puts the first edge START_DEG behind the reference
+    fnominal = NDIV * FREF
+    lag = START_DEG / 360 * TREF
+    start = (FIRST_REF + lag) * fnominal
+    return {
+        "fnominal": fnominal, "n": NDIV, "preset": preset["band"], "step": preset["step"],
+        "f0": frequency[0], "f1": frequency[1], "f2": frequency[2], "f3": frequency[3],
+        "vlow": curve["low"], "vhigh": curve["high"],
+        "c0": capacitance[0], "c1": capacitance[1], "c2": capacitance[2],
+        "quarter": NDIV / 4, "duty": 0.5, "start": start,
+    }
 
 
 def reference_pwl(vdd, stop):
-    """Reference edges every TREF, advanced by the phase step after STEP_AT."""
-    step = STEP_DEG / 360 * TREF
+    shift = STEP_DEG / 360 * TREF
     points = [(0.0, 0.0)]
-    time = 1e-9
-    while time < stop:
-        shift = step if time > STEP_AT else 0.0
-        rise = time - shift
-        fall = rise + TREF / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-        time += TREF
+    rise = FIRST_REF
+    while rise < stop:
+        edge = rise - (shift if rise > STEP_AT else 0.0)
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + TREF / 2, vdd), (edge + TREF / 2 + EDGE, 0.0)]
+        rise += TREF
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def constant_bits(corner_band):
-    bits = {"band_override": 1}
-    for i in range(6):
-        bits[f"band_value{i}"] = (corner_band >> i) & 1
-    for i in range(5):
-        bits[f"ndiv{i}"] = (NDIV >> i) & 1
-    return bits
+def wrap(words, width=10):
+    return ["+ " + " ".join(words[k:k + width]) for k in range(0, len(words), width)]
 
 
-PRESTART_BLOCKS = ("Xrefbuf", "Xpfd", "Xxorpd", "Xlockind", "Xdivider", "Xdutydet")
-
-
-def solve(workdir, name, lines):
-    """Run one operating-point deck and return its node voltages by name."""
-    with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    values = {}
-    for line in result.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        key = key.strip()
-        if key.startswith("v(") and key.endswith(")"):
-            key = key[2:-1]
-        try:
-            values[key] = float(value)
-        except ValueError:
-            continue
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
-        raise SystemExit(f"loop: the operating point of {name}.sp failed, see {name}.log")
-    return values
-
-
-def bias_point(header, netlist, workdir, vctrl):
-    """Bias block and pumps alone, which give the larger deck a starting point."""
-    values = solve(workdir, "bias_op", [
-        "* bias and pumps alone",
-        f".include {header}",
-        f".include {netlist}",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "Vhigh high 0 {vdd}",
-        f"Vctrl vctrl 0 {vctrl}",
-        "Xbias nbias pbias vmid vref_duty vdd vss bias",
-        "Xcp_strong vss high vss high vss vctrl nbias pbias vdd vss cp_strong",
-        "Xcp_weak vss high vss vss vss high vctrl nbias pbias vdd vss cp_weak",
-        ".options klu",
-        ".op",
-        ".control",
-        "run",
-        "print all",
-        ".endc",
-        ".end",
-    ])
-    return {f"xpll.{name}": value for name, value in values.items()
-            if name not in ("vdd", "vss", "high", "vctrl") and "#" not in name and "(" not in name}
-
-
-def prestart(header, netlist, workdir, vdd, band, vctrl):
-    """Operating point of the analog core at reset, as initial conditions for the lock run.
-
-    The whole deck has no operating point that ngspice finds: the ring's only one is its unstable
-    mid-supply state, gmin and source stepping fail through the kit cells, and the transient search
-    repeats without end under the cosimulation. From zero, the bias needs about 100 ns to settle
-    behind the ring header's gate. So the bias, pumps, filter, ring and buffers are solved alone,
-    with the ring held at one instant of its cycle and the logic's outputs at their reset values,
-    and the lock run starts with uic from those nodes. The detectors, divider and duty detectors
-    start from zero and settle within the first reference cycle.
-    """
-    with open(os.path.join(ROOT, "circuits", "pll_top.sp")) as handle:
-        top = handle.read()
-    for block in PRESTART_BLOCKS:
-        top = top.replace(f"\n{block}", f"\n*{block}")
-    with open(os.path.join(workdir, "prestart_top.sp"), "w") as handle:
-        handle.write(top)
-    # the operating point is solved at band 0, because ngspice finds none with band bits high;
-    # the lock run then presets the buffered band nets to the wanted code
-    levels = {f"band{i}_l": 0 for i in range(6)}
-    levels.update({f"n{i}_l": (NDIV >> i) & 1 for i in range(5)})
-    levels.update({"restart_l": 1, "pre_l": 1, "en_strong_l": 0, "en_weak_l": 0, "icp0_l": 0, "icp1_l": 0,
-                   "icp2_l": 1, "dd_clk_l": 0, "lock_l": 0})
+def settle_deck(context, preset, stop, datafile):
+    vdd = context["vdd"]
+    band = preset["band"]
+    with open(os.path.join(context["workdir"], "pll_settle.sp"), "w") as handle:
+        handle.write(settle_top(oscillator_params(preset, vdd)))
+    constants = {"band_override": 1}
+    constants.update({f"band_value{i}": (band >> i) & 1 for i in range(6)})
+    constants.update({f"ndiv{i}": (NDIV >> i) & 1 for i in range(5)})
     lines = [
-        "* analog core at reset",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {os.path.join(workdir, 'prestart_top.sp')}",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "Vref ref_in 0 0",
-        "Vsig vsig 0 {vdd/2}",
-    ]
-    lines += ADC_SWITCHES
-    lines += [f"V{name} {name} 0 {vdd * level}" for name, level in levels.items()]
-    lines += [
-        *TOP_INSTANCE,
-        f".ic v(xpll.vctrl)={vctrl} v(xpll.xfilter.vz)={vctrl} " + ring_instant(vdd)
-        + " " + " ".join(f"v(hold{k})={vdd / 2}" for k in range(4)),
-    ]
-    lines += [f".nodeset v({name})={value:.6g}"
-              for name, value in sorted(bias_point(header, netlist, workdir, vctrl).items())]
-    lines += [".options klu rshunt=1e12", ".op", ".control", "run", "print all", ".endc", ".end"]
-    values = solve(workdir, "prestart", lines)
-    if any(name not in values for name in ("xpll.nbias", "xpll.pbias", "xpll.xring.vr")):
-        raise SystemExit("loop: the operating point of the analog core is incomplete, see prestart.log")
-    constant = set(levels) | {"vdd", "vss", "ref_in", "vsig"}
-    preset = {name: value for name, value in values.items()
-              if name not in constant and "#" not in name and "(" not in name and not name.startswith("hold")}
-    preset.update({f"xpll.band{i}": vdd * ((band >> i) & 1) for i in range(6)})
-    return preset
-
-
-def ring_instant(vdd):
-    return " ".join(f"v(xpll.p{k})={vdd / 2 * (1 - np.cos(np.pi * k / 4)):.4f}" for k in range(8))
-
-
-def deck(header, netlist, vdd, band, vctrl, stop, datafile, preset):
-    lines = [
-        "* himmel-tick lock run",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {os.path.join(ROOT, 'circuits', 'pll_top.sp')}",
+        f"* settling run at {context['corner']}, band {band}",
+        f".include {context['header']}",
+        f".include {context['netlist']}",
+        f".include {os.path.join(ROOT, 'behavioural', 'oscillator.sp')}",
+        f".include {os.path.join(context['workdir'], 'pll_settle.sp')}",
+        f".include {os.path.join(HERE, 'cosim.inc')}",
         "",
         "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Vidle ph_idle 0 {vdd/2}",
         "",
-        "* reference through 50 ohm, 20 ps edges, with a phase step",
+        "* reference through 50 ohm and the pad",
         f"Vref ref_src 0 PWL({reference_pwl(vdd, stop)})",
-        "Rref ref_src ref_in 50",
-        "Cpad ref_in 0 {100f*cap_scale} $ pad and protection of the reference pin",
+        "Rref ref_src ref_in {50*res_scale}",
+        "Cpad ref_in 0 {100f*cap_scale}",
         "",
-        "* one ADC sampling switch on each phase",
-        "Vsig vsig 0 {vdd/2}",
+        "* logic, clocked from ref_i",
+        f"Vrst rst_n 0 PWL(0 {vdd} {RESET_FALL:.3e} 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + EDGE:.3e} {vdd})",
     ]
-    lines += ADC_SWITCHES
-    lines += ["Vss vss 0 0", ""]
-
-    lines += ["* logic"]
-    constants = constant_bits(band)
-    # rst_n falls at once, because the cosimulated logic holds its outputs low until an event
-    lines.append(f"Vrst rst_n 0 PWL(0 {vdd} 2p {vdd} 12p 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + EDGE:.3e} {vdd})")
-    for name, value in constants.items():
-        lines.append(f"V{name} {name} 0 {vdd * value}")
-    lines += [
-        f".include {os.path.join(ROOT, 'benches', 'cosim.inc')}",
-        "* The logic's clock is taken from the reference source, ahead of the pin, because a bridge on",
-        "* ref_i stops the run with a time step too small at the first reference edge.",
-        "Xlogic ref_src rst_n div div_q lock_ind dcomp0 dcomp1 dcomp2 dcomp3 band_override",
-        "+ " + " ".join(DIN[10:]),
-        "+ " + " ".join(DOUT),
-        "+ vdd vss pll_logic",
-    ]
+    lines += [f"V{name} {name} 0 {vdd * value}" for name, value in constants.items()]
+    lines += ["Xlogic " + " ".join(DIN)] + wrap(DOUT) + ["+ vdd vss pll_logic", ""]
+    lines += TOP_INSTANCE
     lines += [
         "",
-        *TOP_INSTANCE,
-        "",
-        "* start with uic from the analog core's operating point at reset, with the ring at one instant",
-        "* of its cycle. Every node on a capacitor to a supply needs its value, because uic takes the",
-        "* capacitor's initial voltage from the nodes' initial values.",
-        f".ic v(vdd)={vdd} v(vsig)={vdd / 2} v(xpll.vctrl)={vctrl} v(xpll.xfilter.vz)={vctrl} "
-        + " ".join(f"v(hold{k})={vdd / 2}" for k in range(4)),
-        ".ic " + ring_instant(vdd),
-        ".ic " + " ".join(f"v({name})={vdd * value}" for name, value in constant_bits(band).items())
-        + f" v(rst_n)={vdd}",
-    ]
-    lines += [f".ic v({name})={value:.6g}" for name, value in sorted(preset.items())]
-    lines += [
-        "",
-        "* KLU for ff_cold, and a 1 pA shunt on every node so that stacked devices that are all off leave no node floating",
-        ".options method=trap klu rshunt=1e12",
-        f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e} uic",
+        "* the filter starts at the preset, as if precharged there",
+        f".ic v(xpll.vctrl)={preset['vctrl']:.5f} v(xpll.xfilter.vz)={preset['vctrl']:.5f} v(xpll.xosc.theta)=0",
+        ".save " + " ".join(f"v({probe})" for probe in PROBES),
+        ".options method=trap klu",
+        f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
         ".control",
         "set num_threads=1",
+        "set xtrtol=7",
         "run",
         "rusage all",
-        f"wrdata {datafile} " + " ".join(f"v({p})" for p in PROBES) + " i(vdd)",
+        f"wrdata {datafile} " + " ".join(f"v({probe})" for probe in PROBES),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def load(datafile):
+STATISTICS = {"points": "Transient timepoints", "accepted": "Accepted timepoints",
+              "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def simulate(context, preset, stop):
+    workdir = context["workdir"]
+    datafile = os.path.join(workdir, "settle.dat")
+    with open(os.path.join(workdir, "settle.sp"), "w") as handle:
+        handle.write(settle_deck(context, preset, stop, datafile))
+    if os.path.exists(datafile):
+        os.remove(datafile)
+    cosim = os.path.join(ROOT, "build", "cosim")
+    if not os.path.exists(os.path.join(cosim, "pll_cosim.so")):
+        raise LoopError("build/cosim/pll_cosim.so is missing, run make cosim")
+    environment = dict(os.environ, LD_LIBRARY_PATH=cosim)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(os.path.join(workdir, "settle.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    with open(os.path.join(workdir, "settle.log")) as log:
+        text = log.read()
+    statistics = {"cpu": cpu}
+    for key, label in STATISTICS.items():
+        found = re.search(label + r"\s*=\s*(\d+)", text)
+        statistics[key] = int(found.group(1)) if found else None
+    print(f"{SETTLING}: {stop * 1e9:.0f} ns simulated, {cpu:.0f} s cpu, {statistics['accepted']} time points, "
+          f"{statistics['rejected']} rejected, {statistics['iterations']} Newton iterations")
+    if "d_cosim" in text and re.search(r"d_cosim.*(fail|cannot|error)", text, re.IGNORECASE):
+        raise LoopError("d_cosim could not load the logic, see settle.log")
+    if result.returncode != 0 or "imestep too small" in text or not os.path.exists(datafile):
+        raise LoopError(f"ngspice failed (exit {result.returncode}), see settle.log")
     data = np.loadtxt(datafile)
-    if data.ndim != 2 or data.shape[1] != 2 * (len(PROBES) + 1):
-        raise SystemExit(f"loop: {datafile} has {data.shape} columns, not the probes written")
+    if data.ndim != 2 or data.shape[1] != 2 * len(PROBES):
+        raise LoopError(f"settle.dat has {data.shape} columns, not the probes written")
     time = data[:, 0]
-    columns = {name: data[:, 2 * k + 1] for k, name in enumerate(PROBES + ["i(vdd)"])}
-    return time, columns
+    if time[-1] < stop * (1 - 1e-6):
+        raise LoopError(f"the run stopped at {time[-1] * 1e9:.3f} ns, short of {stop * 1e9:.0f} ns")
+    return time, {probe: data[:, 2 * k + 1] for k, probe in enumerate(PROBES)}, statistics
 
 
-def first_rise(time, value, level, after=0.0):
+def first_high(time, value, level, after=0.0):
     found = edges.crossings(time, value, level)
     found = found[found > after]
     return found[0] if len(found) else None
 
 
-def simulate(header, netlist, workdir, corner, vdd, stop, datafile):
-    band, vctrl = PRESET[corner]
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write(open(os.path.join(ROOT, "benches", "spiceinit")).read())
-    with open(os.path.join(workdir, "loop.sp"), "w") as handle:
-        handle.write(deck(header, netlist, vdd, band, vctrl, stop, datafile,
-                          prestart(header, netlist, workdir, vdd, band, vctrl)))
-    if os.path.exists(datafile):
-        os.remove(datafile)
+def phase_error_deg(ref, div, at):
+    """div after ref in degrees of the reference, at the first reference edge after time at."""
+    edge = ref[ref > at][0]
+    nearest = div[np.argmin(np.abs(div - edge))]
+    return (nearest - edge) / TREF * 360
 
-    print(f"loop: corner {corner}, band {band}, vctrl preset {vctrl} V, N {NDIV}, stop {stop * 1e9:.0f} ns")
-    cosim = os.path.join(ROOT, "build", "cosim")
-    if not os.path.exists(os.path.join(cosim, "pll_cosim.so")):
-        raise SystemExit("loop: build/cosim/pll_cosim.so is missing; run make cosim")
-    environment = dict(os.environ, LD_LIBRARY_PATH=cosim)
-    with open(os.path.join(workdir, "loop.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(os.path.join(workdir, "loop.log")) as log:
-        text = log.read()
-    for line in text.splitlines():
-        if any(key in line for key in ("Transient iterations", "Transient timepoints", "Rejected timepoints")):
-            print("ngspice:", line.strip().replace(" = ", ": "))
-    print(f"cpu: {cpu:.0f} s for {stop * 1e9:.0f} ns")
-    if "d_cosim failed" in text:
-        raise SystemExit("loop: d_cosim could not load the logic, see loop.log")
-    if result.returncode != 0 or not os.path.exists(datafile):
-        raise SystemExit(f"loop: ngspice failed (exit {result.returncode}), see loop.log")
+
+def measure(time, columns, vdd):
+    """Figures and events of the settling run."""
+    half = vdd / 2
+    ref = edges.crossings(time, columns["ref_i"], half)
+    div = edges.crossings(time, columns["div"], half)
+
+    print(f"{SETTLING}: start phase error {phase_error_deg(ref, div, FIRST_REF):+.1f} degrees (div after ref_i)")
+    print(f"{SETTLING}: hold phase step {phase_error_deg(ref, div, STEP_AT):+.1f} degrees at "
+          f"{STEP_AT * 1e9:.0f} ns")
+    events = {}
+    for name, probe in (("acquisition", "en_strong_l"), ("lock_ind", "lock_ind"), ("handover", "hold_l"),
+                        ("lock flag", "lock")):
+        events[name] = first_high(time, columns[probe], half)
+        when = f"{events[name] * 1e9:.1f} ns" if events[name] is not None else "never"
+        print(f"{SETTLING}: {name} first high at {when}")
+    for name, probe in (("lock_ind", "lock_ind"), ("handover", "hold_l"), ("lock flag", "lock")):
+        if events[name] is not None:
+            late = time > events[name] + TREF
+            if np.any(columns[probe][late] < half):
+                drop = time[late][np.argmax(columns[probe][late] < half)]
+                print(f"{SETTLING}: {name} low again at {drop * 1e9:.1f} ns")
+
+    control = columns["xpll.vctrl"]
+    started = time >= FIRST_REF
+    low, high = control[started].min(), control[started].max()
+    for label, start, end in (("start", FIRST_REF, FIRST_REF + 4 * TREF), ("before the step", STEP_AT - 4 * TREF,
+                              STEP_AT), ("end", time[-1] - 4 * TREF, time[-1])):
+        window = (time >= start) & (time <= end)
+        print(f"{SETTLING}: vctrl {np.mean(control[window]):.4f} V at the {label}")
+    inside = low >= MARGIN and high <= vdd - MARGIN
+    print(f"{SETTLING}: vctrl from {low:.4f} to {high:.4f} V, window {MARGIN} to {vdd - MARGIN:.3f} V, "
+          + ("inside" if inside else "outside"))
+
+    drift = edges.drift_ps(ref, div, cycles=DRIFT_CYCLES)
+    last = time >= ref[-DRIFT_CYCLES - 1]
+    lock_flag = 1 if np.all(columns["lock"][last] > half) else 0
+    print(f"{SETTLING}: drift {drift:.3f} ps and lock flag {lock_flag} over the last {DRIFT_CYCLES} reference cycles")
+    if not inside:
+        raise LoopError(f"vctrl left its window ({low:.4f} to {high:.4f} V)")
+    return {"drift_ps": drift, "lock_flag": lock_flag}
+
+
+def context_from_environment():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "workdir": os.environ["SIGNOFF_DIR"],
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "cpu": 0.0,
+        }
+    except KeyError as missing:
+        raise SystemExit(f"loop: {missing} is not set; run the bench through signoff")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop-ns", type=float, default=STOP * 1e9,
-                        help="stop time; short values serve the timing study and print no figure")
-    parser.add_argument("--measure-only", action="store_true",
-                        help="measure the data of an earlier run in SIGNOFF_DIR without simulating")
+    parser.add_argument("--slice-ns", type=float,
+                        help="time a slice of the settling run of this length and print no figure")
     args = parser.parse_args()
-    stop = args.stop_ns * 1e-9
+    context = context_from_environment()
+    os.makedirs(context["workdir"], exist_ok=True)
+    with open(os.path.join(HERE, "spiceinit")) as source, \
+            open(os.path.join(context["workdir"], ".spiceinit"), "w") as target:
+        target.write(source.read())
+    print(f"loop: corner {context['corner']}, vdd {context['vdd']} V, N {NDIV}")
 
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    workdir = os.environ["SIGNOFF_DIR"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write(open(os.path.join(ROOT, "benches", "spiceinit")).read())
-    datafile = os.path.join(workdir, "loop.dat")
-    if not args.measure_only:
-        simulate(header, netlist, workdir, corner, vdd, stop, datafile)
-
-    time, columns = load(datafile)
-    if time[-1] < stop * (1 - 1e-6):
-        raise SystemExit(f"loop: the run stopped at {time[-1] * 1e9:.3f} ns, short of {stop * 1e9:.0f} ns")
-    if stop < 300e-9:
-        print("loop: short run for timing only, no figure")
+    try:
+        preset = blocksim.preset(context)
+        print(f"blocks: {context['cpu']:.0f} s cpu for the ring sweeps")
+        stop = args.slice_ns * 1e-9 if args.slice_ns else STOP
+        time, columns, _ = simulate(context, preset, stop)
+    except (blocksim.BlockError, LoopError) as failure:
+        raise SystemExit(f"loop: {failure}")
+    if args.slice_ns:
+        print(f"{SETTLING}: slice for timing only, no figure")
         return
 
-    half = vdd / 2
-    ref = edges.crossings(time, columns["ref_i"], half)
-    out = edges.crossings(time, columns["ph0"], half)
-    div = edges.crossings(time, columns["div"], half)
+    try:
+        figures = measure(time, columns, context["vdd"])
+    except (LoopError, ValueError) as failure:
+        raise SystemExit(f"loop: {SETTLING}: {failure}")
 
-    # events
-    step_edge = ref[ref > STEP_AT][0]
-    first_div = div[div > step_edge - TREF / 2][0]
-    print(f"event: phase error after the step {(first_div - step_edge) * 1e12:.0f} ps "
-          f"({(first_div - step_edge) / TREF * 360:.1f} degrees, div after ref is positive)")
-    for name, probe in (("lock_ind", "lock_ind"), ("handover", "hold_l"), ("lock flag", "lock")):
-        when = first_rise(time, columns[probe], half)
-        print(f"event: {name} first high at " + (f"{when * 1e9:.1f} ns" if when else "never"))
-    vc = columns["xpll.vctrl"]
-    after = time > STEP_AT
-    low, high = vc[after].min(), vc[after].max()
-    inside = low >= 0.2 and high <= vdd - 0.2
-    print(f"vctrl: {low:.3f} to {high:.3f} V after the step, window 0.2 to {vdd - 0.2:.3f} V, "
-          + ("inside" if inside else "outside"))
+    try:
+        import cycles
+        ten = cycles.run(context["workdir"], context["header"], context["netlist"], context["corner"],
+                         context["vdd"])
+    except Exception as failure:
+        raise SystemExit(f"loop: the ten transistor cycles did not run ({type(failure).__name__}: {failure})")
+    missing = [key for key in ("count_error", "correction_sign", "spur_dbc", "power_mw") if key not in ten]
+    if missing:
+        raise SystemExit(f"loop: the ten transistor cycles gave no {' '.join(missing)}")
 
-    # final cycles
-    final_start = ref[-FINAL_CYCLES - 1]
-    final = time >= final_start
-    window_ref = ref[-DRIFT_CYCLES - 1:]
-    drift = edges.drift_ps(ref, out, cycles=DRIFT_CYCLES)
-    lock_window = time >= window_ref[0]
-    lock_flag = 1 if np.all(columns["lock"][lock_window] > half) else 0
-    spur = edges.spur_dbc(out[out >= final_start], FREF)
-    current = -columns["i(vdd)"][final]
-    power = np.trapezoid(current, time[final]) / (time[final][-1] - time[final][0]) * vdd
-
-    print(f"drift_ps = {drift:.4f}")
-    print(f"lock_flag = {lock_flag}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"drift_ps and lock_flag come from the {SETTLING}")
+    print(f"drift_ps = {figures['drift_ps']:.4f}")
+    print(f"lock_flag = {figures['lock_flag']}")
+    print(f"count_error, correction_sign, spur_dbc and power_mw come from the {cycles.NAME}")
+    for key in ("count_error", "correction_sign", "spur_dbc", "power_mw"):
+        print(f"{key} = {ten[key]:.6g}")
 
 
 if __name__ == "__main__":

@@ -247,8 +247,10 @@ def measure(time, columns, vdd):
     print(f"{SETTLING}: vctrl from {low:.4f} to {high:.4f} V, window {MARGIN} to {vdd - MARGIN:.3f} V, "
           + ("inside" if inside else "outside"))
 
-    drift = edges.drift_ps(ref, div, cycles=DRIFT_CYCLES)
-    last = time >= ref[-DRIFT_CYCLES - 1]
+    # reference edges after the last div edge have no div edge to pair with
+    paired = ref[ref < div[-1]]
+    drift = edges.drift_ps(paired, div, cycles=DRIFT_CYCLES)
+    last = time >= paired[-DRIFT_CYCLES - 1]
     lock_flag = 1 if np.all(columns["lock"][last] > half) else 0
     print(f"{SETTLING}: drift {drift:.3f} ps and lock flag {lock_flag} over the last {DRIFT_CYCLES} reference cycles")
     if not inside:

@@ -33,8 +33,8 @@ FRAME_SETTLE = 2e-9
 LOGIC_EDGE = 20e-12
 CONTROL_EDGE = 20e-12
 
-# The band nets are driven through 200 ohm, which settles the bit-5 net (about 1.7 pF of bank) within
-# 3 ns. ctrlbuf's hold buffers slew that net at about 30 mV/ns and would add some 150 ns to the sweep.
+# The band nets are driven through 200 ohm, which settles band5 (about 2.3 pF of bank) within 1 ns.
+# ctrlbuf's hold buffers slew that net at about 32 mV/ns and would add some 150 ns to the sweep.
 BAND_SOURCE = 200
 BIT_SETTLE = (0.2e-9, 0.2e-9, 0.4e-9, 0.8e-9, 1.5e-9, 3.0e-9)
 BIT_TOLERANCE = 0.010
@@ -44,10 +44,10 @@ DRIFT_LIMIT = 1e-3
 SEED = 1
 SIGMA = 0.020
 RAMP = 1e-9
-# The bias block starts some 22 ns after a 1 ns supply ramp at tt, and pring then pulls the header on
-# over another 10 ns. Until then the ring runs starved at about 0.5 mA and 0.8 GHz.
+# After a supply ramp the ring runs starved (about 0.5 mA) until the bias block has started and pring
+# has pulled the header on, which took 16 ns at ff_cold, 28 ns at tt and 43 ns at ss_hot.
 LATCHED_WINDOW = 4e-9
-RAMP_WINDOW = 40e-9
+RAMP_WINDOW = 50e-9
 START_BANDS = (0, 63)
 LATCHED = {"p0": 0, "p4": 0, "p1": 1, "p5": 1, "p2": 0, "p6": 0, "p3": 1, "p7": 1}
 

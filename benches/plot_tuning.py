@@ -44,11 +44,10 @@ def main():
     edges.plot(codes, ends[:, 0], lw=0.8, label="vctrl at window bottom")
     edges.plot(codes, ends[:, 1], lw=0.8, label="vctrl at window top")
     edges.set_xlabel("band code")
-    edges.legend(fontsize=7, loc="upper left")
-
     for axis in (fan, edges):
-        axis.axhspan(BAND_LOW, BAND_HIGH, color="tab:orange", alpha=0.15, lw=0)
+        axis.axhspan(BAND_LOW, BAND_HIGH, color="tab:orange", alpha=0.15, lw=0, label="3.5 to 4.5 GHz")
         axis.grid(alpha=0.3)
+    edges.legend(fontsize=7, loc="upper left")
     figure.suptitle(f"ring tuning, transistor schematic, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)

@@ -43,12 +43,12 @@ def say(text, log=None):
             handle.write(line + "\n")
 
 
-def reset_levels(ndiv=NDIV):
-    """What the logic drives while held in reset: band search start, restart and precharge on."""
-    levels = toplevel.bits("band", toplevel.BAND_START, 6)
+def reset_levels(band, ndiv=NDIV):
+    """What the logic drives in reset with the band overridden: the band itself, restart on, precharge off."""
+    levels = toplevel.bits("band", band, 6)
     levels.update(toplevel.bits("n", ndiv, 5))
     levels.update(toplevel.bits("icp", toplevel.ICP_HOLD, 3))
-    levels.update({"restart_l": 1, "pre_l": 1, "en_strong_l": 0, "en_weak_l": 0, "dd_clk_l": 0, "lock_l": 0})
+    levels.update({"restart_l": 1, "pre_l": 0, "en_strong_l": 0, "en_weak_l": 0, "dd_clk_l": 0, "lock_l": 0})
     return levels
 
 
@@ -71,8 +71,11 @@ def deck(header, netlist, vdd, band, state, stop, shift, chunks):
     release = RELEASE_EDGE * TREF
     rises = toplevel.reference_rises(1e-12, stop + TREF, [(release + TREF / 2, shift)])
     reference = toplevel.reference_points(rises, vdd, stop + TREF)
+    # the filter as precharge leaves it, at the bias block's vmid
+    vmid = state.get("xpll.vmid", vdd / 2)
     initial = dict(state)
-    initial.update(toplevel.buffered(reset_levels(), vdd))
+    initial.update(toplevel.buffered(reset_levels(band), vdd))
+    initial.update({"xpll.vctrl": vmid, "xpll.xfilter.vz": vmid})
     lines = toplevel.circuit(f"{NAME}, band {band}", header, netlist, toplevel.TOP, vdd, reference, [],
                              toplevel.top_instance(), initial=initial, logic=logic_lines(band, vdd))
     lines += toplevel.transient(stop, [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
@@ -206,6 +209,8 @@ def check(workdir, name, stop):
     found = toplevel.STATISTICS
     statistics = {key: (int(pattern.findall(text)[-1]) if pattern.findall(text) else None)
                   for key, pattern in found.items()}
+    seconds = toplevel.TRANSIENT_SECONDS.findall(text)
+    statistics["transient"] = float(seconds[-1]) if seconds else None
     return time, columns, statistics
 
 

@@ -235,6 +235,9 @@ STATISTICS = {
 }
 
 
+TRANSIENT_SECONDS = re.compile(r"Transient analysis time\s*=\s*([0-9.]+)")
+
+
 def run_deck(workdir, name, lines, environment=None):
     """Run one deck in workdir; returns the log text and its statistics, with the CPU seconds."""
     os.makedirs(workdir, exist_ok=True)
@@ -254,6 +257,8 @@ def run_deck(workdir, name, lines, environment=None):
     for key, pattern in STATISTICS.items():
         found = pattern.findall(text)
         statistics[key] = int(found[-1]) if found else None
+    found = TRANSIENT_SECONDS.findall(text)
+    statistics["transient"] = float(found[-1]) if found else None
     return text, statistics
 
 
@@ -319,6 +324,8 @@ def read_raw(path):
 
 def statistics_line(label, statistics, span):
     parts = [f"{statistics['cpu']:.0f} CPU s for {span * 1e9:.1f} ns"]
+    if statistics.get("transient") is not None:
+        parts.append(f"{statistics['transient']:.0f} s of it in the transient")
     for key, word in (("timepoints", "time points"), ("iterations", "Newton iterations"),
                       ("rejected", "rejected")):
         if statistics.get(key) is not None:

@@ -80,7 +80,7 @@ cwlock lock_ind 0 {1f*wire_scale}
 
 .options method=trap acct
 .save v(ref_i) v(div) v(up) v(upb) v(dn) v(dnb) v(xpfd.rstb) v(lock_ind) i(vctrl)
-.tran 1p 121n 0 5p
+.tran 1p 121n 0 2p
 
 * pulse widths and pump charge a cycle, window from 1.5 ns before the reference edge
 * zero
@@ -167,7 +167,11 @@ cwlock lock_ind 0 {1f*wire_scale}
 .meas tran gain_10 param='(charge_lag10 - charge_lead10) / 20p / pump_current'
 .meas tran gain_20 param='(charge_lag20 - charge_lead20) / 40p / pump_current'
 
-* three states and the run through every reset
+* start from the operating point, three states, and the run through every reset
+.meas tran up_start find v(up) at=0
+.meas tran dn_start find v(dn) at=0
+.meas tran up_early find v(up) at=0.5n
+.meas tran dn_early find v(dn) at=0.5n
 .meas tran up_missing trig v(up) val={vdd/2} rise=1 td=59.5n targ v(up) val={vdd/2} fall=1 td=59.5n
 .meas tran dn_last trig v(dn) val={vdd/2} rise=29 targ v(dn) val={vdd/2} fall=29
 .meas tran up_last trig v(up) val={vdd/2} rise=29 targ v(up) val={vdd/2} fall=29

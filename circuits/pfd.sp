@@ -18,6 +18,7 @@ Nn_arm_rst sarm_up rstb vss vss nmos_lvt l=20n nfin=1 $ keeper
 Np_arm_clk parm_up refb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: pull-up only has to follow the reset
 Np_arm_hold armb_up arm_up parm_up vdd pmos_lvt l=20n nfin=1 $ same as above
 Np_arm_rst armb_up rstb parm_up vdd pmos_lvt l=20n nfin=1 $ same as above
+Nn_arm_tie parm_up refb vss vss nmos_lvt l=20n nfin=1 $ ties the stack node low while ref is low, or it floats at the op
 Nn_arm arm_up armb_up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: drives two gates
 Np_arm arm_up armb_up vdd vdd pmos_lvt l=20n nfin=1 $ same as the nmos
 
@@ -40,6 +41,7 @@ Nn_arm_rst_dn sarm_dn rstb vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
 Np_arm_clk_dn parm_dn divb vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
 Np_arm_hold_dn armb_dn arm_dn parm_dn vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
 Np_arm_rst_dn armb_dn rstb parm_dn vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+Nn_arm_tie_dn parm_dn divb vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
 Nn_arm_dn arm_dn armb_dn vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
 Np_arm_dn arm_dn armb_dn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
 
@@ -60,6 +62,7 @@ Np_both_up both q_up vdd vdd pmos_lvt l=20n nfin=1 $ nand of both states, 1 fin
 Np_both_dn both q_dn vdd vdd pmos_lvt l=20n nfin=1 $ nand
 Nn_both_up both q_up sboth vss nmos_lvt l=20n nfin=2 $ nand, series pair at twice the fins
 Nn_both_dn sboth q_dn vss vss nmos_lvt l=20n nfin=2 $ nand
+Np_both_tie sboth q_dn vdd vdd pmos_lvt l=20n nfin=1 $ ties the stack node high while dn is idle, or it floats at the op
 Nn_delay1 delay1 both vss vss nmos_lvt l=40n nfin=1 $ long device, sets the reset delay
 Np_delay1 delay1 both vdd vdd pmos_lvt l=40n nfin=1 $ long device, sets the reset delay
 Nn_rstb rstb delay1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives eight gates
@@ -111,7 +114,8 @@ Cw_rstb rstb vss {0.15f*wire_scale}
 Cw_pass_up pass_up vss {0.15f*wire_scale}
 Cw_pass_dn pass_dn vss {0.15f*wire_scale}
 
-* idle state
-* The reset loop has a midpoint solution at dc with both clocks low, which gmin stepping finds, so the op is held at the idle state.
+* idle state at the op
+* With both clocks low the state latches and the reset loop also balance at mid-supply, and gmin stepping
+* lands there, so the op is held idle. Every stack node has a path in this state.
 .ic v(q_up)=0 v(q_dn)=0 v(rstb)={vdd}
 .ends

@@ -287,6 +287,8 @@ def main():
     try:
         preset = blocksim.preset(context)
         print(f"blocks: {context['cpu']:.0f} s cpu for the ring sweeps")
+        print(f"blocks: div_q {NDIV // 4} ring periods after div with 50% duty at N = {NDIV}, from the divider's "
+              "structure (div_q is div retimed on the same clock), not simulated")
         stop = args.slice_ns * 1e-9 if args.slice_ns else STOP
         time, columns, _ = simulate(context, preset, stop)
     except (blocksim.BlockError, LoopError) as failure:

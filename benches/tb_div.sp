@@ -16,7 +16,7 @@ tb_div: divider from ring-like phases through output buffers, released from rest
 
 * restart is released on a reference edge at an arbitrary ring phase
 .param trel={3n + phase*period}
-.param tstop={trel + (4.5*ndiv + 2)*period}
+.param tstop={trel + (3*ndiv + 7)*period}
 
 .param b0={floor(ndiv) - 2*floor(ndiv/2)}
 .param b1={floor(ndiv/2) - 2*floor(ndiv/4)}
@@ -95,7 +95,7 @@ cwx x 0 {1f*wire_scale}
 cwxb xb 0 {1f*wire_scale}
 
 .options method=trap
-.save v(div) v(div_q) v(restart) v(c0)
+.save v(div) v(div_q) v(restart) v(p1)
 
 * edges after release; rise k of div and div_q are the k-th after release
 .meas tran release when v(restart)={vdd/2} fall=1
@@ -106,11 +106,15 @@ cwxb xb 0 {1f*wire_scale}
 .meas tran qrise2 when v(div_q)={vdd/2} rise=2 td={trel}
 .meas tran qrise3 when v(div_q)={vdd/2} rise=3 td={trel}
 .meas tran qfall2 when v(div_q)={vdd/2} fall=2 td={trel}
+.meas tran ring_edge when v(p1)={swing/2} rise=3
 
 * figures in ring periods and reference degrees
 .meas tran ratio param='(rise3 - rise2)*fring'
+.meas tran ratio_first param='(rise2 - rise1)*fring'
 .meas tran div_duty_pct param='100*(fall2 - rise2)/(rise3 - rise2)'
 .meas tran q_delay param='(qrise2 - rise2)*fring'
+.meas tran div_delay param='rise2 - ring_edge - period*floor((rise2 - ring_edge)/period)'
+.meas tran divq_delay param='qrise2 - ring_edge - period*floor((qrise2 - ring_edge)/period)'
 .meas tran q_duty_pct param='100*(qfall2 - qrise2)/(qrise3 - qrise2)'
 .meas tran offset_deg param='360*((qrise2 + qfall2)/2 - rise2 - (rise3 - rise2)/2)/(rise3 - rise2)'
 .meas tran latency param='(rise1 - release)*fring'

@@ -8,8 +8,11 @@ xbias nbias pbias pring vmid vref_duty vdd 0 bias
 
 * reference through its 50 ohm source and the receiver
 * launched 6 ps late to match the delay of the div driver at tt
+* Both sources are rounded by a 5 ps rc, because a sharp source corner stalls the models a few ps later.
 vref ref_src 0 pulse(0 {vdd} 1.006n 20p 20p 1.98n 4n)
-rref ref_src ref_in {50*res_scale}
+rref_shape ref_src ref_shaped 1k
+cref_shape ref_shaped 0 5f
+rref ref_shaped ref_in {50*res_scale}
 xrefbuf ref_in ref_i vdd 0 refbuf
 
 * div from a driver like the divider's output stage
@@ -44,8 +47,10 @@ vdiv div_src 0 pwl(0 0
 + 109.000n 0 109.020n {vdd} 111.000n {vdd} 111.020n 0
 + 113.000n 0 113.020n {vdd} 115.000n {vdd} 115.020n 0
 + 117.000n 0 117.020n {vdd} 119.000n {vdd} 119.020n 0)
-Nn_div_pre div_pre div_src 0 0 nmos_lvt l=20n nfin=1
-Np_div_pre div_pre div_src vdd vdd pmos_lvt l=20n nfin=1
+rdiv_shape div_src div_shaped 1k
+cdiv_shape div_shaped 0 5f
+Nn_div_pre div_pre div_shaped 0 0 nmos_lvt l=20n nfin=1
+Np_div_pre div_pre div_shaped vdd vdd pmos_lvt l=20n nfin=1
 Nn_div_out div div_pre 0 0 nmos_lvt l=20n nfin=3
 Np_div_out div div_pre vdd vdd pmos_lvt l=20n nfin=3
 

@@ -1,4 +1,4 @@
 Oscillator bench over its CPU budget
 ====================================
 
-The oscillator bench needs about 21 CPU minutes a corner (1285 s at ss_hot, measured on the shared machine) against a budget of 8 minutes. With the eight real output buffers the deck holds 285 FinFETs, 192 of them in the buffers, and their fast internal edges raise the Newton iterations from 3.8 to 4.7 a time step. The sweep itself costs at least 128 bands x 11.9 periods x 50 steps. Splitting the sweep into four runs, each with its own time step, counting both zero crossings of p0 - p4, and relaxing reltol to 2e-3 brought a run of 16 bands from 124k to about 100k iterations, which is not enough. This stays open: either the budget grows or the bench loads the ring with a reduced buffer.
+At a fixed 2 ps step the bench pays for every nanosecond it simulates, about 6.7 s of CPU a nanosecond at tt with the bias block, the eight output buffers and their loads in the deck (3.9 Newton iterations a time point). The first plan measured three periods a window after two periods of settling, drove the band nets through ctrlbuf's buffers and ran the gain points near 4 GHz as a separate run, which came to about 40 CPU minutes at tt and more at ss_hot. The bench now measures two whole periods a window after 1.5 periods of settling, drives the band nets through 200 ohm so that a code change settles within 1 ns, and appends the gain points to the band sweep. The sweep at tt took 1115 s for 165.8 ns (osc at tt). The two supply-ramp starts cost about 300 s each, because they must wait for the bias block to start.

@@ -25,6 +25,7 @@ CHUNK = 20e-9
 LAST_CYCLES = 10
 SPUR_CYCLES = 16
 LOGIC_DELAY = 20e-12
+TAIL = 10e-12
 
 PROBES = ["ref_i", "ph0", "div", "div_q", "lock_ind", "lock", "hold_l", "xpll.en_strong", "xpll.en_weak",
           "xpll.restart", "xpll.vctrl", "xpll.xfilter.vz"]
@@ -78,7 +79,9 @@ def deck(header, netlist, vdd, band, state, stop, shift, chunks):
     initial.update({"xpll.vctrl": vmid, "xpll.xfilter.vz": vmid})
     lines = toplevel.circuit(f"{NAME}, band {band}", header, netlist, toplevel.TOP, vdd, reference, [],
                              toplevel.top_instance(), initial=initial, logic=logic_lines(band, vdd))
-    lines += toplevel.transient(stop, [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
+    # The transient is given a little more than the last chunk, which ends on its own stop condition,
+    # because a run that reaches its stop time can end on a step of 1e-24 s and a time step too small.
+    lines += toplevel.transient(stop + TAIL, [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
     lines += chunked_control(stop, chunks)
     return lines
 
@@ -94,8 +97,7 @@ def chunked_control(stop, chunks):
              "option numdgt=12", "let first = 0"]
     ends = [min(chunks * (k + 1), stop) for k in range(int(np.ceil(stop / chunks - 1e-9)))]
     for index, end in enumerate(ends):
-        if end < stop:
-            lines.append(f"stop when time > {end:.6e}")
+        lines.append(f"stop when time > {end:.6e}")
         lines.append("run" if index == 0 else "resume")
         lines += [
             "let last = length(time) - 1",
@@ -147,7 +149,7 @@ def phase_error_deg(time, columns, vdd):
     if ref.size == 0 or div.size == 0:
         return None
     nearest = ref[np.argmin(np.abs(ref - div[-1]))]
-    return (div[-1] - nearest) / TREF * 360
+    return ((div[-1] - nearest) / TREF * 360 + 180) % 360 - 180
 
 
 def cpu_of(pid):

@@ -350,8 +350,8 @@ SNAPSHOT_SKIP = ("xpll.vctrl", "xpll.xfilter", "xpll.xctrlbuf.", "xpll.xrefbuf."
     f"xpll.{net[:-2]}" for net in LOGIC_NETS) + ("xpll.trim_",)
 FIRST_RUN = 14e-9
 FIRST_SETTLE = 11e-9
-NEXT_RUN = 4e-9
-NEXT_SETTLE = 1.5e-9
+NEXT_RUN = 5.5e-9
+NEXT_SETTLE = 3e-9
 BAND_START = 32
 # one bank unit is about 1.25% near 4 GHz, and a high bit switches its capacitor off
 BAND_STEP_GUESS = 0.0125

@@ -83,6 +83,10 @@ cwvref vref_duty 0 {1f*wire_scale}
 cwlock lock_ind 0 {1f*wire_scale}
 
 
+* source nodes held low in the op
+* Without this, gmin stepping at ff_cold leaves the idle branch and fails, though these nodes sit at 0 V anyway.
+.ic v(ref_shaped)=0 v(div_shaped)=0
+
 .options method=trap acct
 .save v(ref_i) v(div) v(up) v(upb) v(dn) v(dnb) v(xpfd.rstb) v(lock_ind) i(vctrl)
 .tran 1p 121n 0 2p

@@ -280,6 +280,7 @@ class Bench:
         self.high = vdd - MARGIN
         self.runs = []
         self.band_errors = []
+        self.bias_nodes = None
 
     @classmethod
     def from_environment(cls):
@@ -288,6 +289,39 @@ class Bench:
                        os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
         except (KeyError, ValueError) as error:
             raise BenchError(f"environment: {error}") from error
+
+    def floating(self):
+        """Buffer trim capacitors behind an open switch, which have no DC path.
+
+        At ff_cold Newton finds no operating point while they are free, so .ic holds them for the
+        operating point only.
+        """
+        if not any(line.split()[1:2] == ["c4"] for line in self.cells["outbuf"] if len(line.split()) > 1):
+            raise BenchError("outbuf: no trim capacitor node c4")
+        return {f"xbuf{node[1:]}.c4": self.vdd for node in NODES}
+
+    def bias_point(self):
+        """Operating point of the bias block alone, to guide the whole deck's operating point."""
+        if self.bias_nodes is None:
+            deck = ["* oscillator bench, bias point", f".include {self.header}"]
+            deck += [f".include {path}" for path in NEIGHBOURS]
+            deck += [f"Vdd vdd 0 {self.vdd:.6g}", "Xbias nbias pbias pring vmid vref_duty vdd 0 bias",
+                     ".control", "op", "print all", ".endc", ".end"]
+            with open(os.path.join(self.workdir, "bias_point.sp"), "w") as handle:
+                handle.write("\n".join(deck) + "\n")
+            result = subprocess.run(["ngspice", "-b", "bias_point.sp"], cwd=self.workdir,
+                                    capture_output=True, text=True)
+            values = {}
+            for line in result.stdout.splitlines():
+                found = re.match(r"^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+                if found:
+                    values[found.group(1).lower()] = float(found.group(2))
+            values.pop("vdd", None)
+            if result.returncode != 0 or "Error" in result.stdout + result.stderr \
+                    or not {"nbias", "pbias", "pring", "vmid"} <= set(values):
+                raise BenchError("bias point: no operating point of the bias block, see bias_point.sp")
+            self.bias_nodes = {name: value for name, value in values.items() if "#" not in name}
+        return self.bias_nodes
 
     def circuit(self, logic, control, ramp=False):
         """The ring in its place: bias block, band buffers, eight output buffers and their loads."""
@@ -364,12 +398,14 @@ class Bench:
         points = [(0.0, 0.0), (RAMP, levels[0])] if ramp else steps(starts, levels, CONTROL_EDGE)
         return [f"Vctrl vsource 0 {pwl(points)}", "Rfilter vsource vctrl {50*res_scale}"]
 
-    def run(self, name, lines, stop, initial=None, options=""):
+    def run(self, name, lines, stop, initial=None, options="", guide=None):
         """One ngspice run at the fixed maximum step; anything short of the stop time fails the bench."""
         datafile = os.path.join(self.workdir, f"{name}.dat")
         deck = [f"* oscillator bench, {name}"] + lines + [""]
         if initial:
             deck.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
+        if guide:
+            deck += [f".nodeset v({node})={value:.6g}" for node, value in sorted(guide.items())]
         # reltol 2e-3 moves a period by 0.01% and saves 14% of the iterations
         deck += [
             f".options method=trap {options or 'klu'} reltol=2e-3",
@@ -462,7 +498,8 @@ class Bench:
         starts = [start for _, _, start, _, _ in timed]
         logic = self.logic(starts, [band for band, _, _, _, _ in timed])
         control = self.control(starts, [vctrl for _, vctrl, _, _, _ in timed])
-        run = self.run(name, self.circuit(logic, control), timed[-1][4], ring_instant(self.vdd))
+        initial = dict(ring_instant(self.vdd), **self.floating())
+        run = self.run(name, self.circuit(logic, control), timed[-1][4], initial, guide=self.bias_point())
         found = {}
         for band, vctrl, start, begin, end in timed:
             error = run.band_error(begin, end, band, self.vdd)
@@ -537,11 +574,13 @@ class Bench:
         lines.insert(2, f".include {cells}")
         begin = 0.0 if latched else RAMP
         window = LATCHED_WINDOW if latched else RAMP_WINDOW
-        stop = begin + window + (PERIODS + 1) / expected
+        # the header is still settling after a ramp, so the window allows for a ring well below expected
+        stop = begin + window + 2 * (PERIODS + 1) / expected
         if latched:
             initial = {node: self.vdd * level for node, level in LATCHED.items()}
+            initial.update(self.floating())
             # only Sparse with a 1 pA shunt on every node finds the operating point with the ring held latched
-            run = self.run(name, lines, stop, initial, "sparse rshunt=1e12")
+            run = self.run(name, lines, stop, initial, "sparse rshunt=1e12", guide=self.bias_point())
         else:
             run = self.run(name, lines, stop)
         found = frequency_over(run.time, run.diff, run.current, begin + window, stop, swing=self.vdd)

@@ -186,7 +186,10 @@ def simulate(context, preset, stop):
     for key, label in STATISTICS.items():
         found = re.search(label + r"\s*=\s*(\d+)", text)
         statistics[key] = int(found.group(1)) if found else None
-    print(f"{SETTLING}: {stop * 1e9:.0f} ns simulated, {cpu:.0f} s cpu, {statistics['accepted']} time points, "
+    reached = re.findall(r"time = ([-+0-9.eE]+), timestep", text)
+    span = f"stopped at {float(reached[-1]) * 1e9:.1f} ns of {stop * 1e9:.0f} ns" if reached \
+        else f"{stop * 1e9:.0f} ns"
+    print(f"{SETTLING}: {span}, {cpu:.0f} s cpu, {statistics['accepted']} time points, "
           f"{statistics['rejected']} rejected, {statistics['iterations']} Newton iterations")
     if "d_cosim" in text and re.search(r"d_cosim.*(fail|cannot|error)", text, re.IGNORECASE):
         raise LoopError("d_cosim could not load the logic, see settle.log")

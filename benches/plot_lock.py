@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, HERE)
-from loop import MARGIN, PROBES, TREF  # noqa: E402
+from loop import MARGIN, PROBES, STOP, TREF  # noqa: E402
 from model import edges  # noqa: E402
 
 
@@ -49,8 +49,10 @@ def main():
     for axis in axes:
         axis.grid(alpha=0.3)
     corner = os.path.basename(os.path.normpath(folder))
-    figure.suptitle(f"loop bench settling run at {corner}: behavioural oscillator and divider, "
-                    "other blocks schematic", fontsize=9)
+    title = f"loop bench settling run at {corner}: behavioural oscillator and divider, other blocks schematic"
+    if time[-1] < STOP * (1 - 1e-6):
+        title += f"\nthe run stopped at {time[-1] * 1e9:.1f} ns of {STOP * 1e9:.0f} ns"
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

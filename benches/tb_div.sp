@@ -95,6 +95,9 @@ cwx x 0 {1f*wire_scale}
 cwxb xb 0 {1f*wire_scale}
 
 .options method=trap
+
+* um of each buffer has no dc path while its input is low, so the operating point holds it at the supply
+.ic v(xclk0.um)={vdd} v(xclk1.um)={vdd} v(xclk2.um)={vdd} v(xclk3.um)={vdd}
 .save v(div) v(div_q) v(restart) v(p1)
 
 * edges after release; rise k of div and div_q are the k-th after release
@@ -120,7 +123,7 @@ cwxb xb 0 {1f*wire_scale}
 .meas tran latency param='(rise1 - release)*fring'
 .meas tran stop_time find v(div) at={tstop - 1p}
 
-.tran 1p {tstop} 0 {period/50}
+.tran 1p {tstop} 0 {period/100}
 
 .control
 set xtrtol=7

@@ -25,7 +25,6 @@ CHUNK = 20e-9
 LAST_CYCLES = 10
 SPUR_CYCLES = 16
 LOGIC_DELAY = 20e-12
-TAIL = 10e-12
 
 PROBES = ["ref_i", "ph0", "div", "div_q", "lock_ind", "lock", "hold_l", "xpll.en_strong", "xpll.en_weak",
           "xpll.restart", "xpll.vctrl", "xpll.xfilter.vz"]
@@ -65,7 +64,7 @@ def logic_lines(band, vdd):
     return lines
 
 
-def deck(header, netlist, vdd, band, state, stop, shift, chunks):
+def deck(header, netlist, vdd, band, state, stop, shift, chunk):
     """The whole deck; the reference steps by shift at the first edge after the divider's release."""
     # The first reference edge comes at once, because the cosimulated logic holds its outputs low
     # until a clock edge with rst_n low applies its reset.
@@ -79,31 +78,32 @@ def deck(header, netlist, vdd, band, state, stop, shift, chunks):
     initial.update({"xpll.vctrl": vmid, "xpll.xfilter.vz": vmid})
     lines = toplevel.circuit(f"{NAME}, band {band}", header, netlist, toplevel.TOP, vdd, reference, [],
                              toplevel.top_instance(), initial=initial, logic=logic_lines(band, vdd))
-    # The transient is given a little more than the last chunk, which ends on its own stop condition,
-    # because a run that reaches its stop time can end on a step of 1e-24 s and a time step too small.
-    lines += toplevel.transient(stop + TAIL, [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
-    lines += chunked_control(stop, chunks)
+    points = int(round(chunk / toplevel.TMAX))
+    count = int(np.ceil(stop / chunk)) + 2
+    lines += toplevel.transient(stop + 2 * chunk, [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
+    lines += chunked_control(stop, points, count)
     return lines
 
 
-def chunked_control(stop, chunks):
-    """Runs in chunks and writes each chunk's probes; quits when a chunk does not reach its end.
+def chunked_control(stop, points, chunks):
+    """Runs in chunks of a fixed number of time points, writing each chunk's probes, until time passes stop.
 
-    An aborted transient starts again from zero at the next resume, so time is checked after each one.
+    A time condition (stop when, or the stop time itself) puts a breakpoint in the run, and the first
+    slice stopped on a step of 2.5e-24 s at it, so chunks end on a count of points and the transient's
+    own stop time lies beyond the last chunk. An aborted transient starts again from zero at the next
+    resume, so the run quits unless time has advanced.
     """
     vectors = [f"v({probe})" for probe in PROBES] + ["i(vdd)"]
     names = [f"p{k}" for k in range(len(vectors))]
     lines = [".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=12", "let first = 0"]
-    ends = [min(chunks * (k + 1), stop) for k in range(int(np.ceil(stop / chunks - 1e-9)))]
-    for index, end in enumerate(ends):
-        lines.append(f"stop when time > {end:.6e}")
-        lines.append("run" if index == 0 else "resume")
+             "option numdgt=12", "let first = 0", "let previous = -1"]
+    for index in range(chunks):
+        lines += ["delete all", f"stop after {points * (index + 1)}", "run" if index == 0 else "resume"]
         lines += [
             "let last = length(time) - 1",
             "let reached = time[last]",
-            f"if reached < {end * (1 - 1e-9):.9e}",
-            f"  echo chunk {index} stopped at $&reached > stopped.txt",
+            "if reached <= previous",
+            f"  echo chunk {index} ended at $&reached, not after $&previous > stopped.txt",
             "  quit",
             "end",
             "setplot new",
@@ -112,12 +112,16 @@ def chunked_control(stop, chunks):
         lines += [f"let {name} = tran1.{vector}[tran1.first,tran1.last]" for name, vector in zip(names, vectors)]
         lines += [
             f"wrdata chunk{index:03d}.dat time " + " ".join(names),
-            f"echo {end:.6e} > chunk{index:03d}.ok",
             "setplot tran1",
+            f"echo $&reached > chunk{index:03d}.ok",
             "let first = last + 1",
-            "delete all",
+            "let previous = reached",
+            f"if reached >= {stop:.9e}",
+            "  rusage all",
+            "  quit",
+            "end",
         ]
-    lines += ["rusage all", ".endc", ".end"]
+    lines += [f"echo {chunks} chunks ended at $&reached, short of {stop:.6e} > stopped.txt", ".endc", ".end"]
     return lines
 
 
@@ -297,7 +301,7 @@ def main():
         os.makedirs(slicedir, exist_ok=True)
         start = clock.time()
         before = os.times()
-        code = launch(slicedir, "slice", deck(header, netlist, vdd, band, state, SLICE, 0.0, SLICE),
+        code = launch(slicedir, "slice", deck(header, netlist, vdd, band, state, SLICE, 0.0, SLICE / 10),
                       progress, vdd)
         after = os.times()
         cpu = after.children_user - before.children_user + after.children_system - before.children_system

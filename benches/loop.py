@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench at one corner: block simulations, the settling run, then the ten transistor cycles."""
+"""Loop bench at one corner, in the settling run and the ten transistor cycles."""
 import argparse
 import os
 import re
@@ -139,7 +139,10 @@ def settle_deck(context, preset, stop, datafile):
         f"Vrst rst_n 0 PWL(0 {vdd} {RESET_FALL:.3e} 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + EDGE:.3e} {vdd})",
     ]
     lines += [f"V{name} {name} 0 {vdd * value}" for name, value in constants.items()]
-    lines += ["Xlogic " + " ".join(DIN)] + wrap(DOUT) + ["+ vdd vss pll_logic", ""]
+    # pll_ctrl does not use div, and a div event a few picoseconds ahead of the ref_i event in hold
+    # stopped the run with a time step too small, so the logic's div input is held low
+    logic_inputs = ["vss" if name == "div" else name for name in DIN]
+    lines += ["Xlogic " + " ".join(logic_inputs)] + wrap(DOUT) + ["+ vdd vss pll_logic", ""]
     lines += TOP_INSTANCE
     lines += [
         "",

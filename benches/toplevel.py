@@ -325,7 +325,7 @@ def read_raw(path):
 def statistics_line(label, statistics, span):
     parts = [f"{statistics['cpu']:.0f} CPU s for {span * 1e9:.1f} ns"]
     if statistics.get("transient") is not None:
-        parts.append(f"{statistics['transient']:.0f} s of it in the transient")
+        parts.append(f"transient {statistics['transient']:.0f} s by ngspice's own clock")
     for key, word in (("timepoints", "time points"), ("iterations", "Newton iterations"),
                       ("rejected", "rejected")):
         if statistics.get(key) is not None:
@@ -373,7 +373,8 @@ class Ring:
         self.state = None
         self.state_band = self.state_vctrl = None
 
-    def run(self, band, vctrl, stop, settle, release=None, reference=None, keep=False, initial=None, begin=0.0):
+    def run(self, band, vctrl, stop, settle, release=None, reference=None, keep=False, initial=None, begin=0.0,
+            steady=True):
         """Run the block from initial, or from its own operating point; returns frequency, waveforms, name."""
         self.count += 1
         name = f"ring{self.count}_b{band}"
@@ -405,7 +406,7 @@ class Ring:
         first = (half) / (ring[half] - ring[0])
         second = (ring.size - 1 - half) / (ring[-1] - ring[half])
         frequency = (ring.size - 1) / (ring[-1] - ring[0])
-        if abs(second / first - 1) > 2e-3:
+        if steady and abs(second / first - 1) > 2e-3:
             raise RunFailed(f"{name}: the ring still drifts ({(second / first - 1) * 100:.3f}% between halves)")
         return frequency, time, columns, name
 

@@ -66,7 +66,8 @@ C2 vctrl vss {c2*cap_scale} ic={vinit}
 * The trigger sets when the fill falls below fill_on and clears when it rises above fill_off, as shares of the
 * reference period. It is a latch behind two comparators, because the hyst code model switches on the
 * direction of its input and chatters on the ripple of the average.
-.subckt bhv_lockind up dn lock_ind vdd vss params: r_avg=100k c_avg=0.4p fill_on=0.1 fill_off=0.2
+* The defaults follow circuits/lockind.sp: 32 ns is its time constant at the assert level.
+.subckt bhv_lockind up dn lock_ind vdd vss params: r_avg=100k c_avg=0.32p fill_on=0.06 fill_off=0.12
 .model level_on adc_bridge(in_low={vdd*(1-fill_on)} in_high={vdd*(1-fill_on)} rise_delay=1p fall_delay=1p)
 .model level_off adc_bridge(in_low={vdd*(1-fill_off)} in_high={vdd*(1-fill_off)} rise_delay=1p fall_delay=1p)
 .model trigger d_srlatch(sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)

@@ -1,15 +1,15 @@
 .subckt lockind up dn lock_ind vdd vss
 
 * ratioed nor into the average
-* The pull-down resistor is a tenth of the pull-up and rfb adds a third of the pull-up conductance from the
-* output, so the inverter at vdd/2 asserts near 6% fill and releases near 12%. Every threshold is a resistor ratio.
+* The pull-down resistor is 1/11.6 of the pull-up and rfb adds 0.36 of the pull-up conductance from the output,
+* so with the inverter at 0.47 vdd the output asserts near 6% fill and releases near 12%.
 Np_up mid up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: about 6 kohm in series with 640 kohm
 Np_dn pu dn mid vdd pmos_lvt l=20n nfin=2 $ same as the one above
-Nn_up pd up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: about 3 kohm against 64 kohm
+Nn_up pd up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: about 3 kohm against 55 kohm
 Nn_dn pd dn vss vss nmos_lvt l=20n nfin=2 $ same as the one above
 Rpull_up pu avg {640k*res_scale}
-Rpull_down avg pd {64k*res_scale}
-Rfb lock_ind avg {2meg*res_scale}
+Rpull_down avg pd {55k*res_scale}
+Rfb lock_ind avg {1.78meg*res_scale}
 Cavg avg vss {100f*cap_scale}
 
 * threshold and output

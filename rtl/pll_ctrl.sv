@@ -24,14 +24,17 @@ module pll_ctrl #(
 );
 
   localparam int PRECHARGE_CYCLES = 32;
+  localparam int ACQUIRE_CYCLES = 16;
   localparam logic [5:0] BAND_START = 6'd32;
   localparam logic [2:0] ICP_HOLD = 3'd4;
 
   localparam int TIMER_SPAN = PRECHARGE_CYCLES > SETTLE
       ? (PRECHARGE_CYCLES > WINDOW ? PRECHARGE_CYCLES : WINDOW)
       : (SETTLE > WINDOW ? SETTLE : WINDOW);
-  localparam int TIMER_BITS = $clog2(TIMER_SPAN);
+  localparam int ACQUIRE_SPAN = ACQUIRE_CYCLES > TIMER_SPAN ? ACQUIRE_CYCLES : TIMER_SPAN;
+  localparam int TIMER_BITS = $clog2(ACQUIRE_SPAN);
   localparam logic [TIMER_BITS-1:0] PRECHARGE_LOAD = TIMER_BITS'(PRECHARGE_CYCLES - 1);
+  localparam logic [TIMER_BITS-1:0] ACQUIRE_LOAD = TIMER_BITS'(ACQUIRE_CYCLES - 1);
   localparam logic [TIMER_BITS-1:0] SETTLE_LOAD = TIMER_BITS'(SETTLE - 1);
   localparam logic [TIMER_BITS-1:0] WINDOW_LOAD = TIMER_BITS'(WINDOW - 1);
 
@@ -139,13 +142,18 @@ module pll_ctrl #(
             restart   <= 1'b0;
             precharge <= 1'b0;
             en_strong <= 1'b1;
+            timer     <= ACQUIRE_LOAD;
           end else begin
             timer <= timer - 1'b1;
           end
         end
 
+        // An idle PFD reads as locked, so lock_ind is trusted only after its average has had
+        // ACQUIRE_CYCLES to follow the pump pulses.
         STATE_ACQUIRE:
-          if (lock_ind_held) begin
+          if (timer != '0) begin
+            timer <= timer - 1'b1;
+          end else if (lock_ind_held) begin
             state     <= STATE_SETTLE;
             timer     <= SETTLE_LOAD;
             en_strong <= 1'b0;

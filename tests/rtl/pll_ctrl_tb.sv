@@ -6,6 +6,7 @@ module pll_ctrl_tb;
   localparam int SYNC = 2;
   localparam int PRECHARGE = 32;
   localparam int LOCK_IND = 4;
+  localparam int ACQUIRE_WAIT = 16;
   localparam int SETTLE = 16;
   localparam int WINDOW = 16;
 
@@ -192,11 +193,12 @@ module pll_ctrl_tb;
     expect_for(1, "override acquisition", acquire_out);
     expect_for(5, "override acquisition held", acquire_out);
 
-    // an extra div_q edge in every window keeps lock low
+    // lock_ind raised early in acquisition is held back until the wait ends, and an extra div_q
+    // edge in every window keeps lock low
     raise_lock_ind();
     fork
       begin
-        expect_for(LOCK_IND - 1, "override lock_ind synchronised", acquire_out);
+        expect_for(ACQUIRE_WAIT - 7, "override lock_ind held back", acquire_out);
         expect_for(1, "override handover", hold_out);
         expect_for(SETTLE + 7 * WINDOW - 1, "override off frequency", hold_out);
         expect_for(2 * WINDOW, "override locked", lock_out);

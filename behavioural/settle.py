@@ -25,7 +25,7 @@ N = 16
 F0 = N * FREF
 TRING = 1 / F0
 
-DEFAULTS = dict(corner="tt", kvco=500.0, istrong=200.0, iw=20.0, r=10.0, c1=30.0, lock_rc=40.0,
+DEFAULTS = dict(corner="tt", kvco=500.0, istrong=200.0, iw=20.0, r=10.0, c1=30.0, lock_rc=32.0,
                 weak_delay=0.0, step=20.0, stop=700.0, tmax=1.0)
 
 # the set behind the loop values page

@@ -19,7 +19,7 @@ C2                      0.8 pF                  pole at 20.4 MHz
 XOR gain                2 Iw / pi               12.7 uA per radian
 PFD gain                Is / (2 pi)             31.8 uA per radian
 PFD reset delay         50 ps                   behavioural
-Lock indicator          RC of 40 ns             sets below 10% pulse fill, clears above 20%
+Lock indicator          RC of 32 ns             sets below 6% pulse fill, clears above 12%
 Handover                two reference edges     lock_ind sampled high on both
 ======================  ======================  =============================================
 
@@ -74,12 +74,12 @@ Event                                             Time
 ================================================  ========
 phase step, acquisition starts                    0
 lag first within 10% of the step                  28.7 ns
-lock_ind rises                                    99.8 ns
+lock_ind rises                                    100.6 ns
 handover                                          104.7 ns
 drift within 1 ps from here on                    524.7 ns
 ================================================  ========
 
-At the handover the lag is -6.6 ps and the cycle mean of vctrl moves by 9.6 mV. vctrl stays within 0.337 to 0.442 V over the whole run, inside the control window. The drift over the last ten cycles at 700 ns is 0.51 ps. The lock indicator rises about 2.5 RC after the start whatever the phase error, because the PFD pulses of a 20 degree error fill only about 7% of the period, which is already below the 10% threshold.
+At the handover the lag is -6.6 ps and the cycle mean of vctrl moves by 9.6 mV. vctrl stays within 0.337 to 0.442 V over the whole run, inside the control window. The drift over the last ten cycles at 700 ns is 0.51 ps. The lock indicator rises about 100 ns after the start, once pull-in has taken the pulse fill below the 6% threshold.
 
 Settling runs (behavioural model, 20 degree step unless the change says otherwise):
 
@@ -87,7 +87,7 @@ Settling runs (behavioural model, 20 degree step unless the change says otherwis
 Run                      Corner   Change                   lock_ind  Handover  Settled   Drift at     vctrl
                                                            ns        ns        ns        end, ps      move, mV
 =======================  =======  =======================  ========  ========  ========  ===========  ========
-settle_tt_k500           tt       none                     99.8      104.7     524.7     0.505        9.63
+settle_tt_k500           tt       none                     100.6     104.7     524.7     0.505        9.63
 settle_tt_k250           tt       Kvco 250 MHz/V           100.6     104.7     784.7     0.311        8.52
 settle_tt_k1000          tt       Kvco 1000 MHz/V          99.1      104.7     280.7     0.321        9.41
 settle_ss_hot_k500       ss_hot   none                     142.9     148.7     332.7     0.391        8.70
@@ -111,7 +111,7 @@ settle_tt_step5_wd       tt       step 5, enable +0.5 ns   98.4      105.3     1
 settle_tt_step0_wd       tt       no step, enable +0.5 ns  98.0      105.4     108.9     0.000        0.42
 =======================  =======  =======================  ========  ========  ========  ===========  ========
 
-The behavioural corner runs change only the supply and the passives (filter and lock-indicator RC), not Kvco or the pump currents.
+The behavioural corner runs change only the supply and the passives (filter and lock-indicator RC), not Kvco or the pump currents. Run settle_tt_k500 was repeated with the lock indicator of the transistor cut (32 ns, 6% and 12%). Every other row was run with the earlier indicator (40 ns, 10% and 20%) and has not been repeated.
 
 Run length
 ----------

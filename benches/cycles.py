@@ -30,7 +30,7 @@ OFFSET_DEG = 10.0
 OFFSET_EDGE = CYCLES + 2
 AFTER_CYCLES = 3
 MEAN_CYCLES = 2
-# the proportional step is about 2 mV a degree; below this floor the sign is not taken
+# the proportional step is about 2 mV a degree, and below this floor no sign is taken
 STEP_FLOOR = 1e-3
 
 PROBES = ["ph0", "ref_i", "div", "div_q", "xpll.vctrl", "xpll.xfilter.vz", "xpll.restart"]
@@ -101,8 +101,8 @@ def align(ring, band, vctrl, frequency, vdd):
     error, _, _ = first_div_error(time, columns, vdd, release)
     say(f"alignment: div {error * 1e12:+.1f} ps from ref_i with the reference at {REF_FIRST * 1e9:.3f} ns")
 
-    # A later reference and release leave div where it was, unless the restart is then taken by the next
-    # ring edge, which moves div by one ring period.
+    # a later reference and release leave div where it was, unless the restart is then taken by the next
+    # ring edge, which moves div by one ring period
     for shift in sorted((error, error - period, error + period), key=abs)[:ALIGN_TRIES]:
         first = REF_FIRST + shift % TREF
         points, _ = reference(vdd, stop, first=first)

@@ -18,7 +18,7 @@ NAME = "whole transistor run"
 STEP_DEG = 20.0
 RESET_RELEASE = 0.5e-9
 RELEASE_EDGE = 3
-# settling run at tt: hold settled 525 ns after the start of acquisition; ten cycles and margin on top
+# hold settled 525 ns after acquisition began in the behavioural run at tt, plus ten cycles and margin
 STOP = 700e-9
 SLICE = 20e-9
 CHUNK = 20e-9
@@ -66,8 +66,8 @@ def logic_lines(band, vdd):
 
 def deck(header, netlist, vdd, band, state, stop, shift, chunk):
     """The whole deck; the reference steps by shift at the first edge after the divider's release."""
-    # The first reference edge comes at once, because the cosimulated logic holds its outputs low
-    # until a clock edge with rst_n low applies its reset.
+    # the first reference edge comes at once, because the cosimulated logic holds its outputs low
+    # until a clock edge with rst_n low applies its reset
     release = RELEASE_EDGE * TREF
     rises = toplevel.reference_rises(1e-12, stop + TREF, [(release + TREF / 2, shift)])
     reference = toplevel.reference_points(rises, vdd, stop + TREF)
@@ -301,12 +301,12 @@ def main():
         os.makedirs(slicedir, exist_ok=True)
         start = clock.time()
         before = os.times()
-        code = launch(slicedir, "slice", deck(header, netlist, vdd, band, state, SLICE, 0.0, SLICE / 10),
+        launch(slicedir, "slice", deck(header, netlist, vdd, band, state, SLICE, 0.0, SLICE / 10),
                       progress, vdd)
         after = os.times()
         cpu = after.children_user - before.children_user + after.children_system - before.children_system
         time, columns, statistics = check(slicedir, "slice", SLICE)
-        say(toplevel.statistics_line("slice", dict(statistics, cpu=cpu), SLICE)
+        say(toplevel.statistics_line("slice", dict(statistics, cpu=cpu), time[-1])
             + f", {clock.time() - start:.0f} s wall", progress)
         ref = toplevel.rises(time, columns["ref_i"], vdd)
         div = toplevel.rises(time, columns["div"], vdd)
@@ -329,7 +329,7 @@ def main():
         after = os.times()
         cpu = after.children_user - before.children_user + after.children_system - before.children_system
         time, columns, statistics = check(rundir, "run", stop)
-        say(toplevel.statistics_line("run", dict(statistics, cpu=cpu), stop), progress)
+        say(toplevel.statistics_line("run", dict(statistics, cpu=cpu), time[-1]), progress)
         results = figures(time, columns, vdd, progress)
     except RunFailed as error:
         say(f"failed: {error}", progress)

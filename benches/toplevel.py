@@ -39,8 +39,8 @@ ADC_SWITCHES = [line for k in range(4) for line in (
     f"Nadc{k} vsig ph{k} hold{k} vss nmos_lvt l=20n nfin=32",
     f"Csample{k} hold{k} vss {{100f*cap_scale}}")]
 
-# The ring's own block run keeps the ring with every load on its nodes, the bias that feeds its header,
-# the divider and the reference receiver. The filter is replaced by a control source.
+# the ring's own block run keeps every load on the ring's nodes, the header's bias, the divider and the
+# reference receiver, with a control source in place of the filter
 RING_BLOCKS = {"xbias", "xrefbuf", "xring", "xdivider", "xctrlbuf"} | {f"xbuf{k}" for k in range(4)} \
     | {f"xclk{k}" for k in range(4)} | {f"xdutydet{k}" for k in range(4)}
 
@@ -164,8 +164,7 @@ def wrap(command, words, width=8):
     return lines
 
 
-def circuit(title, header, netlist, top, vdd, reference, sources, instance, initial=None, nodeset=None,
-            logic=()):
+def circuit(title, header, netlist, top, vdd, reference, sources, instance, initial=None, logic=()):
     """Every line of a deck up to its analysis: supplies, reference through 50 ohm, ADC loads, the top."""
     lines = [
         f"* {title}",
@@ -193,8 +192,6 @@ def circuit(title, header, netlist, top, vdd, reference, sources, instance, init
     lines += list(instance) + [""]
     if initial:
         lines += wrap(".ic", [f"v({node})={value:.6g}" for node, value in sorted(initial.items())])
-    if nodeset:
-        lines += wrap(".nodeset", [f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())])
     return lines
 
 
@@ -333,21 +330,17 @@ def statistics_line(label, statistics, span):
     return f"{label}: " + ", ".join(parts)
 
 
-def ring_instant(vdd):
-    """A ring state part way through its cycle, to leave the symmetric operating point at once."""
-    return {f"xpll.p{k}": vdd / 2 * (1 - np.cos(np.pi * k / 4)) for k in range(8)}
-
-
 def rises(time, value, vdd, after=-1.0):
     found = edges.crossings(time, value, vdd / 2)
     return found[found > after]
 
 
-# The ring's supply settles through the header's gate for about 10 ns after the operating point, so the
-# first run is long; later runs go on from the snapshot at the end of the one before.
-# Nets that the deck's own sources or logic set are left to the operating point.
+# nets set by the deck's own sources or logic are left to the operating point
 SNAPSHOT_SKIP = ("xpll.vctrl", "xpll.xfilter", "xpll.xctrlbuf.", "xpll.xrefbuf.", "xpll.ref_i") + tuple(
     f"xpll.{net[:-2]}" for net in LOGIC_NETS) + ("xpll.trim_",)
+
+# the header's gate settles for about 10 ns after the ring's own operating point, so the first run is
+# long and later runs go on from the snapshot at the end of the one before
 FIRST_RUN = 14e-9
 FIRST_SETTLE = 11e-9
 NEXT_RUN = 5.5e-9
@@ -365,8 +358,8 @@ class Ring:
         self.workdir, self.header, self.netlist, self.vdd, self.say = workdir, header, netlist, vdd, say
         os.makedirs(workdir, exist_ok=True)
         self.top = ring_block_top(workdir)
-        # The divider has no operating point with its clock buffers at mid supply, where the ring's own
-        # operating point leaves them, so the first run starts without it.
+        # the divider has no operating point with its clock buffers at mid supply, where the ring's own
+        # operating point leaves them, so the first run starts without it
         self.start_top = ring_block_top(workdir, RING_BLOCKS - {"xdivider"}, "ring_start")
         self.cpu = 0.0
         self.count = 0

@@ -279,7 +279,11 @@ def main():
         if time is None:
             raise SystemExit(f"{NAME}: no finished chunk in {workdir}/run")
         say(f"figures to date, {time[-1] * 1e9:.1f} ns of {stop * 1e9:.0f} ns", progress)
-        for key, value in figures(time, columns, vdd, progress).items():
+        try:
+            results = figures(time, columns, vdd, progress)
+        except (ValueError, IndexError) as error:
+            raise SystemExit(f"{NAME}: no figures from {time[-1] * 1e9:.1f} ns of data ({error})")
+        for key, value in results.items():
             print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
         return 0
 
@@ -331,7 +335,7 @@ def main():
         time, columns, statistics = check(rundir, "run", stop)
         say(toplevel.statistics_line("run", dict(statistics, cpu=cpu), time[-1]), progress)
         results = figures(time, columns, vdd, progress)
-    except RunFailed as error:
+    except (RunFailed, ValueError, IndexError) as error:
         say(f"failed: {error}", progress)
         return 1
     for key, value in results.items():

@@ -139,10 +139,7 @@ def settle_deck(context, preset, stop, datafile):
         f"Vrst rst_n 0 PWL(0 {vdd} {RESET_FALL:.3e} 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + EDGE:.3e} {vdd})",
     ]
     lines += [f"V{name} {name} 0 {vdd * value}" for name, value in constants.items()]
-    # pll_ctrl does not use div, so its input is held low. A div event 14 ps ahead of a ref_i event
-    # came just before the stop in hold at tt.
-    logic_inputs = ["vss" if name == "div" else name for name in DIN]
-    lines += ["Xlogic " + " ".join(logic_inputs)] + wrap(DOUT) + ["+ vdd vss pll_logic", ""]
+    lines += ["Xlogic " + " ".join(DIN)] + wrap(DOUT) + ["+ vdd vss pll_logic", ""]
     lines += TOP_INSTANCE
     lines += [
         "",

@@ -1,4 +1,15 @@
 Settling run stopped in hold at tt
 ==================================
 
-The first full settling run at tt (make lock CORNER=tt, preset band 30 at 0.385 V) went through pull-in, lock_ind at 67.0 ns, the handover at 80.6 ns and the lock flag at 208.7 ns, with vctrl between 0.385 and 0.467 V. It then stopped at 380.6 ns with a time step too small ("cause unrecorded", 1414 Newton iterations at the last point), 28 ps after a reference edge of the source, where ref_i crosses mid-supply. In hold, div ran 16 ps ahead of ref_i at that edge and was still closing on it, so the PFD saw its two inputs 16 ps apart. The cause has not been found, so the run gives no figure, and doc/lock_tt.png shows this run up to its stop. A start with div 16 ps ahead of ref_i in acquisition ran 20 ns without a stop.
+The settling run at tt (make lock CORNER=tt, preset band 30 at 0.385 V) stops with a time step too small ("cause unrecorded") while the loop is in hold and still closing a phase error of a few picoseconds. Both stops fell within 60 ps after a reference edge of the source, where ref_i rises into the PFD, the XOR and the logic's clock bridge.
+
+========  ==============================================  ==================  ==============
+Run       Events                                          Stop                CPU
+========  ==============================================  ==================  ==============
+first     lock_ind 67.0 ns, handover 80.6 ns,             380.6 ns, div       1027 s
+          lock flag 208.7 ns                              16 ps ahead of ref
+second    lock_ind high from the start, handover 20.6 ns,  572.7 ns, div       1377 s
+          lock flag 148.7 ns                              7.5 ps ahead of ref
+========  ==============================================  ==================  ==============
+
+The first stop came 14 ps after a div edge that also reached the logic. The second run held the logic's div input low (pll_ctrl does not use it) and stopped anyway, so that change was taken back. The lock indicator had been changed between the two runs, which moved the handover. vctrl stayed between 0.373 and 0.467 V in both runs. At ss_hot the same deck ran its full 1100 ns. The cause has not been found, so the bench fails at tt and prints no figure, and doc/lock_tt.png shows the second run up to its stop.

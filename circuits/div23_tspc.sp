@@ -3,7 +3,7 @@
 .subckt div23_tspc clk mod_in p rst rstb out mod_out vdd vss
 
 * out flop, first stage
-Nxo_rst xo_a rst vdd vdd pmos_lvt l=20n nfin=6 $ four pmos in series pull xo up within a half period at 5.2 ghz ss_hot
+Nxo_rst xo_a rst vdd vdd pmos_lvt l=20n nfin=6 $ four pmos in series pull xo up within a half period at 7 ghz ss_hot
 Nxo_out xo_b out xo_a vdd pmos_lvt l=20n nfin=6 $ same stack
 Nxo_mod xo_c mod_out xo_b vdd pmos_lvt l=20n nfin=6 $ same stack
 Nxo_p xo_c p xo_b vdd pmos_lvt l=20n nfin=6 $ same stack

@@ -16,7 +16,6 @@ from model import edges  # noqa: E402
 
 # The sign-off netlist holds only the listed cells (ring, bank, outbuf), so the bias block is included
 # from the repository.
-NEIGHBOURS = [os.path.join(ROOT, "circuits", "bias.sp")]
 
 # The kit's MOS capacitors (bank, varactors) stop a transient at a larger step.
 TMAX = 2e-12
@@ -260,7 +259,7 @@ class Run:
 
 class Bench:
     def __init__(self, header, netlist, workdir, corner, vdd):
-        for path in [header, netlist] + NEIGHBOURS:
+        for path in [header, netlist]:
             if not os.path.isfile(path):
                 raise BenchError(f"{path} is missing")
         self.header, self.netlist, self.workdir = header, netlist, workdir
@@ -271,9 +270,8 @@ class Bench:
         with open(os.path.join(workdir, ".spiceinit"), "w") as target:
             target.write(init)
         self.cells = {}
-        for path in NEIGHBOURS + [netlist]:
-            with open(path) as handle:
-                self.cells.update(subcircuits(handle.read()))
+        with open(netlist) as handle:
+            self.cells.update(subcircuits(handle.read()))
         if "pring" not in ports(self.cells, "bias"):
             raise BenchError("the bias block has no pring port for the ring header")
         self.low = MARGIN
@@ -303,8 +301,7 @@ class Bench:
     def bias_point(self):
         """Operating point of the bias block alone, to guide the whole deck's operating point."""
         if self.bias_nodes is None:
-            deck = ["* oscillator bench, bias point", f".include {self.header}"]
-            deck += [f".include {path}" for path in NEIGHBOURS]
+            deck = ["* oscillator bench, bias point", f".include {self.header}", f".include {self.netlist}"]
             deck += [f"Vdd vdd 0 {self.vdd:.6g}", "Xbias nbias pbias pring vmid vref_duty vdd 0 bias",
                      ".control", "op", "print all", ".endc", ".end"]
             with open(os.path.join(self.workdir, "bias_point.sp"), "w") as handle:
@@ -330,7 +327,6 @@ class Bench:
 
         lines = [
             f".include {self.header}",
-        ] + [f".include {path}" for path in NEIGHBOURS] + [
             f".include {self.netlist}",
             "",
             f"Vdd vdd 0 {supply(self.vdd)}",

@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-himmel-tick multiplies a 250 MHz reference by N = 14 to 18 and gives four phases 90 degrees apart at 3.5 to 4.5 GHz. The ring is tuned coarsely by a 6-bit band bank and finely by MOS varactors on vctrl. Acquisition uses a three-state PFD and a strong pump, and hold uses an XOR detector and a weak pump, both into one series-RC filter. This page holds the figures of the first transistor cut. Every figure is from the transistor schematic unless it is marked as the behavioural or linear model, and each names the bench and corner that made it. No block is drawn, so no figure comes from extraction.
+himmel-tick multiplies a 250 MHz reference by N = 14 to 18 and gives four phases 90 degrees apart at 3.5 to 4.5 GHz. The ring is tuned coarsely by a 6-bit band bank and finely by MOS varactors on vctrl. Acquisition uses a three-state PFD and a strong pump, and hold uses an XOR detector and a weak pump, both into one series-RC filter. This page holds the figures of the first transistor cut. Every figure is from the transistor schematic unless it is marked as a model, and each names the bench and corner that made it. No block is drawn, so there is no layout, no figure comes from extraction, and no layout fault can be planted.
 
 Ports
 -----
@@ -23,72 +23,111 @@ vdd, vss                            supply     0.7 V +/- 5%
 Blocks
 ------
 
-The FinFET count is what sets the cost of the transistor lock run, because every device is evaluated at every Newton iteration. Counts include the devices inside kit cells.
+The FinFET count sets the cost of every transistor loop deck, because every device is evaluated at every Newton iteration. Counts include the devices inside kit cells.
 
-==========  ======  ======  ==========================================================================
-Block       FinFETs Copies  Function
-==========  ======  ======  ==========================================================================
-bias        6       1       beta multiplier with start-up, vmid and vref_duty dividers
-refbuf      4       1       reference receiver
-pfd         98      1       kit flip-flops with a delayed reset
-xorpd       18      1       XOR detector with complementary outputs
-lockind     12      1       NOR of up and dn, RC average, Schmitt trigger
-cp_strong   40      1       acquisition pump, about 200 uA
-cp_weak     48      1       hold pump, 2.5 uA x (4 + icp)
-filter      4       1       10 kohm, 30 pF, 0.8 pF, precharge switch
-ring        89      1       four pseudo-differential stages, keepers, varactors, eight banks
-outbuf      24      8       phase and divider-clock buffers, 5-bit rising-edge trim
-divider     424     1       TSPC first cell, three static cells, 50% shaping, quarter-period tap
-dutydet     19      4       RC average and StrongARM comparator, idle in the lock run
-ctrlbuf     84      1       kit buffers for the logic's outputs, trim tie cells
-==========  ======  ======  ==========================================================================
+==========  =======  ======  ==========================================================================
+Block       FinFETs  Copies  Function
+==========  =======  ======  ==========================================================================
+bias        21       1       beta multiplier with start-up, own mirror branch for the ring header
+                             (pring), vmid from a follower, vref_duty
+refbuf      4        1       reference receiver
+pfd         67       1       three-state PFD of hand-written static latches, NAND reset with a
+                             long-device delay inverter
+xorpd       18       1       XOR detector with complementary outputs
+lockind     8        1       ratioed average of up and dn into an inverter pair with resistive
+                             feedback
+cp_strong   40       1       acquisition pump, about 200 uA
+cp_weak     48       1       hold pump, 2.5 uA x (4 + icp)
+filter      6        1       10 kohm, 30 pF, 0.8 pF, precharge switches on vctrl and on C1's node
+ring        89       1       four pseudo-differential stages, keepers, varactors, eight banks
+outbuf      24       8       phase and divider-clock buffers, 5-bit rising-edge trim
+divider     211      1       four hand-written TSPC 2/3 cells with range extension, retiming flop and
+                             a four-period delay for div_q
+dutydet     19       4       RC average and StrongARM comparator, idle in the lock runs
+ctrlbuf     84       1       kit buffers for the logic's outputs, trim tie cells
+==========  =======  ======  ==========================================================================
 
-The lock deck holds 1095 FinFETs in the IP and four more in the ADC sampling switches.
+The whole transistor deck holds 864 FinFETs in the IP and four more in the ADC sampling switches.
 
 Block figures
 -------------
 
-==============================================  ==========================  ==========================
-Figure                                          Value                       Bench
-==============================================  ==========================  ==========================
-Bias current per fin, tt / ss_hot / ff_cold     2.53 / 2.71 / 2.58 uA       ``benches/tb_pumps.py``
-Bias settling from a fast supply ramp, tt       89 ns                       ``benches/tb_pumps.py``
-Strong pump up current at 0.2 V / vdd/2 /       200 / 194 / 175 uA          ``benches/tb_pumps.py``
-vdd - 0.2 V, tt
-Strong pump match over the window, worst        0.35% (ss_hot)              ``benches/tb_pumps.py``
-Hold pump Iw at icp = 4, tt / ss_hot / ff_cold  20.15 / 21.30 / 20.54 uA    ``benches/tb_pumps.py``
-Hold pump match over all codes, worst           0.94% (ss_hot)              ``benches/tb_pumps.py``
-Precharge switch on resistance, tt              678 ohm                     ``benches/tb_pumps.py``
-Buffer duty at trim 0 / 16 / 31, 4 GHz, tt      43.50 / 50.01 / 56.20%      ``benches/tb_outbuf.py``
-Buffer trim range at 3.5 GHz, tt                -5.73% / +5.41%             ``benches/tb_outbuf.py``
-Largest trim step at 4.5 GHz, tt                0.481%                      ``benches/tb_outbuf.py``
-Falling-edge move per trim code, 4 GHz, tt      at most 0.003 ps            ``benches/tb_outbuf.py``
-Duty detector decision at 49.5% / 50.5%         0 / 1 at every corner       ``benches/tb_outbuf.py``
-Divider at N = 16, 4 GHz, tt                    ratio 16, duty 50.0%,       ``benches/tb_divider.py``
-                                                div_q 4.024 periods after
-                                                div
-Divider restart, N = 16, tt                     first div edge 9.2 periods  ``benches/tb_divider.py``
-                                                after release
-==============================================  ==========================  ==========================
+Each bench below is a plain deck or a small loop over it, run with ``build/venv/bin/python benches/corner.py DECK CORNER`` or the script named, at the corners given.
+
+================================================  ====================================  ==========================
+Figure                                            Value (tt / ss_hot / ff_cold)         Bench
+================================================  ====================================  ==========================
+Bias start after a 1 ns supply ramp, within 1%    169 / 292 / 97 ns                     ``tb_bias.sp``
+Bias supply current (without the ring header)     82.6 / 87.4 / 84.7 uA                 ``tb_bias.sp``
+Ring header current into 46 ohm, bias driving     13.5 / 10.8 / 17.2 mA                 ``tb_bias.sp``
+Precharge to within 2 mV of vmid, either rail     79 to 90 / 124 to 142 / 49 to 55 ns   ``tb_filter.sp``
+PFD reset pulse at zero offset                    36.4 / 48.8 / 27.0 ps                 ``tb_pfd.sp``
+PFD lock point (div pin offset)                   -2.6 / -3.5 / -1.7 ps                 ``tb_pfd.sp``
+PFD Newton iterations a point                     2.10 / 2.12 / 2.09                    ``tb_pfd.sp``
+Lock indicator asserts below (phase error)        17.5 / 13.7 / 21.3 degrees            ``tb_lockind.py``
+Lock indicator releases above                     36.7 / 37.0 / 36.5 degrees            ``tb_lockind.py``
+Lock indicator, tt, mismatch seed 20261           19.5 and 39.2 degrees                 ``tb_lockind.py``
+Divider ratio at N = 14 to 18                     right at every N and corner           ``tb_div.py``
+Divider delay, ring edge to div, 4 GHz            85.4 / 116.4 / 65.1 ps                ``tb_div.py``
+div_q duty at N = 14 / 16 / 18, tt                42.98 / 50.11 / 55.65%                ``tb_div.py``
+XOR lock point from the PFD's, every N            0.24 to 0.44 / 0.35 to 0.64 /         ``tb_div.py``
+                                                  0.17 to 0.30 degrees
+Divider restart, first div edge after release     N periods within one, every corner    ``tb_div.py``
+Strong pump up current at vdd/2, tt               194 uA                                ``tb_pumps.py``
+Hold pump Iw at icp = 4                           20.15 / 21.30 / 20.54 uA              ``tb_pumps.py``
+Buffer duty at trim 0 / 16 / 31, 4 GHz, tt        43.50 / 50.01 / 56.20%                ``tb_outbuf.py``
+Largest trim step at 4.5 GHz, tt                  0.481%                                ``tb_outbuf.py``
+Falling-edge move per trim code, 4 GHz, tt        at most 0.003 ps                      ``tb_outbuf.py``
+================================================  ====================================  ==========================
+
+The pump and buffer figures were made before the bias block gained its own ring branch and its vmid follower, and have not been run again since. The divider bench runs at 4 GHz and at the highest frequency that the band search visits (5.2 GHz at tt and ss_hot, 4.8 GHz at ff_cold), from ring-like edges through the clock buffers. div_q's duty is (N - 8)/N, because div_q is div delayed by four ring periods and div stays low for eight periods at every N. This centres div_q's high phase half a reference period after div's rising edge, where the XOR locks.
 
 Oscillator
 ----------
 
-The oscillator bench (``benches/osc.py``) measures every band at both ends of the control window with the ring loaded by its eight buffers and the ADC switches. In a clean-clone run of ``.ci/run`` it gave, at ss_hot, a lowest frequency of 2.31 GHz (band 0, vctrl = 0.2 V), a highest of 5.04 GHz (band 63, vctrl = vdd - 0.2 V) and a least adjacent overlap of 63.6%. Band 49 gives 3.977 GHz at vctrl = 0.333 V there, with Kvco = 657 MHz/V and 5.88 mW of ring power. At tt the bench stopped with a time step too small at vctrl in its start from the latched state at band 0, and at ff_cold in its first band sweep, so those corners have no band figure yet.
+The oscillator bench (``signoff sim signoff/pll.toml osc --corner CORNER``) measures every band at both ends of the control window at a fixed 2 ps step, with the ring loaded by its eight buffers, the ADC switches and the divider's clock gates, and the header driven from the bias block's pring. It also starts the ring from the latched state and from a 1 ns supply ramp at bands 0 and 63 with a fixed mismatch draw (seed 1, every FinFET, 20 mV over the square root of the fin count).
+
+========  ==========  ==========  ==========  ==============================================  ========
+Corner    Lowest      Highest     Least       Near 4 GHz at mid control                       CPU
+                                  overlap
+========  ==========  ==========  ==========  ==============================================  ========
+tt        2.848 GHz   6.791 GHz   65.6%       band 31, 4.018 GHz, 544 MHz/V, ring 9.11 mW     1580 s
+ss_hot    2.326 GHz   5.081 GHz   65.4%       band 49, 4.003 GHz, 670 MHz/V, ring 5.95 mW     1596 s
+ff_cold   3.240 GHz   8.568 GHz   63.7%       band 18, 3.982 GHz, 412 MHz/V, ring 13.01 mW    1592 s
+========  ==========  ==========  ==========  ==============================================  ========
+
+Every start reached full swing: from the latched state within 0.36 ns, and after a supply ramp within 27, 43 and 16 ns at tt, ss_hot and ff_cold, the time the bias block takes to turn the header on. The tuning curves are in ``doc/tuning_tt.png``, ``doc/tuning_ss_hot.png`` and ``doc/tuning_ff_cold.png``.
 
 Loop values
 -----------
 
-The loop values are those of the plan's budget: Iw = 20 uA, Is = 200 uA, R = 10 kohm, C1 = 30 pF and C2 = 0.8 pF at N = 16. The linear model (``behavioural/loop_linear.py``) gives the hold loop 3.84 MHz of unity gain with 71.5 degrees of margin, 5.30 MHz of bandwidth and 0.87 dB of peaking at Kvco = 500 MHz/V. The behavioural settling run (``behavioural/settle.py``, tt) asserts lock_ind at 99.8 ns after a 20 degree step, hands over at 104.7 ns and reaches a drift of at most 1 ps over ten reference cycles at 524.7 ns. The page ``doc/loop_values.rst`` gives the full tables.
+The loop values are those of the plan's budget: Iw = 20 uA, Is = 200 uA, R = 10 kohm, C1 = 30 pF and C2 = 0.8 pF at N = 16. The linear model (``behavioural/loop_linear.py``) gives the hold loop 3.84 MHz of unity gain with 71.5 degrees of margin, 5.30 MHz of bandwidth and 0.87 dB of peaking at Kvco = 500 MHz/V. The behavioural settling run (``behavioural/settle.py``, tt, lock indicator of 32 ns, 6% and 12%) asserts lock_ind at 100.6 ns after a 20 degree step, hands over at 104.7 ns and keeps its drift at most 1 ps from 524.7 ns. The page ``doc/loop_values.rst`` gives the full tables.
 
-Lock run
---------
+Lock runs
+---------
 
-The loop bench (``benches/loop.py``) writes the whole transistor deck at N = 16 with the logic in d_cosim, a 250 MHz reference through 50 ohm with 20 ps edges, one ADC sampling switch on each phase, and a 20 degree reference phase step 30 ns into the run. It does not lock yet. The state of the run and its cost are as follows.
+The whole transistor lock run costs hours of CPU a corner, so the loop bench (``benches/loop.py``, the ``loop`` bench of sign-off) uses the two runs that the specification allows in its place, at N = 16. First it sweeps the transistor ring (with bank, varactors, buffers and the bias block) at the corner and picks the band and control voltage for 4.0 GHz. The settling run then replaces the oscillator and dividers by behavioural blocks fitted to those sweeps, which emit only div and div_q, keeps every other block as transistors with the logic in d_cosim clocked from ref_i, and runs from a 20 degree start error through pull-in, lock_ind, the handover and hold, a second 20 degree step in hold at 600 ns, and on to 1100 ns. The ten-cycle run (``benches/cycles.py``) takes the whole transistor deck in hold, presets band, vctrl and C1's node from the ring's own block run, starts the ring from its own snapshot and releases the divider on a reference edge, then applies a 10 degree reference offset in its last cycles.
 
-- A 20 ns slice at tt (``benches/loop.py --stop-ns 20``, with the bias and pump nodes preset and the rest of the deck started from zero) took 4138 time points, 10012 Newton iterations and 162 s of CPU with two other simulations on the machine. That is 8.1 s a nanosecond, so the full 590 ns run would take about 80 CPU minutes a corner, over the plan's budget of 30 minutes a corner. The loop bench's limit is therefore the plan's 30 minutes, and the two runs that the specification allows in place of a longer one are not built yet.
-- In the clean-clone run of ``.ci/run``, the tt run reached the bench's 30-minute limit, the ss_hot run stopped with a time step too small 33 ns in (3 ns after the phase step), and at ff_cold the operating point of the analog core failed.
-- The whole deck has no operating point that ngspice finds, so the bench solves the analog core (bias, pumps, filter, ring and buffers) alone at band 0, presets its 1900 nodes with the wanted band, and starts the deck with uic.
-- With the logic's clock bridged from ref_i, the run stopped with a time step too small at the first reference edge. The logic is now clocked from the reference source ahead of the pin (``doc/failures/loop-bridge-on-ref.rst``).
+Neither run has given a figure in sign-off yet. The results of the runs made by hand are below (schematic, except the settling run's behavioural oscillator and divider).
 
-Power, spur and drift have no transistor figure yet, and the rows that need them are listed in ``signoff/pending``.
+==============================  =====================================  =====================================  ==============
+Figure                          tt                                     ss_hot                                 ff_cold
+==============================  =====================================  =====================================  ==============
+Preset (ring's own sweep)       band 30, 0.385 V (settling run);       band 49, 0.333 V (settling run);       no operating
+                                band 31, 0.313 V (ten cycles)          band 49, 0.328 V (ten cycles)          point at
+                                                                                                              band 32
+Settling run                    stopped in hold, time step too small,  ran 1100 ns, vctrl 0.308 to 0.403 V    not run
+                                at 380.6 and 572.7 ns                  inside its window
+drift_ps, lock_flag             none                                   0.744 ps, 1                            none
+Ten cycles: start phase         -0.61 degrees                          -0.64 degrees                          not run
+count_error                     0.100 periods                          0.007 periods                          not run
+correction_sign                 1 (+8.36 mV for 10 degrees)            1 (+7.82 mV)                           not run
+spur_dbc                        -73.3 dBc                              -63.8 dBc                              not run
+power_mw                        9.79 mW                                6.61 mW                                not run
+CPU, settling run               1027 and 1377 s to the stops           2684 s                                 none
+CPU, ten-cycle run              2373 s                                 1943 s                                 none
+==============================  =====================================  =====================================  ==============
+
+At tt the first settling run asserted lock_ind at 67.0 ns, handed over at 80.6 ns and raised the lock flag at 208.7 ns, with vctrl between 0.385 and 0.467 V, before it stopped (``doc/lock_tt.png``). The cause of the stop in hold has not been found. The ss_hot run was made with the logic of that time, which handed over 20.6 ns into acquisition because lock_ind was high at the operating point; the logic now ignores lock_ind for the first 16 reference cycles. The bench costs more than its 30 CPU minutes a corner: a 100 ns slice of the settling deck at ss_hot took 280 s (20333 time points, 47635 Newton iterations), because its 5 ps maximum step cannot grow (10 ps stops at the first PFD reset), and the ten-cycle run alone takes 32 to 40 minutes.
+
+The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. A 20 ns slice took 612 s of CPU (11000 time points, 43869 Newton iterations), about 26 s a simulated nanosecond against 23 for the deck with the kit flip-flops, because the ring, buffers and divider set the cost. The first whole run at tt was cut at 125.8 ns of its 700 ns, after 2520 CPU s to its last whole chunk at 119.2 ns, when the process that had started it ended. Up to 119.2 ns it released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns and handed over to hold at 99.8 ns, and the lock flag had not risen. Its last ten reference cycles give a drift of 29.7 ps (still settling), a spur of -46.7 dBc and 9.79 mW (``benches/lock_full.py --measure-only``). vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge. The whole transistor lock at tt therefore stays open.

@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the specification alone. Each finding below was worked as a concrete failing case, and the plan was changed before the first circuit was drawn. A second reading of the plan added the cases R1 to R4. The last column names the bench or test of this project that covers each case. A bench that belongs to later work is marked as not yet run.
+The plan was reviewed three times and the first transistor cut once. Each finding was worked as a concrete failing case, and the table below gives its fix and the bench or run of this project that covers it. A bench that has not been run is marked as not run, and a run names its corner. Every figure comes from the transistor schematic unless it is marked as a model, and no block is drawn, so nothing comes from extraction.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -16,74 +19,175 @@ The plan was reviewed before any design work against the specification alone. Ea
      - A band search on free-running divided-clock counts is uncertain by one edge, so short gates end up to 15 bands off and gates long enough for every bit take 4.8 us.
      - blocking
      - The divider is restarted on the reference edge that opens each 16-cycle gate, so one gate resolves 0.45% at N = 14. The same gate serves every bit, and a seventh gate keeps the nearer code.
-     - divider restart latency in ``benches/tb_divider.py`` (run); the band search in the logic bench and ``model.lock_time_us`` (not yet run)
+     - restart latency in the divider bench (``benches/tb_div.py``, run at tt, ss_hot and ff_cold); the band search is not written, so the logic bench and ``model.lock_time_us`` are not run
    * - 2
      - A handover between detectors that lock 90 degrees apart is a phase step that drives vctrl out of its window for up to 1.3 us.
      - serious
-     - The XOR detector compares the reference with div_q, which the divider places N/4 ring periods after div, so both detectors lock at the same phase.
-     - ``loop`` bench at tt, which logs vctrl and the handover (run); the stepping model's handover at ff_cold (not yet run)
+     - The XOR detector compares the reference with div_q, whose high phase the divider centres half a reference period after div's rising edge, so both detectors lock at the same phase.
+     - offset of the XOR's lock point from the PFD's in the divider bench (run at three corners); the handover in the settling run at tt, which logs vctrl (run); the stepping model's handover is not run
    * - 3
      - Hold-mode peaking reaches 4.3 dB at the low-gain end and the bandwidth 16.3 MHz at the high-gain end with C1 = 12 pF.
      - serious
      - C1 = 30 pF, R = 10 kohm, C2 = 0.8 pF, Iw = 20 uA, and the hold pump code follows N.
-     - ``model`` bench over N = 14 to 18 at every corner (not yet run)
+     - ``model`` bench over N = 14 to 18 at every corner (not built, not run); the linear model at tt (``behavioural/loop_linear.py``, run)
    * - 4
      - Mismatch budgets held at 2.3 sigma fail the worst of 80 quadrature spacings about half the time.
      - serious
      - Budgets are held at 3.2 sigma, with more fins on the timing devices of ring and buffers.
-     - ``quad`` bench with 20 seeds at every corner (not yet run)
+     - ``quad`` bench with 20 seeds at every corner (not built, not run)
    * - 5
      - After a loss of lock, an NDIV write, drift past the varactor's reach or a reference outage, the loop can rest at a rail with no flag.
      - serious
      - Every failure path returns to the band search, retries are counted, and STATUS flags the failure after the limit.
-     - logic bench cases (not yet run)
+     - logic bench cases (not built, not run)
    * - 6
      - A tt range of 2.8 to 5.8 GHz misses the band rows at ss_hot and ff_cold.
      - blocking
      - The bank is sized for about 2.5 to 6.6 GHz at tt, and the oscillator bench measures the real corner spread.
-     - ``osc`` bench at tt, ss_hot and ff_cold (run)
+     - ``osc`` bench at tt, ss_hot and ff_cold (run: 2.85 to 6.79, 2.33 to 5.08 and 3.24 to 8.57 GHz)
    * - 7
      - A switched-load duty trim moves the sampling (falling) edge by 3 to 6 ps.
      - serious
      - The trim switches pull-up fingers in the last stage, so only the rising edge moves.
-     - ``benches/tb_outbuf.py`` falling-edge move per code (run); ``quad`` bench trim sweep (not yet run)
+     - ``benches/tb_outbuf.py`` falling-edge move per code (run at tt); ``quad`` bench trim sweep (not built, not run)
    * - 8
      - The transistor lock run through a 90 degree handover spans 1.4 to 1.6 us and takes up to 0.9 hours.
      - blocking
-     - With no handover step the run is about 0.5 us, and its rate is measured on a 20 ns slice before the full run is set.
-     - timed slice and full run of the ``loop`` bench at tt, recorded in the datasheet (run)
+     - With no handover step the run is about 0.5 us. Its cost was later measured at two to five CPU hours a corner, which finding 12 answers.
+     - see finding 12
    * - 9
      - Thirty-one trim steps over plus or minus 6% at 3.5 GHz give 0.5% steps at 4.5 GHz.
      - minor
      - Step at most 0.5% at 4.5 GHz, which the duty budget holds with a 0.25% half step.
-     - ``benches/tb_outbuf.py`` step at 4.5 GHz (run); ``duty`` bench at N = 14 and 18 (not yet run)
+     - ``benches/tb_outbuf.py`` step at 4.5 GHz (run at tt); ``duty`` bench at N = 14 and 18 (not built, not run)
    * - 10
      - The stock flow repairs one library corner only.
      - minor
      - The flow script sets both the slow and the fast corner.
-     - ``flow`` bench (not yet run)
+     - ``flow`` bench (not built, not run)
    * - 11
      - In hold, div's edges fall on the reference edges, so counting div gives false losses of lock.
      - serious
      - Lock and loss-of-lock counts use div_q, a quarter period away from the reference edges.
-     - the first logic's lock flag in the ``loop`` bench (run); 1000 hold windows in the logic bench (not yet run)
-   * - R1
-     - The band is fixed at lock, and the plan leaves about 0.45 band step (0.7%) for later drift. A supply falling from 0.7 V to 0.665 V after lock moves the ring by several percent, so the loop runs out of range and searches again while the ADC clock is in use.
+     - the first logic's lock flag in the settling run at tt (run); 1000 hold windows in the logic bench (not built, not run)
+
+Cases of the second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The band is fixed at lock and the varactor spans about 2.7 band steps. A supply falling from 0.7 to 0.665 V, or temperature moving across its range, moves the ring by more than that, so the loop runs out of range and searches again while the ADC clock is in use.
+     - Not fixed yet. The varactor span, or a supply- and temperature-compensated header, must cover the drift after lock.
+     - ``benches/drift.py`` measures the drift at a fixed band and vctrl (run by hand at tt, not in CI); a run that keeps the code while conditions move is not built
+   * - 2
+     - The last gate of the band search counts whole divided periods, so it cannot pick the nearer of two bands, and the error reaches 1.3 band steps.
+     - Not built yet. A half-step capacitor on every ring node, switched in only during the search.
+     - logic bench with targets 0.1 step either side of code boundaries (not built, not run)
+   * - 3
+     - Model agreement never tests the hold loop, so a factor of 2 in the XOR gain or the weak pump passes the agreement row.
+     - A second reference phase step in hold, and step_error_pct is the largest error of three responses.
+     - the settling run takes a second 20 degree step in hold at 600 ns (built; run to its end only at ss_hot); step_error_pct needs the model, which is not built, so the comparison is not run
+   * - 4
+     - The four-stage ring has a latched state with both nodes of each stage equal, and a preset start hides it.
+     - Keepers at 0.625 of the main inverters. The oscillator bench starts the ring from that state and from a supply ramp at bands 0 and 63 with a fixed mismatch draw, and fails when it does not start.
+     - ``osc`` bench at tt, ss_hot and ff_cold (run: every start reaches full swing, the latched start within 0.36 ns)
+
+Review of the first transistor cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The whole transistor lock run does not fit CI. A 20 ns slice took 466 s of CPU, so the run costs two to five CPU hours a corner.
+     - blocking
+     - Two runs stand in at every corner: the settling run with behavioural oscillator and dividers fitted at that corner, and ten transistor cycles started in lock. The whole transistor run at tt is ``make lock-full``, with ``set xtrtol=7`` and the probes only saved.
+     - the loop bench's two runs (built; by hand the settling run locked at ss_hot and stopped in hold at tt, and the ten cycles passed at tt and ss_hot; in sign-off the bench exceeds its 30-minute limit, so no figure yet); ``make lock-full`` at tt (started, see the datasheet)
+   * - 13
+     - Lock presets came from a table, a band off at ss_hot and ff_cold, and the uic start gave vctrl two values.
+     - blocking
+     - The loop bench takes band and vctrl from its own ring simulation at the corner and fails when the preset is more than a band from 4.0 GHz. The logic drives the one band preset.
+     - the loop bench prints the preset band, vctrl and ring frequency from its own sweep (run: band 30 at 0.385 V at tt, band 49 at 0.333 V at ss_hot; at ff_cold the sweep at band 32 finds no operating point)
+   * - 14
+     - Precharge through a 7.5 kohm divider and the 10 kohm zero resistor takes 1.9 us to settle.
      - serious
-     - Not fixed yet. The varactor span (or a supply- and temperature-compensated header) must cover the drift over the full supply and temperature range after lock, with pump and filter rescaled.
-     - ``benches/drift.py`` measures the drift at a fixed band and vctrl (run by hand, not in CI); a run that keeps the code while conditions move (not yet run)
-   * - R2
-     - The last gate of the band search counts whole divided periods, so it only tells slow from fast and cannot pick the nearer of two bands; the error reaches 1.3 band steps, more than the half span.
+     - Precharge switches on vctrl and on C1's node, and vmid from a follower.
+     - ``benches/tb_filter.sp`` from both rails (run: within 2 mV of vmid in 79 to 90 ns at tt, 124 to 142 ns at ss_hot and 49 to 55 ns at ff_cold)
+   * - 15
+     - The lock indicator asserted below 12.7% pulse fill, so it rose at phase errors up to 37 degrees.
      - serious
-     - Not built yet. A half-step capacitor on every ring node, switched in only during the search, moves the threshold midway between bands.
-     - logic bench around the stepping model (not yet run)
-   * - R3
-     - The model is compared with the transistor loop only on the acquisition step, so a factor of 2 in the XOR gain or the weak pump's current would pass the 20% agreement row while the hold bandwidth and peaking are judged on an unchecked model.
+     - Threshold near 6% with the PFD's real reset pulses, and the same time constant in model and transistors (32 ns).
+     - ``benches/tb_lockind.py`` (run: asserts below 17.5, 13.7 and 21.3 degrees at tt, ss_hot and ff_cold, and below 19.5 degrees at tt with mismatch seed 20261)
+   * - 16
+     - The buffer bench drives 0 to vdd with 20 ps edges, while the ring swings 0 to 0.63 V with 41 ps edges, so the quadrature error is underrated.
      - serious
-     - Not built yet. A second reference phase step is applied in hold, and the larger of the two modes' errors is reported as step_error_pct.
-     - ``loop`` bench with the model's comparison (not yet run)
-   * - R4
-     - The four-stage ring has a static latched state with equal nodes in each stage, which only the keepers break. With keepers too weak the ring never starts, and a bench that starts from an oscillating state does not show it.
+     - Drive buffer benches from the ring, and enlarge the input stage.
+     - not done; the ``quad`` bench is not built
+   * - 17
+     - The divider was tested only at N = 16 from ideal edges at ss_hot and ff_cold, and at N = 15 div_q's duty moved the XOR's lock point 6 degrees.
      - serious
-     - Keepers raised to 0.625 of the main inverters, which leave the latched state within 0.7 ns at every corner.
-     - ``osc`` bench, which starts the ring from the latched state and from a supply ramp at bands 0 and 63 with a fixed mismatch draw, and fails when it does not start (run; at tt the start from the latched state stops with a time step too small, so the case is still open there)
+     - Divider bench at N = 14 to 18 at every corner, at 4 GHz and at the highest frequency the search visits, from ring-like edges.
+     - ``benches/tb_div.py`` (run at tt, ss_hot and ff_cold, N = 14 to 18, at 4 GHz and at 5.2, 5.2 and 4.8 GHz: every ratio right, div_q duty 43.0 to 55.7%, lock points 0.17 to 0.65 degrees apart)
+   * - 18
+     - The oscillator bench stopped numerically at its 5 to 6.7 ps step, and solver fallbacks hid it.
+     - blocking
+     - A fixed 2 ps maximum step and no fallbacks.
+     - ``osc`` bench at tt, ss_hot and ff_cold (run, about 26.5 CPU minutes a corner)
+   * - 19
+     - Figures were claimed without their runs.
+     - serious
+     - Each figure names its run and corner, or is marked as not run.
+     - this page, the datasheet and the README
+   * - 20
+     - The ring header and the hold pump's mirror shared one pbias node, and the oscillator bench held pbias with an ideal source.
+     - serious
+     - The bias block has its own mirror branch for the ring header (pring), and the oscillator bench takes pring from the bias block.
+     - ``osc`` bench (run at three corners); a pump bench with the ring running on the same bias is not run
+   * - 21
+     - The logic was clocked from the reference source ahead of the pin, because a bridge on ref_i stopped the run.
+     - minor
+     - The logic is clocked from ref_i.
+     - the settling run and the whole transistor run clock the logic from ref_i (run at tt and ss_hot; the stop in hold at tt came 14 to 60 ps after a reference edge, and its cause is not found)
+   * - 22
+     - The ten transistor cycles could not fail on count, and with a free divider state the correction's sign was a coin toss.
+     - blocking
+     - Ring periods in ten reference periods from interpolated edges, the ring started from its own snapshot, the divider released on a reference edge, the start phase error printed and limited to 10 degrees, and the sign from the step of cycle-averaged vctrl.
+     - ``benches/cycles.py`` (run at tt and ss_hot: start phase -0.61 and -0.64 degrees, count error 0.100 and 0.007 periods, correction sign 1 at both; not run at ff_cold)
+   * - 23
+     - Agreement judged against a fit of itself, and the whole transistor loop no longer had to lock.
+     - serious
+     - The model is also compared with the ten transistor cycles' response, and the whole transistor run at tt stays open until a recorded ``make lock-full`` locks.
+     - the model is not built, so neither comparison is run; ``make lock-full`` at tt has not yet reached its end (see the datasheet), so the whole transistor lock stays open
+   * - 24
+     - At odd N the lock indicator could drop in hold, because div_q put the XOR's lock point 6 degrees from the PFD's.
+     - serious
+     - The indicator releases only above about 12%, and the divider keeps the two lock points within 2 degrees at every N.
+     - ``benches/tb_lockind.py`` (run: releases above 36.7, 37.0 and 36.5 degrees at tt, ss_hot and ff_cold); ``benches/tb_div.py`` lock point offsets of 0.17 to 0.65 degrees at every N and corner (run)
+   * - 25
+     - The benches' CPU would take CI past 120 minutes.
+     - serious
+     - The behavioural oscillator emits only the divided clocks, and each bench's budget is set from a timed run.
+     - timed slices (run: settling deck 280 s for 100 ns at ss_hot, whole deck 612 s for 20 ns at tt, oscillator bench about 26.5 CPU minutes a corner); the loop bench still exceeds its 30 minutes a corner
+   * - 26
+     - A layout fault was listed although no block is drawn.
+     - serious
+     - The datasheet says that there is no layout, and the item leaves the open list.
+     - the datasheet
+   * - 27
+     - The kit-cell PFD made the loop decks stiff, with no operating point.
+     - blocking
+     - A three-state PFD of hand-written latches with a delayed reset, and a divider of hand-written cells, and decks that start from a solved operating point.
+     - ``benches/tb_pfd.sp`` from an operating point (run at tt, ss_hot and ff_cold: 2.1 Newton iterations a point, no dead zone, reset pulse 36.4, 48.8 and 27.0 ps); the divider bench; the settling slice at ss_hot (run, 2.3 Newton iterations a point against 25 to 45 with the kit flip-flops)

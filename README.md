@@ -7,7 +7,7 @@ himmel-tick is a dual-mode integer-N ring PLL on the ASAP7 FinFET models. It mul
                                     |                                 +--> filter --vctrl--> ring + bank --p0..p7--> outbuf x8 --> ph0..ph3 (ADC switches)
                                     +--> xorpd --x/xb---> cp_weak ----+      ^ vmid                |                         |
                                     |      ^                                 bias                   |                    c0..c3
-                                    |      div_q <----------------------- divider (4 x 2/3, 50% shaper, quarter tap) <-----+
+                                    |      div_q <----------------------- divider (4 x 2/3 TSPC, div_q tap)   <-----+
                                     |    pfd up/dn --> lockind --lock_ind--+
                                     +------------------------------------> pll_ctrl (SystemVerilog, d_cosim) --> band, n, restart,
                                                                                                                  pre, pump enables, lock
@@ -15,48 +15,46 @@ himmel-tick is a dual-mode integer-N ring PLL on the ASAP7 FinFET models. It mul
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn, so nothing is extracted) or from the behavioural model, as marked, and names the run that made it. The specification's rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+Every figure below comes from the transistor schematic (no block is drawn, so nothing is extracted) or from a behavioural or linear model, as marked, and names the run that made it. The specification's rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints. `doc/datasheet.rst` holds the block figures.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
+| Oscillator range, tt / ss_hot / ff_cold | 2.85 to 6.79 / 2.33 to 5.08 / 3.24 to 8.57 GHz, least overlap 63.7% | schematic | `osc` bench at each corner |
+| Band nearest 4 GHz at mid control, tt / ss_hot / ff_cold | 31 / 49 / 18, Kvco 544 / 670 / 412 MHz/V | schematic | `osc` bench at each corner |
+| PFD reset pulse, tt / ss_hot / ff_cold | 36.4 / 48.8 / 27.0 ps, no dead zone | schematic | `benches/tb_pfd.sp` |
+| Lock indicator asserts / releases, tt | below 17.5 / above 36.7 degrees (5.8% / 11.2% pulse fill) | schematic | `benches/tb_lockind.py` |
+| Divider, N = 14 to 18, every corner | every ratio right, XOR lock point within 0.65 degrees of the PFD's | schematic | `benches/tb_div.py` |
+| Precharge within 2 mV of vmid, from either rail | 49 to 142 ns over the three corners | schematic | `benches/tb_filter.sp` |
 | Hold loop unity gain, margin, bandwidth, peaking (Kvco 500 MHz/V) | 3.84 MHz, 71.5 deg, 5.30 MHz, 0.87 dB | linear model | `behavioural/loop_linear.py` |
-| Behavioural settling, 20 degree step at tt | lock_ind at 99.8 ns, handover at 104.7 ns, drift at most 1 ps from 524.7 ns | behavioural model | `behavioural/settle.py` |
-| Strong pump Is, match over the window (tt / ss_hot / ff_cold) | 194 uA at vdd/2, 0.17% / 0.35% / 0.10% | schematic | `benches/tb_pumps.py` |
-| Hold pump Iw at icp = 4, worst match over all codes (tt) | 20.15 uA, 0.22% | schematic | `benches/tb_pumps.py` |
-| Output buffer duty at trim 0 / 16 / 31, 4 GHz, tt | 43.50 / 50.01 / 56.20% | schematic | `benches/tb_outbuf.py` |
-| Falling-edge move per trim code, 4 GHz, tt | at most 0.003 ps | schematic | `benches/tb_outbuf.py` |
-| Divider at N = 16, 4 GHz, tt: ratio, duty, div_q delay | 16, 50.0%, 4.024 ring periods | schematic | `benches/tb_divider.py tt 16 4.0` |
-| Oscillator bands at ss_hot: lowest, highest, least overlap | 2.31 GHz, 5.04 GHz, 63.6% | schematic | `osc` bench at ss_hot, in a clean-clone run of `.ci/run` |
-| Band nearest 4 GHz at ss_hot, Kvco there, ring power | band 49 (3.977 GHz at 0.333 V), 657 MHz/V, 5.88 mW | schematic | same run |
-| Lock run, 20 ns slice at tt | 4138 time points, 10012 Newton iterations, 162 s CPU | schematic | `benches/loop.py --stop-ns 20` |
+| Ten transistor cycles started in lock, tt / ss_hot | count error 0.100 / 0.007 periods, correction sign 1 / 1, spur -73.3 / -63.8 dBc, power 9.79 / 6.61 mW | schematic | `benches/cycles.py` by hand |
+| Settling run, ss_hot | drift 0.744 ps, lock flag 1 | schematic with behavioural oscillator and divider | loop bench by hand |
+| Settling run, tt | lock_ind 67.0 ns, handover 80.6 ns, lock flag 208.7 ns, then a stop in hold at 380.6 ns | schematic with behavioural oscillator and divider | `make lock` |
 
-The oscillator bench stops numerically at tt and ff_cold, and the lock run gives no figure at any corner yet; `doc/datasheet.rst` and `signoff/pending` say where each stops.
+The loop bench has not given a figure in sign-off: at tt its settling run stops in hold, at ff_cold its ring sweep finds no operating point, and at every corner it needs more than its 30 CPU minutes. `doc/datasheet.rst` gives the whole transistor run's state.
 
 ## Set-up and use
 
-The project needs ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, Python 3.11, the ASAP7 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run signoff/pll.toml` whose last line reads `SIGNOFF PASS` is signed off. The Python packages (numpy, scipy, control, matplotlib, pytest, cocotb) are installed from PyPI into `build/venv` by the Makefile.
+The project needs ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, Python 3.11, the ASAP7 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run signoff/pll.toml` gives the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` that something failed outside it. The Python packages (numpy, scipy, control, matplotlib, pytest, cocotb) are installed from PyPI into `build/venv` by the Makefile.
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the lock run at tt, and plots its transient into `doc/lock_tt.png`:
+Two commands do all the set-up on a fresh machine. The first runs the main job, the loop bench at tt (block simulations, the settling run and the ten transistor cycles started in lock), and plots the settling run's lock transient into `doc/lock_tt.png`:
 
     make lock
-
-The lock run does not lock yet. It stops early with a time step too small, and `doc/datasheet.rst` says what is known of the cause.
 
 The second builds everything from source and passes the tests. It is the command that `.ci/run` calls, and it runs the unit tests, the Icarus test of the logic and the whole sign-off:
 
     make test
 
-`make osc CORNER=ss_hot` runs the oscillator bench at one corner. The block benches run on their own, one at a time (for example `build/venv/bin/python benches/tb_pumps.py`).
+`make lock-full` runs the whole transistor lock run at tt, outside CI (hours of CPU), and writes its progress to `build/lock_full/tt/progress.log`. `make osc CORNER=ss_hot` runs the oscillator bench at one corner. A block bench runs at one corner with `build/venv/bin/python benches/corner.py benches/tb_pfd.sp tt`.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, and `pll_top.sp`, which instantiates them |
-| `benches/` | the command benches (`osc.py`, `loop.py`), the block benches, the cosimulation include |
+| `benches/` | the command benches (`osc.py`, and `loop.py` with `blocksim.py`, `cycles.py` and `toplevel.py`), the whole transistor run (`lock_full.py`), the block benches, the cosimulation include |
 | `rtl/` | `pll_ctrl.sv`, its d_cosim wrapper and the make rules that build it |
 | `model/` | the Python package; for now the edge measurements |
-| `behavioural/` | behavioural blocks and the settling run, for debugging only |
+| `behavioural/` | behavioural blocks, the all-behavioural settling run, and the oscillator and divider that the loop bench's settling run fits at each corner; never in a transistor deck |
 | `tests/` | unit tests of the measurement code and the Icarus test of the logic |
 | `signoff/` | `pll.toml`, the copied limits and `pending` |
 | `doc/` | datasheet, design review, loop values and the design failure notes |

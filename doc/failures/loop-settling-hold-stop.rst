@@ -13,3 +13,33 @@ second  lock_ind high from the start, handover      572.7 ns, div 7.5 ps  1377 s
 ======  ==========================================  ====================  ======
 
 The first stop came 14 ps after a div edge that also reached the logic. The second run held the logic's div input low (pll_ctrl does not use it) and stopped anyway, so that change was taken back. The lock indicator had been changed between the two runs, which moved the handover. vctrl stayed between 0.373 and 0.467 V in both runs. At ss_hot the same deck ran its full 1100 ns. The cause has not been found, so the bench fails at tt and prints no figure, and doc/lock_tt.png shows the second run up to its stop.
+
+Reproduction in a detector deck
+-------------------------------
+
+The stop was reproduced without the loop, in copies of tb_pfd at tt with the strong pump disabled (en low, as in hold), the lock indicator and the bias block in place, and a 5 ps maximum step. The div edge led ref_i by a different amount in each cycle, from 0 to 16 ps. Deck A kept the rounded sources of tb_pfd. Deck B took the sources of the settling run, with ref through 50 ohm and the 100 fF pad into the receiver and div from the tanh edge of the behavioural divider.
+
+============================================  ==========  ===================
+Deck                                          Stop        div ahead of ref_i
+============================================  ==========  ===================
+A                                             65.08 ns    1.9 ps
+B                                             20.67 ns    5.8 ps
+B, bias block replaced by ideal sources       40.66 ns    0.9 ps
+B, without the pump                           44.67 ns    2.8 ps
+B, lock indicator replaced by a resistor      48.66 ns    6.8 ps
+B, without the pump and the lock indicator    none        
+B, 3 ps maximum step                          none        
+A, 2 ps maximum step                          none        
+B at ss_hot                                   none        
+============================================  ==========  ===================
+
+A run without a stop covers the whole 121 ns and every offset of its deck. Every stop came 30 to 42 ps after ref_i crossed mid-supply, while both state latches had just been set and the reset was starting, so most of the PFD switches inside one 5 ps step.
+
+Cause
+-----
+
+The stop is numerical. With ngspice's debug output the Newton solution at the failed point is NaN at every node, so the trouble node ngspice names (pbias, or ref_in once the bias block was ideal) is only the first node it checks, which fits the settling run's stop with KLU and no cause recorded. No node was far outside the rails at the last good point. The highest node of the run was the lock indicator's series node between its two pmos devices, kicked to 0.84 V while up and dn were both high. The stop moved with changes that cannot matter to the circuit. A 1 Tohm shunt on every node, or only on the four stack nodes of the pump's switch drivers, let deck B run through, and these are far below any leakage at tt.
+
+The float of those four stack nodes while en is low was the one circuit suspect, because it exists only in hold. A tie device on each of them (as the PFD has on its own stack nodes) did not help, and deck B still stopped at 20.66 ns, so the pump was left as it was.
+
+This has the signs of the stall of the BSIM-CMG model that Toolchain notes, section Found in the first transistor cut, records for the kit's MOS capacitors. Every FinFET of the model has internal drain and source nodes tied to its terminals through about 0.5 mohm (6 nV at 12 uA in an inverter at tt), and those runs stop at a 5 ps maximum step and run through at 2 ps. No change to the PFD was found that removes the stop, so the circuits are unchanged. Deck B runs through at a 3 ps maximum step, and the settling run at tt would need a smaller maximum step than its present 5 ps, at a cost in CPU that the loop bench's budget does not cover (see Loop bench over its CPU budget).

@@ -17,7 +17,7 @@ The first stop came 14 ps after a div edge that also reached the logic. The seco
 Reproduction in a detector deck
 -------------------------------
 
-The stop was reproduced without the loop, in copies of tb_pfd at tt with the strong pump disabled (en low, as in hold), the lock indicator and the bias block in place, and a 5 ps maximum step. The div edge led ref_i by a different amount in each cycle, from 0 to 16 ps. Deck A kept the rounded sources of tb_pfd. Deck B took the sources of the settling run, with ref through 50 ohm and the 100 fF pad into the receiver and div from the tanh edge of the behavioural divider.
+The stop was reproduced without the loop, in copies of tb_pfd at tt with the strong pump disabled (en low, as in hold), the lock indicator and the bias block in place, and a 5 ps maximum step. The div edge led ref_i by a different amount in each cycle, up to 17 ps. Deck A kept the rounded sources of tb_pfd. Deck B took the sources of the settling run, with ref through 50 ohm and the 100 fF pad into the receiver and div from the tanh edge of the behavioural divider.
 
 ============================================  ==========  ===================
 Deck                                          Stop        div ahead of ref_i
@@ -28,7 +28,11 @@ B, bias block replaced by ideal sources       40.66 ns    0.9 ps
 B, without the pump                           44.67 ns    2.8 ps
 B, lock indicator replaced by a resistor      48.66 ns    6.8 ps
 B, without the pump and the lock indicator    none        
+B, gear integration                           20.66 ns    5.8 ps
+B, source and drain resistance at 0.5 ohm     40.66 ns    0.9 ps
+B, 4 ps maximum step                          none        
 B, 3 ps maximum step                          none        
+A, 4 ps maximum step                          36.98 ns    17 ps
 A, 2 ps maximum step                          none        
 B at ss_hot                                   none        
 ============================================  ==========  ===================
@@ -42,4 +46,6 @@ The stop is numerical. With ngspice's debug output the Newton solution at the fa
 
 The float of those four stack nodes while en is low was the one circuit suspect, because it exists only in hold. A tie device on each of them (as the PFD has on its own stack nodes) did not help, and deck B still stopped at 20.66 ns, so the pump was left as it was.
 
-This has the signs of the stall of the BSIM-CMG model that Toolchain notes, section Found in the first transistor cut, records for the kit's MOS capacitors. Every FinFET of the model has internal drain and source nodes tied to its terminals through about 0.5 mohm (6 nV at 12 uA in an inverter at tt), and those runs stop at a 5 ps maximum step and run through at 2 ps. No change to the PFD was found that removes the stop, so the circuits are unchanged. Deck B runs through at a 3 ps maximum step, and the settling run at tt would need a smaller maximum step than its present 5 ps, at a cost in CPU that the loop bench's budget does not cover (see Loop bench over its CPU budget).
+Two numerical suspects were ruled out. Gear integration stopped at the same reset, and so did a copy of the model card whose source and drain resistance was raised from the model's 1 mohm floor to 0.5 ohm (the kit sets no sheet resistance, so every FinFET has internal drain and source nodes tied to its terminals through that floor). Deck A at a 4 ps step stopped at the start of a div source ramp rather than in a reset, which is the stall described in PFD testbench stopping near source edges.
+
+No change to the PFD was found that removes the stop, so the circuits are unchanged. Deck B runs through at a 4 ps maximum step and deck A at 2 ps, so the settling run at tt would need a smaller maximum step than its present 5 ps, at a cost in CPU that the loop bench's budget does not cover (see Loop bench over its CPU budget).

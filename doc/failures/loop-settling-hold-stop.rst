@@ -44,7 +44,7 @@ Cause
 
 The stop is numerical. With ngspice's debug output the Newton solution at the failed point is NaN at every node, so the trouble node ngspice names (pbias, or ref_in once the bias block was ideal) is only the first node it checks, which fits the settling run's stop with KLU and no cause recorded. No node was far outside the rails at the last good point. The highest node of the run was the lock indicator's series node between its two pmos devices, kicked to 0.84 V while up and dn were both high. The stop moved with changes that cannot matter to the circuit. A 1 Tohm shunt on every node, or only on the four stack nodes of the pump's switch drivers, let deck B run through, and these are far below any leakage at tt.
 
-The float of those four stack nodes while en is low was the one circuit suspect, because it exists only in hold. A tie device on each of them (as the PFD has on its own stack nodes) did not help, and deck B still stopped at 20.66 ns, so the pump was left as it was.
+The float of those four stack nodes while en is low was the one circuit suspect, because it exists only in hold. A tie device on each of them (as the PFD has on its own stack nodes) did not help. Deck A still stopped at 65.08 ns and deck B at 20.66 ns, so the pump was left as it was.
 
 Two numerical suspects were ruled out. Gear integration stopped at the same reset, and so did a copy of the model card whose source and drain resistance was raised from the model's 1 mohm floor to 0.5 ohm (the kit sets no sheet resistance, so every FinFET has internal drain and source nodes tied to its terminals through that floor). Deck A at a 4 ps step stopped at the start of a div source ramp rather than in a reset, which is the stall described in PFD testbench stopping near source edges.
 

@@ -128,6 +128,6 @@ CPU, settling run               1027 and 1377 s to the stops           2684 s   
 CPU, ten-cycle run              2373 s                                 1943 s                                 none
 ==============================  =====================================  =====================================  ==============
 
-At tt the first settling run asserted lock_ind at 67.0 ns, handed over at 80.6 ns and raised the lock flag at 208.7 ns, with vctrl between 0.385 and 0.467 V, before it stopped (``doc/lock_tt.png``). The cause of the stop in hold has not been found. The ss_hot run was made with the logic of that time, which handed over 20.6 ns into acquisition because lock_ind was high at the operating point; the logic now ignores lock_ind for the first 16 reference cycles. The bench costs more than its 30 CPU minutes a corner: a 100 ns slice of the settling deck at ss_hot took 280 s (20333 time points, 47635 Newton iterations), because its 5 ps maximum step cannot grow (10 ps stops at the first PFD reset), and the ten-cycle run alone takes 32 to 40 minutes.
+At tt the first settling run asserted lock_ind at 67.0 ns, handed over at 80.6 ns and raised the lock flag at 208.7 ns, with vctrl between 0.385 and 0.467 V, before it stopped (``doc/lock_tt.png``). The cause of the stop in hold has not been found. The PFD alone stops the same way at a 5 ps step and runs through at 4 ps, and the tt settling deck at a 4 ps step (by hand, 3494 CPU s) ran through to 1100 ns with the lock flag high from 200.7 ns but a drift of 2.02 ps over its last ten cycles, 500 ns after the hold step. The ss_hot run was made with the logic of that time, which handed over 20.6 ns into acquisition because lock_ind was high at the operating point; the logic now ignores lock_ind for the first 16 reference cycles. The bench costs more than its 30 CPU minutes a corner: a 100 ns slice of the settling deck at ss_hot took 280 s (20333 time points, 47635 Newton iterations), because its 5 ps maximum step cannot grow (10 ps stops at the first PFD reset), and the ten-cycle run alone takes 32 to 40 minutes.
 
 The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. A 20 ns slice took 612 s of CPU (11000 time points, 43869 Newton iterations), about 26 s a simulated nanosecond against 23 for the deck with the kit flip-flops, because the ring, buffers and divider set the cost. The first whole run at tt was cut at 125.8 ns of its 700 ns, after 2520 CPU s to its last whole chunk at 119.2 ns, when the process that had started it ended. Up to 119.2 ns it released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns and handed over to hold at 99.8 ns, and the lock flag had not risen. Its last ten reference cycles give a drift of 29.7 ps (still settling), a spur of -46.7 dBc and 9.79 mW (``benches/lock_full.py --measure-only``). vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge. The whole transistor lock at tt therefore stays open.

@@ -49,3 +49,5 @@ The float of those four stack nodes while en is low was the one circuit suspect,
 Two numerical suspects were ruled out. Gear integration stopped at the same reset, and so did a copy of the model card whose source and drain resistance was raised from the model's 1 mohm floor to 0.5 ohm (the kit sets no sheet resistance, so every FinFET has internal drain and source nodes tied to its terminals through that floor). Deck A at a 4 ps step stopped at the start of a div source ramp rather than in a reset, which is the stall described in PFD testbench stopping near source edges.
 
 No change to the PFD was found that removes the stop, so the circuits are unchanged. Deck B runs through at a 4 ps maximum step and deck A at 2 ps, so the settling run at tt would need a smaller maximum step than its present 5 ps, at a cost in CPU that the loop bench's budget does not cover (see Loop bench over its CPU budget).
+
+A third tt run, of the settling deck written by the clean-clone run of .ci/run with only its maximum step cut from 5 to 4 ps (run by hand, 3494 CPU s), ran through hold to the stop time. It handed over at 72.6 ns, raised the lock flag at 200.7 ns, took the 19.5 degree step in hold at 600 ns and kept vctrl between 0.374 and 0.466 V. Over its last ten reference cycles the drift was 2.02 ps with the lock flag high, so 500 ns after the hold step the loop had not settled within 1 ps. ngspice then reported a time step too small at exactly the stop time, the same stop at a breakpoint that the whole transistor run showed. The bench still uses 5 ps.

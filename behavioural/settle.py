@@ -16,6 +16,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import corner  # noqa: E402
+import spicerun  # noqa: E402
 from model import edges  # noqa: E402
 
 RUNS = os.path.join(ROOT, "build", "runs", "model")
@@ -94,26 +95,6 @@ write {name}.raw v(ref) v(div) v(p0) v(vctrl) v(lock_ind) v(en_weak)
 """
 
 
-def read_raw(path):
-    """Vectors of an ngspice binary raw file of real data, keyed by name without v()."""
-    with open(path, "rb") as handle:
-        content = handle.read()
-    marker = content.index(b"Binary:\n")
-    header = content[:marker].decode().splitlines()
-    count = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
-    start = header.index("Variables:") + 1
-    names = []
-    for line in header[start:]:
-        fields = line.split()
-        if len(fields) < 3 or not fields[0].isdigit():
-            break
-        names.append(fields[1].lower().removeprefix("v(").removesuffix(")"))
-    data = np.frombuffer(content, dtype="<f8", offset=marker + len("Binary:\n"))
-    if data.size != count * len(names):
-        raise ValueError(f"{path}: {data.size} values for {count} points of {len(names)} vectors")
-    return dict(zip(names, data.reshape(count, len(names)).T))
-
-
 def simulate(case, name):
     os.makedirs(RUNS, exist_ok=True)
     with open(os.path.join(ROOT, "benches", "spiceinit")) as source, \
@@ -131,7 +112,7 @@ def simulate(case, name):
     if result.returncode != 0 or not os.path.exists(raw):
         raise RuntimeError(f"{name}: ngspice exited with {result.returncode} and no waveforms")
 
-    wave = read_raw(raw)
+    wave = spicerun.read_raw(raw)
     if wave["time"][-1] < case.stop * 1e-9 * (1 - 1e-6):
         raise RuntimeError(f"{name}: run stopped at {wave['time'][-1] * 1e9:.3f} ns of {case.stop} ns")
     return wave

@@ -1,13 +1,13 @@
 """Transistor block simulations at one corner, which fit the settling run's behavioural oscillator and divider."""
 import os
-import resource
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402
 from model import edges  # noqa: E402
 
 TARGET = 4.0e9
@@ -40,12 +40,8 @@ def say(text):
     print(f"blocks: {text}", flush=True)
 
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def run(workdir, name, text, probes, stop):
-    """Run one deck and return its time axis and the probes' columns; a run short of stop fails."""
+    """Run one deck; returns its time axis, the probes' columns and its CPU seconds. A run short of stop fails."""
     deck = os.path.join(workdir, f"{name}.sp")
     datafile = os.path.join(workdir, f"{name}.dat")
     with open(deck, "w") as handle:
@@ -53,19 +49,16 @@ def run(workdir, name, text, probes, stop):
     if os.path.exists(datafile):
         os.remove(datafile)
     log = os.path.join(workdir, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
+    returncode, cpu = spicerun.ngspice(deck, workdir, log)
     with open(log) as handle:
         output = handle.read()
-    if result.returncode != 0 or "imestep too small" in output or not os.path.exists(datafile):
-        raise BlockError(f"{name}: ngspice failed (exit {result.returncode}), see {log}")
-    data = np.loadtxt(datafile)
-    if data.ndim != 2 or data.shape[1] != 2 * len(probes):
-        raise BlockError(f"{name}: {datafile} does not hold the {len(probes)} probes")
-    time = data[:, 0]
-    if time[-1] < stop * (1 - 1e-6):
-        raise BlockError(f"{name}: the run stopped at {time[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
-    return time, {probe: data[:, 2 * k + 1] for k, probe in enumerate(probes)}
+    if returncode != 0 or "imestep too small" in output or not os.path.exists(datafile):
+        raise BlockError(f"{name}: ngspice failed (exit {returncode}), see {log}")
+    try:
+        time, columns = spicerun.read_columns(datafile, probes, stop)
+    except ValueError as error:
+        raise BlockError(f"{name}: {error}")
+    return time, columns, cpu
 
 
 def ring_instant(vdd):
@@ -143,9 +136,8 @@ def sweep_ring(context, band):
     name = f"ring_band{band}"
     datafile = os.path.join(context["workdir"], f"{name}.dat")
     text = ring_deck(context["header"], context["netlist"], vdd, band, control, stop, datafile)
-    start = cpu_seconds()
-    time, columns = run(context["workdir"], name, text, ["p0", "p4", "i(vctrl)", "i(vdd)"], stop)
-    context["cpu"] += cpu_seconds() - start
+    time, columns, cpu = run(context["workdir"], name, text, ["p0", "p4", "i(vctrl)", "i(vdd)"], stop)
+    context["cpu"] += cpu
 
     middle, length, starts, ends = period_table(time, columns["p0"] - columns["p4"])
     slope = (high - SWEEP_LOW) / SWEEP_RAMP

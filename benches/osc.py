@@ -12,6 +12,8 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402
 from model import edges  # noqa: E402
 
 # The sign-off netlist holds only the listed cells (ring, bank, outbuf), so the bias block is included
@@ -104,14 +106,7 @@ def worst_overlap(f_low, f_high):
 
 # netlist text
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+logical_lines = spicerun.logical_lines
 
 
 def subcircuits(text):

@@ -1,8 +1,6 @@
 """Decks of the whole transistor PLL (circuits/pll_top.sp) and of the ring's own block run."""
 import os
 import re
-import resource
-import subprocess
 import sys
 import tomllib
 
@@ -13,6 +11,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, ROOT)
 sys.path.insert(0, HERE)
 import corner  # noqa: E402
+import spicerun  # noqa: E402
 from model import edges  # noqa: E402
 
 TOP = os.path.join(ROOT, "circuits", "pll_top.sp")
@@ -65,14 +64,7 @@ def corner_vdd(corner_name):
     return float(corner.corners()[corner_name]["vdd"])
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+logical_lines = spicerun.logical_lines
 
 
 def ring_block_top(workdir, blocks=None, cell="ring_block"):
@@ -242,15 +234,10 @@ def run_deck(workdir, name, lines, environment=None):
         target.write(source.read())
     with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(workdir, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    returncode, cpu = spicerun.ngspice(f"{name}.sp", workdir, os.path.join(workdir, f"{name}.log"), environment)
     with open(os.path.join(workdir, f"{name}.log")) as log:
         text = log.read()
-    statistics = {"cpu": after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime,
-                  "returncode": result.returncode}
+    statistics = {"cpu": cpu, "returncode": returncode}
     for key, pattern in STATISTICS.items():
         found = pattern.findall(text)
         statistics[key] = int(found[-1]) if found else None
@@ -300,23 +287,10 @@ def load(path):
 
 
 def read_raw(path):
-    """Vectors of an ngspice binary raw file of real data, keyed by lower-case name without v()."""
-    with open(path, "rb") as handle:
-        content = handle.read()
-    marker = content.index(b"Binary:\n")
-    header = content[:marker].decode().splitlines()
-    count = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
-    start = header.index("Variables:") + 1
-    names = []
-    for line in header[start:]:
-        fields = line.split()
-        if len(fields) < 3 or not fields[0].isdigit():
-            break
-        names.append(fields[1].lower().removeprefix("v(").removesuffix(")"))
-    data = np.frombuffer(content, dtype="<f8", offset=marker + len("Binary:\n"))
-    if data.size != count * len(names):
-        raise RunFailed(f"{path}: {data.size} values for {count} points of {len(names)} vectors")
-    return dict(zip(names, data.reshape(count, len(names)).T))
+    try:
+        return spicerun.read_raw(path)
+    except ValueError as error:
+        raise RunFailed(str(error))
 
 
 def statistics_line(label, statistics, span):

@@ -51,3 +51,33 @@ Two numerical suspects were ruled out. Gear integration stopped at the same rese
 No change to the PFD was found that removes the stop, so the circuits are unchanged. Deck B runs through at a 4 ps maximum step and deck A at 2 ps, so the settling run at tt would need a smaller maximum step than its present 5 ps, at a cost in CPU that the loop bench's budget does not cover (see Loop bench over its CPU budget).
 
 A third tt run, of the settling deck written by the clean-clone run of .ci/run with only its maximum step cut from 5 to 4 ps (run by hand, 3494 CPU s), ran through hold to the stop time. It handed over at 72.6 ns, raised the lock flag at 200.7 ns, took the 19.5 degree step in hold at 600 ns and kept vctrl between 0.374 and 0.466 V. Over its last ten reference cycles the drift was 2.02 ps with the lock flag high, so 500 ns after the hold step the loop had not settled within 1 ps. ngspice then reported a time step too small at exactly the stop time, the same stop at a breakpoint that the whole transistor run showed. The bench still uses 5 ps.
+
+Solver settings at longer steps
+-------------------------------
+
+The tt settling deck of the clean-clone run was run again by hand with a longer maximum step and one
+setting changed at a time, each to 100 ns (runs in /work/runs, not kept). Every one of them except the
+charge tolerance stopped at the first PFD reset, 0.84 ns after the start, with a time step too small:
+
+==========================================================  ==============================  ========
+Change, at a 10 ps maximum step                              Stop                            CPU
+==========================================================  ==============================  ========
+none (the first review's finding)                            first PFD reset                 
+rshunt = 1e12 on every node                                  0.84 ns
+Sparse in place of KLU                                       0.80 ns
+gmin = 1e-10                                                 0.84 ns
+gear, order 2                                                0.86 ns
+trap with xmu = 0.4                                          0.84 ns
+trtol cut to 1 (xtrtol = 1)                                  0.86 ns
+chgtol = 1e-17                                               0.84 ns
+chgtol = 1e-18                                               none to 100 ns                  334 s
+chgtol = 1e-18 at a 20 ps maximum step                       0.84 ns
+chgtol = 1e-18 at a 40 ps maximum step                       0.24 ns
+without the four idle duty detectors                         no operating point
+==========================================================  ==============================  ========
+
+With the default charge tolerance of 1e-14 C the truncation error of nodes of a few femtofarads is never
+seen, so the step stays at its maximum through every edge. A tolerance of 1e-18 C lets the truncation
+error shorten the steps at the edges (about 320 points a reference period under 4 ps), and the 10 ps run
+then needed 201 points a simulated nanosecond, no fewer than the 203 of the 5 ps run without it, so it
+saves no CPU. The settling run uses a 4 ps maximum step with the default tolerance instead.

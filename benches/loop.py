@@ -226,8 +226,14 @@ def measure(time, columns, vdd):
     print(f"{SETTLING}: hold phase step {phase_error_deg(ref, div, STEP_AT):+.1f} degrees at "
           f"{STEP_AT * 1e9:.0f} ns")
     events = {}
+    started = time >= FIRST_REF
     for name, probe in (("acquisition", "en_strong_l"), ("lock_ind", "lock_ind"), ("handover", "hold_l"),
                         ("lock flag", "lock")):
+        if columns[probe][started][0] > half:
+            # high at the first reference edge, as lock_ind is from the operating point (no PFD pulses)
+            events[name] = FIRST_REF
+            print(f"{SETTLING}: {name} high from the first reference edge")
+            continue
         events[name] = first_high(time, columns[probe], half)
         when = f"{events[name] * 1e9:.1f} ns" if events[name] is not None else "never"
         print(f"{SETTLING}: {name} first high at {when}")
@@ -239,12 +245,12 @@ def measure(time, columns, vdd):
                 print(f"{SETTLING}: {name} low again at {drop * 1e9:.1f} ns")
 
     control = columns["xpll.vctrl"]
-    started = time >= FIRST_REF
     low, high = control[started].min(), control[started].max()
-    for label, start, end in (("start", FIRST_REF, FIRST_REF + 4 * TREF), ("before the step", STEP_AT - 4 * TREF,
-                              STEP_AT), ("end", time[-1] - 4 * TREF, time[-1])):
+    for label, start, end in (("at the start", FIRST_REF, FIRST_REF + 4 * TREF),
+                              ("before the hold step", STEP_AT - 4 * TREF, STEP_AT),
+                              ("at the end", time[-1] - 4 * TREF, time[-1])):
         window = (time >= start) & (time <= end)
-        print(f"{SETTLING}: vctrl {np.mean(control[window]):.4f} V at the {label}")
+        print(f"{SETTLING}: vctrl {np.mean(control[window]):.4f} V {label}")
     inside = low >= MARGIN and high <= vdd - MARGIN
     print(f"{SETTLING}: vctrl from {low:.4f} to {high:.4f} V, window {MARGIN} to {vdd - MARGIN:.3f} V, "
           + ("inside" if inside else "outside"))

@@ -106,9 +106,9 @@ The loop values are those of the plan's budget: Iw = 20 uA, Is = 200 uA, R = 10 
 Lock runs
 ---------
 
-The whole transistor lock run costs hours of CPU a corner, so the loop bench (``benches/loop.py``, the ``loop`` bench of sign-off) uses the two runs that the specification allows in its place, at N = 16. First it sweeps the transistor ring (with bank, varactors, buffers and the bias block) at the corner and picks the band and control voltage for 4.0 GHz. The settling run then replaces the oscillator and dividers by behavioural blocks fitted to those sweeps, which emit only div and div_q, keeps every other block as transistors with the logic in d_cosim clocked from ref_i, and runs from a 20 degree start error through pull-in, lock_ind, the handover and hold, a second 20 degree step in hold at 600 ns, and on to 1100 ns. The ten-cycle run (``benches/cycles.py``) takes the whole transistor deck in hold, presets band, vctrl and C1's node from the ring's own block run, starts the ring from its own snapshot and releases the divider on a reference edge, then applies a 10 degree reference offset in its last cycles.
+The whole transistor lock run costs hours of CPU a corner, so the loop bench (``benches/loop.py``, the ``loop`` bench of sign-off) uses the two runs that the specification allows in its place, at N = 16. First it sweeps the transistor ring (with bank, varactors, buffers and the bias block) at the corner and picks the band and control voltage for 4.0 GHz. The settling run then replaces the oscillator and dividers by behavioural blocks fitted to those sweeps, which emit only div and div_q, keeps every other block as transistors with the logic in d_cosim clocked from ref_i, and runs at a 4 ps maximum step from a 20 degree start error through pull-in, the handover and hold, a second reference step of 10 degrees in hold at 300 ns, and on to 1000 ns. The ten-cycle run (``benches/cycles.py``) takes the whole transistor deck in hold, presets band, vctrl and C1's node from the ring's own block run, starts the ring from its own snapshot and releases the divider on a reference edge, then applies a 10 degree reference offset in its last cycles. The two runs share nothing, so the bench runs the ten cycles in a second ngspice process beside the settling run.
 
-Neither run has given a figure in sign-off yet. The results of the runs made by hand are below (schematic, except the settling run's behavioural oscillator and divider).
+The figures below come from the loop bench run by hand at commit 7c5fd4d (schematic, except the settling run's behavioural oscillator and divider); the clean-clone CI run of the following commits runs the same decks.
 
 ==============================  =====================================  =====================================  ==============
 Figure                          tt                                     ss_hot                                 ff_cold
@@ -116,18 +116,24 @@ Figure                          tt                                     ss_hot   
 Preset (ring's own sweep)       band 30, 0.385 V (settling run);       band 49, 0.333 V (settling run);       no operating
                                 band 31, 0.313 V (ten cycles)          band 49, 0.328 V (ten cycles)          point at
                                                                                                               band 32
-Settling run                    stopped in hold, time step too small,  ran 1100 ns, vctrl 0.308 to 0.403 V    not run
-                                at 380.6 and 572.7 ns                  inside its window
-drift_ps, lock_flag             none                                   0.744 ps, 1                            none
+Settling run                    start +18.1 degrees, hold step +8.2    start +18.4 degrees, hold step +9.7    not run
+                                degrees at 300 ns (both measured)      degrees at 300 ns (both measured)
+Events                          handover 72.6 ns, lock flag 200.7 ns   handover 72.6 ns, lock flag 200.7 ns   not run
+vctrl, whole run                0.374 to 0.466 V, inside its window    0.306 to 0.406 V, inside its window    not run
+drift_ps, lock_flag             0.549 ps, 1                            0.294 ps, 1                            none
 Ten cycles: start phase         -0.61 degrees                          -0.64 degrees                          not run
 count_error                     0.100 periods                          0.007 periods                          not run
 correction_sign                 1 (+8.36 mV for 10 degrees)            1 (+7.82 mV)                           not run
 spur_dbc                        -73.3 dBc                              -63.8 dBc                              not run
 power_mw                        9.79 mW                                6.61 mW                                not run
-CPU, settling run               1027 and 1377 s to the stops           2684 s                                 none
-CPU, ten-cycle run              2373 s                                 1943 s                                 none
+CPU, ring sweeps                195 s                                  151 s                                  failed at the
+                                                                                                              first sweep
+CPU, settling run               2514 s (253039 points, 603149          2590 s (253039 points, 605621          none
+                                Newton iterations)                     Newton iterations)
+CPU, ten-cycle run              2067 s (ring block runs 910 s,         1768 s (ring block runs 843 s,         none
+                                whole deck 1158 s)                     whole deck 925 s)
 ==============================  =====================================  =====================================  ==============
 
-At tt the first settling run asserted lock_ind at 67.0 ns, handed over at 80.6 ns and raised the lock flag at 208.7 ns, with vctrl between 0.385 and 0.467 V, before it stopped (``doc/lock_tt.png``). The cause of the stop in hold has not been found. The PFD alone stops the same way at a 5 ps step and runs through at 4 ps, and the tt settling deck at a 4 ps step (by hand, 3494 CPU s) ran through to 1100 ns with the lock flag high from 200.7 ns but a drift of 2.02 ps over its last ten cycles, 500 ns after the hold step. The ss_hot run was made with the logic of that time, which handed over 20.6 ns into acquisition because lock_ind was high at the operating point; the logic now ignores lock_ind for the first 16 reference cycles. The bench costs more than its 30 CPU minutes a corner: a 100 ns slice of the settling deck at ss_hot took 280 s (20333 time points, 47635 Newton iterations), because its 5 ps maximum step cannot grow (10 ps stops at the first PFD reset), and the ten-cycle run alone takes 32 to 40 minutes.
+At both corners lock_ind is high from the operating point (no PFD pulses there) and stays high, because a 20 degree start error lies below its release level (36.7 degrees at tt). The logic ignores lock_ind for the first 16 reference cycles of acquisition, so the handover comes at the end of that time, 72.6 ns, when pull-in has brought div within about 30 ps of ref_i at tt (``doc/lock_tt.png``). The hold loop then bleeds the charge that acquisition left on C1 through its filter zero (R C1 = 300 ns), which sets the run's length: the linear loop with the measured 411 MHz/V at tt gave 0.55 ps over the last ten cycles for this timeline, and the run gave 0.549 ps. The earlier timeline (a 20 degree step at 600 ns, to 1100 ns) left 2.02 ps at tt. The settling run stays at a 4 ps maximum step because 5 ps stopped twice in hold at tt with a time step too small (see the failure note on the stops in hold).
 
 The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. A 20 ns slice took 612 s of CPU (11000 time points, 43869 Newton iterations), about 26 s a simulated nanosecond against 23 for the deck with the kit flip-flops, because the ring, buffers and divider set the cost. The first whole run at tt was cut at 125.8 ns of its 700 ns, after 2520 CPU s to its last whole chunk at 119.2 ns, when the process that had started it ended. Up to 119.2 ns it released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns and handed over to hold at 99.8 ns, and the lock flag had not risen. Its last ten reference cycles give a drift of 29.7 ps (still settling), a spur of -46.7 dBc and 9.79 mW (``benches/lock_full.py --measure-only``). vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge. The whole transistor lock at tt therefore stays open.

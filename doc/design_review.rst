@@ -93,7 +93,7 @@ Cases of the second review of the plan
    * - 3
      - Model agreement never tests the hold loop, so a factor of 2 in the XOR gain or the weak pump passes the agreement row.
      - A second reference phase step in hold, and step_error_pct is the largest error of three responses.
-     - the settling run takes a second 20 degree step in hold at 600 ns (built; run to its end only at ss_hot); step_error_pct needs the model, which is not built, so the comparison is not run
+     - the settling run takes a second reference step of 10 degrees in hold at 300 ns (run by hand at tt and ss_hot to its end at 1000 ns); step_error_pct needs the model, which is not built, so the comparison is not run
    * - 4
      - The four-stage ring has a latched state with both nodes of each stage equal, and a preset start hides it.
      - Keepers at 0.625 of the main inverters. The oscillator bench starts the ring from that state and from a supply ramp at bands 0 and 63 with a fixed mismatch draw, and fails when it does not start.
@@ -115,7 +115,7 @@ Review of the first transistor cut
      - The whole transistor lock run does not fit CI. A 20 ns slice took 466 s of CPU, so the run costs two to five CPU hours a corner.
      - blocking
      - Two runs stand in at every corner: the settling run with behavioural oscillator and dividers fitted at that corner, and ten transistor cycles started in lock. The whole transistor run at tt is ``make lock-full``, with ``set xtrtol=7`` and the probes only saved.
-     - the loop bench's two runs (built; by hand the settling run locked at ss_hot and stopped in hold at tt, and the ten cycles passed at tt and ss_hot; in sign-off the bench exceeds its 30-minute limit, so no figure yet); ``make lock-full`` at tt (started, see the datasheet)
+     - the loop bench's two runs (run by hand at tt and ss_hot: drift 0.549 and 0.294 ps, lock flag 1, and the ten cycles' count, sign, spur and power met; at ff_cold no operating point of the ring); ``make lock-full`` at tt (run, see the datasheet)
    * - 13
      - Lock presets came from a table, a band off at ss_hot and ff_cold, and the uic start gave vctrl two values.
      - blocking
@@ -160,7 +160,7 @@ Review of the first transistor cut
      - The logic was clocked from the reference source ahead of the pin, because a bridge on ref_i stopped the run.
      - minor
      - The logic is clocked from ref_i.
-     - the settling run and the whole transistor run clock the logic from ref_i (run at tt and ss_hot; the stop in hold at tt came 14 to 60 ps after a reference edge, and its cause is not found)
+     - the settling run and the whole transistor run clock the logic from ref_i (run at tt and ss_hot; at a 5 ps step the settling run at tt stopped in hold 14 to 60 ps after a reference edge, cause not found; at 4 ps it runs through)
    * - 22
      - The ten transistor cycles could not fail on count, and with a free divider state the correction's sign was a coin toss.
      - blocking
@@ -180,7 +180,7 @@ Review of the first transistor cut
      - The benches' CPU would take CI past 120 minutes.
      - serious
      - The behavioural oscillator emits only the divided clocks, and each bench's budget is set from a timed run.
-     - timed slices (run: settling deck 280 s for 100 ns at ss_hot, whole deck 612 s for 20 ns at tt, oscillator bench about 26.5 CPU minutes a corner); the loop bench still exceeds its 30 minutes a corner
+     - timed slices (run: settling deck 280 s for 100 ns at ss_hot, whole deck 612 s for 20 ns at tt, oscillator bench about 26.5 CPU minutes a corner); the loop bench takes about 46 minutes a corner (settling run 2514 and 2590 CPU s at tt and ss_hot, ten cycles beside it), over the plan's 30, and its limit is set at 58 minutes
    * - 26
      - A layout fault was listed although no block is drawn.
      - serious

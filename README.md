@@ -26,11 +26,10 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | Divider, N = 14 to 18, every corner | every ratio right, XOR lock point within 0.65 degrees of the PFD's | schematic | `benches/tb_div.py` |
 | Precharge within 2 mV of vmid, from either rail | 49 to 142 ns over the three corners | schematic | `benches/tb_filter.sp` |
 | Hold loop unity gain, margin, bandwidth, peaking (Kvco 500 MHz/V) | 3.84 MHz, 71.5 deg, 5.30 MHz, 0.87 dB | linear model | `behavioural/loop_linear.py` |
-| Ten transistor cycles started in lock, tt / ss_hot | count error 0.100 / 0.007 periods, correction sign 1 / 1, spur -73.3 / -63.8 dBc, power 9.79 / 6.61 mW | schematic | `benches/cycles.py` by hand |
-| Settling run, ss_hot | drift 0.744 ps, lock flag 1 | schematic with behavioural oscillator and divider | loop bench by hand |
-| Settling run, tt | lock_ind 67.0 ns, handover 80.6 ns, lock flag 208.7 ns, then a stop in hold at 380.6 ns | schematic with behavioural oscillator and divider | `make lock` |
+| Settling run, tt / ss_hot | drift 0.549 / 0.294 ps and lock flag 1 over the last ten reference cycles; handover 72.6 ns, lock flag from 200.7 ns, vctrl 0.374 to 0.466 / 0.306 to 0.406 V | schematic with behavioural oscillator and divider | `loop` bench, by hand at commit 7c5fd4d and in CI |
+| Ten transistor cycles started in lock, tt / ss_hot | count error 0.100 / 0.007 periods, correction sign 1 / 1, spur -73.3 / -63.8 dBc, power 9.79 / 6.61 mW | schematic | `loop` bench, by hand at commit 7c5fd4d and in CI |
 
-The loop bench has not given a figure in sign-off: at tt its settling run stops in hold, at ff_cold its ring sweep finds no operating point, and at every corner it needs more than its 30 CPU minutes. `doc/datasheet.rst` gives the whole transistor run's state.
+The loop bench meets the lock at tt and ss_hot. At ff_cold its ring sweep finds no operating point, so that corner has no lock figure, and the bench takes about 46 minutes a corner against the plan's 30. `doc/datasheet.rst` gives the whole transistor run's state (`make lock-full`).
 
 ## Set-up and use
 

@@ -137,3 +137,21 @@ CPU, ten-cycle run              2067 s (ring block runs 910 s,         1768 s (r
 At both corners lock_ind is high from the operating point (no PFD pulses there) and stays high, because a 20 degree start error lies below its release level (36.7 degrees at tt). The logic ignores lock_ind for the first 16 reference cycles of acquisition, so the handover comes at the end of that time, 72.6 ns, when pull-in has brought div within about 30 ps of ref_i at tt (``doc/lock_tt.png``). The hold loop then bleeds the charge that acquisition left on C1 through its filter zero (R C1 = 300 ns), which sets the run's length: the linear loop with the measured 411 MHz/V at tt gave 0.55 ps over the last ten cycles for this timeline, and the run gave 0.549 ps. The earlier timeline (a 20 degree step at 600 ns, to 1100 ns) left 2.02 ps at tt. The settling run stays at a 4 ps maximum step because 5 ps stopped twice in hold at tt with a time step too small (see the failure note on the stops in hold).
 
 The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. A 20 ns slice took 612 s of CPU (11000 time points, 43869 Newton iterations), about 26 s a simulated nanosecond against 23 for the deck with the kit flip-flops, because the ring, buffers and divider set the cost. The first whole run at tt was cut at 125.8 ns of its 700 ns, after 2520 CPU s to its last whole chunk at 119.2 ns, when the process that had started it ended. Up to 119.2 ns it released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns and handed over to hold at 99.8 ns, and the lock flag had not risen. Its last ten reference cycles give a drift of 29.7 ps (still settling), a spur of -46.7 dBc and 9.79 mW (``benches/lock_full.py --measure-only``). vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge. The whole transistor lock at tt therefore stays open.
+
+Sign-off run
+------------
+
+A clean clone of commit 4f02ca9 with ``.ci/run`` (empty HOME, the whole ``signoff run signoff/pll.toml``) ended with exit 0 and SIGNOFF OPEN after 2467 s of wall time, on an 8-core machine that also ran ``make lock-full`` in the background. It met lock_typical with 0.549 ps and the power row with 9.79 mW at tt, and the three band rows. The figures of the loop bench equal those of the run by hand above. The CPU seconds of each bench at each corner in that run:
+
+=========  =================================================================  ==================
+Corner     loop                                                               osc
+=========  =================================================================  ==================
+tt         ring sweeps 160 s, settling run 2227 s; ten-cycle run 1934 s       1399 s
+           beside it (ring block runs 899 s, whole deck 1035 s)
+ss_hot     ring sweeps 143 s, settling run 2219 s; ten-cycle run 1733 s       1354 s
+           beside it (ring block runs 836 s, whole deck 897 s)
+ff_cold    failed within a minute: the ring sweep at band 32 and the ten-     1364 s
+           cycle run's first ring block run find no operating point
+=========  =================================================================  ==================
+
+The unit tests and ``make rtl-test`` ran before the sign-off and passed.

@@ -136,7 +136,7 @@ CPU, ten-cycle run              2067 s (ring block runs 910 s,         1768 s (r
 
 At both corners lock_ind is high from the operating point (no PFD pulses there) and stays high, because a 20 degree start error lies below its release level (36.7 degrees at tt). The logic ignores lock_ind for the first 16 reference cycles of acquisition, so the handover comes at the end of that time, 72.6 ns, when pull-in has brought div within about 30 ps of ref_i at tt (``doc/lock_tt.png``). The hold loop then bleeds the charge that acquisition left on C1 through its filter zero (R C1 = 300 ns), which sets the run's length: the linear loop with the measured 411 MHz/V at tt gave 0.55 ps over the last ten cycles for this timeline, and the run gave 0.549 ps. The earlier timeline (a 20 degree step at 600 ns, to 1100 ns) left 2.02 ps at tt. The settling run stays at a 4 ps maximum step because 5 ps stopped twice in hold at tt with a time step too small (see the failure note on the stops in hold).
 
-The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. A 20 ns slice took 612 s of CPU (11000 time points, 43869 Newton iterations), about 26 s a simulated nanosecond against 23 for the deck with the kit flip-flops, because the ring, buffers and divider set the cost. The first whole run at tt was cut at 125.8 ns of its 700 ns, after 2520 CPU s to its last whole chunk at 119.2 ns, when the process that had started it ended. Up to 119.2 ns it released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns and handed over to hold at 99.8 ns, and the lock flag had not risen. Its last ten reference cycles give a drift of 29.7 ps (still settling), a spur of -46.7 dBc and 9.79 mW (``benches/lock_full.py --measure-only``). vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge. The whole transistor lock at tt therefore stays open.
+The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. Its third run, at commit a451310 (circuits and logic as in every later commit of this page), ran to its end in the background: 387 CPU s of ring block runs, a 21.8 ns timing slice in 478 s (11000 time points, 43869 Newton iterations), and the whole run of 715.7 ns in 12204 CPU s (360000 time points, 1438366 Newton iterations, no rejected point), about 17 CPU s a simulated nanosecond. It released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns, handed over to hold at 99.8 ns and raised the lock flag at 227.8 ns, which stayed high. Over its last ten reference cycles, to 703.8 ns, div moved from 28.3 to 24.6 ps before ref_i: a drift of 3.70 ps, with the lock flag high, a spur of -50.0 dBc and 9.79 mW. The run has not locked by the specification's measure (drift at most 1 ps). Two causes show in it. vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge (see the note on the strong pump running through the restart); pull-in from there ended in a handover with div about 6.4 degrees early (at 99.4 ns), which grew to 14.6 degrees early in hold at 179 ns. The hold loop then bleeds that error through its filter zero (R C1 = 300 ns): the phase error fell with a time constant of about 282 ns, so by its own decay the drift would reach 1 ps near 1070 ns (an estimate from the run, not a run). The reference source ends one period after the stop, so lock_ind fell at 711 ns, after the measured cycles. The whole transistor lock at tt therefore stays open as lock_full.
 
 Sign-off run
 ------------

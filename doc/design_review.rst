@@ -170,7 +170,7 @@ Review of the first transistor cut
      - Agreement judged against a fit of itself, and the whole transistor loop no longer had to lock.
      - serious
      - The model is also compared with the ten transistor cycles' response, and the whole transistor run at tt stays open until a recorded ``make lock-full`` locks.
-     - the model is not built, so neither comparison is run; ``make lock-full`` at tt has not yet reached its end (see the datasheet), so the whole transistor lock stays open
+     - the model is not built, so neither comparison is run; ``make lock-full`` at tt ran to its end (715.7 ns, 12204 CPU s) with drift 3.70 ps and the lock flag high, not locked by the 1 ps measure (see the datasheet), so the whole transistor lock stays open
    * - 24
      - At odd N the lock indicator could drop in hold, because div_q put the XOR's lock point 6 degrees from the PFD's.
      - serious

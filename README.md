@@ -29,7 +29,7 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | Settling run, tt / ss_hot | drift 0.549 / 0.294 ps and lock flag 1 over the last ten reference cycles; handover 72.6 ns, lock flag from 200.7 ns, vctrl 0.374 to 0.466 / 0.306 to 0.406 V | schematic with behavioural oscillator and divider | `loop` bench, by hand at commit 7c5fd4d and in CI |
 | Ten transistor cycles started in lock, tt / ss_hot | count error 0.100 / 0.007 periods, correction sign 1 / 1, spur -73.3 / -63.8 dBc, power 9.79 / 6.61 mW | schematic | `loop` bench, by hand at commit 7c5fd4d and in CI |
 
-The loop bench meets the lock at tt and ss_hot. At ff_cold its ring sweep finds no operating point, so that corner has no lock figure, and the bench takes about 46 minutes a corner against the plan's 30. `doc/datasheet.rst` gives the whole transistor run's state (`make lock-full`).
+The loop bench meets the lock at tt and ss_hot. At ff_cold its ring sweep finds no operating point, so that corner has no lock figure, and the bench takes about 40 minutes a corner in CI against the plan's 30. The whole transistor run at tt (`make lock-full`, commit a451310, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the whole transistor run's state (`make lock-full`).
 
 ## Set-up and use
 

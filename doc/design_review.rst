@@ -180,7 +180,7 @@ Review of the first transistor cut
      - The benches' CPU would take CI past 120 minutes.
      - serious
      - The behavioural oscillator emits only the divided clocks, and each bench's budget is set from a timed run.
-     - timed slices (run: settling deck 280 s for 100 ns at ss_hot, whole deck 612 s for 20 ns at tt, oscillator bench about 26.5 CPU minutes a corner); the loop bench takes about 46 minutes a corner (settling run 2514 and 2590 CPU s at tt and ss_hot, ten cycles beside it), over the plan's 30, and its limit is set at 58 minutes
+     - timed slices (run: settling deck 280 s for 100 ns at ss_hot, whole deck 612 s for 20 ns at tt, oscillator bench about 26.5 CPU minutes a corner); the loop bench takes about 40 minutes a corner in the clean-clone CI run (settling run 2227 and 2219 CPU s at tt and ss_hot, ten cycles beside it; 2514 and 2590 s by hand on a busier machine), over the plan's 30, and its limit is set at 58 minutes
    * - 26
      - A layout fault was listed although no block is drawn.
      - serious

@@ -56,7 +56,7 @@ Solver settings at longer steps
 -------------------------------
 
 The tt settling deck of the clean-clone run was run again by hand with a longer maximum step and one
-setting changed at a time, each to 100 ns (runs in /work/runs, not kept). Every one of them except the
+setting changed at a time, each to 50 or 100 ns (run by hand outside the repository; the decks are not committed). Every one of them except the
 charge tolerance stopped at the first PFD reset, 0.84 ns after the start, with a time step too small:
 
 ==========================================================  ==============================  ========
@@ -79,5 +79,5 @@ without the four idle duty detectors                         no operating point
 With the default charge tolerance of 1e-14 C the truncation error of nodes of a few femtofarads is never
 seen, so the step stays at its maximum through every edge. A tolerance of 1e-18 C lets the truncation
 error shorten the steps at the edges (about 320 points a reference period under 4 ps), and the 10 ps run
-then needed 201 points a simulated nanosecond, no fewer than the 203 of the 5 ps run without it, so it
-saves no CPU. The settling run uses a 4 ps maximum step with the default tolerance instead.
+then needed 201 points a simulated nanosecond over its 100 ns, no fewer than the 203 over 545 ns of the 5 ps
+run without it in the clean-clone run, so it saves no CPU. The settling run uses a 4 ps maximum step with the default tolerance instead.

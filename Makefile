@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 CORNER ?= tt
 
-.PHONY: setup venv kit test unit signoff lock lock-full osc pending clean
+.PHONY: setup venv kit test unit signoff lock lock-full osc tuning-cases pending clean
 
 setup: venv kit cosim
 
@@ -43,6 +43,15 @@ lock-full: setup
 
 osc: setup
 	signoff sim signoff/pll.toml osc --corner $(CORNER)
+
+# the logic bench's tuning curves: the oscillator bench at each corner, one after another, because
+# signoff sim empties its folder on every run
+tuning-cases: setup
+	set -e; for corner in tt ss_hot ff_cold; do \
+		signoff sim signoff/pll.toml osc --corner $$corner; \
+		$(PYTHON) benches/tuning_cases.py build/signoff/pll.sim.osc/spec/osc/$$corner/tuning.csv $$corner \
+			--run "make tuning-cases at commit $$(git rev-parse --short HEAD) (transistors)"; \
+	done
 
 clean:
 	rm -rf build

@@ -189,16 +189,18 @@ class Loop:
         bisect.insort(self.queue, (time, signal, level))
 
     def hold_divider(self, time):
+        """Stop counting at time and bring div and div_q low, after any edge already on its way to the pin."""
         self.counting = False
         self.thresholds = []
-        self.queue = [edge for edge in self.queue if edge[0] < time]
         for signal in ("div", "div_q"):
             level = self.pin[signal]
+            last = time + self.p.div_delay_s
             for edge in self.queue:
                 if edge[1] == signal:
                     level = edge[2]
+                    last = max(last, edge[0])
             if level:
-                bisect.insort(self.queue, (time + self.p.div_delay_s, signal, False))
+                bisect.insort(self.queue, (last, signal, False))
 
     # detectors
     def pfd_edge(self, time, signal):
@@ -217,20 +219,13 @@ class Loop:
         on_time = 0.0
 
         # restart is sampled on the reference edge, the divider acts restart_latency_s later
-        release = None
-        if controls.restart and not self.held:
-            self.held = True
-            self.hold_divider(start + self.p.restart_latency_s)
-        elif not controls.restart and self.held:
-            self.held = False
-            release = start + self.p.restart_latency_s
-
         events = []
         if reference:
             events.append((start, "ref", True))
             events.append((start + self.period / 2, "ref", False))
-        if release is not None:
-            events.append((release, "release", None))
+        if controls.restart != self.held:
+            self.held = controls.restart
+            events.append((start + self.p.restart_latency_s, "hold" if self.held else "release", None))
         events.sort(key=lambda item: item[0])
 
         now = start
@@ -277,6 +272,8 @@ class Loop:
                     self.ref_level = level
                     if level:
                         self.pfd_edge(now, "ref")
+                elif kind == "hold":
+                    self.hold_divider(now)
                 else:
                     self.counting = True
                     self.divider_cycle(math.floor(self.theta) + controls.n, controls.n)

@@ -1,17 +1,12 @@
-module pll_ctrl #(
-    parameter int SETTLE = 16,
-    parameter int WINDOW = 16
-) (
+module pll_ctrl (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       div,
     input  logic       div_q,
     input  logic       lock_ind,
     input  logic [3:0] dcomp,
-    input  logic       band_override,
-    input  logic [5:0] band_value,
-    input  logic [4:0] ndiv,
     output logic [5:0] band,
+    output logic       search_half,
     output logic [4:0] n,
     output logic       restart,
     output logic       pre,
@@ -20,174 +15,258 @@ module pll_ctrl #(
     output logic [2:0] icp,
     output logic       lock,
     output logic       hold,
-    output logic       dd_clk
+    output logic       dd_clk,
+    output logic [4:0] trim0,
+    output logic [4:0] trim1,
+    output logic [4:0] trim2,
+    output logic [4:0] trim3,
+    input  logic       bus_clk,
+    input  logic [4:0] bus_addr,
+    input  logic [7:0] bus_wdata,
+    input  logic       bus_we,
+    input  logic       bus_re,
+    output logic [7:0] bus_rdata
 );
 
-  localparam int PRECHARGE_CYCLES = 32;
-  localparam int ACQUIRE_CYCLES = 16;
-  localparam logic [5:0] BAND_START = 6'd32;
-  localparam logic [2:0] ICP_HOLD = 3'd4;
-
-  localparam int TIMER_SPAN = PRECHARGE_CYCLES > SETTLE
-      ? (PRECHARGE_CYCLES > WINDOW ? PRECHARGE_CYCLES : WINDOW)
-      : (SETTLE > WINDOW ? SETTLE : WINDOW);
-  localparam int ACQUIRE_SPAN = ACQUIRE_CYCLES > TIMER_SPAN ? ACQUIRE_CYCLES : TIMER_SPAN;
-  localparam int TIMER_BITS = $clog2(ACQUIRE_SPAN);
-  localparam logic [TIMER_BITS-1:0] PRECHARGE_LOAD = TIMER_BITS'(PRECHARGE_CYCLES - 1);
-  localparam logic [TIMER_BITS-1:0] ACQUIRE_LOAD = TIMER_BITS'(ACQUIRE_CYCLES - 1);
-  localparam logic [TIMER_BITS-1:0] SETTLE_LOAD = TIMER_BITS'(SETTLE - 1);
-  localparam logic [TIMER_BITS-1:0] WINDOW_LOAD = TIMER_BITS'(WINDOW - 1);
-
-  // the count wraps, so it is sized for a div_q of up to 8x the reference rate to avoid aliasing
-  localparam int COUNT_BITS = $clog2(8 * WINDOW + 1);
-  localparam logic [COUNT_BITS-1:0] WINDOW_COUNT = COUNT_BITS'(WINDOW);
-
-  typedef enum logic [1:0] {
-    STATE_PRECHARGE,
-    STATE_ACQUIRE,
-    STATE_SETTLE,
-    STATE_WATCH
-  } state_t;
+  localparam int CONFIG_BITS = 49;
+  localparam int STATUS_BITS = 32;
 
   // reset synchronisers
-  logic [1:0] reset_pipe;
-  logic       reset_n;
+  logic bus_reset_n;
+  logic ref_reset_n;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) reset_pipe <= '0;
-    else reset_pipe <= {reset_pipe[0], 1'b1};
+  pll_reset_sync bus_reset (
+      .clk    (bus_clk),
+      .rst_n  (rst_n),
+      .reset_n(bus_reset_n)
+  );
 
-  assign reset_n = reset_pipe[1];
+  pll_reset_sync ref_reset (
+      .clk    (ref_clk),
+      .rst_n  (rst_n),
+      .reset_n(ref_reset_n)
+  );
 
-  logic [1:0] divided_reset_pipe;
-  logic       divided_reset_n;
+  // register block
+  logic            bus_enable;
+  logic            bus_soft_reset;
+  logic            bus_search_request;
+  logic            bus_band_override;
+  logic            bus_trim_override;
+  logic            bus_skip_trim;
+  logic [4:0]      bus_ndiv;
+  logic [5:0]      bus_band_value;
+  logic            bus_icp_override;
+  logic [2:0]      bus_icp_value;
+  logic [3:0][4:0] bus_trim_value;
+  logic [1:0]      bus_settle_select;
+  logic [1:0]      bus_window_select;
+  logic [3:0]      bus_retry_limit;
+  logic            config_taken;
+  logic            config_waiting;
 
-  always_ff @(posedge div_q or negedge rst_n)
-    if (!rst_n) divided_reset_pipe <= '0;
-    else divided_reset_pipe <= {divided_reset_pipe[0], 1'b1};
+  logic            bus_lock;
+  logic            bus_hold;
+  logic            bus_search_failed;
+  logic            bus_acquire_failed;
+  logic            bus_trim_failed;
+  logic            bus_lock_lost_toggle;
+  logic [5:0]      bus_band_found;
+  logic [3:0][4:0] bus_trim_found;
 
-  assign divided_reset_n = divided_reset_pipe[1];
+  pll_regs registers (
+      .bus_clk         (bus_clk),
+      .reset_n         (bus_reset_n),
+      .bus_addr        (bus_addr),
+      .bus_wdata       (bus_wdata),
+      .bus_we          (bus_we),
+      .bus_re          (bus_re),
+      .bus_rdata       (bus_rdata),
+      .enable          (bus_enable),
+      .soft_reset      (bus_soft_reset),
+      .search_request  (bus_search_request),
+      .band_override   (bus_band_override),
+      .trim_override   (bus_trim_override),
+      .skip_trim       (bus_skip_trim),
+      .ndiv            (bus_ndiv),
+      .band_value      (bus_band_value),
+      .icp_override    (bus_icp_override),
+      .icp_value       (bus_icp_value),
+      .trim_value      (bus_trim_value),
+      .settle_select   (bus_settle_select),
+      .window_select   (bus_window_select),
+      .retry_limit     (bus_retry_limit),
+      .config_taken    (config_taken),
+      .config_waiting  (config_waiting),
+      .lock            (bus_lock),
+      .hold            (bus_hold),
+      .search_failed   (bus_search_failed),
+      .acquire_failed  (bus_acquire_failed),
+      .trim_failed     (bus_trim_failed),
+      .lock_lost_toggle(bus_lock_lost_toggle),
+      .band_found      (bus_band_found),
+      .trim_found      (bus_trim_found)
+  );
 
-  // lock indicator
-  logic [2:0] lock_ind_pipe;
-  logic       lock_ind_held;
+  // configuration into the reference domain
+  logic [CONFIG_BITS-1:0] bus_config;
+  logic [CONFIG_BITS-1:0] ref_config;
+  logic                   config_fresh;
 
-  always_ff @(posedge ref_clk or negedge reset_n)
-    if (!reset_n) lock_ind_pipe <= '0;
-    else lock_ind_pipe <= {lock_ind_pipe[1:0], lock_ind};
+  localparam logic [CONFIG_BITS-1:0] CONFIG_RESET = {
+    1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 5'd16, 6'd32, 1'b0, 3'd4, {4{5'd16}}, 2'd0, 2'd0, 4'd3
+  };
 
-  assign lock_ind_held = &lock_ind_pipe[2:1];
+  assign bus_config = {
+    bus_enable,
+    bus_soft_reset,
+    bus_search_request,
+    bus_band_override,
+    bus_trim_override,
+    bus_skip_trim,
+    bus_ndiv,
+    bus_band_value,
+    bus_icp_override,
+    bus_icp_value,
+    bus_trim_value,
+    bus_settle_select,
+    bus_window_select,
+    bus_retry_limit
+  };
 
-  // div_q edge count in its own domain
-  logic [COUNT_BITS-1:0] divided_binary;
-  logic [COUNT_BITS-1:0] divided_next;
-  logic [COUNT_BITS-1:0] divided_gray;
+  pll_bundle_sync #(
+      .WIDTH      (CONFIG_BITS),
+      .RESET_VALUE(CONFIG_RESET)
+  ) config_crossing (
+      .source_clk    (bus_clk),
+      .source_reset_n(bus_reset_n),
+      .source_data   (bus_config),
+      .source_taken  (config_taken),
+      .source_waiting(config_waiting),
+      .target_clk    (ref_clk),
+      .target_reset_n(ref_reset_n),
+      .target_data   (ref_config),
+      .target_fresh  (config_fresh)
+  );
 
-  assign divided_next = divided_binary + 1'b1;
+  logic            enable;
+  logic            soft_reset_flag;
+  logic            search_request_flag;
+  logic            band_override;
+  logic            trim_override;
+  logic            skip_trim;
+  logic [4:0]      ndiv;
+  logic [5:0]      band_value;
+  logic            icp_override;
+  logic [2:0]      icp_value;
+  logic [3:0][4:0] trim_value;
+  logic [1:0]      settle_select;
+  logic [1:0]      window_select;
+  logic [3:0]      retry_limit;
 
-  always_ff @(posedge div_q or negedge divided_reset_n)
-    if (!divided_reset_n) begin
-      divided_binary <= '0;
-      divided_gray   <= '0;
-    end else begin
-      divided_binary <= divided_next;
-      divided_gray   <= divided_next ^ (divided_next >> 1);
-    end
+  assign {
+    enable,
+    soft_reset_flag,
+    search_request_flag,
+    band_override,
+    trim_override,
+    skip_trim,
+    ndiv,
+    band_value,
+    icp_override,
+    icp_value,
+    trim_value,
+    settle_select,
+    window_select,
+    retry_limit
+  } = ref_config;
 
-  // count crossing into the reference domain
-  logic [COUNT_BITS-1:0] gray_meta;
-  logic [COUNT_BITS-1:0] gray_sync;
-  logic [COUNT_BITS-1:0] divided_count;
-  logic [COUNT_BITS-1:0] window_start;
-  logic [COUNT_BITS-1:0] window_count;
+  // reference domain
+  logic [3:0][4:0] trim_found;
+  logic            search_failed;
+  logic            acquire_failed;
+  logic            trim_failed;
+  logic            lock_lost_toggle;
 
-  always_ff @(posedge ref_clk or negedge reset_n)
-    if (!reset_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-    end else begin
-      gray_meta <= divided_gray;
-      gray_sync <= gray_meta;
-    end
+  pll_core core (
+      .ref_clk         (ref_clk),
+      .rst_n           (rst_n),
+      .div             (div),
+      .div_q           (div_q),
+      .lock_ind        (lock_ind),
+      .dcomp           (dcomp),
+      .enable          (enable),
+      .soft_reset      (config_fresh & soft_reset_flag),
+      .search_request  (config_fresh & search_request_flag),
+      .band_override   (band_override),
+      .band_value      (band_value),
+      .ndiv            (ndiv),
+      .icp_override    (icp_override),
+      .icp_value       (icp_value),
+      .trim_override   (trim_override),
+      .skip_trim       (skip_trim),
+      .trim_value      (trim_value),
+      .settle_select   (settle_select),
+      .window_select   (window_select),
+      .retry_limit     (retry_limit),
+      .band            (band),
+      .search_half     (search_half),
+      .n               (n),
+      .restart         (restart),
+      .pre             (pre),
+      .en_strong       (en_strong),
+      .en_weak         (en_weak),
+      .icp             (icp),
+      .lock            (lock),
+      .hold            (hold),
+      .dd_clk          (dd_clk),
+      .trim0           (trim0),
+      .trim1           (trim1),
+      .trim2           (trim2),
+      .trim3           (trim3),
+      .trim_found      (trim_found),
+      .search_failed   (search_failed),
+      .acquire_failed  (acquire_failed),
+      .trim_failed     (trim_failed),
+      .lock_lost_toggle(lock_lost_toggle)
+  );
 
-  always_comb
-    for (int i = 0; i < COUNT_BITS; i++) divided_count[i] = ^(gray_sync >> i);
+  // status into the bus domain
+  logic [STATUS_BITS-1:0] ref_status;
+  logic [STATUS_BITS-1:0] bus_status;
 
-  assign window_count = divided_count - window_start;
+  localparam logic [STATUS_BITS-1:0] STATUS_RESET = {6'b000000, 6'd32, {4{5'd16}}};
 
-  // sequencer
-  state_t                state;
-  logic [TIMER_BITS-1:0] timer;
-  logic [5:0]            band_found;
-  logic                  precharge;
+  assign ref_status = {
+    lock, hold, search_failed, acquire_failed, trim_failed, lock_lost_toggle, band, trim_found
+  };
 
-  always_ff @(posedge ref_clk or negedge reset_n)
-    if (!reset_n) begin
-      state        <= STATE_PRECHARGE;
-      timer        <= PRECHARGE_LOAD;
-      band_found   <= BAND_START;
-      restart      <= 1'b1;
-      precharge    <= 1'b1;
-      en_strong    <= 1'b0;
-      en_weak      <= 1'b0;
-      hold         <= 1'b0;
-      lock         <= 1'b0;
-      window_start <= '0;
-    end else begin
-      case (state)
-        STATE_PRECHARGE: begin
-          if (band_override) band_found <= band_value;
-          if (band_override || timer == '0) begin
-            state     <= STATE_ACQUIRE;
-            restart   <= 1'b0;
-            precharge <= 1'b0;
-            en_strong <= 1'b1;
-            timer     <= ACQUIRE_LOAD;
-          end else begin
-            timer <= timer - 1'b1;
-          end
-        end
+  /* verilator lint_off PINCONNECTEMPTY */
+  pll_bundle_sync #(
+      .WIDTH      (STATUS_BITS),
+      .RESET_VALUE(STATUS_RESET)
+  ) status_crossing (
+      .source_clk    (ref_clk),
+      .source_reset_n(ref_reset_n),
+      .source_data   (ref_status),
+      .source_taken  (),
+      .source_waiting(),
+      .target_clk    (bus_clk),
+      .target_reset_n(bus_reset_n),
+      .target_data   (bus_status),
+      .target_fresh  ()
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
 
-        // An idle PFD reads as locked, so lock_ind is trusted only after its average has had
-        // ACQUIRE_CYCLES to follow the pump pulses.
-        STATE_ACQUIRE:
-          if (timer != '0) begin
-            timer <= timer - 1'b1;
-          end else if (lock_ind_held) begin
-            state     <= STATE_SETTLE;
-            timer     <= SETTLE_LOAD;
-            en_strong <= 1'b0;
-            en_weak   <= 1'b1;
-            hold      <= 1'b1;
-          end
-
-        STATE_SETTLE:
-          if (timer == '0) begin
-            state        <= STATE_WATCH;
-            timer        <= WINDOW_LOAD;
-            window_start <= divided_count;
-          end else begin
-            timer <= timer - 1'b1;
-          end
-
-        STATE_WATCH:
-          if (timer == '0) begin
-            timer        <= WINDOW_LOAD;
-            window_start <= divided_count;
-            lock         <= window_count == WINDOW_COUNT;
-          end else begin
-            timer <= timer - 1'b1;
-          end
-      endcase
-    end
-
-  // An overridden band reaches the ring from reset and the filter is not precharged, so a
-  // preset control voltage is kept into acquisition.
-  assign band   = band_override ? band_value : band_found;
-  assign pre    = precharge & ~band_override;
-
-  assign n      = ndiv;
-  assign icp    = ICP_HOLD;
-  assign dd_clk = 1'b0;
+  assign {
+    bus_lock,
+    bus_hold,
+    bus_search_failed,
+    bus_acquire_failed,
+    bus_trim_failed,
+    bus_lock_lost_toggle,
+    bus_band_found,
+    bus_trim_found
+  } = bus_status;
 
 endmodule

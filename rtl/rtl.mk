@@ -1,5 +1,7 @@
 rtl_root := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
-rtl_sources := $(rtl_root)/rtl/pll_cosim.sv $(rtl_root)/rtl/pll_ctrl.sv
+rtl_core_sources := $(addprefix $(rtl_root)/rtl/,pll_sync.sv pll_reset_sync.sv pll_core.sv)
+rtl_ctrl_sources := $(rtl_core_sources) $(addprefix $(rtl_root)/rtl/,pll_bundle_sync.sv pll_regs.sv pll_ctrl.sv)
+rtl_sources := $(rtl_root)/rtl/pll_cosim.sv $(rtl_core_sources)
 rtl_testbench := $(rtl_root)/tests/rtl/pll_ctrl_tb.sv
 rtl_cosim_dir := $(rtl_root)/build/cosim
 rtl_test_dir := $(rtl_root)/build/rtl
@@ -19,8 +21,9 @@ $(rtl_cosim_dir)/pll_cosim.so: $(rtl_sources)
 	test -f $(rtl_cosim_dir)/.so || (cat $(rtl_cosim_dir)/vlnggen.log; exit 1)
 	mv $(rtl_cosim_dir)/.so $@
 
-rtl-test: $(rtl_sources) $(rtl_testbench)
+rtl-test: $(rtl_sources) $(rtl_ctrl_sources) $(rtl_testbench)
 	mkdir -p $(rtl_test_dir)
-	iverilog -g2012 -Wall -Wno-timescale -o $(rtl_test_dir)/pll_ctrl_tb.vvp $(rtl_testbench) $(rtl_sources)
+	iverilog -g2012 -Wall -Wno-timescale -o $(rtl_test_dir)/pll_ctrl_tb.vvp $(rtl_testbench) \
+		$(rtl_root)/rtl/pll_cosim.sv $(rtl_ctrl_sources)
 	cd $(rtl_test_dir) && vvp -n pll_ctrl_tb.vvp > pll_ctrl_tb.log 2>&1; status=$$?; \
 		cat pll_ctrl_tb.log; test $$status -eq 0 && grep -q '^pll_ctrl_tb: failures 0 unknowns 0$$' pll_ctrl_tb.log

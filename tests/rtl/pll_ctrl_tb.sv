@@ -3,90 +3,91 @@
 module pll_ctrl_tb;
 
   localparam real PERIOD = 4.0;
+  localparam real BUS_PERIOD = 10.0;
   localparam int SYNC = 2;
-  localparam int PRECHARGE = 32;
   localparam int LOCK_IND = 4;
   localparam int ACQUIRE_WAIT = 16;
   localparam int SETTLE = 16;
   localparam int WINDOW = 16;
+  localparam real BAND_STEP = 0.015;
+  localparam real HALF_STEP = -0.5;
 
-  // band, restart, pre, en_strong, en_weak, lock, hold
-  localparam logic [11:0] RESET_OUT = {6'd32, 6'b110000};
-  localparam logic [11:0] OVERRIDE_RESET_OUT = {6'd45, 6'b100000};
-  localparam logic [5:0] ACQUIRE_OUT = 6'b001000;
-  localparam logic [5:0] HOLD_OUT = 6'b000101;
-  localparam logic [5:0] LOCK_OUT = 6'b000111;
-
-  logic       ref_clk = 1'b0;
-  logic       ref_late;
-  logic       rst_n = 1'b1;
-  logic       lock_ind = 1'b0;
-  logic       band_override = 1'b0;
-  logic [5:0] band_value = 6'd0;
-  logic [4:0] ndiv = 5'd16;
-  logic       divided_gate = 1'b1;
-  logic       divided_extra = 1'b0;
-  logic       div;
-  logic       div_q;
-
-  logic [20:0] din;
-  logic [20:0] dout;
+  logic ref_clk = 1'b0;
+  logic bus_clk = 1'b0;
+  logic rst_n = 1'b1;
 
   int edge_index = 0;
   int failures = 0;
   int unknowns = 0;
   logic reset_seen = 1'b0;
 
-  // stimulus
   always #(PERIOD / 2) ref_clk = ~ref_clk;
+  always #(BUS_PERIOD / 2) bus_clk = ~bus_clk;
   always @(posedge ref_clk) edge_index <= edge_index + 1;
 
-  assign #(PERIOD / 4) ref_late = ref_clk;
-  assign div = ref_clk;
-  assign div_q = (ref_late & divided_gate) | divided_extra;
-  assign din = {ndiv, band_value, band_override, 4'b0000, lock_ind, div_q, div, rst_n, ref_clk};
+  task automatic fail(input string message);
+    failures++;
+    $display("%t, edge %0d: %s", $realtime, edge_index, message);
+  endtask
 
-  pll_cosim dut (
+  // cosimulation wrapper with the decks' band override
+  logic       ref_late;
+  logic       lock_ind = 1'b0;
+  logic       band_override = 1'b0;
+  logic [5:0] band_value = 6'd0;
+  logic [4:0] ndiv = 5'd16;
+  logic       divided_gate = 1'b1;
+  logic       divided_extra = 1'b0;
+  logic       cosim_div;
+  logic       cosim_div_q;
+  logic [20:0] din;
+  logic [20:0] dout;
+
+  assign #(PERIOD / 4) ref_late = ref_clk;
+  assign cosim_div = ref_clk;
+  assign cosim_div_q = (ref_late & divided_gate) | divided_extra;
+  assign din = {ndiv, band_value, band_override, 4'b0000, lock_ind, cosim_div_q, cosim_div, rst_n, ref_clk};
+
+  pll_cosim cosim (
       .din (din),
       .dout(dout)
   );
 
-  logic [5:0] band;
-  logic [4:0] n;
-  logic [2:0] icp;
+  // band, restart, pre, en_strong, en_weak, lock, hold
+  localparam logic [5:0] RESET_OUT = 6'b110000;
+  localparam logic [5:0] OVERRIDE_RESET_OUT = 6'b100000;
+  localparam logic [5:0] RELEASE_OUT = 6'b000000;
+  localparam logic [5:0] ACQUIRE_OUT = 6'b001000;
+  localparam logic [5:0] HOLD_OUT = 6'b000101;
+  localparam logic [5:0] LOCK_OUT = 6'b000111;
+
   logic [11:0] observed;
+  logic [2:0]  icp_expected;
 
-  assign band = dout[5:0];
-  assign n = dout[10:6];
-  assign icp = dout[17:15];
-  assign observed = {band, dout[11], dout[12], dout[13], dout[14], dout[18], dout[19]};
+  assign observed = {dout[5:0], dout[11], dout[12], dout[13], dout[14], dout[18], dout[19]};
+  assign icp_expected = 3'((ndiv - 5'd8) >> 1);
 
-  // checks
   always @(dout or reset_seen)
     if (reset_seen && $isunknown(dout)) begin
       unknowns++;
-      $display("%t: unknown output %b", $realtime, dout);
+      $display("%t: unknown cosim output %b", $realtime, dout);
     end
 
   always @(negedge ref_clk)
-    if (reset_seen && (n !== ndiv || icp !== 3'd4 || dout[20] !== 1'b0)) begin
-      failures++;
-      $display("%t: n %b icp %b dd_clk %b", $realtime, n, icp, dout[20]);
-    end
+    if (reset_seen && (dout[10:6] !== ndiv || dout[17:15] !== icp_expected || dout[20] !== 1'b0))
+      fail($sformatf("cosim n %b icp %b dd_clk %b", dout[10:6], dout[17:15], dout[20]));
 
-  task automatic expect_out(input string step, input logic [11:0] expected);
-    if (observed !== expected) begin
-      failures++;
-      $display("%t, edge %0d, %s: band %0d restart pre strong weak lock hold %b, expected band %0d %b",
-               $realtime, edge_index, step, observed[11:6], observed[5:0], expected[11:6],
-               expected[5:0]);
-    end
+  task automatic expect_out(input string step, input logic [5:0] band, input logic [5:0] expected);
+    if (observed !== {band, expected})
+      fail($sformatf("%s: band %0d restart pre strong weak lock hold %b, expected band %0d %b", step,
+                     observed[11:6], observed[5:0], band, expected));
   endtask
 
-  task automatic expect_for(input int cycles, input string step, input logic [11:0] expected);
+  task automatic expect_for(input int cycles, input string step, input logic [5:0] band,
+                            input logic [5:0] expected);
     repeat (cycles) begin
       @(negedge ref_clk);
-      expect_out(step, expected);
+      expect_out(step, band, expected);
     end
   endtask
 
@@ -104,126 +105,299 @@ module pll_ctrl_tb;
     #(0.6) divided_extra = 1'b0;
   endtask
 
-  task automatic assert_reset;
-    assert_reset_expect(RESET_OUT);
-  endtask
-
-  task automatic assert_reset_expect(input logic [11:0] expected);
-    #(0.7) rst_n = 1'b0;
-    #(0.01) expect_out("reset asserted", expected);
-  endtask
-
-  task automatic release_reset(input logic [11:0] expected);
-    @(negedge ref_clk);
-    #(0.7) rst_n = 1'b1;
-    #(0.01) expect_out("reset released", expected);
-  endtask
-
   task automatic raise_lock_ind;
     @(negedge ref_clk);
     #(0.3) lock_ind = 1'b1;
   endtask
 
-  logic [11:0] acquire_out;
-  logic [11:0] hold_out;
-  logic [11:0] lock_out;
+  // acquisition from release to lock with lock_ind already high
+  task automatic override_relock(input string step, input logic [5:0] band);
+    expect_for(1, {step, " release"}, band, RELEASE_OUT);
+    expect_for(ACQUIRE_WAIT - 1, {step, " acquisition"}, band, ACQUIRE_OUT);
+    expect_for(SETTLE + WINDOW, {step, " settle"}, band, HOLD_OUT);
+    expect_for(WINDOW, {step, " locked"}, band, LOCK_OUT);
+  endtask
 
-  initial begin
-    $timeformat(-9, 3, " ns", 0);
+  task automatic cosim_sequence;
+    ndiv = 5'd16;
     #(0.5) rst_n = 1'b0;
     #(0.01) reset_seen = 1'b1;
-    expect_out("reset", RESET_OUT);
-    expect_for(3, "reset held", RESET_OUT);
+    expect_out("reset", 6'd32, RESET_OUT);
+    expect_for(3, "reset held", 6'd32, RESET_OUT);
 
-    // precharge at band 32
-    release_reset(RESET_OUT);
-    expect_for(SYNC + PRECHARGE - 1, "precharge", RESET_OUT);
-    acquire_out = {6'd32, ACQUIRE_OUT};
-    expect_for(1, "acquisition", acquire_out);
-    expect_for(10, "acquisition held", acquire_out);
+    // band override reaches the outputs in reset, holds pre low and goes straight to acquisition
+    band_override = 1'b1;
+    band_value = 6'd45;
+    #(0.01) expect_out("override in reset", 6'd45, OVERRIDE_RESET_OUT);
+    @(negedge ref_clk);
+    #(0.7) rst_n = 1'b1;
+    expect_for(SYNC, "override reset sync", 6'd45, OVERRIDE_RESET_OUT);
+    expect_for(1, "override release", 6'd45, RELEASE_OUT);
+    expect_for(5, "override acquisition", 6'd45, ACQUIRE_OUT);
 
     // one sampled cycle of lock_ind must not hand over
     @(negedge ref_clk);
     #(0.3) lock_ind = 1'b1;
     #(PERIOD) lock_ind = 1'b0;
-    expect_for(8, "lock_ind glitch", acquire_out);
+    expect_out("lock_ind glitch", 6'd45, ACQUIRE_OUT);
 
-    // handover and lock
-    raise_lock_ind();
-    hold_out = {6'd32, HOLD_OUT};
-    lock_out = {6'd32, LOCK_OUT};
-    expect_for(LOCK_IND - 1, "lock_ind synchronised", acquire_out);
-    expect_for(1, "handover", hold_out);
-    expect_for(SETTLE + WINDOW - 1, "settle and first window", hold_out);
-    expect_for(4 * WINDOW, "locked", lock_out);
-
-    // the window after a missing div_q edge clears lock, the next one restores it
-    fork
-      swallow_pulse();
-      expect_for(WINDOW, "missing edge in window", lock_out);
-    join
-    expect_for(WINDOW, "window short by one", hold_out);
-    expect_for(WINDOW, "relocked", lock_out);
-
-    fork
-      begin
-        repeat (3) @(negedge ref_clk);
-        extra_pulse();
-      end
-      expect_for(WINDOW, "extra edge in window", lock_out);
-    join
-    expect_for(WINDOW, "window long by one", hold_out);
-    expect_for(WINDOW, "relocked", lock_out);
-
-    // asynchronous reset in hold
-    ndiv = 5'd14;
-    lock_ind = 1'b0;
-    assert_reset();
-    expect_for(3, "reset held", RESET_OUT);
-
-    // band override reaches the outputs in reset, holds pre low and goes straight to acquisition
-    band_override = 1'b1;
-    band_value = 6'd45;
-    #(0.01) expect_out("override in reset", OVERRIDE_RESET_OUT);
-    release_reset(OVERRIDE_RESET_OUT);
-    expect_for(SYNC, "override reset sync", OVERRIDE_RESET_OUT);
-    acquire_out = {6'd45, ACQUIRE_OUT};
-    hold_out = {6'd45, HOLD_OUT};
-    lock_out = {6'd45, LOCK_OUT};
-    expect_for(1, "override acquisition", acquire_out);
-    expect_for(5, "override acquisition held", acquire_out);
-
-    // lock_ind raised early in acquisition is held back until the wait ends, and an extra div_q
-    // edge in every window keeps lock low
+    // lock_ind raised early is held back until the wait ends, and an extra div_q edge in
+    // every window keeps lock low
     raise_lock_ind();
     fork
       begin
-        expect_for(ACQUIRE_WAIT - 7, "override lock_ind held back", acquire_out);
-        expect_for(1, "override handover", hold_out);
-        expect_for(SETTLE + 7 * WINDOW - 1, "override off frequency", hold_out);
-        expect_for(2 * WINDOW, "override locked", lock_out);
+        expect_for(ACQUIRE_WAIT - 9, "lock_ind held back", 6'd45, ACQUIRE_OUT);
+        expect_for(1, "handover", 6'd45, HOLD_OUT);
+        expect_for(SETTLE + 5 * WINDOW - 1, "off frequency", 6'd45, HOLD_OUT);
+        expect_for(2 * WINDOW, "locked", 6'd45, LOCK_OUT);
       end
-      repeat (8) begin
+      repeat (6) begin
         extra_pulse();
         repeat (WINDOW - 1) @(negedge ref_clk);
       end
     join
 
+    // a missing div_q edge after lock is a loss of lock and starts again at the override band
+    fork
+      swallow_pulse();
+      expect_for(WINDOW, "missing edge", 6'd45, LOCK_OUT);
+    join
+    expect_for(1, "loss of lock", 6'd45, OVERRIDE_RESET_OUT);
+    override_relock("after missing edge", 6'd45);
+
+    // an extra edge, and the hold pump code follows N
+    ndiv = 5'd18;
+    fork
+      begin
+        repeat (3) @(negedge ref_clk);
+        extra_pulse();
+      end
+      expect_for(WINDOW, "extra edge", 6'd45, LOCK_OUT);
+    join
+    expect_for(1, "loss of lock", 6'd45, OVERRIDE_RESET_OUT);
+    override_relock("after extra edge", 6'd45);
+
+    // lock_ind dropping in hold is a loss of lock too
+    @(negedge ref_clk);
+    #(0.3) lock_ind = 1'b0;
+    expect_for(LOCK_IND - 1, "lock_ind dropping", 6'd45, LOCK_OUT);
+    expect_for(1, "lock_ind dropped", 6'd45, OVERRIDE_RESET_OUT);
+    expect_for(1, "release after drop", 6'd45, RELEASE_OUT);
+    expect_for(3, "acquisition after drop", 6'd45, ACQUIRE_OUT);
+
     // a reset with the override held keeps the band and leaves the filter alone
-    assert_reset_expect(OVERRIDE_RESET_OUT);
-    expect_for(2, "override reset", OVERRIDE_RESET_OUT);
-
+    ndiv = 5'd14;
+    #(0.7) rst_n = 1'b0;
+    #(0.01) expect_out("override reset", 6'd45, OVERRIDE_RESET_OUT);
+    expect_for(2, "override reset held", 6'd45, OVERRIDE_RESET_OUT);
     band_override = 1'b0;
-    #(0.01) expect_out("override cleared in reset", RESET_OUT);
-    expect_for(2, "final reset", RESET_OUT);
+    #(0.01) expect_out("override cleared in reset", 6'd32, RESET_OUT);
+    expect_for(2, "final reset", 6'd32, RESET_OUT);
+  endtask
 
+  // pll_ctrl with a ring and divider model
+  real        ring_centre = 4.0 / (1.0 + 8 * BAND_STEP);
+  real        pulled_offset = 0.0;
+  logic       pulled = 1'b0;
+  logic       lock_ind_top = 1'b0;
+  logic       div = 1'b0;
+  logic       div_q = 1'b0;
+  logic [3:0] dcomp;
+  logic [4:0] trim_target[4] = '{5'd5, 5'd12, 5'd19, 5'd26};
+
+  logic [4:0] bus_addr = '0;
+  logic [7:0] bus_wdata = '0;
+  logic       bus_we = 1'b0;
+  logic       bus_re = 1'b0;
+
+  logic [5:0] band;
+  logic       search_half;
+  logic [4:0] n;
+  logic       restart;
+  logic       pre;
+  logic       en_strong;
+  logic       en_weak;
+  logic [2:0] icp;
+  logic       lock;
+  logic       hold;
+  logic       dd_clk;
+  logic [4:0] trim0;
+  logic [4:0] trim1;
+  logic [4:0] trim2;
+  logic [4:0] trim3;
+  logic [7:0] bus_rdata;
+
+  pll_ctrl dut (.*, .lock_ind(lock_ind_top));
+
+  function automatic real band_ghz(input int code, input logic half);
+    return ring_centre * (1.0 + BAND_STEP * (code - 32 + (half ? HALF_STEP : 0.0)));
+  endfunction
+
+  function automatic int nearest_band(input real target);
+    int best = 0;
+    for (int code = 1; code < 64; code++)
+      if ((band_ghz(code, 1'b0) - target) ** 2 < (band_ghz(best, 1'b0) - target) ** 2) best = code;
+    return best;
+  endfunction
+
+  function automatic real ring_ghz;
+    if (pulled && (en_strong || en_weak)) return n * 0.25 * (1.0 + pulled_offset);
+    return band_ghz(band, search_half);
+  endfunction
+
+  // divider: first div edge N ring periods after the release
+  always @(negedge restart) begin
+    real period;
+    period = n / ring_ghz();
+    #(period);
+    while (restart === 1'b0) begin
+      div <= 1'b1;
+      div <= #(period / 2) 1'b0;
+      div_q <= #(period / 4) 1'b1;
+      div_q <= #(period * 3 / 4) 1'b0;
+      period = n / ring_ghz();
+      #(period);
+    end
+  end
+
+  // a higher code raises the duty
+  always_comb begin
+    dcomp[0] = trim0 > trim_target[0];
+    dcomp[1] = trim1 > trim_target[1];
+    dcomp[2] = trim2 > trim_target[2];
+    dcomp[3] = trim3 > trim_target[3];
+  end
+
+  logic [49:0] watched;
+
+  assign watched = {pre, restart, en_strong, en_weak, search_half, band, lock, hold, dd_clk, icp, n,
+                    trim0, trim1, trim2, trim3, bus_rdata};
+
+  always @(negedge ref_clk)
+    if (reset_seen && rst_n && $isunknown(watched)) begin
+      unknowns++;
+      $display("%t: unknown pll_ctrl output %b", $realtime, watched);
+    end
+
+  // the strong pump waits one cycle after every release
+  logic restart_last = 1'b1;
+  always @(posedge ref_clk) begin
+    #(0.5);
+    if (rst_n && restart_last && !restart && en_strong) fail("strong pump on at the release");
+    if (rst_n && search_half && (!pre || en_strong || en_weak)) fail("search gate without precharge");
+    restart_last = restart;
+  end
+
+  task automatic bus_write(input logic [4:0] address, input logic [7:0] data);
+    @(negedge bus_clk);
+    bus_addr = address;
+    bus_wdata = data;
+    bus_we = 1'b1;
+    @(negedge bus_clk);
+    bus_we = 1'b0;
+  endtask
+
+  task automatic bus_read(input logic [4:0] address, output logic [7:0] data);
+    @(negedge bus_clk);
+    bus_addr = address;
+    bus_re = 1'b1;
+    @(negedge bus_clk);
+    bus_re = 1'b0;
+    data = bus_rdata;
+  endtask
+
+  task automatic expect_register(input string step, input logic [4:0] address,
+                                 input logic [7:0] expected);
+    logic [7:0] data;
+    bus_read(address, data);
+    if (data !== expected)
+      fail($sformatf("%s: register %h reads %b, expected %b", step, address, data, expected));
+  endtask
+
+  // waits for lock with lock_ind following the pull-in
+  task automatic wait_lock(input string step, input int cycles);
+    int count = 0;
+    while (!lock && count < cycles) begin
+      @(negedge ref_clk);
+      lock_ind_top = en_strong && pulled || hold;
+      count++;
+    end
+    if (!lock) fail({step, ": no lock"});
+  endtask
+
+  task automatic top_sequence;
+    int         expected_band;
+    logic [7:0] data;
+
+    pulled = 1'b1;
+    rst_n = 1'b0;
+    repeat (3) @(negedge ref_clk);
+    rst_n = 1'b1;
+    repeat (4) @(negedge bus_clk);
+    expected_band = nearest_band(4.0);
+    expect_register("reset", 5'h00, 8'h01);
+    expect_register("reset", 5'h02, 8'd16);
+    expect_register("reset", 5'h09, 8'h30);
+
+    // precharge, band search, lock and trim
+    wait_lock("first lock", 1000);
+    if (band !== 6'(expected_band)) fail($sformatf("band %0d, expected %0d", band, expected_band));
+    if (icp !== 3'd4) fail("hold pump code at N = 16");
+    wait (!dd_clk && dut.core.trim_done === 1'b1);
+    repeat (20) @(negedge bus_clk);
+    expect_register("locked", 5'h01, 8'b00000011);
+    expect_register("locked", 5'h03, 8'(expected_band));
+    for (int p = 0; p < 4; p++) expect_register("trim", 5'(5 + p), 8'(trim_target[p]));
+    if ({trim3, trim2, trim1, trim0} !== {trim_target[3], trim_target[2], trim_target[1], trim_target[0]})
+      fail("trim outputs");
+
+    // NDIV outside 14..18 is refused
+    bus_write(5'h02, 8'd19);
+    expect_register("refused", 5'h02, 8'd16);
+    expect_register("refused", 5'h01, 8'b10000011);
+    expect_register("refused cleared", 5'h01, 8'b00000011);
+
+    // drift by two band steps after lock is a loss of lock and ends in a neighbour band
+    ring_centre = ring_centre * (1.0 - 2 * BAND_STEP);
+    expected_band = nearest_band(4.0);
+    pulled_offset = 0.01;
+    wait (!lock);
+    pulled_offset = 0.0;
+    wait_lock("relock", 1000);
+    if (band !== 6'(expected_band)) fail($sformatf("band %0d after drift, expected %0d", band, expected_band));
+    repeat (10) @(negedge bus_clk);
+    expect_register("relocked", 5'h01, 8'b00100011);
+
+    // a write of NDIV restarts the search at the new ratio
+    bus_write(5'h02, 8'd15);
+    wait (pre);
+    expected_band = nearest_band(3.75);
+    wait_lock("N = 15", 1000);
+    if (band !== 6'(expected_band) || icp !== 3'd3 || n !== 5'd15)
+      fail($sformatf("N = 15: band %0d icp %0d n %0d, expected band %0d", band, icp, n, expected_band));
+
+    // a target outside every band ends in the search with the failure flagged
+    ring_centre = 10.0;
+    bus_write(5'h02, 8'd16);
+    wait (pre);
+    lock_ind_top = 1'b0;
+    pulled = 1'b0;
+    repeat (6000) @(negedge ref_clk);
+    if (lock || en_strong || en_weak || !pre || !restart) fail("failed search claims lock or runs a pump");
+    expect_register("search failed", 5'h01, 8'b00001100);
+  endtask
+
+  initial begin
+    $timeformat(-9, 3, " ns", 0);
+    cosim_sequence();
+    top_sequence();
     $display("pll_ctrl_tb: failures %0d unknowns %0d", failures, unknowns);
     if (failures != 0 || unknowns != 0) $fatal(1, "pll_ctrl_tb failed");
     $finish;
   end
 
   initial begin
-    #(5000);
+    #(100000);
     $fatal(1, "pll_ctrl_tb timed out");
   end
 

@@ -1,0 +1,222 @@
+Control logic
+=============
+
+The control logic is synthesisable SystemVerilog in rtl/. The top, pll_ctrl, holds the register block on bus_clk and the reference-domain core, pll_core, with the crossings between them. pll_core runs the start-up sequencer, the band search, the handover between the pumps, the lock watch with its failure paths and the duty-trim search. It takes every register value as an input, so the transistor decks run it alone through pll_cosim.
+
+==================  ==================================================================
+Module              Contents
+==================  ==================================================================
+pll_ctrl            top, reset synchronisers of both domains, packing of the crossings
+pll_core            reference domain, with the div and div_q counters and the watchdog
+pll_regs            register block and reference-activity detector on bus_clk
+pll_bundle_sync     handshake crossing of a register bundle between two clocks
+pll_sync            two-flop synchroniser
+pll_reset_sync      reset synchroniser, asserted asynchronously and released on the clock
+pll_cosim           cosimulation wrapper of pll_core for d_cosim
+==================  ==================================================================
+
+Ports
+-----
+
+===========================================  =========  ====================================================
+Port                                         Direction  Description
+===========================================  =========  ====================================================
+ref_clk                                      input      reference, clocks pll_core
+rst_n                                        input      asynchronous reset, released on each clock
+div, div_q                                   input      divided clock and its quarter-period tap
+lock_ind                                     input      lock indicator
+dcomp[3:0]                                   input      duty detector decisions, high when the duty is above half
+band[5:0]                                    output     band code
+search_half                                  output     half-step capacitor, high during the band search
+n[4:0]                                       output     division ratio
+restart                                      output     holds the divider in restart
+pre                                          output     precharge of vctrl and C1's node to vmid
+en_strong, en_weak                           output     pump enables
+icp[2:0]                                     output     hold pump code
+lock, hold                                   output     lock flag, hold mode
+dd_clk                                       output     duty detector clock
+trim0..trim3[4:0]                            output     duty trim codes
+bus_clk, bus_addr[4:0], bus_wdata[7:0],      bus        register bus, bus_rdata registered one cycle after bus_re
+bus_we, bus_re, bus_rdata[7:0]
+===========================================  =========  ====================================================
+
+Sequence
+--------
+
+After reset the core precharges the filter, searches the band, and then acquires with the strong pump. The weak pump takes over when lock_ind is trusted, and lock is declared from the div_q count. Every count below is in reference cycles.
+
+=========  ==========================================  =================================================================
+State      Outputs                                     Exit
+=========  ==========================================  =================================================================
+precharge  restart and pre high, pumps off             after 50 cycles (200 ns) to the search
+search     pre and search_half high, gates on restart  after six gates to acquisition, with restart released
+acquire    strong pump on from the second cycle        lock_ind high on two samples, 16 or more cycles after the release
+settle     weak pump on, hold high                     after the settle wait (16 cycles at reset)
+watch      weak pump on, lock high after a match       stays until a failure
+=========  ==========================================  =================================================================
+
+Band search
+~~~~~~~~~~~
+
+The divider is held in restart between gates and released on the reference edge that opens a gate of 16 reference cycles. A 5-bit counter clocked by div counts the divider's periods from the release and saturates at 16, so its top bit shows that 16 periods were completed inside the gate. The gate is closed by restart, which stops div before the flag is read. The flag crosses on a two-flop synchroniser, is decided three cycles after the close, and the counter is then cleared asynchronously by a reference-domain flop while div is stopped. A ring that completes 16 periods is fast, and the bit under test is cleared.
+
+=====  ============================================================
+Cycle  Event
+=====  ============================================================
+0      decision of the previous gate, next band code applied
+4      release, gate opens
+20     restart, gate closes
+23     decision
+=====  ============================================================
+
+The search is binary over the six bits, one gate a bit, and takes 138 cycles (0.55 us). search_half is high throughout the search. The half-step capacitor moves every band down by half a band step, so each gate compares the target with the point half way between two bands, and the last decision leaves the band whose centre is nearer. A search that ends at code 0 or 63 sets the band search failed bit, since the target may lie outside the bank. Acquisition is still tried there, because the varactor reaches past the end band's centre.
+
+The half-step capacitor was taken instead of a final comparison of the two candidate bands with a longer gate. A gate that tells the nearer of two bands apart by count must resolve a fraction of a band step (1.5%), which takes about 1 us a candidate at 250 MHz, against a lock budget of 3 us. The capacitor adds no gate.
+
+After a failure the search starts from the current band when the last search did not end at a code limit. It gates the current band and then walks one code at a time in the direction of the first decision until the decision changes, which ends at the nearer band. A walk that has not ended after three moves falls back to the full binary search. A write to NDIV or BAND, a soft reset and a reference outage during a search always run the full search.
+
+Acquisition and handover
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+restart and pre are released on the same reference edge, and the strong pump is enabled one cycle later. While the divider is held in restart the PFD's up stays high, so a strong pump enabled on the release edge would drive the filter for a whole reference period (see the failure note on the strong pump at the release). An idle PFD reads as locked, so lock_ind is ignored for the first 16 cycles after the release. lock_ind passes a two-flop synchroniser and must then be high on two consecutive samples, and the handover turns the strong pump off and the weak pump and hold on in the same cycle.
+
+The hold pump code follows N as icp = (N - 8) / 2, rounded down, so Iw = 2.5 uA x (4 + icp) is 17.5, 17.5, 20, 20 and 22.5 uA at N = 14 to 18. The ICP register can override it.
+
+Lock
+~~~~
+
+div_q is counted in its own domain by a binary counter with a gray copy, which crosses on a two-flop synchroniser and is decoded in the reference domain. div_q is used because div's edges fall on the reference edges at lock. The counter has 11 bits and wraps, so it is sized for a div_q at up to eight times the reference rate over the longest window. After the settle wait the core compares the div_q count over each window with the window length, and the first match sets lock. The watch continues after lock, and every later window is checked.
+
+Duty trim
+~~~~~~~~~
+
+After lock the core trims each phase in turn by a 5-bit successive approximation on dcomp, unless CTRL sets skip trim or trim override. For each bit the trial code is applied, the duty detector's average is given 16 cycles to settle, dd_clk is high for one cycle, and dcomp is decided four cycles after dd_clk rises, through a two-flop synchroniser. A high dcomp means the duty is above half, so the bit is cleared, because a higher code raises the duty. Each phase takes 100 cycles. The search ends on the highest code whose duty is below half, which leaves a residual of up to one code step. A phase whose code ends at 0 or 31 sets trim failed. The found codes are kept, and with trim override the DTRIM values drive the outputs. A trim in progress is dropped when the loop leaves hold, and it runs again after the next lock.
+
+Failure paths
+-------------
+
+Every failure returns the core to precharge and then to the search, with pumps off, restart high and lock low. Each return is counted. When the count reaches the retry limit in LOCKCFG the core sets acquisition failed and stays in the search state with the divider held, the filter precharged and the pumps off, and never claims lock. The count is cleared by a lock, a write to NDIV or BAND, a soft reset, and a change of enable.
+
+=======================================  =================================================  =====================================
+Event                                    Detection                                          Action
+=======================================  =================================================  =====================================
+acquisition time-out                     no handover within 250 cycles (1 us) of release    counted return, walk search
+no match in hold                         eight windows without a match before lock          counted return, walk search
+loss of lock                             a window count that differs after lock             counted return, walk search, sticky bit
+lock_ind dropping                        low on two samples in settle or watch              counted return, walk search, sticky bit after lock
+reference outage                         div_q watchdog, seen in the reference domain       lock cleared at once, counted return, full search when in the search
+reference outage, bus side               configuration handshake stalled for 31 bus cycles  ref_lost sticky bit
+write of NDIV or BAND, soft reset        bus write                                          full search, count cleared
+NDIV outside 14 to 18                    bus write                                          old value kept, sticky bit
+=======================================  =================================================  =====================================
+
+The watchdog runs on div_q. A reference flop toggles on every edge and crosses into the div_q domain on a two-flop synchroniser. When eight div_q edges pass without a change, the watchdog clears the lock output directly, because the reference-domain logic can no longer do so. The watchdog's flag crosses back, and its rising edge starts the failure path once reference edges return. An outage shorter than about eight div_q periods inside a search gate can go unseen and spoil that one decision, and the acquisition time-out then catches a wrong band. While the divider is held in restart div_q stops, so the watchdog sees nothing between gates, and the search simply resumes when the reference returns.
+
+With the band override set the band comes from the BAND register, precharge and search are skipped, and every return goes straight to acquisition at that band.
+
+Registers
+---------
+
+The registers are on bus_clk. Sticky bits are cleared by a read of STATUS. Unused bits read 0 and unlisted addresses read 0.
+
+=======  =======  ======  ==========================================================  ======
+Address  Name     Bits    Field                                                       Reset
+=======  =======  ======  ==========================================================  ======
+0x00     CTRL     0       enable                                                      1
+                  1       soft reset, restarts the sequence and reads 0               0
+                  2       band override                                               0
+                  3       trim override                                               0
+                  4       skip trim                                                   0
+0x01     STATUS   0       lock                                                        0
+                  1       hold mode                                                   0
+                  2       band search failed (search ended at code 0 or 63)           0
+                  3       acquisition failed after the retry limit                    0
+                  4       trim failed                                                 0
+                  5       loss of lock seen, sticky                                   0
+                  6       ref_lost, sticky                                            0
+                  7       NDIV refused, sticky                                        0
+0x02     NDIV     4:0     N, 14 to 18, other values refused                           16
+0x03     BAND     5:0     found band (read), override value (write)                   32
+0x04     ICP      2:0     hold pump code override value                               4
+                  3       hold pump code override                                     0
+0x05     DTRIM0   4:0     found trim code (read), override value (write)              16
+0x06     DTRIM1   4:0     as DTRIM0                                                   16
+0x07     DTRIM2   4:0     as DTRIM0                                                   16
+0x08     DTRIM3   4:0     as DTRIM0                                                   16
+0x09     LOCKCFG  1:0     settle wait, 16 x 2^value cycles                            0
+                  3:2     loss-of-lock window, 16 x 2^value cycles                    0
+                  7:4     retry limit                                                 3
+=======  =======  ======  ==========================================================  ======
+
+The strong pump has no current code input, so ICP carries no acquisition pump code. A write to NDIV with an accepted value or any write to BAND restarts the search. A write to CTRL that sets the band override applies the BAND value at once, and a write of BAND afterwards restarts acquisition at the new band.
+
+Crossings
+---------
+
+Three clocks meet in the logic besides the reference (div, div_q and bus_clk).
+
+==================================  ================  ==========================================================================
+Signal                              From, to          Scheme
+==================================  ================  ==========================================================================
+rst_n                               pad, every clock  asserted asynchronously, released by a two-flop synchroniser on each clock
+gate counter flag                   div, ref_clk      read only while div is stopped by restart, two-flop synchroniser
+gate counter clear                  ref_clk, div      asynchronous clear that changes only while div is stopped
+div_q count                         div_q, ref_clk    gray code, two-flop synchroniser, decoded after the crossing
+reference toggle                    ref_clk, div_q    two-flop synchroniser, watchdog counts div_q edges without a change
+watchdog flag                       div_q, ref_clk    two-flop synchroniser and edge detector, and directly into the lock output
+lock_ind                            pin, ref_clk      two-flop synchroniser and a third sample for the two-sample rule
+dcomp[3:0]                          pin, ref_clk      two-flop synchroniser on each bit, decided four cycles after dd_clk rises
+register values and write requests  bus_clk, ref_clk  bundle handshake, requests held in the bus domain until taken
+status, found band and trim codes   ref_clk, bus_clk  bundle handshake
+lock into STATUS                    div_q, bus_clk    loaded into the status bundle on ref_clk, settled before the bus side reads it
+==================================  ================  ==========================================================================
+
+The bundle handshake holds a copy of the bundle still from the request toggle until the acknowledge returns, and the receiving side loads the copy when the synchronised request toggles. The copy's paths must stay under two receiving clock periods, and the gray code's bit paths must stay under one div_q period. Both run continuously, so a register write reaches the core within about ten bus cycles. The configuration handshake stalls when ref_clk stops, and the bus side counts the stall as the reference-activity detector. A toggle in the status bundle carries each loss of lock to the sticky bit.
+
+Cosimulation wrapper
+--------------------
+
+pll_cosim packs the inputs into din[20:0] and the outputs into dout[20:0] in the order that the loop decks read, and instantiates pll_core alone. The decks drive band_override, band_value and ndiv through din. bus_clk does not run in the decks, so every other register input is tied to its reset value, except skip trim, which is tied high because dout carries no trim code and dd_clk would otherwise clock the duty detectors after lock. search_half is not carried.
+
+=========  ===========================================================
+din bits   Signal
+=========  ===========================================================
+0          ref_clk
+1          rst_n
+2          div
+3          div_q
+4          lock_ind
+8:5        dcomp
+9          band_override
+15:10      band_value
+20:16      ndiv
+=========  ===========================================================
+
+=========  ===========================================================
+dout bits  Signal
+=========  ===========================================================
+5:0        band
+10:6       n
+11         restart
+12         pre
+13         en_strong
+14         en_weak
+17:15      icp
+18         lock
+19         hold
+20         dd_clk
+=========  ===========================================================
+
+With band_override high from reset, band_value is on band and pre is low during reset. restart is released on the first reference edge after the reset synchroniser lets go, the strong pump follows one cycle later, and lock_ind is trusted 16 cycles after the release. The handover needs lock_ind high on two samples, the settle wait is 16 cycles and the first window is 16 cycles. This is the start of the previous logic cycle for cycle, except that en_strong now rises one cycle later.
+
+Verification
+------------
+
+=================  ==========================================================================================
+Target             Check
+=================  ==========================================================================================
+make rtl-test      Icarus testbench of pll_cosim with the override start and of pll_ctrl around a ring and divider model: search to the nearer band, the strong pump held off at every release, lock, trim codes, refused NDIV, a drift of two bands found by the walk, a new N, and a target outside every band ending in acquisition failed. Passes when the log ends ``pll_ctrl_tb: failures 0 unknowns 0``.
+make reset-test    Icarus reset of pll_ctrl with every input driven, reads of all 32 addresses in reset, after release and with the dividers running. Every output bit, bus_rdata included, is sampled on every falling edge of both clocks from the reset edge on, and the log prints ``reset_unknowns = N``, the number of x or z bits over all samples. A crash, a missing line or N above 0 fails.
+make rtl-lint      ``verilator --lint-only -Wall`` on pll_ctrl and on pll_cosim
+make rtl-synth     yosys ``synth -top pll_ctrl`` with ``check -assert`` and no latch allowed
+=================  ==========================================================================================

@@ -61,7 +61,7 @@ module pll_core (
   localparam logic [7:0] CLOSE_SLOT = RELEASE_SLOT + 8'(GATE_CYCLES);
   localparam logic [7:0] DECIDE_SLOT = CLOSE_SLOT + 8'd3;
 
-  // the count wraps, so it is sized for a div_q of up to 8x the reference rate over the longest window
+  // the count wraps and is sized for a div_q of up to 8x the reference rate over the longest window
   localparam int COUNT_BITS = $clog2(8 * 128 + 1);
 
   typedef enum logic [2:0] {
@@ -103,8 +103,8 @@ module pll_core (
   assign lock_ind_dropped = ~|lock_ind_pipe[2:1];
 
   // gate count in the div domain
-  // count_clear is a reference-domain flop used as an asynchronous clear. It only changes while
-  // the divider is held in restart, so div is quiet at both of its edges.
+  // count_clear is a reference-domain flop used as an asynchronous clear. It changes only while
+  // the divider is held in restart, when div is quiet.
   logic       count_clear;
   logic [4:0] gate_count;
   logic       gate_full;
@@ -345,7 +345,7 @@ module pll_core (
       end
     end else begin
       case (state)
-        // an overridden band skips precharge and search, so a preset control voltage is kept
+        // an overridden band skips precharge and search to keep a preset control voltage
         STATE_PRECHARGE:
           if (band_override) begin
             state     <= STATE_ACQUIRE;
@@ -366,7 +366,7 @@ module pll_core (
             timer <= timer - 1'b1;
           end
 
-        // gate of GATE_CYCLES between release and restart, then the flag is synchronised
+        // gates and decisions
         STATE_SEARCH:
           if (timer == RELEASE_SLOT) begin
             restart     <= 1'b0;

@@ -8,7 +8,7 @@ module pll_sync #(
     output logic [WIDTH-1:0] sync_out
 );
 
-  // every bit is synchronised on its own, so only independent bits or gray codes may share one
+  // each bit resolves on its own, and only independent bits or a gray code may share one instance
   logic [WIDTH-1:0] meta;
 
   always_ff @(posedge clk or negedge reset_n)

@@ -20,7 +20,7 @@ build/kit/asap7sc7p5t_28_R.sp: benches/kit.py
 include rtl/rtl.mk
 
 # unit tests, then the whole sign-off
-test: setup unit rtl-test signoff
+test: setup unit rtl-test rtl-lint rtl-synth signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

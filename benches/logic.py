@@ -203,12 +203,12 @@ def curves_in(workdir):
 
 
 # reset test
-def reset_unknowns():
+def reset_unknowns(workdir):
     result = subprocess.run(["make", "-f", str(ROOT / "rtl" / "rtl.mk"), "reset-test"], cwd=ROOT,
                             capture_output=True, text=True)
-    sys.stdout.write(result.stdout[-2000:])
+    (workdir / "reset_test.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        sys.stderr.write(result.stderr[-2000:])
+        sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise RuntimeError(f"make reset-test failed with exit {result.returncode}")
     found = re.findall(r"^reset_unknowns = (\d+)$", result.stdout, re.MULTILINE)
     if len(found) != 1:
@@ -249,11 +249,10 @@ def main():
 
     children = os.times()
     cpu = time.process_time() - started + children.children_user + children.children_system
-    print(f"cases = {len(plan)}")
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"{len(plan)} cases, {len(plan) - failures} passed, {failures} missed, {cpu:.0f} CPU seconds")
     print(f"failures = {failures}")
     if options.only is None:
-        print(f"reset_unknowns = {reset_unknowns()}")
+        print(f"reset_unknowns = {reset_unknowns(workdir)}")
 
 
 if __name__ == "__main__":

@@ -55,8 +55,13 @@ async def begin(dut, entry, figures):
     harness = Harness(dut, parameters, seed=entry.get("seed", 1), jitter_s=entry.get("jitter_s", 0.0))
     harness.loop.frequency_scale = entry.get("scale", 1.0)
     await harness.start()
+
+    # the bus domain leaves reset two bus clocks after rst_n, and a write before that is lost
     if entry.get("n", 16) != 16:
+        await harness.cycles(8)
         await harness.write_register(NDIV, entry["n"])
+        value = await harness.read_register(NDIV)
+        check(value == entry["n"], f"NDIV reads {value} after a write of {entry['n']}")
     return harness
 
 
@@ -152,9 +157,9 @@ async def band_shift(harness, entry, figures):
     check(dropped is not None, f"no loss of lock within {entry['loss_limit']} cycles of the shift "
                                f"(vctrl {harness.loop.vctrl:.3f} V)")
     figures["loss_cycles"] = harness.cycle - shifted
+    await lock_once(harness, figures, label="relock")
     status = status_bits(await harness.read_register(STATUS))
     check(status["lock_lost"], "loss of lock is not set in STATUS")
-    await lock_once(harness, figures, label="relock")
     new = harness.outputs["band"]
     check(abs(new - (old - entry["bands"])) <= 1, f"relocked at band {new}, about {old - entry['bands']} expected")
     check(in_window(harness), f"vctrl {harness.loop.vctrl:.3f} V at relock is outside the control window")

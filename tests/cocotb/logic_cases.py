@@ -57,7 +57,7 @@ async def begin(dut, entry, figures):
     await harness.start()
 
     # the bus domain leaves reset two bus clocks after rst_n, and a write before that is lost
-    if entry.get("n", 16) != 16:
+    if entry.get("n", 16) != 16 or entry.get("write_ndiv", False):
         await harness.cycles(8)
         await harness.write_register(NDIV, entry["n"])
         value = await harness.read_register(NDIV)
@@ -95,6 +95,11 @@ async def search(harness, entry, figures):
     check(band == harness.outputs["band"], f"BAND reads {band}, the band output is {harness.outputs['band']}")
     check(band == entry["expected_band"], f"band {band} found, the nearer band is {entry['expected_band']}")
     check(in_window(harness), f"vctrl {harness.loop.vctrl:.3f} V at lock is outside the control window")
+
+
+async def lock_time(harness, entry, figures):
+    await lock_once(harness, figures, limit=entry["limit"])
+    figures["lock_time_us"] = (harness.cycle - harness.release_cycle) / harness.parameters.fref_hz * 1e6
 
 
 async def ndiv_change(harness, entry, figures):
@@ -210,7 +215,7 @@ async def outside_bands(harness, entry, figures):
     check(status["acquire_failed"], "the failure flag did not stay set")
 
 
-KINDS = dict(search=search, ndiv_change=ndiv_change, reference_gate=reference_gate, reference_hold=reference_hold,
+KINDS = dict(search=search, lock_time=lock_time, ndiv_change=ndiv_change, reference_gate=reference_gate, reference_hold=reference_hold,
              band_shift=band_shift, hold_windows=hold_windows, reset_in_state=reset_in_state,
              outside_bands=outside_bands)
 

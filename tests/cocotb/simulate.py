@@ -1,5 +1,4 @@
 import json
-import os
 import sys
 from pathlib import Path
 from xml.etree import ElementTree
@@ -46,8 +45,12 @@ def run(runner, workdir, plan, seed=1):
     environment = {
         "LOGIC_BENCH_PLAN": str(plan_path),
         "LOGIC_BENCH_RECORDS": str(records_path),
-        "PYTHONPATH": os.pathsep.join([str(ROOT), str(HERE)] + [os.environ.get("PYTHONPATH", "")]),
     }
+
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    for folder in (str(HERE), str(ROOT)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
 
     try:
         results = runner.test(test_module="logic_cases", hdl_toplevel="pll_ctrl", test_dir=HERE,

@@ -121,6 +121,11 @@ class Harness:
             self.raise_error()
         return self.cycle - first
 
+    def write_history(self, path):
+        rows = ["cycle,lock,hold,band,restart,en_strong,en_weak,vctrl_v,fill_average,lock_ind"]
+        rows += [",".join(str(value) for value in row) for row in self.history]
+        path.write_text("\n".join(rows) + "\n")
+
     # sampling the logic
     def sample(self):
         outputs = {}
@@ -167,8 +172,9 @@ class Harness:
             outputs = self.sample()
             self.outputs = outputs
             edges = self.loop.step(self.controls(outputs), reference=present)
-            self.history.append((self.cycle, outputs["lock"], outputs["hold"], self.loop.vctrl,
-                                 self.loop.lock_ind))
+            self.history.append((self.cycle, outputs["lock"], outputs["hold"], outputs["band"], outputs["restart"],
+                                 outputs["en_strong"], outputs["en_weak"], round(self.loop.vctrl, 5),
+                                 round(self.loop.lock_average, 4), int(self.loop.lock_ind)))
 
             # pin events inside this period
             events = [(round(time / PS), name, int(level)) for time, name, level in edges]

@@ -1,5 +1,6 @@
 import json
 import os
+from pathlib import Path
 
 import cocotb
 
@@ -230,6 +231,7 @@ async def case(dut, entry):
         await KINDS[entry["kind"]](harness, entry, figures)
     except (Miss, UnknownOutput) as miss:
         record(entry, False, str(miss), figures)
+        harness.write_history(Path(os.environ["LOGIC_BENCH_RECORDS"]).parent / f"{entry['name']}.csv")
         raise
     finally:
         if harness is not None:

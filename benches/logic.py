@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Logic bench: pll_ctrl closed around the stepping model on the corners' tuning curves, then the reset test.
+"""Logic bench: pll_ctrl in Icarus closed around the stepping model, then the reset test.
 
-Prints failures = N and reset_unknowns = N. Every figure comes from the model and the RTL in Icarus.
+Its figures come from the RTL and the stepping model, never from transistors.
 """
 import argparse
 import csv
@@ -153,11 +153,13 @@ def plan_cases(curves):
                 add(f"search_{curve}_n{n}_{label}", "search", curve, n=n, scale=scale, expected_band=band,
                     seed=n)
 
-    # random ring phase at release
-    for seed in range(101, 105):
-        targets, _ = boundary_targets(curves["tt"][1], 16)
-        side, scale, band = targets[seed % 2]
-        add(f"phase_tt_seed{seed}", "search", "tt", n=16, scale=scale, expected_band=band, seed=seed)
+    # random ring phase at release, with the target at a band's centre so that only the phase varies
+    for curve in CORNERS:
+        parameters = curves[curve][1]
+        band = min(range(BANDS), key=lambda b: abs(middle_frequency(parameters, b) - 16 * FREF))
+        scale = 16 * FREF / middle_frequency(parameters, band)
+        for seed in range(101, 105):
+            add(f"phase_{curve}_seed{seed}", "search", curve, n=16, scale=scale, expected_band=band, seed=seed)
 
     # NDIV while locked
     for n_from, n_to in ((14, 18), (18, 14), (16, 15), (17, 16)):

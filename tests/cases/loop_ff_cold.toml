@@ -1,4 +1,3 @@
-# loop values at ff_cold for the logic bench
 corner = "ff_cold"
 tuning = "tuning_ff_cold.csv"       # oscillator bench at ff_cold, every band at both window ends
 vdd_v = 0.735                       # Datasheet, Ports (0.7 V plus 5%)

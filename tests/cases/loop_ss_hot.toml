@@ -1,4 +1,3 @@
-# loop values at ss_hot for the logic bench
 corner = "ss_hot"
 tuning = "tuning_ss_hot.csv"        # oscillator bench at ss_hot, every band at both window ends
 vdd_v = 0.665                       # Datasheet, Ports (0.7 V less 5%)

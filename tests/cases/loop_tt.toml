@@ -1,4 +1,3 @@
-# loop values at tt for the logic bench
 corner = "tt"
 tuning = "tuning_tt.csv"            # oscillator bench at tt, every band at both window ends
 vdd_v = 0.7                         # Datasheet, Ports

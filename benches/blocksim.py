@@ -18,14 +18,20 @@ TMAX = 2e-12
 # ring sweep: a settling hold at the bottom, then vctrl up and down again
 SWEEP_LOW = 0.1
 SWEEP_SETTLE = 1.0e-9
+# The ring's first operating point leaves the header's gate (pring) about 10 mV low at ff_cold, and
+# it recovers with a time constant near 5 ns, so the first sweep holds longer. Later sweeps start from
+# the state at the end of the sweep before.
+FIRST_SETTLE = 12e-9
 SWEEP_RAMP = 3.0e-9
 SEARCH_RUNS = 5
 # first move only; a higher code switches bank capacitance off
 STEP_GUESS = 0.0125
 
-# KLU finds the ring's symmetric operating point at code 32 but not at most other codes, so every
-# sweep solves it there and sets its band in the first picoseconds
+# KLU finds the ring's operating point at code 32 but not at most other codes, so the first sweep
+# solves it there, and every sweep sets its band in the first picoseconds
 OPERATING_BAND = 32
+# nets driven by the deck's sources, which take no .ic
+DRIVEN = {"vdd", "vctrl", "trim_lo", "trim_hi", "vsig"} | {f"b{i}" for i in range(6)}
 BIT_MOVE = 10e-12
 BIT_EDGE = 10e-12
 
@@ -61,21 +67,46 @@ def run(workdir, name, text, probes, stop):
     return time, columns, cpu
 
 
-def ring_instant(vdd):
-    return " ".join(f"v(p{k})={vdd / 2 * (1 - np.cos(np.pi * k / 4)):.4f}" for k in range(8))
+def start_state(vdd):
+    """Ring nodes at one instant of the cycle, and every buffer's bit-4 trim capacitor at vdd.
+
+    Held by .ic for the operating point only. At ff_cold Newton finds no operating point from the ring's
+    symmetric state, nor while the trim capacitors float behind their open switches.
+    """
+    state = {f"p{k}": vdd / 2 * (1 - np.cos(np.pi * k / 4)) for k in range(8)}
+    state.update({f"xbuf{k}.c4": vdd for k in range(8)})
+    return state
 
 
-def band_sources(band, vdd):
-    """Band bits that move from code 32 to band after the operating point."""
+def wrap(command, words, width=8):
+    return [f"{command} " + " ".join(words[:width])] + ["+ " + " ".join(words[k:k + width])
+                                                         for k in range(width, len(words), width)]
+
+
+def final_state(path):
+    """Every node voltage at the end of a run, from its raw file, for the next sweep's .ic."""
+    vectors = spicerun.read_raw(path)
+    vectors.pop("time")
+    return {node: float(values[-1]) for node, values in vectors.items()
+            if "#" not in node and "(" not in node and node not in DRIVEN}
+
+
+def band_sources(band, vdd, origin=OPERATING_BAND):
+    """Band bits that move from code origin to band after the operating point."""
     lines = []
     for i in range(6):
-        start, end = vdd * ((OPERATING_BAND >> i) & 1), vdd * ((band >> i) & 1)
+        start, end = vdd * ((origin >> i) & 1), vdd * ((band >> i) & 1)
         lines.append(f"Vb{i} b{i} 0 PWL(0 {start} {BIT_MOVE:.3e} {start} {BIT_MOVE + BIT_EDGE:.3e} {end})")
     return lines
 
 
-def ring_deck(header, netlist, vdd, band, control, stop, datafile):
-    """Ring with its bank, varactors, the eight buffers and the bias block's pring; control is a PWL list."""
+def ring_deck(header, netlist, vdd, band, control, stop, datafile, start=None, keep=False):
+    """Ring with its bank, varactors, the eight buffers and the bias block's pring; control is a PWL list.
+
+    start is the (band, node voltages) to begin from; without it the ring starts at code 32 from
+    start_state. With keep, every node is saved and written to a raw file beside datafile.
+    """
+    origin, initial = start if start else (OPERATING_BAND, start_state(vdd))
     points = " ".join(f"{t:.6e} {v:.5f}" for t, v in control)
     lines = [
         f"* ring at band {band}",
@@ -86,11 +117,10 @@ def ring_deck(header, netlist, vdd, band, control, stop, datafile):
         "Vhi trim_hi 0 {vdd}",
         "Vsig vsig 0 {vdd/2}",
         f"Vctrl vctrl 0 PWL({points})",
-        *band_sources(band, vdd),
+        *band_sources(band, vdd, origin),
         "",
         "Xbias nbias pbias pring vmid vref_duty vdd 0 bias",
         "Xring vctrl b0 b1 b2 b3 b4 b5 pring " + " ".join(NODES) + " vdd 0 ring",
-        "Ikick 0 p0 PULSE(0 200u 10p 10p 10p 20p)",
     ]
     for k in range(8):
         output = f"ph{k // 2}" if k % 2 == 0 else f"c{k // 2}"
@@ -102,13 +132,15 @@ def ring_deck(header, netlist, vdd, band, control, stop, datafile):
     lines += [f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets]
     lines += [
         "",
-        ".save v(p0) v(p4) i(vctrl) i(vdd)",
+        *wrap(".ic", [f"v({node})={value:.6g}" for node, value in sorted(initial.items())]),
+        ".save all" if keep else ".save v(p0) v(p4) i(vctrl) i(vdd)",
         ".options method=trap klu reltol=2e-3",
         f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
         ".control",
         "set num_threads=1",
         "run",
         f"wrdata {datafile} v(p0) v(p4) i(vctrl) i(vdd)",
+        *(["set filetype=binary", f"write {os.path.splitext(datafile)[0]}.raw"] if keep else []),
         ".endc",
         ".end",
     ]
@@ -129,19 +161,27 @@ def period_table(time, difference):
 def sweep_ring(context, band):
     """Frequency and varactor capacitance against vctrl at one band, from one up and down sweep."""
     vdd = context["vdd"]
+    start = context.get("ring_state")
+    settle = SWEEP_SETTLE if start else FIRST_SETTLE
     high = vdd - SWEEP_LOW
-    up_end = SWEEP_SETTLE + SWEEP_RAMP
+    up_end = settle + SWEEP_RAMP
     stop = up_end + SWEEP_RAMP
-    control = [(0.0, SWEEP_LOW), (SWEEP_SETTLE, SWEEP_LOW), (up_end, high), (stop, SWEEP_LOW)]
+    control = [(0.0, SWEEP_LOW), (settle, SWEEP_LOW), (up_end, high), (stop, SWEEP_LOW)]
     name = f"ring_band{band}"
     datafile = os.path.join(context["workdir"], f"{name}.dat")
-    text = ring_deck(context["header"], context["netlist"], vdd, band, control, stop, datafile)
+    text = ring_deck(context["header"], context["netlist"], vdd, band, control, stop, datafile, start, keep=True)
     time, columns, cpu = run(context["workdir"], name, text, ["p0", "p4", "i(vctrl)", "i(vdd)"], stop)
     context["cpu"] += cpu
+    raw = os.path.join(context["workdir"], f"{name}.raw")
+    try:
+        context["ring_state"] = (band, final_state(raw))
+    except (ValueError, OSError) as error:
+        raise BlockError(f"{name}: no end state ({error})")
+    os.remove(raw)
 
     middle, length, starts, ends = period_table(time, columns["p0"] - columns["p4"])
     slope = (high - SWEEP_LOW) / SWEEP_RAMP
-    rising = (starts > SWEEP_SETTLE) & (ends < up_end)
+    rising = (starts > settle) & (ends < up_end)
     falling = (starts > up_end) & (ends < stop)
     control_at = np.interp(middle, [c[0] for c in control], [c[1] for c in control])
 
@@ -164,7 +204,7 @@ def sweep_ring(context, band):
     cap_up = np.polyfit(control_at[rising], load[rising] / slope, 2)
     cap_down = np.polyfit(control_at[falling], -load[falling] / slope, 2)
     capacitance = (cap_up + cap_down) / 2
-    supply = -np.mean(columns["i(vdd)"][time > SWEEP_SETTLE])
+    supply = -np.mean(columns["i(vdd)"][time > settle])
     return {"band": band, "frequency": frequency, "capacitance": capacitance, "supply_a": supply,
             "low": SWEEP_LOW, "high": high}
 

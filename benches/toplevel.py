@@ -325,6 +325,18 @@ BAND_STEP_GUESS = 0.0125
 BAND_TRIES = 5
 
 
+def start_state(vdd):
+    """The first block run's .ic: ring nodes at one instant of the cycle, every buffer's bit-4 trim
+    capacitor at vdd.
+
+    At ff_cold Newton finds no operating point from the ring's symmetric state, nor while the trim
+    capacitors float behind their open switches. The .ic holds only for the operating point.
+    """
+    state = {f"xpll.p{k}": vdd / 2 * (1 - np.cos(np.pi * k / 4)) for k in range(8)}
+    state.update({f"xpll.{buffer}{k}.c4": vdd for buffer in ("xbuf", "xclk") for k in range(4)})
+    return state
+
+
 class Ring:
     """The transistor ring in its own block run: frequency at a band and control voltage, and snapshots."""
 
@@ -356,6 +368,8 @@ class Ring:
             reference = [(0.0, 0.0)]
         divider = initial is not None
         top, cell = (self.top, "ring_block") if divider else (self.start_top, "ring_start")
+        if not divider:
+            initial = start_state(self.vdd)
         lines = circuit(f"ring block run at band {band}, vctrl {vctrl:.4f} V", self.header, self.netlist,
                         top, self.vdd, reference, sources, top_instance(["vctrl_block"], cell), initial=initial)
         probes = ["v(ph0)", "v(xpll.p0)", "v(ref_i)"]

@@ -169,7 +169,8 @@ def measure(time, columns, vdd, release, gain):
     say(f"cycle means of vctrl around the {OFFSET_DEG:.0f} degree offset: "
         + " ".join(f"{value * 1e3:.2f}" for value in means) + f" mV, step {step * 1e3:+.2f} mV")
     return {"count_error": count_error, "correction_sign": sign, "spur_dbc": spur, "power_mw": power * 1e3,
-            "start_phase_deg": start_deg, "vctrl_step_mv": step * 1e3, "offset_deg": OFFSET_DEG}
+            "start_phase_deg": start_deg, "vctrl_step_mv": step * 1e3, "offset_deg": OFFSET_DEG,
+            "offset_bounds": bounds, "offset_at": ref[offset_edge], "vctrl_means": means}
 
 
 def whole(workdir, header, netlist, vdd, band, vctrl, state, first):

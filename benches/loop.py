@@ -14,7 +14,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, HERE)
 import blocksim  # noqa: E402
 import spicerun  # noqa: E402
-from model import edges  # noqa: E402
+from model import edges, linear  # noqa: E402
 
 SETTLING = "settling run"
 FREF = 250e6
@@ -281,17 +281,14 @@ def context_from_environment():
 
 
 def settling(context, slice_ns):
-    """Ring sweeps, preset and the settling run; returns its figures, or None for a timing slice."""
+    """Ring sweeps, preset and the settling run; returns the preset and the run's waveforms."""
     preset = blocksim.preset(context)
     print(f"blocks: {context['cpu']:.0f} s cpu for the ring sweeps")
     print(f"blocks: div_q {NDIV // 4} ring periods after div with 50% duty at N = {NDIV}, from the divider's "
           "structure (div_q is div retimed on the same clock), not simulated")
     stop = slice_ns * 1e-9 if slice_ns else STOP
     time, columns, _ = simulate(context, preset, stop)
-    if slice_ns:
-        print(f"{SETTLING}: slice for timing only, no figure")
-        return None
-    return measure(time, columns, context["vdd"])
+    return preset, time, columns
 
 
 def ten_cycles(context):
@@ -309,6 +306,147 @@ def ten_cycles(context):
 TEN_FIGURES = ("count_error", "correction_sign", "spur_dbc", "power_mw")
 
 
+def pumps(context):
+    """Both pumps' currents against vctrl at the corner, from the model bench's pump run."""
+    import modelsim
+    workdir = os.path.join(context["workdir"], "pumps")
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(HERE, "spiceinit")) as source, open(os.path.join(workdir, ".spiceinit"), "w") as target:
+        target.write(source.read())
+    result = modelsim.pump_currents(workdir, context["header"], context["netlist"], context["vdd"])
+    print(f"pump run: {result['cpu']:.0f} s cpu")
+    return result
+
+
+def beside(context):
+    """The ten transistor cycles and then the pump run, in the thread beside the settling run."""
+    outcome = {"failures": []}
+    try:
+        outcome["ten"] = ten_cycles(context)
+    except Exception as failure:
+        outcome["failures"].append(f"the ten transistor cycles did not run ({type(failure).__name__}: {failure})")
+    try:
+        outcome["pumps"] = pumps(context)
+    except Exception as failure:
+        outcome["failures"].append(f"the pump run did not run ({type(failure).__name__}: {failure})")
+    return outcome
+
+
+# comparison with the linear model
+
+HOLD_CODE = (NDIV - 8) // 2
+BASE_EDGES = 20
+
+
+def mean_current(result, names, vctrl):
+    return float(np.mean([np.interp(vctrl, result["vctrl"], result[name]) for name in names]))
+
+
+class Model:
+    """The linear model's inputs at the corner: the ring sweeps, the pump run and the filter as written."""
+
+    def __init__(self, context, preset, pump_result):
+        import modelsim
+        self.curves = preset["curves"]
+        self.pumps = pump_result
+        self.filter = modelsim.filter_values(context["header"], context["netlist"])
+
+    def loop(self, mode, band, vctrl):
+        if band not in self.curves:
+            raise LoopError(f"band {band} has no ring sweep, so the model has no Kvco there")
+        curve = self.curves[band]
+        kvco = float(np.polyval(np.polyder(curve["frequency"]), vctrl))
+        # the varactors sit on vctrl beside C2
+        varactors = float(np.polyval(curve["capacitance"], vctrl))
+        c2 = self.filter["c2"] + varactors
+        if mode == "acquisition":
+            current = mean_current(self.pumps, ("strong_up", "strong_down"), vctrl)
+            loop = linear.Loop.acquisition(current, kvco, self.filter["r"], self.filter["c1"], c2, NDIV)
+        else:
+            current = mean_current(self.pumps, (f"weak_up{HOLD_CODE}", f"weak_down{HOLD_CODE}"), vctrl)
+            loop = linear.Loop.hold(current, kvco, self.filter["r"], self.filter["c1"], c2, NDIV)
+        print(f"model, {mode} at band {band} and vctrl {vctrl:.4f} V: pump {current * 1e6:.2f} uA, "
+              f"Kvco {kvco / 1e6:.0f} MHz/V, R {self.filter['r'] / 1e3:.2f} kOhm, C1 {self.filter['c1'] * 1e12:.2f} pF, "
+              f"C2 {self.filter['c2'] * 1e12:.3f} pF and varactors {varactors * 1e15:.0f} fF")
+        return loop, kvco
+
+
+def phase_errors(ref, div, start, end):
+    """div after ref in degrees at every reference edge from start to end."""
+    chosen = ref[(ref >= start) & (ref <= end)]
+    if chosen.size < 2:
+        raise LoopError(f"fewer than two reference edges from {start * 1e9:.1f} to {end * 1e9:.1f} ns")
+    nearest = div[np.argmin(np.abs(div[None, :] - chosen[:, None]), axis=1)]
+    return chosen, (nearest - chosen) / TREF * 360
+
+
+def settling_agreement(model, preset, time, columns, vdd):
+    """Largest error against the model, as a share of the step, in acquisition and after the hold step."""
+    half = vdd / 2
+    ref = edges.crossings(time, columns["ref_i"], half)
+    div = edges.crossings(time, columns["div"], half)
+    control = columns["xpll.vctrl"]
+    errors = {}
+
+    # acquisition, from the first reference edge with the strong pump on to the handover
+    strong = time[(time >= FIRST_REF) & (columns["en_strong_l"] > half)]
+    handover = first_high(time, columns["hold_l"], half, FIRST_REF)
+    if strong.size == 0 or handover is None:
+        raise LoopError("no acquisition with a handover to compare")
+    start = ref[ref > strong[0]][0]
+    times, measured = phase_errors(ref, div, start, handover)
+    loop, _ = model.loop("acquisition", preset["band"], float(np.interp(start, time, control)))
+    expected = 1 - loop.step_response(times - start)
+    errors["acquisition"] = float(np.max(np.abs(measured / measured[0] - expected)))
+    print(f"{SETTLING}: acquisition from {measured[0]:+.1f} degrees at {start * 1e9:.1f} ns to the handover at "
+          f"{handover * 1e9:.1f} ns, {times.size} edges, largest error {errors['acquisition'] * 100:.1f}% of the step")
+
+    # the reference step in hold
+    before = ref[ref <= STEP_AT][-BASE_EDGES:]
+    base_times, base = phase_errors(ref, div, before[0], before[-1])
+    start = ref[ref > STEP_AT][0]
+    times, measured = phase_errors(ref, div, start, div[-1])
+    hold = (time >= before[0]) & (time <= STEP_AT)
+    loop, _ = model.loop("hold", preset["band"], float(np.mean(control[hold])))
+    expected = 1 - loop.step_response(times - start)
+
+    # The handover's transient is still decaying at the step, on the hold loop's slowest pole, so it is
+    # fitted on that pole before the step and taken off after it.
+    tau = -1 / np.max(control_poles(loop).real)
+    design = np.column_stack([np.ones(base.size), np.exp(-(base_times - start) / tau)])
+    (level, amplitude), *_ = np.linalg.lstsq(design, base, rcond=None)
+    baseline = level + amplitude * np.exp(-(times - start) / tau)
+    response = (measured - baseline) / STEP_DEG
+    errors["hold step"] = float(np.max(np.abs(response - expected)))
+    print(f"{SETTLING}: hold step of {STEP_DEG:.0f} degrees at {start * 1e9:.1f} ns, {times.size} edges; error before "
+          f"it {base[-1]:+.2f} degrees moving {(base[-1] - base[0]) / (base.size - 1):+.4f} a cycle, continued on the "
+          f"slowest pole ({tau * 1e9:.0f} ns) to {baseline[-1]:+.2f} degrees at the end; largest error "
+          f"{errors['hold step'] * 100:.1f}% of the step")
+    return errors
+
+
+def control_poles(loop):
+    import control
+    return control.poles(loop.closed())
+
+
+def cycles_agreement(model, ten):
+    """The step of cycle-averaged vctrl across the ten cycles' offset against the model's, as a share."""
+    bounds, at, means = ten["offset_bounds"], ten["offset_at"], ten["vctrl_means"]
+    count = means.size // 2
+    vctrl = float(means[:count].mean())
+    loop, kvco = model.loop("hold", ten["band"], vctrl)
+    # the model's vctrl is the slope of its divided phase over the ring's gain
+    phase = loop.step_response(bounds - at) * np.radians(ten["offset_deg"])
+    expected_means = np.diff(phase) / np.diff(bounds) * NDIV / (2 * np.pi * kvco)
+    expected = expected_means[count:].mean() - expected_means[:count].mean()
+    measured = ten["vctrl_step_mv"] * 1e-3
+    error = abs(measured - expected) / abs(expected)
+    print(f"ten-cycle run: vctrl step {measured * 1e3:+.2f} mV against {expected * 1e3:+.2f} mV in the model, "
+          f"error {error * 100:.1f}% of the step")
+    return error
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--slice-ns", type=float,
@@ -321,21 +459,37 @@ def main():
         target.write(source.read())
     print(f"loop: corner {context['corner']}, vdd {context['vdd']} V, N {NDIV}")
 
-    # The two runs share nothing, so the ten cycles run in a second process beside the settling run,
-    # each one ngspice thread.
+    # The two runs share nothing, so the ten cycles and the pump run go in a second process beside the
+    # settling run, each one ngspice thread.
     failures = []
-    figures = ten = None
+    settled = figures = None
+    other = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        pending = None if args.slice_ns else pool.submit(ten_cycles, context)
+        pending = None if args.slice_ns else pool.submit(beside, context)
         try:
-            figures = settling(context, args.slice_ns)
+            settled = settling(context, args.slice_ns)
+            if args.slice_ns:
+                print(f"{SETTLING}: slice for timing only, no figure")
+            else:
+                figures = measure(settled[1], settled[2], context["vdd"])
         except (blocksim.BlockError, LoopError, ValueError) as failure:
             failures.append(f"{SETTLING}: {failure}")
         if pending is not None:
-            try:
-                ten = pending.result()
-            except Exception as failure:
-                failures.append(f"the ten transistor cycles did not run ({type(failure).__name__}: {failure})")
+            other = pending.result()
+            failures += other["failures"]
+    ten = other.get("ten")
+
+    agreement = None
+    if settled and ten and "pumps" in other:
+        try:
+            model = Model(context, settled[0], other["pumps"])
+            errors = settling_agreement(model, *settled, context["vdd"])
+            errors["ten-cycle vctrl step"] = cycles_agreement(model, ten)
+            agreement = max(errors.values())
+        except (LoopError, ValueError) as failure:
+            failures.append(f"model comparison: {failure}")
+    elif not args.slice_ns:
+        failures.append("model comparison: a run it needs did not finish")
 
     if figures:
         print(f"drift_ps and lock_flag come from the {SETTLING}")
@@ -345,6 +499,10 @@ def main():
         print("count_error, correction_sign, spur_dbc and power_mw come from the ten-cycle run")
         for key in TEN_FIGURES:
             print(f"{key} = {ten[key]:.6g}")
+    if agreement is not None:
+        worst = max(errors, key=errors.get)
+        print(f"step_error_pct is the largest of the three, from the {worst}")
+        print(f"step_error_pct = {agreement * 100:.4f}")
     if failures:
         raise SystemExit("loop: " + "; ".join(failures))
 

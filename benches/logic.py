@@ -206,15 +206,15 @@ def curves_in(workdir):
 
 # reset test
 def reset_unknowns(workdir):
-    result = subprocess.run(["make", "-f", str(ROOT / "rtl" / "rtl.mk"), "reset-test"], cwd=ROOT,
+    result = subprocess.run(["make", "-f", str(ROOT / "rtl" / "rtl.mk"), "reset-run"], cwd=ROOT,
                             capture_output=True, text=True)
     (workdir / "reset_test.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
-        raise RuntimeError(f"make reset-test failed with exit {result.returncode}")
+        raise RuntimeError(f"make reset-run failed with exit {result.returncode}")
     found = re.findall(r"^reset_unknowns = (\d+)$", result.stdout, re.MULTILINE)
     if len(found) != 1:
-        raise RuntimeError("make reset-test printed no single reset_unknowns line")
+        raise RuntimeError("make reset-run printed no single reset_unknowns line")
     return int(found[0])
 
 

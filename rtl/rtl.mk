@@ -8,7 +8,7 @@ rtl_cosim_dir := $(rtl_root)/build/cosim
 rtl_test_dir := $(rtl_root)/build/rtl
 rtl_vlnggen := /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: cosim rtl-test reset-test rtl-lint rtl-synth
+.PHONY: cosim rtl-test reset-run reset-test rtl-lint rtl-synth
 
 cosim: $(rtl_cosim_dir)/pll_cosim.so
 
@@ -29,13 +29,17 @@ rtl-test: $(rtl_sources) $(rtl_ctrl_sources) $(rtl_testbench)
 	cd $(rtl_test_dir) && vvp -n pll_ctrl_tb.vvp > pll_ctrl_tb.log 2>&1; status=$$?; \
 		cat pll_ctrl_tb.log; test $$status -eq 0 && grep -q '^pll_ctrl_tb: failures 0 unknowns 0$$' pll_ctrl_tb.log
 
-# the line is printed in every case; a crash, a missing line or any unknown bit fails
-reset-test: $(rtl_ctrl_sources) $(rtl_reset_testbench)
+# reset-run fails on a crash or a missing count and leaves the count to the logic bench, which
+# prints it as a figure; reset-test also fails on any unknown bit
+reset-run: $(rtl_ctrl_sources) $(rtl_reset_testbench)
 	mkdir -p $(rtl_test_dir)
 	iverilog -g2012 -Wall -Wno-timescale -o $(rtl_test_dir)/pll_ctrl_reset_tb.vvp $(rtl_reset_testbench) \
 		$(rtl_ctrl_sources)
 	cd $(rtl_test_dir) && vvp -n pll_ctrl_reset_tb.vvp > pll_ctrl_reset_tb.log 2>&1; status=$$?; \
-		cat pll_ctrl_reset_tb.log; test $$status -eq 0 && grep -q '^reset_unknowns = 0$$' pll_ctrl_reset_tb.log
+		cat pll_ctrl_reset_tb.log; test $$status -eq 0 && grep -q '^reset_unknowns = [0-9][0-9]*$$' pll_ctrl_reset_tb.log
+
+reset-test: reset-run
+	grep -q '^reset_unknowns = 0$$' $(rtl_test_dir)/pll_ctrl_reset_tb.log
 
 rtl-lint: $(rtl_sources) $(rtl_ctrl_sources)
 	verilator --lint-only -Wall --top-module pll_ctrl $(rtl_ctrl_sources)

@@ -217,7 +217,10 @@ def lock_times(context, path):
     for ndiv in RATIOS:
         workdir = os.path.join(context["workdir"], f"lock_n{ndiv}")
         os.makedirs(workdir, exist_ok=True)
-        times[ndiv] = float(lock_time.lock_time_us(path, ndiv, workdir))
+        try:
+            times[ndiv] = float(lock_time.lock_time_us(path, ndiv, workdir))
+        except RuntimeError as failure:
+            raise BenchError(f"stepping model at N = {ndiv}: {failure}")
         print(f"stepping model: lock in {times[ndiv]:.3f} us at N = {ndiv}")
     return times
 

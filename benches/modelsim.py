@@ -24,7 +24,7 @@ TREF = 1 / FREF
 MARGIN = 0.2
 SWEEP_STEPS = 70
 TUNING_POINTS = 9
-SURFACE_BANDS = (0, 32, 63)
+SURFACE_BANDS = (32, 8, 56)
 PRESET_SWEEPS = 3
 NOISE_CODES = (3, 4, 5)
 NOISE_SPAN = "dec 10 1k 10g"
@@ -149,7 +149,7 @@ def tuning_surface(curves, vdd):
     periods = np.array([1 / np.polyval(curves[code]["frequency"], vctrl) for code in codes])
     fit = np.polyfit(codes, periods, 2)
     surface = 1 / np.array([np.polyval(fit[:, k], np.arange(64)) for k in range(vctrl.size)]).T
-    misfit = float(np.max(np.abs(periods / surface[codes] - 1)))
+    misfit = float(np.max(np.abs(periods * surface[codes] - 1)))
     surface[codes] = 1 / periods
     return vctrl, surface, misfit
 
@@ -486,15 +486,19 @@ def divider(workdir, header, netlist, vdd, ndiv=16, fring=4e9):
         text, count = re.subn(rf"(?m)^\.param {key}=.*$", f".param {key}={value}", text)
         if count != 1:
             raise SimulationError(f"tb_div.sp has no .param {key}")
+    if ".param trel={3n + phase*period}" not in text:
+        raise SimulationError("tb_div.sp has changed its release time")
     _, values, cpu = run(workdir, "divider", text)
     if abs(values["ratio"] - ndiv) > 0.01 or abs(values["ratio_first"] - ndiv) > 0.01:
         raise SimulationError(f"divider: ratio {values['ratio']:.3f} at N = {ndiv}")
+    # the logic's restart_l edge, ahead of its kit buffer
     period = 1 / fring
-    first = values["latency"] * period
+    release = 3e-9 + 0.3 * period
+    first = values["latency"] * period + values["release"] - release
     latency = first - ndiv * period - values["div_delay"]
     say(f"divider at N = {ndiv}, {fring / 1e9:.1f} GHz: ring edge to div {values['div_delay'] * 1e12:.1f} ps, "
         f"XOR lock point {values['offset_deg']:+.2f} degrees from the PFD's, first div edge "
-        f"{first * 1e9:.3f} ns after the release ({latency * 1e12:.1f} ps more than N periods and the delay)")
+        f"{first * 1e9:.3f} ns after restart_l falls ({latency * 1e12:.1f} ps more than N periods and the delay)")
     return {"div_delay": values["div_delay"], "offset_deg": values["offset_deg"], "restart_latency": latency,
             "cpu": cpu}
 

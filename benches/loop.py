@@ -283,6 +283,7 @@ def context_from_environment():
 def settling(context, slice_ns):
     """Ring sweeps, preset and the settling run; returns the preset and the run's waveforms."""
     preset = blocksim.preset(context)
+    context["preset"] = preset
     print(f"blocks: {context['cpu']:.0f} s cpu for the ring sweeps")
     print(f"blocks: div_q {NDIV // 4} ring periods after div with 50% duty at N = {NDIV}, from the divider's "
           "structure (div_q is div retimed on the same clock), not simulated")
@@ -479,17 +480,20 @@ def main():
             failures += other["failures"]
     ten = other.get("ten")
 
-    agreement = None
-    if settled and ten and "pumps" in other:
-        try:
-            model = Model(context, settled[0], other["pumps"])
-            errors = settling_agreement(model, *settled, context["vdd"])
-            errors["ten-cycle vctrl step"] = cycles_agreement(model, ten)
-            agreement = max(errors.values())
-        except (LoopError, ValueError) as failure:
-            failures.append(f"model comparison: {failure}")
-    elif not args.slice_ns:
-        failures.append("model comparison: a run it needs did not finish")
+    # each comparison that its runs allow is logged, and the figure needs all three
+    errors = {}
+    if not args.slice_ns and "preset" in context and "pumps" in other:
+        model = Model(context, context["preset"], other["pumps"])
+        for needed, compare in ((settled, lambda: settling_agreement(model, *settled, context["vdd"])),
+                                (ten, lambda: {"ten-cycle vctrl step": cycles_agreement(model, ten)})):
+            if needed:
+                try:
+                    errors.update(compare())
+                except (LoopError, ValueError) as failure:
+                    failures.append(f"model comparison: {failure}")
+    agreement = max(errors.values()) if len(errors) == 3 else None
+    if agreement is None and not args.slice_ns:
+        failures.append(f"model comparison: {len(errors)} of the three comparisons made, no step_error_pct")
 
     if figures:
         print(f"drift_ps and lock_flag come from the {SETTLING}")

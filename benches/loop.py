@@ -6,6 +6,7 @@ import os
 import re
 import sys
 
+import control
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -386,7 +387,7 @@ def settling_agreement(model, preset, time, columns, vdd):
     half = vdd / 2
     ref = edges.crossings(time, columns["ref_i"], half)
     div = edges.crossings(time, columns["div"], half)
-    control = columns["xpll.vctrl"]
+    vctrl = columns["xpll.vctrl"]
     errors = {}
 
     # acquisition, from the first reference edge with the strong pump on to the handover
@@ -396,7 +397,9 @@ def settling_agreement(model, preset, time, columns, vdd):
         raise LoopError("no acquisition with a handover to compare")
     start = ref[ref > strong[0]][0]
     times, measured = phase_errors(ref, div, start, handover)
-    loop, _ = model.loop("acquisition", preset["band"], float(np.interp(start, time, control)))
+    if abs(measured[0]) < START_DEG / 4:
+        raise LoopError(f"the acquisition starts from {measured[0]:+.1f} degrees, too small a step to compare")
+    loop, _ = model.loop("acquisition", preset["band"], float(np.interp(start, time, vctrl)))
     expected = 1 - loop.step_response(times - start)
     errors["acquisition"] = float(np.max(np.abs(measured / measured[0] - expected)))
     print(f"{SETTLING}: acquisition from {measured[0]:+.1f} degrees at {start * 1e9:.1f} ns to the handover at "
@@ -408,12 +411,12 @@ def settling_agreement(model, preset, time, columns, vdd):
     start = ref[ref > STEP_AT][0]
     times, measured = phase_errors(ref, div, start, div[-1])
     hold = (time >= before[0]) & (time <= STEP_AT)
-    loop, _ = model.loop("hold", preset["band"], float(np.mean(control[hold])))
+    loop, _ = model.loop("hold", preset["band"], float(np.mean(vctrl[hold])))
     expected = 1 - loop.step_response(times - start)
 
     # The handover's transient is still decaying at the step, on the hold loop's slowest pole, so it is
     # fitted on that pole before the step and taken off after it.
-    tau = -1 / np.max(control_poles(loop).real)
+    tau = -1 / np.max(control.poles(loop.closed()).real)
     design = np.column_stack([np.ones(base.size), np.exp(-(base_times - start) / tau)])
     (level, amplitude), *_ = np.linalg.lstsq(design, base, rcond=None)
     baseline = level + amplitude * np.exp(-(times - start) / tau)
@@ -424,11 +427,6 @@ def settling_agreement(model, preset, time, columns, vdd):
           f"slowest pole ({tau * 1e9:.0f} ns) to {baseline[-1]:+.2f} degrees at the end; largest error "
           f"{errors['hold step'] * 100:.1f}% of the step")
     return errors
-
-
-def control_poles(loop):
-    import control
-    return control.poles(loop.closed())
 
 
 def cycles_agreement(model, ten):
@@ -482,8 +480,13 @@ def main():
 
     # each comparison that its runs allow is logged, and the figure needs all three
     errors = {}
+    model = None
     if not args.slice_ns and "preset" in context and "pumps" in other:
-        model = Model(context, context["preset"], other["pumps"])
+        try:
+            model = Model(context, context["preset"], other["pumps"])
+        except Exception as failure:
+            failures.append(f"model comparison: no model ({type(failure).__name__}: {failure})")
+    if model:
         for needed, compare in ((settled, lambda: settling_agreement(model, *settled, context["vdd"])),
                                 (ten, lambda: {"ten-cycle vctrl step": cycles_agreement(model, ten)})):
             if needed:

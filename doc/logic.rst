@@ -49,7 +49,7 @@ After reset the core precharges the filter, searches the band, and then acquires
 State      Outputs                                     Exit
 =========  ==========================================  =================================================================
 precharge  restart and pre high, pumps off             after 50 cycles (200 ns) to the search
-search     pre and search_half high, gates on restart  after six gates to acquisition, with restart released
+search     pre and search_half high, gates on restart  after seven gates to acquisition, with restart released
 acquire    strong pump on from the second cycle        lock_ind high on two samples, 16 or more cycles after the release
 settle     weak pump on, hold high                     after the settle wait (16 cycles at reset)
 watch      weak pump on, lock high after a match       stays until a failure
@@ -58,22 +58,33 @@ watch      weak pump on, lock high after a match       stays until a failure
 Band search
 ~~~~~~~~~~~
 
-The divider is held in restart between gates and released on the reference edge that opens a gate of 16 reference cycles. A 5-bit counter clocked by div counts the divider's periods from the release and saturates at 16, so its top bit shows that 16 periods were completed inside the gate. The gate is closed by restart, which stops div before the flag is read. The flag crosses on a two-flop synchroniser, is decided three cycles after the close, and the counter is then cleared asynchronously by a reference-domain flop while div is stopped. A ring that completes 16 periods is fast, and the bit under test is cleared.
+The divider is held in restart between gates and released on the reference edge that opens a gate. A counter clocked by div counts the divider's periods from the release and sets a flag when the gate's count is reached, which is 16 periods in a gate of 16 reference cycles and 128 periods in the final gate of 128 cycles. The gate is closed by restart, which stops div before the flag is read. The flag crosses on a two-flop synchroniser, is decided three cycles after the close, and the counter is then cleared asynchronously by a reference-domain flop while div is stopped. A ring that reaches the count is fast.
 
-=====  ============================================================
-Cycle  Event
-=====  ============================================================
-0      decision of the previous gate, next band code applied
-4      release, gate opens
-20     restart, gate closes
-23     decision
-=====  ============================================================
+=====  ==========  ============================================================
+Cycle  Final gate  Event
+=====  ==========  ============================================================
+0      0           decision of the previous gate, next band code applied
+4      4           release, gate opens
+20     132         restart, gate closes
+23     135         decision
+=====  ==========  ============================================================
 
-The search is binary over the six bits, one gate a bit, and takes 138 cycles (0.55 us). search_half is high throughout the search. The half-step capacitor moves every band down by half a band step, so each gate compares the target with the point half way between two bands, and the last decision leaves the band whose centre is nearer. A search that ends at code 0 or 63 sets the band search failed bit, since the target may lie outside the bank. Acquisition is still tried there, because the varactor reaches past the end band's centre.
+The search is binary over the six bits with one 16-cycle gate a bit, and a fast ring clears the bit under test. search_half is high throughout the search. The half-step capacitor moves every band down by half a band step, so each gate compares the target with the point half way between two bands, and the last decision leaves the band whose centre is nearer. The final gate then tests the code above the binary result again, and a slow ring there moves the result up by one. No final gate is run after a result of 63. The search takes 273 cycles (1.09 us). A search that ends at code 0 or 63 sets the band search failed bit, since the target may lie outside the bank. Acquisition is still tried there, because the varactor reaches past the end band's centre.
 
-The half-step capacitor was taken instead of a final comparison of the two candidate bands with a longer gate. A gate that tells the nearer of two bands apart by count must resolve a fraction of a band step (1.5%), which takes about 1 us a candidate at 250 MHz, against a lock budget of 3 us. The capacitor adds no gate.
+The divider starts counting on the first ring edge after its release, so the part of a ring period that has passed at the release is lost. A gate of M cycles therefore calls a ring fast when it runs above N x fref x (1 - p / (M N)), where p is the ring's phase at the release, between 0 and 1 period. The offset does not come from the restart latency, which is the same at the release and at the close, nor from the sampling of the flag. It cannot be centred by a fixed change of the gate, because the logic neither sees nor sets the ring's phase. The error is one-sided. A gate can call a ring fast that is slow by up to 1/(M N), and never calls a fast ring slow. With 16-cycle gates only the decision at the boundary nearest the target can be wrong, because 1/(16 N) (0.45% at N = 14) is less than a band step, and that decision is the fast one on the code above the binary result. The final gate repeats it with an error of at most 1/(128 N), which is 0.056% at N = 14 (0.04 of a 1.5% band step). Note that this holds only while the divider's release and stop latencies match to a small part of a ring period. A mismatch of d periods moves the threshold by d / (M N) and can make a 16-cycle gate call a fast ring slow.
 
-After a failure the search starts from the current band when the last search did not end at a code limit. It gates the current band and then walks one code at a time in the direction of the first decision until the decision changes, which ends at the nearer band. A walk that has not ended after three moves falls back to the full binary search. A write to NDIV or BAND, a soft reset and a reference outage during a search always run the full search.
+====================  ================  ==========================  ====================
+Decision              Gates             Threshold error, N = 14     Search time
+====================  ================  ==========================  ====================
+six gates             6 x 16 cycles     0 to -0.45%                 138 cycles (0.55 us)
+six and a final gate  6 x 16, 1 x 128   0 to -0.056%                273 cycles (1.09 us)
+====================  ================  ==========================  ====================
+
+The final gate costs 135 cycles (0.54 us) in every search and walk. Six gates of 128 cycles would reach the same resolution in 3.2 us. In the logic bench (``benches/logic.py``, stepping model, in build/runs/logic) every search case on the synthetic curves with the half step finds the nearer band, and reset to lock takes 1.53 to 1.98 us, against 1.00 to 1.42 us with six gates.
+
+The half-step capacitor was taken instead of a comparison of the two candidate bands' frequencies. A count that tells the nearer of two bands apart must resolve a fraction of a band step on each candidate, which takes about 1 us a candidate at 250 MHz, against a lock budget of 3 us. With the capacitor a single boundary is tested again.
+
+After a failure the search starts from the current band when the last search did not end at a code limit. It gates the current band and then walks one code at a time in the direction of the first decision until the decision changes, and the final gate then tests the code above the result. A walk that has not ended after three moves falls back to the full binary search. A write to NDIV or BAND, a soft reset and a reference outage during a search always run the full search.
 
 Acquisition and handover
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -215,7 +226,7 @@ Verification
 =================  ==========================================================================================
 Target             Check
 =================  ==========================================================================================
-make rtl-test      Icarus testbench of pll_cosim with the override start and of pll_ctrl around a ring and divider model: search to the nearer band, the strong pump held off at every release, lock, trim codes, refused NDIV, a drift of two bands found by the walk, a new N, and a target outside every band ending in acquisition failed. Passes when the log ends ``pll_ctrl_tb: failures 0 unknowns 0``.
+make rtl-test      Icarus testbench of pll_cosim with the override start and of pll_ctrl around a ring and divider model: search to the nearer band, a target 0.1 band step above a boundary with the divider released late in a ring period (found only by the final gate), the strong pump held off at every release, lock, trim codes, refused NDIV, a drift of two bands found by the walk, a new N, and a target outside every band ending in acquisition failed. Passes when the log ends ``pll_ctrl_tb: failures 0 unknowns 0``.
 make reset-test    Icarus reset of pll_ctrl with every input driven, reads of all 32 addresses in reset, after release and with the dividers running. Every output bit, bus_rdata included, is sampled on every falling edge of both clocks from the reset edge on, and the log prints ``reset_unknowns = N``, the number of x or z bits over all samples. A crash, a missing line or N above 0 fails.
 make rtl-lint      ``verilator --lint-only -Wall`` on pll_ctrl and on pll_cosim
 make rtl-synth     yosys ``synth -top pll_ctrl`` with ``check -assert`` and no latch allowed

@@ -48,6 +48,7 @@ module pll_core (
 
   localparam int PRECHARGE_CYCLES = 50;
   localparam int GATE_CYCLES = 16;
+  localparam int FINAL_GATE_CYCLES = 128;
   localparam int ACQUIRE_MINIMUM = 16;
   localparam int TIMEOUT_CYCLES = 250;
   localparam int MISMATCH_LIMIT = 8;
@@ -59,7 +60,7 @@ module pll_core (
 
   localparam logic [7:0] RELEASE_SLOT = 8'd3;
   localparam logic [7:0] CLOSE_SLOT = RELEASE_SLOT + 8'(GATE_CYCLES);
-  localparam logic [7:0] DECIDE_SLOT = CLOSE_SLOT + 8'd3;
+  localparam logic [7:0] FINAL_CLOSE_SLOT = RELEASE_SLOT + 8'(FINAL_GATE_CYCLES);
 
   // the count wraps and is sized for a div_q of up to 8x the reference rate over the longest window
   localparam int COUNT_BITS = $clog2(8 * 128 + 1);
@@ -103,20 +104,31 @@ module pll_core (
   assign lock_ind_dropped = ~|lock_ind_pipe[2:1];
 
   // gate count in the div domain
-  // count_clear is a reference-domain flop used as an asynchronous clear. It changes only while
-  // the divider is held in restart, when div is quiet.
+  // count_clear and final_gate are reference-domain flops read in the div domain. They change
+  // only while the divider is held in restart, when div is quiet.
   logic       count_clear;
-  logic [4:0] gate_count;
+  logic       final_gate;
+  logic [6:0] gate_last;
+  logic [6:0] gate_count;
+  logic       gate_reached;
   logic       gate_full;
 
+  assign gate_last = final_gate ? 7'(FINAL_GATE_CYCLES - 1) : 7'(GATE_CYCLES - 1);
+
   always_ff @(posedge div or posedge count_clear)
-    if (count_clear) gate_count <= '0;
-    else if (!gate_count[4]) gate_count <= gate_count + 1'b1;
+    if (count_clear) begin
+      gate_count   <= '0;
+      gate_reached <= 1'b0;
+    end else if (gate_count == gate_last) begin
+      gate_reached <= 1'b1;
+    end else begin
+      gate_count <= gate_count + 1'b1;
+    end
 
   pll_sync gate_sync (
       .clk     (ref_clk),
       .reset_n (reset_n),
-      .async_in(gate_count[4]),
+      .async_in(gate_reached),
       .sync_out(gate_full)
   );
 
@@ -242,6 +254,7 @@ module pll_core (
       || ((state == STATE_SEARCH || state == STATE_ACQUIRE) && outage);
 
   // search decision
+  logic [7:0] close_slot;
   logic       decide;
   logic       last_bit;
   logic       slow;
@@ -251,12 +264,20 @@ module pll_core (
   logic       walk_fallback;
   logic [5:0] search_result;
   logic [5:0] next_trial;
+  logic       search_end;
+  logic [5:0] found_band;
 
-  assign decide         = state == STATE_SEARCH && timer == DECIDE_SLOT;
+  assign close_slot     = final_gate ? FINAL_CLOSE_SLOT : CLOSE_SLOT;
+  assign decide         = state == STATE_SEARCH && timer == close_slot + 8'd3;
   assign last_bit       = search_bit == 6'b000001;
   assign slow           = ~gate_full;
   assign binary_base    = slow ? band_code : search_base;
   assign walk_direction = walk_steps == '0 ? slow : walk_up;
+
+  // A short gate can call a ring fast that is up to 1/(16 N) slow, and never calls a fast ring
+  // slow, so the code above the result is gated again for longer and a slow ring there wins.
+  assign search_end = final_gate || (search_done && search_result == 6'd63);
+  assign found_band = !final_gate ? search_result : slow ? band_code : band_code - 1'b1;
 
   always_comb begin
     search_done   = 1'b0;
@@ -299,6 +320,7 @@ module pll_core (
       precharge        <= 1'b1;
       restart          <= 1'b1;
       count_clear      <= 1'b1;
+      final_gate       <= 1'b0;
       search_half      <= 1'b0;
       en_strong        <= 1'b0;
       en_weak          <= 1'b0;
@@ -317,6 +339,7 @@ module pll_core (
       precharge      <= 1'b1;
       restart        <= 1'b1;
       count_clear    <= 1'b1;
+      final_gate     <= 1'b0;
       search_half    <= 1'b0;
       en_strong      <= 1'b0;
       en_weak        <= 1'b0;
@@ -330,6 +353,7 @@ module pll_core (
       precharge   <= 1'b1;
       restart     <= 1'b1;
       count_clear <= 1'b1;
+      final_gate  <= 1'b0;
       search_half <= 1'b0;
       en_strong   <= 1'b0;
       en_weak     <= 1'b0;
@@ -372,20 +396,24 @@ module pll_core (
             restart     <= 1'b0;
             count_clear <= 1'b0;
             timer       <= timer + 1'b1;
-          end else if (timer == CLOSE_SLOT) begin
+          end else if (timer == close_slot) begin
             restart <= 1'b1;
             timer   <= timer + 1'b1;
           end else if (decide) begin
             count_clear <= 1'b1;
             timer       <= '0;
-            if (search_done) begin
+            if (search_end) begin
               state         <= STATE_ACQUIRE;
-              band_code     <= search_result;
-              search_failed <= search_result == 6'd0 || search_result == 6'd63;
+              band_code     <= found_band;
+              final_gate    <= 1'b0;
+              search_failed <= found_band == 6'd0 || found_band == 6'd63;
               search_half   <= 1'b0;
               restart       <= 1'b0;
               precharge     <= 1'b0;
               timeout       <= '0;
+            end else if (search_done) begin
+              band_code  <= search_result + 1'b1;
+              final_gate <= 1'b1;
             end else begin
               band_code   <= next_trial;
               search_base <= binary_base;

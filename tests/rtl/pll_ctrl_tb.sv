@@ -11,6 +11,7 @@ module pll_ctrl_tb;
   localparam int WINDOW = 16;
   localparam real BAND_STEP = 0.015;
   localparam real HALF_STEP = -0.5;
+  localparam int FINAL_GATE = 128;
 
   logic ref_clk = 1'b0;
   logic bus_clk = 1'b0;
@@ -198,6 +199,7 @@ module pll_ctrl_tb;
   // pll_ctrl with a ring and divider model
   real        ring_centre = 4.0 / (1.0 + 8 * BAND_STEP);
   real        pulled_offset = 0.0;
+  real        release_phase = 0.0;
   logic       pulled = 1'b0;
   logic       lock_ind_top = 1'b0;
   logic       div = 1'b0;
@@ -245,11 +247,12 @@ module pll_ctrl_tb;
     return band_ghz(band, search_half);
   endfunction
 
-  // divider: first div edge N ring periods after the release
+  // divider: first div edge N ring periods after the release, less the part of a ring period
+  // that had passed at the release
   always @(negedge restart) begin
     real period;
     period = n / ring_ghz();
-    #(period);
+    #(period * (1.0 - release_phase / n));
     while (restart === 1'b0) begin
       div <= 1'b1;
       div <= #(period / 2) 1'b0;
@@ -267,6 +270,16 @@ module pll_ctrl_tb;
     dcomp[2] = trim2 > trim_target[2];
     dcomp[3] = trim3 > trim_target[3];
   end
+
+  // length of the last search gate
+  int gate_length = 0;
+  int last_gate = 0;
+  always @(posedge ref_clk)
+    if (search_half && !restart) gate_length <= gate_length + 1;
+    else if (search_half && gate_length != 0) begin
+      last_gate <= gate_length;
+      gate_length <= 0;
+    end
 
   logic [49:0] watched;
 
@@ -375,6 +388,17 @@ module pll_ctrl_tb;
     wait_lock("N = 15", 1000);
     if (band !== 6'(expected_band) || icp !== 3'd3 || n !== 5'd15)
       fail($sformatf("N = 15: band %0d icp %0d n %0d, expected band %0d", band, icp, n, expected_band));
+
+    // 0.1 band step above a boundary, where a 16-cycle gate released late in a ring period calls
+    // the ring fast and only the final gate finds the nearer band
+    ring_centre = 4.0 / (1.0 + 7.6 * BAND_STEP);
+    release_phase = 0.9;
+    bus_write(5'h02, 8'd16);
+    wait (pre);
+    expected_band = nearest_band(4.0);
+    wait_lock("near a boundary", 1000);
+    if (band !== 6'(expected_band)) fail($sformatf("band %0d near a boundary, expected %0d", band, expected_band));
+    if (last_gate != FINAL_GATE) fail($sformatf("final gate of %0d cycles", last_gate));
 
     // a target outside every band ends in the search with the failure flagged
     ring_centre = 10.0;

@@ -82,6 +82,16 @@ six and a final gate  6 x 16, 1 x 128   0 to -0.056%                273 cycles (
 
 The final gate costs 135 cycles (0.54 us) in every search and walk. Six gates of 128 cycles would reach the same resolution in 3.2 us. In the logic bench (``benches/logic.py``, stepping model, in build/runs/logic) every search case on the synthetic curves with the half step finds the nearer band, and reset to lock takes 1.53 to 1.98 us, against 1.00 to 1.42 us with six gates.
 
+A walk after a failure also ends with the final gate, so a return spends at least 231 cycles (0.92 us) in precharge and gates before the next acquisition. The stepping model's lock time from reset (``model.lock_time`` on the logic bench's case files, seed 1) is given below. At ff_cold and N = 15 the first acquisition fails, because the strong pump drives vctrl to the rail in the cycle after the release and lock_ind drops in hold, and the lock comes after one return.
+
+=======  ============================  =============================
+Corner   Six gates, N = 14 to 18 (us)  Final gate, N = 14 to 18 (us)
+=======  ============================  =============================
+tt       1.06 to 1.11                  1.59 to 1.74
+ss_hot   1.10 to 1.12                  1.62 to 1.68
+ff_cold  1.15 to 1.75                  1.58 to 2.82
+=======  ============================  =============================
+
 The half-step capacitor was taken instead of a comparison of the two candidate bands' frequencies. A count that tells the nearer of two bands apart must resolve a fraction of a band step on each candidate, which takes about 1 us a candidate at 250 MHz, against a lock budget of 3 us. With the capacitor a single boundary is tested again.
 
 After a failure the search starts from the current band when the last search did not end at a code limit. It gates the current band and then walks one code at a time in the direction of the first decision until the decision changes, and the final gate then tests the code above the result. A walk that has not ended after three moves falls back to the full binary search. A write to NDIV or BAND, a soft reset and a reference outage during a search always run the full search.

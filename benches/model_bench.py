@@ -152,14 +152,24 @@ def limit_margin(bandwidth):
 def hold_figures(parameters):
     print(f"{'N':>3} {'window end':>12} {'icp':>4} {'Iw uA':>7} {'Kvco MHz/V':>10} {'unity MHz':>9} "
           f"{'margin deg':>10} {'bw MHz':>7} {'peak dB':>7}")
-    rows = []
+    rows, unstable = [], []
     for case in hold_cases(parameters):
-        unity, margin = case["loop"].unity_gain()
-        case.update(unity=unity, margin=margin, bandwidth=case["loop"].bandwidth(), peaking=case["loop"].peaking_db())
+        start = (f"{case['ndiv']:3d} {case['end']:>12} {hold_code(case['ndiv']):4d} {case['iw'] * 1e6:7.2f} "
+                 f"{case['kvco'] / 1e6:10.0f}")
+        try:
+            unity, margin = case["loop"].unity_gain()
+            case.update(unity=unity, margin=margin, bandwidth=case["loop"].bandwidth(),
+                        peaking=case["loop"].peaking_db())
+        except linear.LoopError:
+            unstable.append(case)
+            print(f"{start} unstable")
+            continue
         rows.append(case)
-        print(f"{case['ndiv']:3d} {case['end']:>12} {hold_code(case['ndiv']):4d} {case['iw'] * 1e6:7.2f} "
-              f"{case['kvco'] / 1e6:10.0f} {unity / 1e6:9.2f} {margin:10.1f} {case['bandwidth'] / 1e6:7.2f} "
-              f"{case['peaking']:7.2f}")
+        print(f"{start} {unity / 1e6:9.2f} {margin:10.1f} {case['bandwidth'] / 1e6:7.2f} {case['peaking']:7.2f}")
+    if unstable:
+        cases = ", ".join(f"N = {case['ndiv']} with Kvco {case['kvco'] / 1e6:.0f} MHz/V at {case['end']}"
+                          for case in unstable)
+        raise BenchError(f"the hold loop is unstable at {cases}, so it has no bandwidth, peaking or jitter")
     lowest = min(rows, key=lambda row: row["bandwidth"])
     highest = max(rows, key=lambda row: row["bandwidth"])
     worst = min((lowest, highest), key=lambda row: limit_margin(row["bandwidth"]))
@@ -209,20 +219,23 @@ def jitter_figures(context, blocks, parameters):
 # lock time
 
 def lock_times(context, path):
+    """Lock time of the stepping model at every N, and the reasons of any that did not lock."""
     try:
         from model import lock_time
     except ImportError as missing:
-        raise BenchError(f"the stepping model's lock time is not available ({missing}), so no lock time is given")
-    times = {}
+        return {}, [f"the stepping model's lock time is not available ({missing}), so no lock time is given"]
+    times, missed = {}, []
     for ndiv in RATIOS:
         workdir = os.path.join(context["workdir"], f"lock_n{ndiv}")
         os.makedirs(workdir, exist_ok=True)
         try:
             times[ndiv] = float(lock_time.lock_time_us(path, ndiv, workdir))
         except RuntimeError as failure:
-            raise BenchError(f"stepping model at N = {ndiv}: {failure}")
+            print(f"stepping model: no lock at N = {ndiv} ({failure})")
+            missed.append(f"stepping model at N = {ndiv}: {failure}")
+            continue
         print(f"stepping model: lock in {times[ndiv]:.3f} us at N = {ndiv}")
-    return times
+    return times, missed
 
 
 def main():
@@ -247,30 +260,36 @@ def main():
     print(f"model: loop parameters written to {path}")
 
     run = f"linear model on the block runs of {workdir}"
-    _, lowest, highest, worst, peak = hold_figures(parameters)
-    for label, row in (("lowest", lowest), ("highest", highest)):
-        print(f"hold bandwidth, {label}: {row['bandwidth'] / 1e6:.3f} MHz at N = {row['ndiv']}, Kvco at {row['end']}")
-    nearer = "2 MHz" if worst is lowest else "16 MHz"
-    print(f"hold_bw_mhz is the {('lowest' if worst is lowest else 'highest')} bandwidth, the one nearer to "
-          f"its limit of {nearer} ({run})")
-    print(f"hold_bw_mhz = {worst['bandwidth'] / 1e6:.4f}")
-    print(f"hold_peaking_db is the largest peaking, at N = {peak['ndiv']} with Kvco at {peak['end']} ({run})")
-    print(f"hold_peaking_db = {peak['peaking']:.4f}")
-
-    _, jitter = jitter_figures(context, blocks, parameters)
-    print(f"jitter_ps is an estimate from device noise (.noise of the pumps and of the ring's devices at bias "
-          f"points, the ring's impulse sensitivity from charge kicks), the largest total at N = {jitter['ndiv']} "
-          f"with Kvco at {jitter['end']}; the divider's noise is not simulated ({run})")
-    print(f"jitter_ps = {jitter['jitter']['total'] * 1e12:.4f}")
-
+    failures = []
     try:
-        times = lock_times(context, path)
+        _, lowest, highest, worst, peak = hold_figures(parameters)
     except BenchError as failure:
-        raise SystemExit(f"model: {failure}")
-    slowest = max(times, key=times.get)
-    print(f"lock_time_us is the longest lock of the stepping model, at N = {slowest} (stepping model on {path})")
-    print(f"lock_time_us = {times[slowest]:.4f}")
+        failures.append(str(failure))
+    else:
+        for label, row in (("lowest", lowest), ("highest", highest)):
+            print(f"hold bandwidth, {label}: {row['bandwidth'] / 1e6:.3f} MHz at N = {row['ndiv']}, "
+                  f"Kvco at {row['end']}")
+        nearer = "2 MHz" if worst is lowest else "16 MHz"
+        print(f"hold_bw_mhz is the {('lowest' if worst is lowest else 'highest')} bandwidth, the one nearer to "
+              f"its limit of {nearer} ({run})")
+        print(f"hold_bw_mhz = {worst['bandwidth'] / 1e6:.4f}")
+        print(f"hold_peaking_db is the largest peaking, at N = {peak['ndiv']} with Kvco at {peak['end']} ({run})")
+        print(f"hold_peaking_db = {peak['peaking']:.4f}")
 
+        _, jitter = jitter_figures(context, blocks, parameters)
+        print(f"jitter_ps is an estimate from device noise (.noise of the pumps and of the ring's devices at bias "
+              f"points, the ring's impulse sensitivity from charge kicks), the largest total at N = "
+              f"{jitter['ndiv']} with Kvco at {jitter['end']}; the divider's noise is not simulated ({run})")
+        print(f"jitter_ps = {jitter['jitter']['total'] * 1e12:.4f}")
+
+    times, missed = lock_times(context, path)
+    failures += missed
+    if times and not missed:
+        slowest = max(times, key=times.get)
+        print(f"lock_time_us is the longest lock of the stepping model, at N = {slowest} (stepping model on {path})")
+        print(f"lock_time_us = {times[slowest]:.4f}")
+    if failures:
+        raise SystemExit("model: " + "; ".join(failures))
 
 if __name__ == "__main__":
     main()

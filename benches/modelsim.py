@@ -135,18 +135,50 @@ def common(header, netlist, title):
 
 # ring tuning
 
-def tuning_surface(curves, vdd):
+def swept_points(workdir, band, voltages):
+    """Frequency and its slope at each control voltage, from a local quadratic through one sweep's periods.
+
+    The tuning curve flattens near the top of the window, where the sweep's cubic fit can turn over, so
+    the figures come from the sweep's own periods within 50 mV of each voltage, or the nearest eight.
+    """
+    name = os.path.join(workdir, f"ring_band{band}")
+    with open(f"{name}.sp") as handle:
+        found = re.search(r"^Vctrl vctrl 0 PWL\(([^)]*)\)", handle.read(), re.MULTILINE)
+    if not found:
+        raise SimulationError(f"ring_band{band}.sp has no vctrl ramp")
+    corners = np.array(found.group(1).split(), dtype=float)
+    ramp_time, ramp_volts = corners[0::2], corners[1::2]
+    time, columns = spicerun.read_columns(f"{name}.dat", ["p0", "p4", "i(vctrl)", "i(vdd)"], ramp_time[-1])
+    middle, length, starts, _ = blocksim.period_table(time, columns["p0"] - columns["p4"])
+    # the last half nanosecond of the hold before the ramp counts at the sweep's bottom
+    swept = starts > ramp_time[1] - 0.5e-9
+    control = np.interp(middle[swept], ramp_time, ramp_volts)
+    frequency = 1 / length[swept]
+    values, slopes = [], []
+    for voltage in voltages:
+        distance = np.abs(control - voltage)
+        if distance.size < 8:
+            raise SimulationError(f"ring_band{band}: too few periods in the sweep")
+        # at least eight periods, which reach further at the ends of the sweep
+        near = distance <= max(0.05, np.sort(distance)[7])
+        fit = np.polyfit(control[near] - voltage, frequency[near], 2)
+        values.append(fit[2])
+        slopes.append(fit[1])
+    return np.array(values), np.array(slopes)
+
+
+def tuning_surface(workdir, curves):
     """Frequency of all 64 bands on a vctrl grid, from the swept bands.
 
-    Each band code adds the same unit capacitors, so the period is close to linear in the code. A
+    Each band code switches the same unit capacitors, so the period is close to linear in the code. A
     quadratic of the period in the code, fitted at every control voltage, gives the bands not swept,
-    and the swept bands keep their own curves.
+    and the swept bands keep their own values.
     """
     low = max(curve["low"] for curve in curves.values())
     high = min(curve["high"] for curve in curves.values())
     vctrl = np.linspace(low, high, TUNING_POINTS)
     codes = np.array(sorted(curves))
-    periods = np.array([1 / np.polyval(curves[code]["frequency"], vctrl) for code in codes])
+    periods = np.array([1 / swept_points(workdir, code, vctrl)[0] for code in codes])
     fit = np.polyfit(codes, periods, 2)
     surface = 1 / np.array([np.polyval(fit[:, k], np.arange(64)) for k in range(vctrl.size)]).T
     misfit = float(np.max(np.abs(periods * surface[codes] - 1)))
@@ -159,7 +191,7 @@ def ring_tuning(workdir, header, netlist, vdd):
     context = {"header": header, "netlist": netlist, "workdir": workdir, "vdd": vdd, "cpu": 0.0}
     curves = {band: blocksim.sweep_ring(context, band) for band in SURFACE_BANDS}
     for _ in range(PRESET_SWEEPS):
-        vctrl, surface, misfit = tuning_surface(curves, vdd)
+        vctrl, surface, misfit = tuning_surface(workdir, curves)
         middle = np.array([np.interp(vdd / 2, vctrl, row) for row in surface])
         band = int(np.argmin(np.abs(np.log(middle / blocksim.TARGET))))
         if band in curves:
@@ -172,9 +204,7 @@ def ring_tuning(workdir, header, netlist, vdd):
     preset = blocksim.control_for(curves[band], blocksim.TARGET, vdd)
     if preset is None or not MARGIN <= preset <= vdd - MARGIN:
         raise SimulationError(f"band {band} does not reach {blocksim.TARGET / 1e9} GHz inside the control window")
-    slope = np.polyder(curves[band]["frequency"])
-    kvco_low = np.polyval(slope, MARGIN)
-    kvco_high = np.polyval(slope, vdd - MARGIN)
+    _, (kvco_low, kvco_high) = swept_points(workdir, band, [MARGIN, vdd - MARGIN])
     swept = sorted(curves)
     say(f"tuning surface: bands {' '.join(str(code) for code in swept)} swept, the others from a quadratic of "
         f"the period in the code at each of {vctrl.size} control voltages, misfit at the swept bands at most "

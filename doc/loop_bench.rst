@@ -1,0 +1,39 @@
+Loop bench
+==========
+
+The loop bench runs at one corner in two ngspice processes side by side. The first makes the ring sweeps (ring, bank, varactors, eight buffers and the bias block at the band for 4.0 GHz and both its neighbours), fits the behavioural oscillator and divider to them and runs the settling run. The second runs the ten transistor cycles started in lock and then the pump run of the model bench (both pumps' currents against vctrl with the bias block driving). Each ngspice run has one thread.
+
+Start of the ring
+-----------------
+
+Every ring sweep and the first ring block run of the ten cycles hold the ring nodes at one instant of the cycle and every buffer's bit-4 trim capacitor at vdd by .ic, for the operating point only. The first sweep of a corner holds vctrl at 0.1 V for 12 ns before its ramps, because the header's gate needs that long to recover from the start. Every later sweep starts from the node voltages at the end of the sweep before.
+
+Comparison with the linear model
+--------------------------------
+
+step_error_pct is the largest of three errors, each the largest difference between the measured response and the linear model's ``Loop.step_response`` as a share of the step.
+
+==================  =======================================  ============================================
+Comparison          Measured                                 Model
+==================  =======================================  ============================================
+acquisition         div after ref_i at every reference       PFD and strong pump, from the first
+                    edge from the first with the strong      reference edge with the strong pump on
+                    pump on to the handover, over its
+                    first value
+hold step           the same after the 10 degree             XOR and hold pump (code 4)
+                    reference step at 300 ns, less the
+                    error before the step, over 10 degrees
+ten-cycle vctrl     the step of cycle-averaged vctrl over    the model's divided phase over each cycle,
+step                two cycles either side of the 10 degree  times N / (2 pi Kvco)
+                    offset
+==================  =======================================  ============================================
+
+The model takes its parameters at the corner from the bench's own block simulations:
+
+- Kvco is the slope of the swept curve of the band in use at the vctrl of the comparison. The ten cycles' band must be one of the three swept bands.
+- The pump current is the mean of up and down from the pump run at that vctrl.
+- R, C1 and C2 are the filter's values times res_scale and cap_scale. The varactors' load on vctrl from the same sweep is added to C2, because it sits in parallel with C2. In the tt loop run of commit 7c5fd4d, analysed again, the model's vctrl step in the ten cycles was 13.4% above the measured one without the varactors and 1.6% with them.
+
+The hold loop is still settling from the handover when the reference steps, so the error of the 20 reference edges before the step is fitted as a constant plus a decay on the slowest pole of the model's closed hold loop, and that fit is taken off the response after the step.
+
+The pump run goes after the ten cycles in the second process, so the bench's critical path stays with the ring sweeps and the settling run.

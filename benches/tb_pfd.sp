@@ -59,7 +59,7 @@ Nn_div_out div div_pre 0 0 nmos_lvt l=20n nfin=3
 Np_div_out div div_pre vdd vdd pmos_lvt l=20n nfin=3
 
 * restart over the reference edges at 121 and 125 ns, then at 137 and 141 ns, with div quiet
-* Each release comes about 80 ps after a reference edge at tt, while ref_i is high, as from the logic.
+* Each release comes about 70 ps after a reference edge, while ref_i is high, as from the logic.
 * div then arrives 20 ps before the next reference edge in the first case and 20 ps after it in the second.
 vrst rst_src 0 pwl(0 0 119.500n 0 119.520n {vdd} 125.075n {vdd} 125.095n 0
 + 135.500n 0 135.520n {vdd} 141.075n {vdd} 141.095n 0)

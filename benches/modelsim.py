@@ -333,7 +333,7 @@ def reference_noise(workdir, header, netlist, vdd):
         "Cwire_ref_in ref_in 0 {1f*wire_scale}",
         "Cwire_ref_i ref_i 0 {1f*wire_scale}",
         # the pfd and xor inputs it drives, as their gate load
-        "Xload_pfd ref_i 0 0 up upb dn dnb vdd 0 pfd",
+        "Xload_pfd ref_i 0 up upb dn dnb vdd 0 pfd",
         "Xload_xor ref_i 0 x xb vdd 0 xorpd",
     ]
     lines = common(header, netlist, "reference receiver: switching point and output noise") + circuit

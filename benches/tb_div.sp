@@ -59,7 +59,7 @@ xbrestart 0 vdd restart_l restart HB1xp67_ASAP7_75t_R
 xdivider c0 c1 c2 c3 n0 n1 n2 n3 n4 restart div div_q vdd 0 divider
 
 * loads: the detectors with the reference held low, and the logic's bridges
-xpfd 0 div restart up upb dn dnb vdd 0 pfd
+xpfd 0 div up upb dn dnb vdd 0 pfd
 xxorpd 0 div_q x xb vdd 0 xorpd
 abridge [div div_q] [div_d div_q_d] bridge
 .model bridge adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=3p fall_delay=3p)

@@ -44,7 +44,7 @@ Np_div_pre div_pre div_shaped vdd vdd pmos_lvt l=20n nfin=1
 Nn_div_out div div_pre 0 0 nmos_lvt l=20n nfin=3
 Np_div_out div div_pre vdd vdd pmos_lvt l=20n nfin=3
 
-xpfd ref_i div 0 up upb dn dnb vdd 0 pfd
+xpfd ref_i div up upb dn dnb vdd 0 pfd
 xlockind up dn lock_ind vdd 0 lockind
 
 * pump steering gates, bridge inputs and wires

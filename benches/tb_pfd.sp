@@ -1,4 +1,4 @@
-tb_pfd: three-state pfd into the enabled strong pump and the lock indicator, div lagging and leading ref, release from restart
+tb_pfd: three-state pfd into the enabled strong pump and the lock indicator, div lagging and leading ref
 * cells: bias refbuf pfd cp_strong lockind
 .include header.spice
 .include netlist.spice
@@ -46,11 +46,7 @@ vdiv div_src 0 pwl(0 0
 + 105.000n 0 105.020n {vdd} 107.000n {vdd} 107.020n 0
 + 109.000n 0 109.020n {vdd} 111.000n {vdd} 111.020n 0
 + 113.000n 0 113.020n {vdd} 115.000n {vdd} 115.020n 0
-+ 117.000n 0 117.020n {vdd} 119.000n {vdd} 119.020n 0
-+ 128.981n 0 129.001n {vdd} 130.981n {vdd} 131.001n 0
-+ 133.000n 0 133.020n {vdd} 135.000n {vdd} 135.020n 0
-+ 145.021n 0 145.041n {vdd} 147.021n {vdd} 147.041n 0
-+ 149.000n 0 149.020n {vdd} 151.000n {vdd} 151.020n 0)
++ 117.000n 0 117.020n {vdd} 119.000n {vdd} 119.020n 0)
 rdiv_shape div_src div_shaped 1k
 cdiv_shape div_shaped 0 5f
 Nn_div_pre div_pre div_shaped 0 0 nmos_lvt l=20n nfin=1
@@ -58,20 +54,8 @@ Np_div_pre div_pre div_shaped vdd vdd pmos_lvt l=20n nfin=1
 Nn_div_out div div_pre 0 0 nmos_lvt l=20n nfin=3
 Np_div_out div div_pre vdd vdd pmos_lvt l=20n nfin=3
 
-* restart over the reference edges at 121 and 125 ns, then at 137 and 141 ns, with div quiet
-* Each release comes about 70 ps after a reference edge, while ref_i is high, as from the logic.
-* div then arrives 20 ps before the next reference edge in the first case and 20 ps after it in the second.
-vrst rst_src 0 pwl(0 0 119.500n 0 119.520n {vdd} 125.075n {vdd} 125.095n 0
-+ 135.500n 0 135.520n {vdd} 141.075n {vdd} 141.095n 0)
-rrst_shape rst_src rst_shaped 1k
-crst_shape rst_shaped 0 5f
-Nn_rst_pre rst_pre rst_shaped 0 0 nmos_lvt l=20n nfin=1
-Np_rst_pre rst_pre rst_shaped vdd vdd pmos_lvt l=20n nfin=1
-Nn_rst_out rst rst_pre 0 0 nmos_lvt l=20n nfin=3
-Np_rst_out rst rst_pre vdd vdd pmos_lvt l=20n nfin=3
-
 * blocks under test
-xpfd ref_i div rst up upb dn dnb vdd 0 pfd
+xpfd ref_i div up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb vdd vctrl nbias pbias vdd 0 cp_strong
 xlockind up dn lock_ind vdd 0 lockind
 
@@ -86,8 +70,6 @@ cwref_in ref_in 0 {1f*wire_scale}
 cwref_i ref_i 0 {1f*wire_scale}
 cwdiv div 0 {1f*wire_scale}
 cwdiv_pre div_pre 0 {0.15f*wire_scale}
-cwrst rst 0 {1f*wire_scale}
-cwrst_pre rst_pre 0 {0.15f*wire_scale}
 cwup up 0 {1f*wire_scale}
 cwupb upb 0 {1f*wire_scale}
 cwdn dn 0 {1f*wire_scale}
@@ -103,15 +85,11 @@ cwlock lock_ind 0 {1f*wire_scale}
 
 * source nodes held low in the op
 * Without this, gmin stepping at ff_cold leaves the idle branch and fails, though these nodes sit at 0 V anyway.
-.ic v(ref_shaped)=0 v(div_shaped)=0 v(rst_shaped)=0
-
-* arm latches armed and reset released in the op
-* The cell leaves rstb free for decks that start in restart. Without these the op at ff_cold fails.
-.ic v(xpfd.arm_up)={vdd} v(xpfd.arm_dn)={vdd} v(xpfd.rstb)={vdd}
+.ic v(ref_shaped)=0 v(div_shaped)=0
 
 .options method=trap acct
-.save v(ref_i) v(div) v(rst) v(up) v(upb) v(dn) v(dnb) v(xpfd.rstb) v(lock_ind) i(vctrl)
-.tran 1p 153n 0 2p
+.save v(ref_i) v(div) v(up) v(upb) v(dn) v(dnb) v(xpfd.rstb) v(lock_ind) i(vctrl)
+.tran 1p 121n 0 2p
 
 * pulse widths and pump charge a cycle, window from 1.5 ns before the reference edge
 * zero
@@ -207,25 +185,4 @@ cwlock lock_ind 0 {1f*wire_scale}
 .meas tran dn_last trig v(dn) val={vdd/2} rise=29 targ v(dn) val={vdd/2} fall=29
 .meas tran up_last trig v(up) val={vdd/2} rise=29 targ v(up) val={vdd/2} fall=29
 .meas tran lock_ind_end find v(lock_ind) at=121n
-
-* restart, div 20 ps before the next reference edge
-.meas tran up_restart_a max v(up) from=120n to=125n
-.meas tran release_a trig v(ref_i) val={vdd/2} rise=1 td=124n targ v(rst) val={vdd/2} fall=1 td=124n
-.meas tran offset_release_a trig v(ref_i) val={vdd/2} rise=1 td=126n targ v(div) val={vdd/2} rise=1 td=126n
-.meas tran up_wait_a trig v(ref_i) val={vdd/2} rise=1 td=126n targ v(up) val={vdd/2} rise=1 td=125.1n
-.meas tran up_release_a trig v(up) val={vdd/2} rise=1 td=125.1n targ v(up) val={vdd/2} fall=1 td=125.1n
-.meas tran dn_release_a trig v(dn) val={vdd/2} rise=1 td=125.1n targ v(dn) val={vdd/2} fall=1 td=125.1n
-.meas tran excess_release_a param='dn_release_a + offset_release_a - dn_zero'
-.meas tran excess_lead20 param='dn_lead20 + offset_lead20 - dn_zero'
-
-* restart, div 20 ps after the next reference edge
-.meas tran up_restart_b max v(up) from=136n to=141n
-.meas tran release_b trig v(ref_i) val={vdd/2} rise=1 td=140n targ v(rst) val={vdd/2} fall=1 td=140n
-.meas tran offset_release_b trig v(ref_i) val={vdd/2} rise=1 td=142n targ v(div) val={vdd/2} rise=1 td=142n
-.meas tran up_wait_b trig v(ref_i) val={vdd/2} rise=1 td=142n targ v(up) val={vdd/2} rise=1 td=141.1n
-.meas tran up_release_b trig v(up) val={vdd/2} rise=1 td=141.1n targ v(up) val={vdd/2} fall=1 td=141.1n
-.meas tran dn_release_b trig v(dn) val={vdd/2} rise=1 td=141.1n targ v(dn) val={vdd/2} fall=1 td=141.1n
-.meas tran excess_release_b param='up_release_b - offset_release_b - up_zero'
-.meas tran excess_lag20 param='up_lag20 - offset_lag20 - up_zero'
-.meas tran up_end trig v(up) val={vdd/2} rise=1 td=148n targ v(up) val={vdd/2} fall=1 td=148n
 .end

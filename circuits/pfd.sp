@@ -1,4 +1,4 @@
-.subckt pfd ref div rst up upb dn dnb vdd vss
+.subckt pfd ref div up upb dn dnb vdd vss
 
 * input buffers
 Nn_refb refb ref vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on ref_i and div
@@ -27,7 +27,6 @@ Nn_st_rst stb_up rstb sst_up vss nmos_lvt l=20n nfin=3 $ 3 fins: the set path is
 Nn_st_clk sst_up clk_up sset_up vss nmos_lvt l=20n nfin=3 $ same as above
 Nn_st_arm sset_up arm_up vss vss nmos_lvt l=20n nfin=3 $ same as above
 Nn_st_hold sst_up q_up vss vss nmos_lvt l=20n nfin=1 $ keeper
-Nn_st_tie sst_up rst vss vss nmos_lvt l=20n nfin=1 $ ties the stack node low in restart with ref low, or it floats at the op
 Np_st_rst stb_up rstb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: the reset edge sets the pulse width
 Np_st_clk pst_up clk_up vdd vdd pmos_lvt l=20n nfin=1 $ keeper
 Np_st_arm pst_up arm_up vdd vdd pmos_lvt l=20n nfin=1 $ keeper
@@ -51,7 +50,6 @@ Nn_st_rst_dn stb_dn rstb sst_dn vss nmos_lvt l=20n nfin=3 $ mirror of the up sid
 Nn_st_clk_dn sst_dn clk_dn sset_dn vss nmos_lvt l=20n nfin=3 $ mirror of the up side
 Nn_st_arm_dn sset_dn arm_dn vss vss nmos_lvt l=20n nfin=3 $ mirror of the up side
 Nn_st_hold_dn sst_dn q_dn vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
-Nn_st_tie_dn sst_dn rst vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
 Np_st_rst_dn stb_dn rstb vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
 Np_st_clk_dn pst_dn clk_dn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
 Np_st_arm_dn pst_dn arm_dn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
@@ -68,9 +66,7 @@ Np_both_tie sboth q_dn vdd vdd pmos_lvt l=20n nfin=1 $ ties the stack node high 
 Nn_delay1 delay1 both vss vss nmos_lvt l=40n nfin=1 $ long device, sets the reset delay
 Np_delay1 delay1 both vdd vdd pmos_lvt l=40n nfin=1 $ long device, sets the reset delay
 Nn_rstb rstb delay1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives eight gates
-Nn_rstb_hold rstb rst vss vss nmos_lvt l=20n nfin=1 $ holds both sides in reset during restart, 1 fin as rst moves at reference rate
-Np_rstb_hold prst rst vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins at the rail side, so the series pair ends a reset about as fast as the inverter did
-Np_rstb rstb delay1 prst vdd pmos_lvt l=20n nfin=2 $ 2 fins as before, so delay1 keeps its load and the reset delay its value
+Np_rstb rstb delay1 vdd vdd pmos_lvt l=20n nfin=2 $ same as the nmos
 
 * up and upb
 Nn_pass_up stb_up vdd pass_up vss nmos_lvt l=20n nfin=1 $ always-on pass gate, same delay as the inverter beside it
@@ -115,13 +111,11 @@ Cw_both both vss {0.15f*wire_scale}
 Cw_sboth sboth vss {0.15f*wire_scale}
 Cw_delay1 delay1 vss {0.15f*wire_scale}
 Cw_rstb rstb vss {0.15f*wire_scale}
-Cw_prst prst vss {0.15f*wire_scale}
 Cw_pass_up pass_up vss {0.15f*wire_scale}
 Cw_pass_dn pass_dn vss {0.15f*wire_scale}
 
 * idle state at the op
 * With both clocks low the state latches and the reset loop also balance at mid-supply, and gmin stepping
-* lands there, so the op is held idle. Every stack node has a path in this state, with rst high or low.
-* rstb is left free because rst sets it.
-.ic v(q_up)=0 v(q_dn)=0
+* lands there, so the op is held idle. Every stack node has a path in this state.
+.ic v(q_up)=0 v(q_dn)=0 v(rstb)={vdd}
 .ends

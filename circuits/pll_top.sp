@@ -8,7 +8,7 @@ Xbias nbias pbias pring vmid vref_duty vdd vss bias
 Xrefbuf ref_in ref_i vdd vss refbuf
 
 * detectors and pumps
-Xpfd ref_i div restart up upb dn dnb vdd vss pfd
+Xpfd ref_i div up upb dn dnb vdd vss pfd
 Xxorpd ref_i div_q x xb vdd vss xorpd
 Xlockind up dn lock_ind vdd vss lockind
 Xcp_strong up upb dn dnb en_strong vctrl nbias pbias vdd vss cp_strong

@@ -98,7 +98,6 @@ class Loop:
         self.queue = []
         self.counting = False
         self.held = True
-        self.pfd_held = True
         self.next_cycle = None
         self.thresholds = []
         self.lock_average = 0.0
@@ -204,15 +203,7 @@ class Loop:
                 bisect.insort(self.queue, (last, signal, False))
 
     # detectors
-    def hold_pfd(self):
-        # restart also drives the pfd's reset, so both states clear and every edge is ignored until the release
-        self.pfd_held = True
-        self.up = self.dn = False
-        self.reset_end = None
-
     def pfd_edge(self, time, signal):
-        if self.pfd_held:
-            return
         if signal == "ref":
             self.up = True
         else:
@@ -283,9 +274,7 @@ class Loop:
                         self.pfd_edge(now, "ref")
                 elif kind == "hold":
                     self.hold_divider(now)
-                    self.hold_pfd()
                 else:
-                    self.pfd_held = False
                     self.counting = True
                     self.divider_cycle(math.floor(self.theta) + controls.n, controls.n)
                 continue

@@ -142,23 +142,6 @@ def test_xor_offset_pumps_known_charge():
     assert (charge(loop) - before) / 4 == pytest.approx(4 * I_WEAK * shift, rel=1e-3, abs=0)
 
 
-def test_pfd_idle_through_restart():
-    # div's first edge after the release comes 20 ps before the second reference edge
-    early = 20e-12
-    loop = Loop(parameters(restart_latency_s=30e-12), ring_phase=early * N * FREF, vctrl=0.35)
-    loop.step(Controls(restart=True, en_strong=True))
-    before = charge(loop)
-    loop.step(Controls(restart=False, en_strong=True))
-
-    # the reference edge inside restart is ignored, so div leads by 20 ps instead of lagging by a period
-    assert loop.dn and not loop.up
-    assert charge(loop) - before == pytest.approx(-I_STRONG * early, rel=1e-3, abs=0)
-
-    loop.step(Controls(restart=False, en_strong=True))
-    assert charge(loop) - before == pytest.approx(-2 * I_STRONG * early, rel=1e-3, abs=0)
-    assert loop.fill == pytest.approx((40e-12 + early) / TREF, rel=1e-6, abs=0)
-
-
 # filter and precharge
 
 def test_filter_conserves_charge_and_settles_to_i_r():
@@ -194,7 +177,6 @@ def test_precharge_reaches_vmid():
 def test_lock_indicator_levels(lag_deg, locked):
     loop = Loop(parameters(div_delay_s=lag_deg / 360 * TREF), vctrl=0.35)
     loop.lock_ind = not locked
-    loop.lock_average = 0.0 if loop.lock_ind else 1.0
     for _ in range(60):
         loop.step(Controls(restart=False))
 

@@ -222,9 +222,9 @@ def ring_tuning(workdir, header, netlist, vdd):
 def pump_circuit(vdd):
     lines = [
         "Xbias nbias pbias pring vmid vref_duty vdd 0 bias",
-        f"Vup up 0 0",
+        "Vup up 0 0",
         f"Vupb upb 0 {vdd}",
-        f"Vdn dn 0 0",
+        "Vdn dn 0 0",
         f"Vdnb dnb 0 {vdd}",
         "Vens ens 0 0",
         "Xstrong up upb dn dnb ens vctrl nbias pbias vdd 0 cp_strong",

@@ -18,18 +18,18 @@ Review of the plan
    * - 1
      - A band search on free-running divided-clock counts is uncertain by one edge, so short gates end up to 15 bands off and gates long enough for every bit take 4.8 us.
      - blocking
-     - The divider is restarted on the reference edge that opens each 16-cycle gate, so one gate resolves 0.45% at N = 14. The same gate serves every bit, and a seventh gate keeps the nearer code.
-     - restart latency in the divider bench (``benches/tb_div.py``, run at tt, ss_hot and ff_cold); the band search is not written, so the logic bench and ``model.lock_time_us`` are not run
+     - The divider is restarted on the reference edge that opens each 16-cycle gate, so one gate resolves 0.45% at N = 14. The same gate serves every bit. A 16-cycle gate can call a ring fast that is slow by up to 1/(16 N), so a final 128-cycle gate tests the code above the binary result again.
+     - restart latency in the divider bench (``benches/tb_div.py``, run at tt, ss_hot and ff_cold); the logic bench's search cases (run, see case 2); ``model.lock_time_us`` in the model bench (run at tt, ss_hot and ff_cold)
    * - 2
      - A handover between detectors that lock 90 degrees apart is a phase step that drives vctrl out of its window for up to 1.3 us.
      - serious
      - The XOR detector compares the reference with div_q, whose high phase the divider centres half a reference period after div's rising edge, so both detectors lock at the same phase.
-     - offset of the XOR's lock point from the PFD's in the divider bench (run at three corners); the handover in the settling run at tt, which logs vctrl (run); the stepping model's handover is not run
+     - offset of the XOR's lock point from the PFD's in the divider bench (run at three corners); the handover in the settling run at tt and ss_hot, which logs vctrl (run); the stepping model's handover in the logic bench and the model bench (run)
    * - 3
      - Hold-mode peaking reaches 4.3 dB at the low-gain end and the bandwidth 16.3 MHz at the high-gain end with C1 = 12 pF.
      - serious
      - C1 = 30 pF, R = 10 kohm, C2 = 0.8 pF, Iw = 20 uA, and the hold pump code follows N.
-     - ``model`` bench over N = 14 to 18 at every corner (not built, not run); the linear model at tt (``behavioural/loop_linear.py``, run)
+     - ``model`` bench over N = 14 to 18 at every corner (run: 2.39 to 11.79 MHz and 1.20 dB at ss_hot; at tt and ff_cold the ring's Kvco at vdd - 0.2 V is 47 and 2 MHz/V, which gives 0.76 and 0.16 MHz, so the row fails there, see the note on the hold bandwidth at the top of the control window)
    * - 4
      - Mismatch budgets held at 2.3 sigma fail the worst of 80 quadrature spacings about half the time.
      - serious
@@ -39,7 +39,7 @@ Review of the plan
      - After a loss of lock, an NDIV write, drift past the varactor's reach or a reference outage, the loop can rest at a rail with no flag.
      - serious
      - Every failure path returns to the band search, retries are counted, and STATUS flags the failure after the limit.
-     - logic bench cases (not built, not run)
+     - logic bench cases (run: NDIV changed while locked relocks within 3 us, the reference removed for 1 us in a gate and in hold recovers with ref_lost set, a tuning curve shifted three bands searches again, a target outside every band ends flagged and never locked)
    * - 6
      - A tt range of 2.8 to 5.8 GHz misses the band rows at ss_hot and ff_cold.
      - blocking
@@ -69,7 +69,7 @@ Review of the plan
      - In hold, div's edges fall on the reference edges, so counting div gives false losses of lock.
      - serious
      - Lock and loss-of-lock counts use div_q, a quarter period away from the reference edges.
-     - the first logic's lock flag in the settling run at tt (run); 1000 hold windows in the logic bench (not built, not run)
+     - the lock flag in the settling run at tt and ss_hot (run); 1000 hold windows with 4 ps of edge jitter at N = 15, 16 and 17 in the logic bench (run: no false loss of lock)
 
 Cases of the second review of the plan
 --------------------------------------
@@ -85,11 +85,11 @@ Cases of the second review of the plan
    * - 1
      - The band is fixed at lock and the varactor spans about 2.7 band steps. A supply falling from 0.7 to 0.665 V, or temperature moving across its range, moves the ring by more than that, so the loop runs out of range and searches again while the ADC clock is in use.
      - Not fixed yet. The varactor span, or a supply- and temperature-compensated header, must cover the drift after lock.
-     - ``benches/drift.py`` measures the drift at a fixed band and vctrl (run by hand at tt, not in CI); a run that keeps the code while conditions move is not built
+     - ``benches/drift.py`` measured the drift at a fixed band and vctrl (run by hand at tt at an earlier commit, not in CI; it does not run with the bias block's present ports); a run that keeps the code while conditions move is not built
    * - 2
      - The last gate of the band search counts whole divided periods, so it cannot pick the nearer of two bands, and the error reaches 1.3 band steps.
-     - Not built yet. A half-step capacitor on every ring node, switched in only during the search.
-     - logic bench with targets 0.1 step either side of code boundaries (not built, not run)
+     - A half-step capacitor on every ring node, switched in only during the search, chosen over a final comparison of the two candidates, which would take about 1 us a candidate. The logic raises search_half during the search and ends it with a 128-cycle gate on the code above the binary result. The capacitor is not in the bank yet.
+     - logic bench with targets 0.1 step either side of code boundaries (run: every case on the synthetic curves, which carry the half step, finds the nearer band; on the three measured curves, with no half step, the 15 cases above a boundary and 12 release-phase cases at a band's centre end one band low)
    * - 3
      - Model agreement never tests the hold loop, so a factor of 2 in the XOR gain or the weak pump passes the agreement row.
      - A second reference phase step in hold, and step_error_pct is the largest error of three responses.
@@ -155,7 +155,7 @@ Review of the first transistor cut
      - The ring header and the hold pump's mirror shared one pbias node, and the oscillator bench held pbias with an ideal source.
      - serious
      - The bias block has its own mirror branch for the ring header (pring), and the oscillator bench takes pring from the bias block.
-     - ``osc`` bench (run at three corners); a pump bench with the ring running on the same bias is not run
+     - ``osc`` bench (run at three corners); ``benches/tb_pump_ring.sp``, the hold pump on the bias block with the ring running beside a copy with no ring (run at tt, ss_hot and ff_cold: the ring moves the pump's up and down currents by at most 4.4e-5%, and puts 4 to 6 mV of ripple on pring but under 0.4 uV on nbias and pbias)
    * - 21
      - The logic was clocked from the reference source ahead of the pin, because a bridge on ref_i stopped the run.
      - minor

@@ -78,9 +78,13 @@ Hold pump Iw at icp = 4                           20.15 / 21.30 / 20.54 uA      
 Buffer duty at trim 0 / 16 / 31, 4 GHz, tt        43.50 / 50.01 / 56.20%                ``tb_outbuf.py``
 Largest trim step at 4.5 GHz, tt                  0.481%                                ``tb_outbuf.py``
 Falling-edge move per trim code, 4 GHz, tt        at most 0.003 ps                      ``tb_outbuf.py``
+Hold pump current moved by the ring on the same   -2.2e-6 / 9.5e-6 / -4.4e-5% (up),     ``tb_pump_ring.sp``
+bias block, icp = 4                               1.3e-5 / -4.0e-7 / 4.1e-5% (down)
+Ripple with the ring running, pring / nbias       5.8 / 4.3 / 5.4 mV, 0.25 / 0.16 /    ``tb_pump_ring.sp``
+                                                  0.38 uV
 ================================================  ====================================  ==========================
 
-The pump and buffer figures were made before the bias block gained its own ring branch and its vmid follower, and have not been run again since. The divider bench runs at 4 GHz and at the highest frequency that the band search visits (5.2 GHz at tt and ss_hot, 4.8 GHz at ff_cold), from ring-like edges through the clock buffers. div_q's duty is (N - 8)/N, because div_q is div delayed by four ring periods and div stays low for eight periods at every N. This centres div_q's high phase half a reference period after div's rising edge, where the XOR locks.
+The pump and buffer figures of ``tb_pumps.py`` and ``tb_outbuf.py`` were made before the bias block gained its own ring branch and its vmid follower, and have not been run again since. ``tb_pump_ring.sp`` (run at commit f426f83) places the hold pump on a bias block whose ring branch drives the running ring near 4.0 GHz, beside a second bias block with the same pump and no ring, and subtracts the two pumps' currents point by point over 28 whole ring periods. The separate ring branch keeps the ring's kicks off the pumps' bias, and the pump's up/down match (0.05, -0.29 and 0.10%) is the same in both copies. The supply is ideal in that bench, so a supply impedance shared with the ring is not modelled. The divider bench runs at 4 GHz and at the highest frequency that the band search visits (5.2 GHz at tt and ss_hot, 4.8 GHz at ff_cold), from ring-like edges through the clock buffers. div_q's duty is (N - 8)/N, because div_q is div delayed by four ring periods and div stays low for eight periods at every N. This centres div_q's high phase half a reference period after div's rising edge, where the XOR locks.
 
 Oscillator
 ----------
@@ -102,6 +106,32 @@ Loop values
 -----------
 
 The loop values are those of the plan's budget: Iw = 20 uA, Is = 200 uA, R = 10 kohm, C1 = 30 pF and C2 = 0.8 pF at N = 16. The linear model (``behavioural/loop_linear.py``) gives the hold loop 3.84 MHz of unity gain with 71.5 degrees of margin, 5.30 MHz of bandwidth and 0.87 dB of peaking at Kvco = 500 MHz/V. The behavioural settling run (``behavioural/settle.py``, tt, lock indicator of 32 ns, 6% and 12%) asserts lock_ind at 100.6 ns after a 20 degree step, hands over at 104.7 ns and keeps its drift at most 1 ps from 524.7 ns. The page ``doc/loop_values.rst`` gives the full tables.
+
+Logic
+-----
+
+The control logic (``rtl/``, described in ``doc/logic.rst``) is one top, pll_ctrl, with the reference-domain core, the register block on bus_clk and listed crossings. After reset it precharges the filter for 200 ns, searches the band with six 16-cycle gates and a final 128-cycle gate on the divider's restart, acquires with the strong pump (enabled one reference cycle after the divider's release), hands over to the weak pump when lock_ind has held for two samples after 16 cycles, and sets the lock flag from the div_q count. The hold pump code follows N. Every failure path returns to the band search, and STATUS flags a failure after the retry limit.
+
+The logic bench (``benches/logic.py``, the ``logic`` bench of sign-off) runs pll_ctrl in Icarus through cocotb, closed around the stepping model on the three corners' tuning curves (``tests/cases/tuning_*.csv``, written by ``make tuning-cases`` from the oscillator bench) and on four synthetic curves at the ends of the plan's bank, and then runs the Icarus reset test. Its figures come from the RTL and the stepping model, never from transistors.
+
+========================================================  ====================================================
+Case family                                               Result (logic bench at commit 8d1a4d6)              
+========================================================  ====================================================
+search, synthetic curves, 0.1 band step either side       40 of 40 find the nearer band
+of a boundary, N = 14 to 18
+search, measured curves, 0.1 band step below a boundary   15 of 15
+search, measured curves, 0.1 band step above a boundary   0 of 15, each one band low (no half-step capacitor)
+release phase, target at a band's centre                  0 of 12, each one band low (no half-step capacitor)
+NDIV changed while locked                                 4 of 4 relock within 3 us (253 to 292 cycles)
+reference removed for 1 us, in a gate and in hold         6 of 6 recover, ref_lost set
+tuning curve shifted three bands after lock               3 of 3 lose lock and search again
+1000 hold windows with 4 ps edge jitter, N = 15, 16, 17   3 of 3, no false loss of lock
+reset in each of six states                               6 of 6
+target above and below every band                         2 of 2, failure flagged, lock flag never high
+Icarus reset test                                         0 unknown output bits after reset
+========================================================  ====================================================
+
+The bench therefore printed failures = 27 and reset_unknowns = 0 (89 CPU s). The misses need the half-step capacitor in the bank, which the logic already drives (search_half).
 
 Lock runs
 ---------

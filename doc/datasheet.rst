@@ -107,6 +107,28 @@ Loop values
 
 The loop values are those of the plan's budget: Iw = 20 uA, Is = 200 uA, R = 10 kohm, C1 = 30 pF and C2 = 0.8 pF at N = 16. The linear model (``behavioural/loop_linear.py``) gives the hold loop 3.84 MHz of unity gain with 71.5 degrees of margin, 5.30 MHz of bandwidth and 0.87 dB of peaking at Kvco = 500 MHz/V. The behavioural settling run (``behavioural/settle.py``, tt, lock indicator of 32 ns, 6% and 12%) asserts lock_ind at 100.6 ns after a 20 degree step, hands over at 104.7 ns and keeps its drift at most 1 ps from 524.7 ns. The page ``doc/loop_values.rst`` gives the full tables.
 
+Model
+-----
+
+The model (``model/``, described in ``doc/model.rst``) is the loop in three forms: a linear phase-domain loop of both modes with the transfer function of every noise source, a jitter estimate from simulated device noise, and a stepping form, one reference period a step, that runs the RTL through cocotb. The model bench (``benches/model_bench.py``, the ``model`` bench of sign-off) takes every parameter from transistor block runs that it makes at the corner (ring sweeps and tuning surface, pump currents from rail to rail, pump and ring device noise, the ring's impulse sensitivity from 20 charge kicks, precharge, lock indicator levels and time constant, divider delays). Hold bandwidth and peaking are taken over N = 14 to 18 with Kvco and the hold pump's current at both ends of the control window.
+
+========================  ====================  ====================  ====================
+Figure (model)            tt                    ss_hot                ff_cold
+========================  ====================  ====================  ====================
+4.0 GHz band, vctrl       31, 0.314 V           49                    18, 0.416 V
+Kvco at 0.2 V / vdd-0.2V  805 / 47 MHz/V        885 / 184 MHz/V       803 / 2 MHz/V
+hold_bw_mhz, lowest       0.761                 2.391                 0.163
+hold bandwidth, highest   8.438 MHz             11.791 MHz            6.544 MHz
+hold_peaking_db           4.446                 1.195                 18.31
+jitter_ps (estimate)      1.475                 1.367                 9.192
+lock_time_us              no lock at N = 14     2.468                 3.524 (N = 15)
+                          (band 18), 5.476 at
+                          N = 16
+CPU of the block runs     929 s                 863 s                 934 s
+========================  ====================  ====================  ====================
+
+The tt and ff_cold columns come from the model bench run by hand at commit 3af1658 and the ss_hot column from ``signoff sim`` at commit cb6362d, each with sign-off's header and netlist. Only ss_hot meets the model's rows. The ring's tuning curve flattens above about 0.45 V, so at the top of the control window Kvco falls to 47 MHz/V at tt and 2 MHz/V at ff_cold, and the hold loop there has 0.76 and 0.16 MHz of bandwidth with 4.4 and 18.3 dB of peaking. The jitter estimate at ff_cold is almost all the ring's noise, which that narrow loop no longer suppresses. The same flattening leaves each band less than one band step of reach above its mid-window frequency, so with no half-step capacitor in the bank the search can end on a band whose top misses the target. At tt and N = 14 the search ends on band 18, which reaches 3.493 GHz against 3.5 GHz, and the stepping model does not lock within 2500 reference cycles. The fix belongs to the ring's varactor (see the failure note on the hold bandwidth at the top of the control window).
+
 Logic
 -----
 

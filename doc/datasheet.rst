@@ -115,7 +115,7 @@ The model (``model/``, described in ``doc/model.rst``) is the loop in three form
 ========================  ====================  ====================  ====================
 Figure (model)            tt                    ss_hot                ff_cold
 ========================  ====================  ====================  ====================
-4.0 GHz band, vctrl       31, 0.314 V           49                    18, 0.416 V
+4.0 GHz band, vctrl       31, 0.314 V           49, 0.328 V           18, 0.416 V
 Kvco at 0.2 V / vdd-0.2V  805 / 47 MHz/V        885 / 184 MHz/V       803 / 2 MHz/V
 hold_bw_mhz, lowest       0.761                 2.391                 0.163
 hold bandwidth, highest   8.438 MHz             11.791 MHz            6.544 MHz

@@ -37,3 +37,5 @@ The model takes its parameters at the corner from the bench's own block simulati
 The hold loop is still settling from the handover when the reference steps, so the error of the 20 reference edges before the step is fitted as a constant plus a decay on the slowest pole of the model's closed hold loop, and that fit is taken off the response after the step.
 
 The pump run goes after the ten cycles in the second process, so the bench's critical path stays with the ring sweeps and the settling run.
+
+At tt the three errors were 11.4% in acquisition, 1.9% after the hold step and 1.3% on the ten cycles' vctrl step (see the note on the loop bench at ff_cold for the run). At ff_cold only the ten cycles' comparison ran, at 0.6%, because the settling run stopped.

@@ -30,7 +30,7 @@ Every ring sweep and the ten-cycle run's first ring block run now hold p0 to p7 
 
 The new start leaves the header's gate (pring) low. The ring's internal supply falls from 0.681 V at the operating point to about 0.64 V in the first 0.2 ns and pulls pring about 10 mV down through the header's gate-drain capacitance. pring then recovers with a time constant near 5 ns at ff_cold, and with the old 1 ns hold at the bottom of the sweep the up and down ramps of band 32 differed by 1.94%. The first sweep of a corner therefore holds 12 ns at 0.1 V before its ramps. Every later sweep starts from every node voltage at the end of the sweep before, which ends at the same vctrl, and moves its band bits from that sweep's code in its first 20 ps, so it needs no longer hold.
 
-At tt the settled start moved the swept curves about 0.3% lower, onto the ring block run's own figure: band 31 at 0.35 V gives 4.0212 GHz in the sweep and 4.02103 GHz in ring3_b31 of the tt loop run of commit 7c5fd4d, where the sweep had given about 4.034 GHz before. The preset at tt moved from band 30 at 0.385 V to band 31 at 0.3125 V.
+At tt the settled start moved the swept curves about 0.3% lower, onto the ring block run's own figure: band 31 at 0.35 V gives 4.0212 GHz in the sweep of the run at tt below and 4.02103 GHz in ring3_b31 of the tt loop run of commit 7c5fd4d, where the sweep had given about 4.034 GHz before. The preset at tt moved from band 30 at 0.385 V to band 31 at 0.3125 V.
 
 Run at ff_cold
 --------------
@@ -56,4 +56,33 @@ settling run, to its stop at 4.838 ns          20 s
 ten-cycle run, 11 ring block runs              1233 s
 ten-cycle run, whole deck (60.8 ns)            1247 s
 pump run                                       13 s
+=============================================  ========
+
+Runs at tt
+----------
+
+The fix changes the decks at every corner, so the loop bench was run again at tt with sign-off's header and netlist of the tt run of commit 4f02ca9 (the circuits are the same), at commit 38fc62b and with the logic that enables the strong pump a reference cycle after the divider's release. Its two processes ran one after the other rather than side by side, through the bench's own functions, so the figures are those the bench prints.
+
+==================  ==========  ================================================
+Figure              Value       Run
+==================  ==========  ================================================
+drift_ps            0.463       settling run, preset band 31 at 0.3125 V
+lock_flag           1           settling run, lock flag high from 200.7 ns
+step_error_pct      11.36       acquisition of the settling run
+count_error         0.0992      ten-cycle run, 159.901 ring periods
+correction_sign     1           ten-cycle run, vctrl step +8.35 mV
+spur_dbc            -72.65      ten-cycle run
+power_mw            9.79        ten-cycle run
+==================  ==========  ================================================
+
+The three comparisons with the linear model gave 11.4% in acquisition, 1.9% after the hold step and 1.3% on the ten cycles' vctrl step. vctrl stayed between 0.299 and 0.386 V.
+
+=============================================  ========
+Part at tt                                     CPU
+=============================================  ========
+ring sweeps (bands 32, 31 and 30)              150 s
+settling run, 1000 ns                          2348 s
+ten-cycle run, 9 ring block runs               1015 s
+ten-cycle run, whole deck (60.8 ns)            1450 s
+pump run                                       9 s
 =============================================  ========

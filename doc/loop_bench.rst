@@ -13,20 +13,20 @@ Comparison with the linear model
 
 step_error_pct is the largest of three errors, each the largest difference between the measured response and the linear model's ``Loop.step_response`` as a share of the step.
 
-==================  =======================================  ============================================
-Comparison          Measured                                 Model
-==================  =======================================  ============================================
-acquisition         div after ref_i at every reference       PFD and strong pump, from the first
-                    edge from the first with the strong      reference edge with the strong pump on
-                    pump on to the handover, over its
-                    first value
-hold step           the same after the 10 degree             XOR and hold pump (code 4)
-                    reference step at 300 ns, less the
-                    error before the step, over 10 degrees
-ten-cycle vctrl     the step of cycle-averaged vctrl over    the model's divided phase over each cycle,
-step                two cycles either side of the 10 degree  times N / (2 pi Kvco)
-                    offset
-==================  =======================================  ============================================
+====================  =======================================  ============================================
+Comparison            Measured                                 Model
+====================  =======================================  ============================================
+acquisition           div after ref_i at every reference       PFD and strong pump, from the first
+                      edge from the first with the strong      reference edge with the strong pump on
+                      pump on to the handover, over its
+                      first value
+hold step             the same after the 10 degree             XOR and hold pump (code 4)
+                      reference step at 300 ns, less the
+                      error before the step, over 10 degrees
+ten-cycle vctrl step  the step of cycle-averaged vctrl over    the model's divided phase over each cycle,
+                      two cycles either side of the 10 degree  times N / (2 pi Kvco)
+                      offset
+====================  =======================================  ============================================
 
 The model takes its parameters at the corner from the bench's own block simulations:
 

@@ -8,18 +8,16 @@ Cause
 
 The fault was in how the two decks started the ring, not in the ring. Both left the ring nodes free, so Newton began at the ring's symmetric point, and both left the bit-4 trim capacitor (c4) of every output buffer floating behind its open switch. The oscillator bench met the same two problems at ff_cold and holds both by .ic (see the note on operating points lost in the oscillator bench). Both decks were run again alone with sign-off's header and netlist of that run, and each change was tried by itself:
 
-====================================================  ===========================  ===========================
-Start of the operating point                          ring_band32                  ring1_b32
-====================================================  ===========================  ===========================
-ring symmetric, c4 free (as committed)                fails                        fails
-ring symmetric, c4 held at vdd                        fails                        fails
-ring symmetric, c4 held, .nodeset from the bias       fails                        not run
-block's own operating point
-ring symmetric at 0.30 or 0.34 V by .nodeset,         fails                        not run
-c4 held
-ring at one instant of the cycle, c4 free             fails                        not run
-ring at one instant of the cycle, c4 held             solves                       solves
-====================================================  ===========================  ===========================
+=================================================================  ===========  =========
+Start of the operating point                                       ring_band32  ring1_b32
+=================================================================  ===========  =========
+ring symmetric, c4 free (as committed)                             fails        fails
+ring symmetric, c4 held at vdd                                     fails        fails
+ring symmetric, c4 held, .nodeset from the bias block's own op     fails        not run
+ring symmetric at 0.30 or 0.34 V by .nodeset, c4 held              fails        not run
+ring at one instant of the cycle, c4 free                          fails        not run
+ring at one instant of the cycle, c4 held                          solves       solves
+=================================================================  ===========  =========
 
 Only the start with both held solves, and it does so through ngspice's ordinary dynamic gmin stepping with no option changed.
 

@@ -93,7 +93,7 @@ Cases of the second review of the plan
    * - 3
      - Model agreement never tests the hold loop, so a factor of 2 in the XOR gain or the weak pump passes the agreement row.
      - A second reference phase step in hold, and step_error_pct is the largest error of three responses.
-     - the settling run takes a second reference step of 10 degrees in hold at 300 ns (run by hand at tt and ss_hot to its end at 1000 ns); step_error_pct needs the model, which is not built, so the comparison is not run
+     - the settling run takes a second reference step of 10 degrees in hold at 300 ns, and the loop bench compares the linear model with it (run at tt at commit 38fc62b: 1.9% of the step after the hold step, 11.4% in acquisition); at ff_cold the settling run stops at 4.838 ns, so neither step is compared there
    * - 4
      - The four-stage ring has a latched state with both nodes of each stage equal, and a preset start hides it.
      - Keepers at 0.625 of the main inverters. The oscillator bench starts the ring from that state and from a supply ramp at bands 0 and 63 with a fixed mismatch draw, and fails when it does not start.
@@ -115,12 +115,12 @@ Review of the first transistor cut
      - The whole transistor lock run does not fit CI. A 20 ns slice took 466 s of CPU, so the run costs two to five CPU hours a corner.
      - blocking
      - Two runs stand in at every corner: the settling run with behavioural oscillator and dividers fitted at that corner, and ten transistor cycles started in lock. The whole transistor run at tt is ``make lock-full``, with ``set xtrtol=7`` and the probes only saved.
-     - the loop bench's two runs (run by hand at tt and ss_hot: drift 0.549 and 0.294 ps, lock flag 1, and the ten cycles' count, sign, spur and power met; at ff_cold no operating point of the ring); ``make lock-full`` at tt (run, see the datasheet)
+     - the loop bench's two runs (run by hand at tt at commit 38fc62b: drift 0.463 ps, lock flag 1; at ss_hot in the clean-clone run of commit 4f02ca9: 0.294 ps, lock flag 1; the ten cycles' count, sign, spur and power met at all three corners; at ff_cold the settling run stops numerically at 4.838 ns, so that corner has no drift or lock flag); ``make lock-full`` at tt (run at commit a451310, see the datasheet)
    * - 13
      - Lock presets came from a table, a band off at ss_hot and ff_cold, and the uic start gave vctrl two values.
      - blocking
      - The loop bench takes band and vctrl from its own ring simulation at the corner and fails when the preset is more than a band from 4.0 GHz. The logic drives the one band preset.
-     - the loop bench prints the preset band, vctrl and ring frequency from its own sweep (run: band 30 at 0.385 V at tt, band 49 at 0.333 V at ss_hot; at ff_cold the sweep at band 32 finds no operating point)
+     - the loop bench prints the preset band, vctrl and ring frequency from its own sweep (run: band 31 at 0.3125 V at tt at commit 38fc62b, band 49 at 0.333 V at ss_hot at commit 4f02ca9, band 18 at 0.4075 V at ff_cold at commit c326fe5, after the ring's operating point was mended there)
    * - 14
      - Precharge through a 7.5 kohm divider and the 10 kohm zero resistor takes 1.9 us to settle.
      - serious
@@ -130,7 +130,7 @@ Review of the first transistor cut
      - The lock indicator asserted below 12.7% pulse fill, so it rose at phase errors up to 37 degrees.
      - serious
      - Threshold near 6% with the PFD's real reset pulses, and the same time constant in model and transistors (32 ns).
-     - ``benches/tb_lockind.py`` (run: asserts below 17.5, 13.7 and 21.3 degrees at tt, ss_hot and ff_cold, and below 19.5 degrees at tt with mismatch seed 20261)
+     - ``benches/tb_lockind.py`` (run: asserts below 17.5, 13.7 and 21.3 degrees at tt, ss_hot and ff_cold, and below 19.5 degrees at tt with mismatch seed 20261); the model bench measures the same levels and the indicator's time constant at each corner and the stepping model uses them (run)
    * - 16
      - The buffer bench drives 0 to vdd with 20 ps edges, while the ring swings 0 to 0.63 V with 41 ps edges, so the quadrature error is underrated.
      - serious
@@ -160,17 +160,17 @@ Review of the first transistor cut
      - The logic was clocked from the reference source ahead of the pin, because a bridge on ref_i stopped the run.
      - minor
      - The logic is clocked from ref_i.
-     - the settling run and the whole transistor run clock the logic from ref_i (run at tt and ss_hot; at a 5 ps step the settling run at tt stopped in hold 14 to 60 ps after a reference edge, cause not found; at 4 ps it runs through)
+     - the settling run and the whole transistor run clock the logic from ref_i (run at tt and ss_hot; at a 5 ps step the settling run at tt stopped in hold 14 to 60 ps after a reference edge, cause not found; at 4 ps it runs through at tt and ss_hot but stops at 4.838 ns at ff_cold, and with the PFD held in reset during restart it stopped at 1.013 ns at tt, so that PFD change was taken out)
    * - 22
      - The ten transistor cycles could not fail on count, and with a free divider state the correction's sign was a coin toss.
      - blocking
      - Ring periods in ten reference periods from interpolated edges, the ring started from its own snapshot, the divider released on a reference edge, the start phase error printed and limited to 10 degrees, and the sign from the step of cycle-averaged vctrl.
-     - ``benches/cycles.py`` (run at tt and ss_hot: start phase -0.61 and -0.64 degrees, count error 0.100 and 0.007 periods, correction sign 1 at both; not run at ff_cold)
+     - ``benches/cycles.py`` (run at tt, ss_hot and ff_cold: start phase -0.61, -0.64 and 0.16 degrees, count error 0.0992, 0.007 and 0.0368 periods, correction sign 1 at all three)
    * - 23
      - Agreement judged against a fit of itself, and the whole transistor loop no longer had to lock.
      - serious
      - The model is also compared with the ten transistor cycles' response, and the whole transistor run at tt stays open until a recorded ``make lock-full`` locks.
-     - the model is not built, so neither comparison is run; ``make lock-full`` at tt ran to its end (715.7 ns, 12204 CPU s) with drift 3.70 ps and the lock flag high, not locked by the 1 ps measure (see the datasheet), so the whole transistor lock stays open
+     - the loop bench compares the linear model with the settling run's acquisition and hold step and with the ten cycles' vctrl step (run at tt at commit 38fc62b: 11.4, 1.9 and 1.3%, step_error_pct 11.36; at ff_cold only the ten cycles' comparison, 0.6%, because the settling run stops); ``make lock-full`` at tt ran to its end (715.7 ns, 12204 CPU s) with drift 3.70 ps and the lock flag high, not locked by the 1 ps measure (see the datasheet), so the whole transistor lock stays open
    * - 24
      - At odd N the lock indicator could drop in hold, because div_q put the XOR's lock point 6 degrees from the PFD's.
      - serious

@@ -39,21 +39,21 @@ Two commands do all the set-up on a fresh machine. The first runs the main job, 
 
     make lock
 
-The second builds everything from source and passes the tests. It is the command that `.ci/run` calls, and it runs the unit tests, the Icarus test of the logic and the whole sign-off:
+The second builds everything from source and passes the tests. It is the command that `.ci/run` calls, and it runs the unit tests, the Icarus test, lint and synthesis check of the logic, and the whole sign-off:
 
     make test
 
-`make lock-full` runs the whole transistor lock run at tt, outside CI (hours of CPU), and writes its progress to `build/lock_full/tt/progress.log`. `make osc CORNER=ss_hot` runs the oscillator bench at one corner. A block bench runs at one corner with `build/venv/bin/python benches/corner.py benches/tb_pfd.sp tt`.
+`make lock-full` runs the whole transistor lock run at tt, outside CI (hours of CPU), and writes its progress to `build/lock_full/tt/progress.log`. `make osc CORNER=ss_hot` runs the oscillator bench at one corner, and `make tuning-cases` runs it at the three corners and writes the logic bench's tuning curves into `tests/cases/`. `signoff sim signoff/pll.toml model --corner tt` runs the model bench at one corner, and `build/venv/bin/python benches/logic.py` the logic bench. A block bench runs at one corner with `build/venv/bin/python benches/corner.py benches/tb_pfd.sp tt`.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, and `pll_top.sp`, which instantiates them |
-| `benches/` | the command benches (`osc.py`, and `loop.py` with `blocksim.py`, `cycles.py` and `toplevel.py`), the whole transistor run (`lock_full.py`), the block benches, the cosimulation include |
-| `rtl/` | `pll_ctrl.sv`, its d_cosim wrapper and the make rules that build it |
-| `model/` | the Python package; for now the edge measurements |
+| `benches/` | the command benches (`osc.py`; `loop.py` with `blocksim.py`, `cycles.py` and `toplevel.py`; `model_bench.py` with `modelsim.py`; `logic.py`), the whole transistor run (`lock_full.py`), the block benches, the cosimulation include |
+| `rtl/` | the control logic (`pll_ctrl.sv` with `pll_core.sv`, `pll_regs.sv` and the synchronisers), its d_cosim wrapper and the make rules that build, lint and test it |
+| `model/` | the Python package: linear loop, noise estimate, stepping model, lock time, loop parameters and the edge measurements |
 | `behavioural/` | behavioural blocks, the all-behavioural settling run, and the oscillator and divider that the loop bench's settling run fits at each corner; never in a transistor deck |
-| `tests/` | unit tests of the measurement code and the Icarus test of the logic |
+| `tests/` | unit tests of the measurement code and the model, the Icarus tests of the logic, the cocotb harness of the logic bench (`cocotb/`), the project's own inputs (`cases/`) and the planted faults (`faults/`) |
 | `signoff/` | `pll.toml`, the copied limits and `pending` |
-| `doc/` | datasheet, design review, loop values and the design failure notes |
+| `doc/` | datasheet, design review, the logic, the model, the loop bench, loop values and the design failure notes |

@@ -160,33 +160,36 @@ Lock runs
 
 The whole transistor lock run costs hours of CPU a corner, so the loop bench (``benches/loop.py``, the ``loop`` bench of sign-off) uses the two runs that the specification allows in its place, at N = 16. First it sweeps the transistor ring (with bank, varactors, buffers and the bias block) at the corner and picks the band and control voltage for 4.0 GHz. The settling run then replaces the oscillator and dividers by behavioural blocks fitted to those sweeps, which emit only div and div_q, keeps every other block as transistors with the logic in d_cosim clocked from ref_i, and runs at a 4 ps maximum step from a 20 degree start error through pull-in, the handover and hold, a second reference step of 10 degrees in hold at 300 ns, and on to 1000 ns. The ten-cycle run (``benches/cycles.py``) takes the whole transistor deck in hold, presets band, vctrl and C1's node from the ring's own block run, starts the ring from its own snapshot and releases the divider on a reference edge, then applies a 10 degree reference offset in its last cycles. The two runs share nothing, so the bench runs the ten cycles in a second ngspice process beside the settling run.
 
-The figures below come from the loop bench run by hand at commit 7c5fd4d (schematic, except the settling run's behavioural oscillator and divider); the clean-clone CI run of the following commits runs the same decks.
+The figures below come from the clean-clone sign-off run of commit abf0ce3 (schematic, except the settling run's behavioural oscillator and divider). The ring sweeps and the first ring block run of the ten cycles start from one instant of the ring's cycle with the buffers' trim capacitors held (see the note on the loop bench at ff_cold), which moved the tt preset from band 30 at 0.385 V to band 31 at 0.3125 V. The step_error_pct comparison with the linear model is described in ``doc/loop_bench.rst``.
 
-==============================  =====================================  =====================================  ==============
+==============================  =====================================  =====================================  ======================================
 Figure                          tt                                     ss_hot                                 ff_cold
-==============================  =====================================  =====================================  ==============
-Preset (ring's own sweep)       band 30, 0.385 V (settling run);       band 49, 0.333 V (settling run);       no operating
-                                band 31, 0.313 V (ten cycles)          band 49, 0.328 V (ten cycles)          point at
-                                                                                                              band 32
-Settling run                    start +18.1 degrees, hold step +8.2    start +18.4 degrees, hold step +9.7    not run
-                                degrees at 300 ns (both measured)      degrees at 300 ns (both measured)
-Events                          handover 72.6 ns, lock flag 200.7 ns   handover 72.6 ns, lock flag 200.7 ns   not run
-vctrl, whole run                0.374 to 0.466 V, inside its window    0.306 to 0.406 V, inside its window    not run
-drift_ps, lock_flag             0.549 ps, 1                            0.294 ps, 1                            none
-Ten cycles: start phase         -0.61 degrees                          -0.64 degrees                          not run
-count_error                     0.100 periods                          0.007 periods                          not run
-correction_sign                 1 (+8.36 mV for 10 degrees)            1 (+7.82 mV)                           not run
-spur_dbc                        -73.3 dBc                              -63.8 dBc                              not run
-power_mw                        9.79 mW                                6.61 mW                                not run
-CPU, ring sweeps                195 s                                  151 s                                  failed at the
-                                                                                                              first sweep
-CPU, settling run               2514 s (253039 points, 603149          2590 s (253039 points, 605621          none
+==============================  =====================================  =====================================  ======================================
+Preset (ring's own sweep)       band 31, 0.3125 V (settling run);      band 49, 0.3278 V (settling run);      band 18, 0.4075 V (settling run);
+                                band 31, 0.3128 V (ten cycles)         band 49, 0.3281 V (ten cycles)         band 18, 0.4268 V (ten cycles)
+Settling run                    start +18.2 degrees, hold step +9.1    start +18.4 degrees, hold step +9.7    stopped at 4.8 ns with a time step
+                                degrees at 300 ns (both measured)      degrees at 300 ns (both measured)      too small
+Events                          handover 72.6 ns, lock flag 200.7 ns   handover 72.6 ns, lock flag 200.7 ns   none
+vctrl, whole run                0.299 to 0.386 V, inside its window    0.300 to 0.400 V, inside its window    none
+drift_ps, lock_flag             0.463 ps, 1                            0.288 ps, 1                            none
+Model comparison                acquisition 11.4%, hold step 1.9%,     acquisition 12.3%, hold step 16.2%,    ten cycles 0.6%, the settling run's
+                                ten cycles 1.3%; step_error_pct 11.36  ten cycles 6.3%; step_error_pct 16.19  two are not made
+Ten cycles: start phase         -0.61 degrees                          -0.64 degrees                          -0.16 degrees
+count_error                     0.0992 periods                         0.0109 periods                         0.0368 periods
+correction_sign                 1 (+8.35 mV for 10 degrees)            1 (+7.85 mV)                           1 (+9.67 mV)
+spur_dbc                        -72.6 dBc                              -63.8 dBc                              -75.5 dBc
+power_mw                        9.79 mW                                6.61 mW                                13.75 mW
+CPU, ring sweeps                220 s                                  230 s                                  251 s
+CPU, settling run               2608 s (253040 points, 596415          2579 s (253040 points, 606310          24 s, to its stop
                                 Newton iterations)                     Newton iterations)
-CPU, ten-cycle run              2067 s (ring block runs 910 s,         1768 s (ring block runs 843 s,         none
-                                whole deck 1158 s)                     whole deck 925 s)
-==============================  =====================================  =====================================  ==============
+CPU, ten-cycle run              2272 s (ring block runs 1087 s,        2125 s (ring block runs 957 s,         2420 s (ring block runs 1313 s,
+                                whole deck 1185 s)                     whole deck 1167 s)                     whole deck 1108 s)
+CPU, pump run                   14 s                                   5 s                                    13 s
+==============================  =====================================  =====================================  ======================================
 
-At both corners lock_ind is high from the operating point (no PFD pulses there) and stays high, because a 20 degree start error lies below its release level (36.7 degrees at tt). The logic ignores lock_ind for the first 16 reference cycles of acquisition, so the handover comes at the end of that time, 72.6 ns, when pull-in has brought div within about 30 ps of ref_i at tt (``doc/lock_tt.png``). The hold loop then bleeds the charge that acquisition left on C1 through its filter zero (R C1 = 300 ns), which sets the run's length: the linear loop with the measured 411 MHz/V at tt gave 0.55 ps over the last ten cycles for this timeline, and the run gave 0.549 ps. The earlier timeline (a 20 degree step at 600 ns, to 1100 ns) left 2.02 ps at tt. The settling run stays at a 4 ps maximum step because 5 ps stopped twice in hold at tt with a time step too small (see the failure note on the stops in hold).
+The loop bench exits with an error at ff_cold because its settling run stops, so sign-off counts none of that corner's loop figures, the ten cycles' included. The stop is numerical (see the note on the settling run stopped at ff_cold): a 3 ps step stops at 8.62 ns, and a 2 ps step runs through acquisition and the handover but would cost about 4900 CPU s for the whole run.
+
+At tt and ss_hot lock_ind is high from the operating point (no PFD pulses there) and stays high, because a 20 degree start error lies below its release level (36.7 degrees at tt). The logic ignores lock_ind for the first 16 reference cycles of acquisition, so the handover comes at the end of that time, 72.6 ns, when pull-in has brought div within about 30 ps of ref_i at tt (``doc/lock_tt.png``, plotted from the sign-off run of commit abf0ce3). The hold loop then bleeds the charge that acquisition left on C1 through its filter zero (R C1 = 300 ns), which sets the run's length: the linear loop with the measured 411 MHz/V at tt gave 0.55 ps over the last ten cycles for the earlier preset, and that run gave 0.549 ps. The earlier timeline (a 20 degree step at 600 ns, to 1100 ns) left 2.02 ps at tt. The settling run stays at a 4 ps maximum step because 5 ps stopped twice in hold at tt with a time step too small (see the failure note on the stops in hold).
 
 The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. Its third run, at commit a451310 (circuits and logic as in every later commit of this page), ran to its end in the background: 387 CPU s of ring block runs, a 21.8 ns timing slice in 478 s (11000 time points, 43869 Newton iterations), and the whole run of 715.7 ns in 12204 CPU s (360000 time points, 1438366 Newton iterations, no rejected point), about 17 CPU s a simulated nanosecond. It released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns, handed over to hold at 99.8 ns and raised the lock flag at 227.8 ns, which stayed high. Over its last ten reference cycles, to 703.8 ns, div moved from 28.3 to 24.6 ps before ref_i: a drift of 3.70 ps, with the lock flag high, a spur of -50.0 dBc and 9.79 mW. The run has not locked by the specification's measure (drift at most 1 ps). Two causes show in it. vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge (see the note on the strong pump running through the restart); pull-in from there ended in a handover with div about 6.4 degrees early (at 99.4 ns), which grew to 14.6 degrees early in hold at 179 ns. The hold loop then bleeds that error through its filter zero (R C1 = 300 ns): the phase error fell with a time constant of about 282 ns, so by its own decay the drift would reach 1 ps near 1070 ns (an estimate from the run, not a run). The reference source ends one period after the stop, so lock_ind fell at 711 ns, after the measured cycles. The whole transistor lock at tt therefore stays open as lock_full.
 

@@ -196,17 +196,17 @@ The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the
 Sign-off run
 ------------
 
-A clean clone of commit 4f02ca9 with ``.ci/run`` (empty HOME, the whole ``signoff run signoff/pll.toml``) ended with exit 0 and SIGNOFF OPEN after 2467 s of wall time, on an 8-core machine that also ran ``make lock-full`` in the background. It met lock_typical with 0.549 ps and the power row with 9.79 mW at tt, and the three band rows. The figures of the loop bench equal those of the run by hand above. The CPU seconds of each bench at each corner in that run:
+A clean clone of commit abf0ce3 with ``.ci/run`` (empty HOME, the whole ``signoff run signoff/pll.toml``) ended with exit 0 and SIGNOFF OPEN after 3362 s of wall time on an 8-core machine. It met the three band rows, lock_typical (0.463 ps at tt), power (9.79 mW at tt) and logic_reset (0 unknown bits), and the planted trim-reset fault turned logic_reset from pass to fail. Every other row stands in ``signoff/pending`` with its figures. The unit tests, ``make rtl-test``, ``make rtl-lint`` and ``make rtl-synth`` ran before the sign-off and passed. The CPU seconds of each bench at each corner in that run:
 
-=========  =================================================================  ==================
-Corner     loop                                                               osc
-=========  =================================================================  ==================
-tt         ring sweeps 160 s, settling run 2227 s; ten-cycle run 1934 s       1399 s
-           beside it (ring block runs 899 s, whole deck 1035 s)
-ss_hot     ring sweeps 143 s, settling run 2219 s; ten-cycle run 1733 s       1354 s
-           beside it (ring block runs 836 s, whole deck 897 s)
-ff_cold    failed within a minute: the ring sweep at band 32 and the ten-     1364 s
-           cycle run's first ring block run find no operating point
-=========  =================================================================  ==================
+=========  ===============================================  ==========  ============================  ==========
+Corner     loop                                             osc         model                         logic
+=========  ===============================================  ==========  ============================  ==========
+tt         ring sweeps 220, settling run 2608; ten-cycle    1644        936 (block runs), no lock     92
+           run 2272 and pump run 14 beside it                           at N = 14, bench failed
+ss_hot     ring sweeps 230, settling run 2579; ten-cycle    1655        853 (block runs)              none
+           run 2125 and pump run 5 beside it
+ff_cold    ring sweeps 251, settling run 24 to its stop;    1657        941 (block runs)              none
+           ten-cycle run 2420 and pump run 13 beside it
+=========  ===============================================  ==========  ============================  ==========
 
-The unit tests and ``make rtl-test`` ran before the sign-off and passed.
+The logic bench runs once, because no transistor corner bears on it. The model bench's CPU is that of its ngspice block runs, two at a time; the stepping model's lock runs in Icarus add about 20 s. The benches of all corners ran side by side, so the wall time is set by the loop bench's settling run at tt and ss_hot (about 50 minutes each under that load).

@@ -180,7 +180,7 @@ Review of the first transistor cut
      - The benches' CPU would take CI past 120 minutes.
      - serious
      - The behavioural oscillator emits only the divided clocks, and each bench's budget is set from a timed run.
-     - timed slices (run: settling deck 280 s for 100 ns at ss_hot, whole deck 612 s for 20 ns at tt, oscillator bench about 26.5 CPU minutes a corner); the loop bench takes about 40 minutes a corner in the clean-clone CI run (settling run 2227 and 2219 CPU s at tt and ss_hot, ten cycles beside it; 2514 and 2590 s by hand on a busier machine), over the plan's 30, and its limit is set at 58 minutes
+     - timed slices (run: settling deck 280 s for 100 ns at ss_hot, whole deck 612 s for 20 ns at tt, oscillator bench about 26.5 CPU minutes a corner); in the clean-clone sign-off run of commit abf0ce3 (56 minutes of wall time) the loop bench took ring sweeps of 220 to 251 CPU s and settling runs of 2608 and 2579 s at tt and ss_hot, with the ten cycles (2125 to 2420 s) beside them, over the plan's 30 minutes, and its limit is 58 minutes; the model bench's block runs took 853 to 941 s a corner and the logic bench 92 s; the logic bench reads the committed tuning curves (``make tuning-cases``)
    * - 26
      - A layout fault was listed although no block is drawn.
      - serious

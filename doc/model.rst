@@ -59,7 +59,7 @@ The jitter is an estimate, because ngspice has no periodic noise analysis and it
 Results
 -------
 
-The model bench was run by hand at each corner at commit 2cbd8b6 with the header and netlist that sign-off makes, and the clean-clone sign-off run of commit abf0ce3 gave the same four figures at every corner (its block runs took 936, 853 and 941 CPU s). Every figure comes from the model on transistor block runs at that corner. CPU is the sum of the block runs' ngspice CPU time, with two runs at a time.
+The model bench was run by hand at each corner at commit 2cbd8b6 with the header and netlist that sign-off makes, and the clean-clone sign-off run of commit abf0ce3 gave the same figures except the lock time at ff_cold, 3.524 us, because by then the stepping model's PFD again keeps its state through the divider's restart, as the circuit does (its block runs took 936, 853 and 941 CPU s). Every figure comes from the model on transistor block runs at that corner. CPU is the sum of the block runs' ngspice CPU time, with two runs at a time.
 
 =======  ===========  ==========  ===========  =========  ============  ====  ===============  =======
 Corner   hold_bw_mhz  Highest bw  hold_peak    jitter_ps  lock_time_us  Band  Kvco at 0.2 V    CPU s

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Corner headers of signoff/pll.limits.toml, and the run folders of the plain block benches."""
 import os
-import re
-import subprocess
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402
+
 KIT = os.path.join(ROOT, "build", "kit", "asap7sc7p5t_28_R.sp")
 
 
@@ -43,30 +44,17 @@ def prepare(rundir, name, cells, seed=1):
         target.write(source.read())
 
 
-MEASURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)")
-FAILED = re.compile(r"^\s*\.meas\S*\s+\S+\s+(\S+).*failed!", re.IGNORECASE)
-
-
 def run(rundir, deck, may_fail=()):
     """Run a plain deck in its run folder and return its measures; any error or failed measure stops."""
     name = os.path.splitext(os.path.basename(deck))[0]
     log = os.path.join(rundir, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
+    returncode, _ = spicerun.ngspice(deck, rundir, log)
     with open(log) as handle:
         text = handle.read()
-    failed = [found.group(1).lower() for found in map(FAILED.match, text.splitlines()) if found]
-    failed = [measure for measure in failed if measure not in may_fail]
-    errors = [line for line in text.splitlines() if "Error" in line and not line.startswith("Error: measure")]
-    if result.returncode != 0 or errors or "Transient solution failed" in text \
-            or "imestep too small" in text or failed:
-        detail = f", measures {' '.join(failed)}" if failed else ""
-        raise SystemExit(f"{name}: ngspice failed (exit {result.returncode}{detail}), see {log}")
-    values = {}
-    for line in text.splitlines():
-        found = MEASURE.match(line)
-        if found and not line.rstrip().endswith("bytes."):
-            values[found.group(1).lower()] = float(found.group(2))
+    try:
+        values = spicerun.measures(name, text, returncode, log, may_fail)
+    except spicerun.RunError as error:
+        raise SystemExit(str(error)) from None
     return values
 
 

@@ -29,10 +29,6 @@ PRESET_SWEEPS = 3
 NOISE_CODES = (3, 4, 5)
 NOISE_SPAN = "dec 10 1k 10g"
 
-MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)")
-FAILED = re.compile(r"^\s*\.?meas\S*\s+\S+\s+(\S+).*failed", re.IGNORECASE)
-
-
 class SimulationError(Exception):
     pass
 
@@ -50,18 +46,10 @@ def run(workdir, name, text, may_fail=()):
     returncode, cpu = spicerun.ngspice(deck, workdir, log)
     with open(log) as handle:
         output = handle.read()
-    failed = [found.group(1).lower() for found in map(FAILED.match, output.splitlines()) if found]
-    failed = [measure for measure in failed if measure not in may_fail]
-    errors = [line for line in output.splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE) and not line.startswith("Error: measure")]
-    if returncode != 0 or errors or failed or "imestep too small" in output or "aborted" in output:
-        detail = f", measures {' '.join(failed)}" if failed else ""
-        raise SimulationError(f"{name}: ngspice failed (exit {returncode}{detail}), see {log}")
-    values = {}
-    for line in output.splitlines():
-        found = MEASURE.match(line)
-        if found and not line.rstrip().endswith("bytes."):
-            values[found.group(1).lower()] = float(found.group(2))
+    try:
+        values = spicerun.measures(name, output, returncode, log, may_fail)
+    except spicerun.RunError as error:
+        raise SimulationError(str(error)) from None
     say(f"{name}: {cpu:.1f} s cpu")
     return output, values, cpu
 

@@ -4,9 +4,18 @@ The CPU time of a run comes from wait4 on the child, so that runs made at the sa
 of the same bench are not counted in.
 """
 import os
+import re
 import subprocess
 
 import numpy as np
+
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)")
+FAILED = re.compile(r"^\s*\.?meas\S*\s+\S+\s+(\S+).*failed", re.IGNORECASE)
+STOPS = ("imestep too small", "aborted", "Transient solution failed")
+
+
+class RunError(Exception):
+    pass
 
 
 def ngspice(deck, workdir, log_path, environment=None):
@@ -17,6 +26,24 @@ def ngspice(deck, workdir, log_path, environment=None):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def measures(name, output, returncode, log_path, may_fail=()):
+    """The .meas values of a finished run; an exit code, an error line, a stop or a failed measure raises."""
+    lines = output.splitlines()
+    failed = [found.group(1).lower() for found in map(FAILED.match, lines) if found]
+    failed = [measure for measure in failed if measure not in may_fail]
+    errors = [line for line in lines if re.search(r"\berror\b", line, re.IGNORECASE)
+              and not line.startswith("Error: measure")]
+    if returncode != 0 or errors or failed or any(stop in output for stop in STOPS):
+        detail = f", measures {' '.join(failed)}" if failed else ""
+        raise RunError(f"{name}: ngspice failed (exit {returncode}{detail}), see {log_path}")
+    values = {}
+    for line in lines:
+        found = MEASURE.match(line)
+        if found and not line.rstrip().endswith("bytes."):
+            values[found.group(1).lower()] = float(found.group(2))
+    return values
 
 
 def logical_lines(text):

@@ -4,6 +4,7 @@ rtl_ctrl_sources := $(rtl_core_sources) $(addprefix $(rtl_root)/rtl/,pll_bundle_
 rtl_sources := $(rtl_root)/rtl/pll_cosim.sv $(rtl_core_sources)
 rtl_testbench := $(rtl_root)/tests/rtl/pll_ctrl_tb.sv
 rtl_reset_testbench := $(rtl_root)/tests/rtl/pll_ctrl_reset_tb.sv
+rtl_testbench_include := $(rtl_root)/tests/rtl/pll_ctrl_outputs.svh
 rtl_cosim_dir := $(rtl_root)/build/cosim
 rtl_test_dir := $(rtl_root)/build/rtl
 rtl_vlnggen := /usr/local/share/ngspice/scripts/vlnggen
@@ -22,18 +23,18 @@ $(rtl_cosim_dir)/pll_cosim.so: $(rtl_sources)
 	test -f $(rtl_cosim_dir)/.so || (cat $(rtl_cosim_dir)/vlnggen.log; exit 1)
 	mv $(rtl_cosim_dir)/.so $@
 
-rtl-test: $(rtl_sources) $(rtl_ctrl_sources) $(rtl_testbench)
+rtl-test: $(rtl_sources) $(rtl_ctrl_sources) $(rtl_testbench) $(rtl_testbench_include)
 	mkdir -p $(rtl_test_dir)
-	iverilog -g2012 -Wall -Wno-timescale -o $(rtl_test_dir)/pll_ctrl_tb.vvp $(rtl_testbench) \
+	iverilog -g2012 -Wall -Wno-timescale -I$(rtl_root)/tests/rtl -o $(rtl_test_dir)/pll_ctrl_tb.vvp $(rtl_testbench) \
 		$(rtl_root)/rtl/pll_cosim.sv $(rtl_ctrl_sources)
 	cd $(rtl_test_dir) && vvp -n pll_ctrl_tb.vvp > pll_ctrl_tb.log 2>&1; status=$$?; \
 		cat pll_ctrl_tb.log; test $$status -eq 0 && grep -q '^pll_ctrl_tb: failures 0 unknowns 0$$' pll_ctrl_tb.log
 
 # reset-run fails on a crash or a missing count and leaves the count to the logic bench, which
 # prints it as a figure; reset-test also fails on any unknown bit
-reset-run: $(rtl_ctrl_sources) $(rtl_reset_testbench)
+reset-run: $(rtl_ctrl_sources) $(rtl_reset_testbench) $(rtl_testbench_include)
 	mkdir -p $(rtl_test_dir)
-	iverilog -g2012 -Wall -Wno-timescale -o $(rtl_test_dir)/pll_ctrl_reset_tb.vvp $(rtl_reset_testbench) \
+	iverilog -g2012 -Wall -Wno-timescale -I$(rtl_root)/tests/rtl -o $(rtl_test_dir)/pll_ctrl_reset_tb.vvp $(rtl_reset_testbench) \
 		$(rtl_ctrl_sources)
 	cd $(rtl_test_dir) && vvp -n pll_ctrl_reset_tb.vvp > pll_ctrl_reset_tb.log 2>&1; status=$$?; \
 		cat pll_ctrl_reset_tb.log; test $$status -eq 0 && grep -q '^reset_unknowns = [0-9][0-9]*$$' pll_ctrl_reset_tb.log

@@ -122,6 +122,10 @@ async def reference_gate(harness, entry, figures):
     harness.remove_reference(harness.cycle + 1, entry["outage_cycles"])
     await harness.cycles(entry["outage_cycles"] + 1)
     await stays_unlocked_check(harness)
+    await recovers(harness, entry, figures)
+
+
+async def recovers(harness, entry, figures):
     back = harness.cycle
     await lock_once(harness, figures, limit=entry["recovery_limit"], label="recovery")
     figures["recovery_cycles"] = harness.cycle - back
@@ -145,12 +149,7 @@ async def reference_hold(harness, entry, figures):
     check(cleared is not None, f"lock flag still high {entry['watchdog_limit']} cycles into the outage")
     figures["watchdog_cycles"] = harness.cycle - first
     await stays(harness, unlocked, first + entry["outage_cycles"] - harness.cycle, "lock flag high in the outage")
-    back = harness.cycle
-    await lock_once(harness, figures, limit=entry["recovery_limit"], label="recovery")
-    figures["recovery_cycles"] = harness.cycle - back
-    status = status_bits(await harness.read_register(STATUS))
-    check(status["ref_lost"], "ref_lost is not set in STATUS after the outage")
-    check(in_window(harness), f"vctrl {harness.loop.vctrl:.3f} V at relock is outside the control window")
+    await recovers(harness, entry, figures)
 
 
 async def band_shift(harness, entry, figures):

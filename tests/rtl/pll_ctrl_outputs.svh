@@ -1,0 +1,16 @@
+  logic [5:0] band;
+  logic       search_half;
+  logic [4:0] n;
+  logic       restart;
+  logic       pre;
+  logic       en_strong;
+  logic       en_weak;
+  logic [2:0] icp;
+  logic       lock;
+  logic       hold;
+  logic       dd_clk;
+  logic [4:0] trim0;
+  logic [4:0] trim1;
+  logic [4:0] trim2;
+  logic [4:0] trim3;
+  logic [7:0] bus_rdata;

@@ -209,4 +209,4 @@ ff_cold    ring sweeps 251, settling run 24 to its stop;    1657        941 (blo
            ten-cycle run 2420 and pump run 13 beside it
 =========  ===============================================  ==========  ============================  ==========
 
-The logic bench runs once, because no transistor corner bears on it. The model bench's CPU is that of its ngspice block runs, two at a time; the stepping model's lock runs in Icarus add about 20 s. The benches of all corners ran side by side, so the wall time is set by the loop bench's settling run at tt and ss_hot (about 50 minutes each under that load).
+A second clean-clone run, of commit 2cd557c, whose changes since abf0ce3 touch only the benches' log check, the testbenches and the docs, gave the same figures and verdict in 3097 s of wall time, with settling runs of 2487 and 2469 CPU s at tt and ss_hot. The logic bench runs once, because no transistor corner bears on it. The model bench's CPU is that of its ngspice block runs, two at a time; the stepping model's lock runs in Icarus add about 20 s. The benches of all corners ran side by side, so the wall time is set by the loop bench's settling run at tt and ss_hot (about 50 minutes each under that load).

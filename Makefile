@@ -53,5 +53,12 @@ tuning-cases: setup
 			--run "make tuning-cases at commit $$(git rev-parse --short HEAD) (transistors)"; \
 	done
 
+# trim range at N = 14 and largest trim step at N = 18, nominal buffers on the ring's own edges, every corner
+.PHONY: duty-range
+duty-range: setup
+	set -e; for corner in tt ss_hot ff_cold; do \
+		$(PYTHON) benches/duty.py --range $$corner; \
+	done
+
 clean:
 	rm -rf build

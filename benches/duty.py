@@ -186,10 +186,6 @@ class RingEdges:
                  for order, (amplitude, angle) in enumerate(zip(amplitudes, angles), start=1)]
         return [f"{name} {net} 0 V={mean:.6g}"] + [f"+ +{term}" for term in terms]
 
-    def swing(self, node):
-        wave = self.waves[node][1]
-        return float(wave.min()), float(wave.max())
-
     def save(self, path):
         data = dict(period=self.period, frequency=self.frequency, band=self.band,
                     waves={node: [list(time), list(wave)] for node, (time, wave) in self.waves.items()})
@@ -448,7 +444,7 @@ class Buffers:
         self.ladder_nodes = sorted({word for line in self.ladder.splitlines()[1:-1] for word in line.split()[1:3]}
                                    - {"ph", "vss"})
 
-    def deck(self, name, cells, phases, step, duty_guess=0.5):
+    def deck(self, name, cells, phases, step):
         setup = self.setup
         vdd = setup.vdd
         period = self.ring.period
@@ -469,7 +465,7 @@ class Buffers:
             # open trim switches leave their capacitors without a DC path
             initial += [f"v(xbuf{label}.c{bit})={vdd:.5f}" for bit in range(5) if code >> bit & 1]
             # the detector's average starts where it would sit after a long run
-            initial += [f"v(xdet{label}.{node})={vdd * duty_guess:.5f}" for node in self.ladder_nodes]
+            initial += [f"v(xdet{label}.{node})={vdd / 2:.5f}" for node in self.ladder_nodes]
         lines += ["", self.ladder, ".ic " + " ".join(initial)]
         probes = [f"ph{label}" for label, *_ in phases]
         lines += [".options method=trap klu reltol=2e-3",

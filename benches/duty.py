@@ -36,8 +36,10 @@ RING_DRIFT = 0.005
 
 # The ring's edges drive the buffers as a sum of harmonics, because ngspice puts a time point on every
 # corner of a PWL source and those corners set the step of every buffer run.
+# The sharper edges at ff_cold need about 40.
 SAMPLES = 1024
 HARMONICS = 24
+MOST_HARMONICS = 64
 HARMONIC_ERROR = 3e-3
 
 # buffer runs, in periods of the target
@@ -177,10 +179,13 @@ class RingEdges:
         time, wave = self.waves[node]
         if time.size != SAMPLES or time[0] != 0.0:
             raise BenchError(f"{node}: the ring period is not held as {SAMPLES} uniform samples")
-        mean, amplitudes, angles = harmonics(wave, HARMONICS)
-        error = np.max(np.abs(from_harmonics(time / self.period, mean, amplitudes, angles) - wave))
-        if error > HARMONIC_ERROR:
-            raise BenchError(f"{node}: {HARMONICS} harmonics leave {error * 1e3:.1f} mV of the ring's wave")
+        for count in range(HARMONICS, MOST_HARMONICS + 1, 8):
+            mean, amplitudes, angles = harmonics(wave, count)
+            error = np.max(np.abs(from_harmonics(time / self.period, mean, amplitudes, angles) - wave))
+            if error <= HARMONIC_ERROR:
+                break
+        else:
+            raise BenchError(f"{node}: {MOST_HARMONICS} harmonics leave {error * 1e3:.1f} mV of the ring's wave")
         omega = 2 * np.pi / self.period
         terms = [f"{amplitude:.6g}*cos({order * omega:.8g}*time+{angle:.6f})"
                  for order, (amplitude, angle) in enumerate(zip(amplitudes, angles), start=1)]

@@ -121,6 +121,17 @@ def worst_error(duties):
     return worst
 
 
+def trimmed_error(duties, codes):
+    """Worst duty error in percent over seeds and phases, with every phase whose code ends at a limit
+    counted as FAILED_ERROR_PCT; returns it with the worst measured error, its key and the failed keys."""
+    if set(duties) != set(codes):
+        raise ValueError("duties and codes name different phases")
+    measured, key = worst_error(duties)
+    failures = sorted(key for key, code in codes.items() if code in (0, CODES - 1))
+    error = FAILED_ERROR_PCT if failures else measured
+    return error, measured, key, failures
+
+
 def offset_search(decide, count, low, high, steps):
     """Input offsets of count comparators by bisection between low and high.
 
@@ -667,7 +678,7 @@ def corner_duty(setup, seeds):
     print(f"trim search: {runs} buffer runs, {cpu['search']:.1f} s cpu")
 
     buffers = Buffers(setup, ring, vref)
-    duties, failures = {}, []
+    duties, kept = {}, {}
     for seed in seeds:
         record = records[seed]
         codes = record["codes"]
@@ -677,15 +688,14 @@ def corner_duty(setup, seeds):
             raise BenchError(f"seed {seed}: codes {codes} but the logic's trim failed flag is {record['trim_failed']}")
         for phase, duty in enumerate(found):
             duties[(seed, phase)] = duty
+            kept[(seed, phase)] = codes[phase]
         for phase in limits:
-            failures.append((seed, phase))
             print(f"seed {seed} phase {phase}: trim failed, the search ended at code {codes[phase]} "
                   f"with {found[phase]:.3f}% duty")
         print(f"seed {seed}: codes {codes}, duty " + " ".join(f"{duty:.3f}" for duty in found) + " %")
     cpu["final"] = sum(value for _, value in buffers.runs)
 
-    measured, (worst_seed, worst_phase) = worst_error(duties)
-    error = max([measured] + [FAILED_ERROR_PCT for _ in failures])
+    error, measured, (worst_seed, worst_phase), failures = trimmed_error(duties, kept)
     print(f"worst measured duty error {measured:.3f}% at seed {worst_seed} phase {worst_phase}")
     print(f"mismatch: delvtrand sigma {SIGMA * 1e3:.0f} mV over the square root of the fin count, "
           f"Python random seeds {seeds[0]} to {seeds[-1]}, {devices} FinFETs drawn")

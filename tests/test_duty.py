@@ -185,3 +185,22 @@ def test_ring_source_repeats_the_period():
     assert lines[1].startswith("+ +0.3*cos(2.5132741e+10*time+")
     with pytest.raises(duty.BenchError):
         duty.RingEdges(PERIOD, 4.1e9, 40, {"p0": (samples, np.sign(wave - 0.315))}).source("Bin", "in", "p0")
+
+
+# a search that ends at a code limit
+
+def test_a_code_limit_fails_the_corner_whatever_its_duty():
+    duties = {(1, 0): 50.3, (2, 1): 49.2}
+    error, measured, key, failures = duty.trimmed_error(duties, {(1, 0): 20, (2, 1): 31})
+    assert (error, failures) == (duty.FAILED_ERROR_PCT, [(2, 1)])
+    assert measured == pytest.approx(0.8) and key == (2, 1)
+    error, _, _, failures = duty.trimmed_error(duties, {(1, 0): 0, (2, 1): 12})
+    assert (error, failures) == (duty.FAILED_ERROR_PCT, [(1, 0)])
+
+
+def test_codes_inside_the_range_give_the_measured_error():
+    duties = {(1, 0): 50.3, (2, 1): 49.2}
+    error, _, key, failures = duty.trimmed_error(duties, {(1, 0): 1, (2, 1): 30})
+    assert error == pytest.approx(0.8) and key == (2, 1) and failures == []
+    with pytest.raises(ValueError):
+        duty.trimmed_error(duties, {(1, 0): 1})

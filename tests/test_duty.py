@@ -204,3 +204,34 @@ def test_codes_inside_the_range_give_the_measured_error():
     assert error == pytest.approx(0.8) and key == (2, 1) and failures == []
     with pytest.raises(ValueError):
         duty.trimmed_error(duties, {(1, 0): 1})
+
+
+# mismatch copies of a seed
+
+NETLIST = """
+.subckt NAND2xp33_ASAP7_75t_R VSS VDD A B Y
+NM0 Y A n1 VSS nmos_rvt l=2e-08 nfin=2 $x=0.071 $y=0.027
+NM1 n1 B VSS VSS nmos_rvt l=2e-08 nfin=2 $x=0.125 $y=0.027
+.ends NAND2xp33_ASAP7_75t_R
+.subckt outbuf p_in t0 t1 t2 t3 t4 ph_out vdd vss
+Nin_p ph_out p_in vdd vdd pmos_lvt l=20n nfin=4 $ input
+.ends outbuf
+.subckt dutydet ph vref_duty clk dcomp vdd vss
+Rav1 ph avg 100k
+Ntail tail clk vss vss nmos_lvt l=20n nfin=32 $ tail
+Xset vss vdd on dcompb dcomp NAND2xp33_ASAP7_75t_R
+.ends dutydet
+"""
+
+
+def test_every_seed_device_keeps_its_draw(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    setup = duty.Setup(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path), "tt", 0.7)
+    path, devices = setup.seed_cells(5)
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("N")]
+    assert devices == len(lines) == 4 * 1 + 4 * 3
+    for line in lines:
+        draw = line.index("delvtrand=")
+        assert "$" not in line[:draw]
+    assert duty.input_ladder(setup.cells).splitlines()[1] == "Rav1 ph avg 100k"

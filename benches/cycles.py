@@ -8,6 +8,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+import blocksim  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import FREF, NDIV, TARGET, TREF, RunFailed, edges  # noqa: E402
 
@@ -16,7 +17,6 @@ CYCLES = 10
 # 3e-4 is 0.05 ring periods in ten reference periods
 FREQUENCY_TOLERANCE = 3e-4
 VCTRL_TRIES = 4
-KVCO_STEP = 0.025
 WINDOW_MARGIN = 0.2
 
 REF_FIRST = 0.3e-9
@@ -46,32 +46,34 @@ def reference(vdd, stop, offset=0.0, first=REF_FIRST):
     return toplevel.reference_points(rises, vdd, stop + TREF), rises
 
 
-def preset(ring, vdd):
-    """Band and vctrl at which the ring's own block run gives TARGET, and the ring's gain there."""
-    band, frequency, step = ring.nearest_band(vdd / 2)
-    middle = vdd / 2
-    low = ring.settled(band, middle - KVCO_STEP)
-    high = ring.settled(band, middle + KVCO_STEP)
-    gain = (high - low) / (2 * KVCO_STEP)
-    if gain == 0:
-        raise RunFailed(f"the ring does not tune at band {band}")
-    say(f"ring gain {gain / 1e6:+.0f} MHz/V at band {band}")
-    known = [(middle - KVCO_STEP, low), (middle + KVCO_STEP, high), (middle, frequency)]
-    vctrl, found = middle, frequency
+def preset(ring, sweep, vdd):
+    """Band and vctrl from the ring sweeps, confirmed in the ring's own block run; returns them with the
+    sweep's gain there."""
+    band, vctrl = sweep["band"], sweep["vctrl"]
+    curve = sweep["curves"][band]["frequency"]
+    known = []
     for _ in range(VCTRL_TRIES):
-        nearest, closest = min(known, key=lambda point: abs(point[1] - TARGET))
-        vctrl = nearest + (TARGET - closest) / gain
-        if not WINDOW_MARGIN <= vctrl <= vdd - WINDOW_MARGIN:
-            raise RunFailed(f"band {band} needs vctrl {vctrl:.3f} V for {TARGET / 1e9:.1f} GHz, "
-                            f"outside the control window")
-        found = ring.settled(band, vctrl)
+        found = ring.settled(band, vctrl, first=not known)
         known.append((vctrl, found))
         if abs(found / TARGET - 1) < FREQUENCY_TOLERANCE:
             break
+        if len(known) > 1:
+            (v0, f0), (v1, f1) = known[-2:]
+            gain = (f1 - f0) / (v1 - v0)
+        else:
+            gain = np.polyval(np.polyder(curve), vctrl)
+        vctrl += (TARGET - found) / gain
+        if not WINDOW_MARGIN <= vctrl <= vdd - WINDOW_MARGIN:
+            raise RunFailed(f"band {band} needs vctrl {vctrl:.3f} V for {TARGET / 1e9:.1f} GHz, "
+                            f"outside the control window")
     else:
         raise RunFailed(f"the ring reached {found / 1e9:.5f} GHz at best, not {TARGET / 1e9:.1f} GHz "
                         f"within {FREQUENCY_TOLERANCE * 100:.2f}%")
-    say(f"preset band {band}, vctrl and C1 at {vctrl:.4f} V: ring {found / 1e9:.5f} GHz in its own block run")
+    gain = np.polyval(np.polyder(curve), vctrl)
+    if gain == 0:
+        raise RunFailed(f"the ring does not tune at band {band}")
+    say(f"preset band {band}, vctrl and C1 at {vctrl:.4f} V: ring {found / 1e9:.5f} GHz in its own block run, "
+        f"{gain / 1e6:+.0f} MHz/V in the sweep")
     return band, vctrl, found, gain
 
 
@@ -101,6 +103,13 @@ def align(ring, band, vctrl, frequency, vdd):
     error, _, _ = first_div_error(time, columns, vdd, release)
     say(f"alignment: div {error * 1e12:+.1f} ps from ref_i with the reference at {REF_FIRST * 1e9:.3f} ns")
 
+    # Nothing in the block couples the reference into the ring or the divider, so with the release kept
+    # in place div comes at the same instant and only the reference moves onto it. The release then
+    # stays within half a ring period of the edge that a flop on ref_i would give it.
+    if abs(error) <= period / 2:
+        say(f"alignment: reference {error * 1e12:+.1f} ps later, release kept at {release * 1e9:.3f} ns")
+        return state, REF_FIRST + error, release
+
     # a later reference and release leave div where it was, unless the restart is then taken by the next
     # ring edge, which moves div by one ring period
     for shift in sorted((error, error - period, error + period), key=abs)[:ALIGN_TRIES]:
@@ -114,7 +123,7 @@ def align(ring, band, vctrl, frequency, vdd):
         say(f"alignment: reference {shift * 1e12:+.1f} ps later, div {check * 1e12:+.1f} ps "
             f"({check / TREF * 360:+.2f} degrees) from ref_i, div_q {quarter:+.2f} degrees from the XOR's lock point")
         if abs(check / TREF * 360) <= ALIGN_TOLERANCE_DEG:
-            return state, first
+            return state, first, first + RELEASE_DELAY
     raise RunFailed(f"the first div edge stays {check / TREF * 360:+.1f} degrees from ref_i")
 
 
@@ -173,9 +182,8 @@ def measure(time, columns, vdd, release, gain):
             "offset_bounds": bounds, "offset_at": ref[offset_edge], "vctrl_means": means}
 
 
-def whole(workdir, header, netlist, vdd, band, vctrl, state, first):
+def whole(workdir, header, netlist, vdd, band, vctrl, state, first, release):
     stop = first + (OFFSET_EDGE + AFTER_CYCLES) * TREF + 0.5e-9
-    release = first + RELEASE_DELAY
     points, _ = reference(vdd, stop, OFFSET_DEG / 360 * TREF, first)
     levels = toplevel.hold_levels(band)
     sources = [toplevel.control_source(net, vdd, level) for net, level in levels.items() if net != "restart_l"]
@@ -188,17 +196,18 @@ def whole(workdir, header, netlist, vdd, band, vctrl, state, first):
     lines += toplevel.transient(stop, vectors) + toplevel.control("cycles.dat", vectors)
     time, columns, statistics = toplevel.simulate(workdir, "cycles", lines, "cycles.dat", stop)
     say(toplevel.statistics_line("whole deck", statistics, stop))
-    return time, columns, statistics["cpu"], release
+    return time, columns, statistics["cpu"]
 
 
-def run(workdir, header, netlist, corner, vdd):
-    """Preset, alignment and the whole deck at one corner; returns the figures, or raises RunFailed."""
+def run(workdir, header, netlist, corner, vdd, sweep):
+    """Preset, alignment and the whole deck at one corner from the ring sweeps' preset; returns the figures,
+    or raises RunFailed."""
     say(f"corner {corner}, vdd {vdd:.3f} V, N {NDIV}, target {TARGET / 1e9:.1f} GHz")
     ring = toplevel.Ring(os.path.join(workdir, "ring"), header, netlist, vdd, say)
-    band, vctrl, frequency, gain = preset(ring, vdd)
-    state, first = align(ring, band, vctrl, frequency, vdd)
+    band, vctrl, frequency, gain = preset(ring, sweep, vdd)
+    state, first, release = align(ring, band, vctrl, frequency, vdd)
     say(f"ring block runs: {ring.count}, {ring.cpu:.0f} CPU s")
-    time, columns, cpu, release = whole(workdir, header, netlist, vdd, band, vctrl, state, first)
+    time, columns, cpu = whole(workdir, header, netlist, vdd, band, vctrl, state, first, release)
     results = measure(time, columns, vdd, release, gain)
     results.update({"band": band, "vctrl_preset": vctrl, "cpu_s": ring.cpu + cpu})
     say(f"{ring.cpu + cpu:.0f} CPU s in all")
@@ -211,9 +220,16 @@ def main():
     args = parser.parse_args()
     workdir = os.path.join(toplevel.ROOT, "build", "runs", "cycles", args.corner)
     header, netlist = toplevel.prepare(workdir, args.corner)
+    vdd = toplevel.corner_vdd(args.corner)
+    sweeps = os.path.join(workdir, "sweeps")
+    os.makedirs(sweeps, exist_ok=True)
+    with open(os.path.join(HERE, "spiceinit")) as source, open(os.path.join(sweeps, ".spiceinit"), "w") as target:
+        target.write(source.read())
+    context = {"header": header, "netlist": netlist, "workdir": sweeps, "vdd": vdd, "cpu": 0.0}
     try:
-        results = run(workdir, header, netlist, args.corner, toplevel.corner_vdd(args.corner))
-    except RunFailed as error:
+        sweep = blocksim.preset(context)
+        results = run(workdir, header, netlist, args.corner, vdd, sweep)
+    except (RunFailed, blocksim.BlockError) as error:
         say(f"failed: {error}")
         return 1
     for key in ("count_error", "correction_sign", "spur_dbc", "power_mw", "start_phase_deg"):

@@ -5,6 +5,7 @@ import concurrent.futures
 import os
 import re
 import sys
+import threading
 
 import control
 import numpy as np
@@ -58,30 +59,57 @@ TOP_INSTANCE = [
 PROBES = ["ref_i", "div", "div_q", "lock_ind", "lock", "hold_l", "en_strong_l", "xpll.vctrl"]
 
 # the oscillator and divider leave pll_top for the behavioural block
-REMOVED = re.compile(r"^(Xring|Xbuf\d|Xclk\d|Xdivider|Cwire_p\d|Cwire_c\d)\b")
+REMOVED = re.compile(r"^(Xring|Xbuf\d|Xclk\d|Xdivider|Xdutydet\d|Cwire_(p\d|c\d|band\d|n\d|restart|dd_clk|trim_hi|trim_lo))\b",
+                     re.IGNORECASE)
+# control buffers whose loads stay in the settling deck; the band code goes straight to the behavioural
+# oscillator, and the divider, the duty detectors and the phase buffers are out
+KEPT_BUFFERS = {"pre", "en_strong", "en_weak", "icp0", "icp1", "icp2", "lock"}
+DUTY_OUT = ("the four duty detectors are out of the settling run: the behavioural oscillator drives no "
+            "phase for them to sample, so their comparators would sit at mid supply; dcomp0 to dcomp3 are "
+            "held low by kit tie cells, as for a logic input whose block is absent")
 
 
-class LoopError(Exception):
-    pass
+def settle_buffers():
+    """The control buffers of circuits/ctrlbuf.sp that drive a load of the settling deck, as ctrlbuf_settle."""
+    with open(os.path.join(ROOT, "circuits", "ctrlbuf.sp")) as handle:
+        lines = spicerun.logical_lines(handle.read())
+    kept = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            kept.append(" ".join([".subckt", "ctrlbuf_settle"] + words[2:]))
+        elif words[0].lower().startswith("xbuf_"):
+            if words[4] in KEPT_BUFFERS:
+                kept.append(line.split("$")[0].rstrip())
+        elif words[0].lower() == ".ends":
+            kept.append(".ends ctrlbuf_settle")
+    return kept
 
 
 def settle_top(params):
-    """pll_top with the ring, its eight buffers and the divider replaced by bhv_oscillator."""
+    """pll_top with the ring, its eight buffers, the divider and the duty detectors replaced by
+    bhv_oscillator, and only the control buffers that drive a load of the deck."""
     with open(os.path.join(ROOT, "circuits", "pll_top.sp")) as handle:
         text = handle.read()
     lines = []
-    for line in text.splitlines():
+    for line in spicerun.logical_lines(text):
         if REMOVED.match(line):
             continue
         if line.startswith(".subckt pll_top"):
             line = line.replace("pll_top", "pll_settle")
+        if line.lower().startswith("xctrlbuf"):
+            line = line.replace(" ctrlbuf", " ctrlbuf_settle")
         if line.startswith(".ends"):
-            lines.append("Xosc vctrl band0 band1 band2 band3 band4 band5 div div_q vdd vss bhv_oscillator")
+            lines += [f"Xtie_dcomp{k} vss vdd dcomp{k} TIELOx1_ASAP7_75t_R" for k in range(4)]
+            lines.append("Xosc vctrl band0_l band1_l band2_l band3_l band4_l band5_l div div_q vdd vss "
+                         "bhv_oscillator")
             lines.append("+ " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
             lines.append(".ends pll_settle")
             continue
         lines.append(line)
-    return "\n".join(lines) + "\n"
+    return "\n".join(settle_buffers() + [""] + lines) + "\n"
 
 
 def oscillator_params(preset, vdd):
@@ -276,6 +304,7 @@ def context_from_environment():
             "corner": os.environ["SIGNOFF_CORNER"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "cpu": 0.0,
+            "swept": threading.Event(),
         }
     except KeyError as missing:
         raise SystemExit(f"loop: {missing} is not set; run the bench through signoff")
@@ -283,22 +312,30 @@ def context_from_environment():
 
 def settling(context, slice_ns):
     """Ring sweeps, preset and the settling run; returns the preset and the run's waveforms."""
-    preset = blocksim.preset(context)
-    context["preset"] = preset
+    try:
+        preset = blocksim.preset(context)
+        context["preset"] = preset
+    finally:
+        context["swept"].set()
     print(f"blocks: {context['cpu']:.0f} s cpu for the ring sweeps")
     print(f"blocks: div_q {NDIV // 4} ring periods after div with 50% duty at N = {NDIV}, from the divider's "
           "structure (div_q is div retimed on the same clock), not simulated")
+    print(f"{SETTLING}: {DUTY_OUT}")
     stop = slice_ns * 1e-9 if slice_ns else STOP
     time, columns, _ = simulate(context, preset, stop)
     return preset, time, columns
 
 
 def ten_cycles(context):
-    """The ten transistor cycles, in a folder of their own."""
+    """The ten transistor cycles, in a folder of their own, from the preset of the ring sweeps."""
     import cycles
+    context["swept"].wait()
+    if "preset" not in context:
+        raise LoopError("the ring sweeps gave no preset")
     workdir = os.path.join(context["workdir"], "cycles")
     os.makedirs(workdir, exist_ok=True)
-    results = cycles.run(workdir, context["header"], context["netlist"], context["corner"], context["vdd"])
+    results = cycles.run(workdir, context["header"], context["netlist"], context["corner"], context["vdd"],
+                         context["preset"])
     missing = [key for key in TEN_FIGURES if key not in results]
     if missing:
         raise LoopError(f"the ten transistor cycles gave no {' '.join(missing)}")
@@ -458,8 +495,8 @@ def main():
         target.write(source.read())
     print(f"loop: corner {context['corner']}, vdd {context['vdd']} V, N {NDIV}")
 
-    # The two runs share nothing, so the ten cycles and the pump run go in a second process beside the
-    # settling run, each one ngspice thread.
+    # The ten cycles and the pump run go in a second process beside the settling run, each one ngspice
+    # thread. The ten cycles wait for the ring sweeps, which give their preset.
     failures = []
     settled = figures = None
     other = {}

@@ -320,7 +320,6 @@ FIRST_SETTLE = 11e-9
 NEXT_RUN = 5.5e-9
 NEXT_SETTLE = 3e-9
 BAND_START = 32
-BAND_MOVE = 10e-12
 # one bank unit is about 1.25% near 4 GHz, and a high bit switches its capacitor off
 BAND_STEP_GUESS = 0.0125
 BAND_TRIES = 5
@@ -361,18 +360,13 @@ class Ring:
         levels = hold_levels(band)
         levels["en_weak_l"] = 0
         levels["restart_l"] = 1
-        divider = initial is not None
-        # the ring's own operating point is solved at BAND_START, as in nearest_band, and the band bits move
-        # to band before the ring leaves it
-        opening = hold_levels(BAND_START) if not divider else levels
-        sources = [control_source(net, self.vdd, opening[net],
-                                  [(BAND_MOVE, level)] if opening[net] != level else ())
-                   for net, level in levels.items() if net != "restart_l"]
+        sources = [control_source(net, self.vdd, level) for net, level in levels.items() if net != "restart_l"]
         changes = [(release, 0)] if release is not None else []
         sources.append(control_source("restart_l", self.vdd, 1, changes))
         sources.append(f"Vctrl vctrl_block 0 {vctrl:.6g}")
         if reference is None:
             reference = [(0.0, 0.0)]
+        divider = initial is not None
         top, cell = (self.top, "ring_block") if divider else (self.start_top, "ring_start")
         if not divider:
             initial = start_state(self.vdd)

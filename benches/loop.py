@@ -41,6 +41,12 @@ STOP = 1000e-9
 # 5 ps stopped twice at tt in hold with a time step too small and 4 ps ran through (see the failure note
 # on the stops in hold)
 TMAX = 4e-12
+# The transient runs with the Sparse solver, because with KLU it stopped at ff_cold on a PFD edge, and
+# Sparse finds no operating point of the deck. KLU solves the operating point in a run of its own
+# (one step of OP_STEP), and every node is handed on by .ic.
+OP_STEP = 1e-15
+SOURCE_NODES = {"vdd", "vss", "ph_idle", "ref_src", "rst_n", "band_override"} | {f"band_value{i}" for i in range(6)} \
+    | {f"ndiv{i}" for i in range(5)}
 DRIFT_CYCLES = 10
 
 DIN = ["ref_i", "rst_n", "div", "div_q", "lock_ind", "dcomp0", "dcomp1", "dcomp2", "dcomp3",
@@ -144,7 +150,8 @@ def wrap(words, width=10):
     return ["+ " + " ".join(words[k:k + width]) for k in range(0, len(words), width)]
 
 
-def settle_deck(context, preset, stop, datafile):
+def settle_deck(context, preset, stop, datafile, initial=None):
+    """The settling deck; without initial it only solves the operating point and writes every node to datafile."""
     vdd = context["vdd"]
     band = preset["band"]
     with open(os.path.join(context["workdir"], "pll_settle.sp"), "w") as handle:
@@ -174,13 +181,27 @@ def settle_deck(context, preset, stop, datafile):
     ]
     lines += [f"V{name} {name} 0 {vdd * value}" for name, value in constants.items()]
     lines += ["Xlogic " + " ".join(DIN)] + wrap(DOUT) + ["+ vdd vss pll_logic", ""]
-    lines += TOP_INSTANCE
+    lines += TOP_INSTANCE + [""]
+    if initial is None:
+        lines += [
+            "* the filter starts at the preset, as if precharged there",
+            f".ic v(xpll.vctrl)={preset['vctrl']:.5f} v(xpll.xfilter.vz)={preset['vctrl']:.5f} v(xpll.xosc.theta)=0",
+            ".options method=trap klu",
+            f".tran {OP_STEP:.1e} {OP_STEP:.1e} 0 {OP_STEP:.1e}",
+            ".control",
+            "set num_threads=1",
+            "run",
+            "set filetype=binary",
+            f"write {datafile}",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+    lines += ["* every node from the operating point of the deck before"]
+    lines += blocksim.wrap(".ic", [f"v({node})={value:.9g}" for node, value in sorted(initial.items())])
     lines += [
-        "",
-        "* the filter starts at the preset, as if precharged there",
-        f".ic v(xpll.vctrl)={preset['vctrl']:.5f} v(xpll.xfilter.vz)={preset['vctrl']:.5f} v(xpll.xosc.theta)=0",
         ".save " + " ".join(f"v({probe})" for probe in PROBES),
-        ".options method=trap klu",
+        ".options method=trap sparse",
         f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
         ".control",
         "set num_threads=1",
@@ -194,6 +215,27 @@ def settle_deck(context, preset, stop, datafile):
     return "\n".join(lines) + "\n"
 
 
+def operating_point(context, preset, environment):
+    """Every node voltage of the settling deck at its operating point, solved with KLU."""
+    workdir = context["workdir"]
+    raw = os.path.join(workdir, "settle_op.raw")
+    with open(os.path.join(workdir, "settle_op.sp"), "w") as handle:
+        handle.write(settle_deck(context, preset, OP_STEP, raw))
+    if os.path.exists(raw):
+        os.remove(raw)
+    returncode, cpu = spicerun.ngspice("settle_op.sp", workdir, os.path.join(workdir, "settle_op.log"), environment)
+    with open(os.path.join(workdir, "settle_op.log")) as log:
+        text = log.read()
+    if returncode != 0 or "imestep too small" in text or "op failed" in text or not os.path.exists(raw):
+        raise LoopError(f"no operating point of the settling deck (exit {returncode}), see settle_op.log")
+    vectors = spicerun.read_raw(raw)
+    vectors.pop("time")
+    print(f"{SETTLING}: operating point with KLU, {cpu:.0f} s cpu")
+    # nodes held by the deck's own sources and the devices' internal nodes take no .ic
+    return {node: float(values[0]) for node, values in vectors.items()
+            if "#" not in node and "(" not in node and node not in SOURCE_NODES}, cpu
+
+
 STATISTICS = {"points": "Transient timepoints", "accepted": "Accepted timepoints",
               "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
 
@@ -201,15 +243,17 @@ STATISTICS = {"points": "Transient timepoints", "accepted": "Accepted timepoints
 def simulate(context, preset, stop):
     workdir = context["workdir"]
     datafile = os.path.join(workdir, "settle.dat")
-    with open(os.path.join(workdir, "settle.sp"), "w") as handle:
-        handle.write(settle_deck(context, preset, stop, datafile))
     if os.path.exists(datafile):
         os.remove(datafile)
     cosim = os.path.join(ROOT, "build", "cosim")
     if not os.path.exists(os.path.join(cosim, "pll_cosim.so")):
         raise LoopError("build/cosim/pll_cosim.so is missing, run make cosim")
     environment = dict(os.environ, LD_LIBRARY_PATH=cosim)
+    initial, op_cpu = operating_point(context, preset, environment)
+    with open(os.path.join(workdir, "settle.sp"), "w") as handle:
+        handle.write(settle_deck(context, preset, stop, datafile, initial))
     returncode, cpu = spicerun.ngspice("settle.sp", workdir, os.path.join(workdir, "settle.log"), environment)
+    cpu += op_cpu
     with open(os.path.join(workdir, "settle.log")) as log:
         text = log.read()
     statistics = {"cpu": cpu}

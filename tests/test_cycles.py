@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import cycles  # noqa: E402
+import toplevel  # noqa: E402
 from toplevel import RunFailed  # noqa: E402
 
 TREF = 4e-9
@@ -49,3 +50,53 @@ def test_cycle_means_of_a_ramp_take_the_middle():
     value = time / TREF
     means = cycles.cycle_means(time, value, np.array([0.0, TREF, 2 * TREF]))
     assert means == pytest.approx([0.5, 1.5])
+
+
+class FakeRing:
+    """A block run stand-in: frequency linear in vctrl, div a fixed delay after the release."""
+
+    def __init__(self, offset=0.0, gain=500e6, delay=4.0375e-9):
+        self.offset, self.gain, self.delay = offset, gain, delay
+        self.calls = []
+        self.state = None
+
+    def settled(self, band, vctrl, first=False):
+        self.calls.append((band, round(vctrl, 6), first))
+        self.state = {"band": band}
+        return cycles.TARGET * (1 + self.offset) + self.gain * (vctrl - 0.35)
+
+    def run(self, band, vctrl, stop, settle, release=None, reference=None, initial=None, steady=True):
+        time = np.linspace(0.0, stop, 200001)
+        ref = np.interp(time, [t for t, _ in reference], [v for _, v in reference])
+        div = np.where((time > release + self.delay) & (time < release + self.delay + 2e-9), 0.7, 0.0)
+        return None, time, {"ref_i": ref, "div": div, "div_q": div}, "fake"
+
+
+def sweep_at(band, vctrl, slope=500e6):
+    return {"band": band, "vctrl": vctrl, "curves": {band: {"frequency": np.array([slope, cycles.TARGET - slope * vctrl])}}}
+
+
+def test_preset_on_target_takes_the_first_run_at_code_32_and_one_at_the_band():
+    ring = FakeRing()
+    band, vctrl, found, gain = cycles.preset(ring, sweep_at(31, 0.35), 0.7)
+    assert ring.calls == [(32, 0.35, True), (31, 0.35, False)]
+    assert (band, vctrl) == (31, 0.35)
+    assert gain == pytest.approx(500e6)
+
+
+def test_preset_off_target_moves_vctrl_by_the_sweep_slope():
+    ring = FakeRing(offset=1e-3)
+    band, vctrl, found, _ = cycles.preset(ring, sweep_at(32, 0.35), 0.7)
+    assert len(ring.calls) == 2
+    assert abs(found / cycles.TARGET - 1) < cycles.FREQUENCY_TOLERANCE
+    assert vctrl == pytest.approx(0.35 - 4e6 / 500e6)
+
+
+def test_alignment_moves_the_reference_onto_div_and_keeps_the_release():
+    ring = FakeRing()
+    ring.state = {}
+    state, first, release = cycles.align(ring, 31, 0.35, cycles.TARGET, 0.7)
+    assert release == pytest.approx(cycles.REF_FIRST + cycles.RELEASE_DELAY)
+    # the fake reference edge crosses mid-supply half an edge after its start
+    error = release + ring.delay - (cycles.REF_FIRST + cycles.TREF + toplevel.EDGE / 2)
+    assert first == pytest.approx(cycles.REF_FIRST + error, abs=2e-13)

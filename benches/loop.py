@@ -75,6 +75,10 @@ DUTY_OUT = ("the four duty detectors are out of the settling run: the behavioura
             "held low by kit tie cells, as for a logic input whose block is absent")
 
 
+class LoopError(Exception):
+    pass
+
+
 def settle_buffers():
     """The control buffers of circuits/ctrlbuf.sp that drive a load of the settling deck, as ctrlbuf_settle."""
     with open(os.path.join(ROOT, "circuits", "ctrlbuf.sp")) as handle:

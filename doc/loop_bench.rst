@@ -1,12 +1,40 @@
 Loop bench
 ==========
 
-The loop bench runs at one corner in two ngspice processes side by side. The first makes the ring sweeps (ring, bank, varactors, eight buffers and the bias block at the band for 4.0 GHz and both its neighbours), fits the behavioural oscillator and divider to them and runs the settling run. The second runs the ten transistor cycles started in lock and then the pump run of the model bench (both pumps' currents against vctrl with the bias block driving). Each ngspice run has one thread.
+The loop bench runs at one corner in two ngspice processes side by side. The first makes the ring sweeps (ring, bank, varactors, eight buffers and the bias block at the band for 4.0 GHz and both its neighbours), fits the behavioural oscillator and divider to them and runs the settling run. The second waits for the band and vctrl that the sweeps give, runs the ten transistor cycles started in lock there and then the pump run of the model bench (both pumps' currents against vctrl with the bias block driving). Each ngspice run has one thread.
 
 Start of the ring
 -----------------
 
 Every ring sweep and the first ring block run of the ten cycles hold the ring nodes at one instant of the cycle and every buffer's bit-4 trim capacitor at vdd by .ic, for the operating point only. The first sweep of a corner holds vctrl at 0.1 V for 12 ns before its ramps, because the header's gate needs that long to recover from the start. Every later sweep starts from the node voltages at the end of the sweep before.
+
+Settling deck
+-------------
+
+The settling deck is pll_top with the oscillator and dividers replaced by the behavioural oscillator, and without the blocks that are left with nothing to do once they are gone.
+
+==============================================  ==============================================================
+Blocks of pll_top                               In the settling deck
+==============================================  ==============================================================
+ring, bank, varactors, eight buffers, divider   bhv_oscillator, fitted to the ring sweeps at the corner
+four duty detectors                             left out, with dcomp0 to dcomp3 held low by TIELOx1 cells
+control buffers of band, n, restart, dd_clk     left out, because nothing they drive is left; the band code
+and the trim tie cells                          goes from the logic's bridge to bhv_oscillator
+control buffers of pre, en_strong, en_weak,     kept
+icp0 to icp2 and lock
+every other block                               transistors, as in pll_top
+==============================================  ==============================================================
+
+The duty detectors would sample ph0 to ph3, which bhv_oscillator does not drive. With those inputs at mid supply their output latches sat at 0.335 V in the operating point at tt. The bench log says that they are out and why.
+
+The operating point is solved with KLU in a deck of its own, which runs one step of 1 fs and writes every node. The settling run then starts from every node of it by .ic and runs with the Sparse solver at a fixed 4 ps maximum step. Sparse finds no operating point of the deck, and with KLU the transient stopped earlier at ff_cold (see the note on the settling run stopped at ff_cold).
+
+Ten transistor cycles
+---------------------
+
+The ten cycles take their band and vctrl from the ring sweeps, and the ring's own block run confirms them. A first run of 14 ns at code 32 from the ring's own operating point settles the header's gate. A run of 5.5 ns at the swept band, started from its snapshot, must then give 4.0 GHz within 3e-4, which is 0.05 ring periods in ten reference periods. Otherwise vctrl moves by the sweep's slope, and after two runs by their secant, for at most four runs. When the swept band is 32, the first run is the check. correction_sign takes the ring's direction from the sweep's slope.
+
+One alignment run from the last snapshot releases the divider 50 ps after the reference source's edge and measures its first div edge against ref_i. Nothing in the block run couples the reference into the ring or the divider, so the whole deck keeps that release and moves only the reference by the measured error, which puts a ref_i edge on the first div edge. This is done while the error is within half a ring period, so that the release stays near the edge from which a flop on ref_i would take it. A larger error falls back to moving the reference and the release together and checking each move in another run. The whole deck prints its start phase error and fails beyond 10 degrees.
 
 Comparison with the linear model
 --------------------------------

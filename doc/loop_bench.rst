@@ -66,4 +66,35 @@ The hold loop is still settling from the handover when the reference steps, so t
 
 The pump run goes after the ten cycles in the second process, so the bench's critical path stays with the ring sweeps and the settling run.
 
-At tt the three errors were 11.4% in acquisition, 1.9% after the hold step and 1.3% on the ten cycles' vctrl step (see the note on the loop bench at ff_cold for the run). At ff_cold only the ten cycles' comparison ran, at 0.6%, because the settling run stopped.
+Runs
+----
+
+The whole bench was run by hand at commit fe3700f with the environment that sign-off sets and sign-off's header and netlist of the clean-clone run of commit 2cd557c, one corner at a time. Other work loaded the machine, so every ngspice run took about 1.48 times the CPU of the clean-clone run, which is the ratio of the ten cycles' whole deck (1619 against 1092 s for the same deck).
+
+The ring sweeps at tt chose band 31 at 0.3125 V, and the ring's block run gave 3.99935 GHz there. The alignment run put div 37.2 ps after ref_i, so the whole deck moved the reference by that much.
+
+==================  ==========  ===========================================================
+Figure at tt        Value       Run
+==================  ==========  ===========================================================
+drift_ps            0.464       settling run, lock flag high from 200.7 ns
+lock_flag           1           settling run
+step_error_pct      11.42       acquisition of the settling run
+count_error         0.104       ten-cycle run, 159.896 ring periods, start error -0.61 degrees
+correction_sign     1           ten-cycle run, vctrl step +8.37 mV
+spur_dbc            -73.36      ten-cycle run
+power_mw            9.79        ten-cycle run
+==================  ==========  ===========================================================
+
+The three comparisons with the linear model gave 11.4% in acquisition, 1.8% after the hold step and 1.6% on the ten cycles' vctrl step. vctrl stayed between 0.299 and 0.384 V. Against the run of commit 38fc62b (drift 0.463 ps, count_error 0.099, 1.3% on the vctrl step), the ten cycles start from the sweeps' 0.3125 V rather than the 0.3128 V that block runs alone found, and their release comes 12.8 ps rather than 50 ps after the reference source's edge. The settling run starts 17.6 rather than 18.2 degrees behind, because the band code no longer passes the kit buffers (see the note on the loop bench over its CPU budget).
+
+=============================================  ========  ============================
+Part at tt                                     CPU       Before (clean-clone run)
+=============================================  ========  ============================
+ring sweeps (bands 32, 31 and 30)              161 s     172 s
+settling run, 1000 ns, 253040 time points      2148 s    2487 s
+ten-cycle run, 3 ring block runs               476 s     1021 s (9 runs)
+ten-cycle run, whole deck (60.8 ns)            1619 s    1092 s
+pump run                                       9 s       8 s
+=============================================  ========  ============================
+
+Scaled by the load, the settling run would take about 1450 s and the ten-cycle run about 1410 s in the clean-clone run. The ten cycles wait for the sweeps, so the two processes now end within a minute of each other.

@@ -45,6 +45,6 @@ committed deck, Sparse from KLU's operating point              runs to 12 ns
 the same at a 6 ps maximum step                                stop at 0.833 ns
 =============================================================  =====================================
 
-Every stop came on a div edge, at the first (0.83 to 0.85 ns), the second (4.84 ns) or the third (8.62 ns), while the PFD's dn state latch switched. In the run stopped at 0.853 ns the latch's output q_dn had risen from 0.10 to 0.39 V in the last 4 ps step, and with ngspice's debug output every later attempt gave NaN at every node, even at steps of 1e-20 s. The stop is therefore not in the logic, its bridges or the behavioural blocks, and a change anywhere in the deck moves it from one edge to another.
+Every stop came on a div edge, at the first (0.83 to 0.85 ns), the second (4.84 ns) or the third (8.62 ns), while the PFD's dn state latch switched. In the run stopped at 0.853 ns the latch's output q_dn had risen from 0.10 to 0.39 V in the last 4 ps step, and the step then fell to 5e-24 s with no point accepted, as in the stops in hold, whose failed solutions were NaN at every node. The run without the logic named ref_in, the first node in order, as the trouble node. The stop is therefore caused neither by the logic and its bridges nor by the varactor's ddt(), and a change anywhere in the deck moves it from one edge to another.
 
-The two settings that passed the first edges cost too much. chgtol 1e-18 lets the truncation error of femtofarad nodes limit the step, and at tt it took twice the CPU a simulated nanosecond of the 4 ps deck over the first 37 ns of acquisition (that slice was stopped by hand). Sparse from KLU's operating point costs the same as KLU at tt and gives the same figures. Over the whole 1000 ns at tt the committed deck took 2148 CPU s with Sparse (558399 Newton iterations) and 2166 s with KLU (596314), and both gave a drift of 0.464 ps. The bench takes Sparse because its stop at ff_cold comes later. The whole ff_cold run with it still stopped, at 28.79 ns in acquisition (69 CPU s, 7328 time points, 17 rejected), and at a 3 ps maximum step at 8.62 ns. drift_ps, lock_flag and step_error_pct still have no figure at ff_cold.
+Two settings passed the first edges. chgtol 1e-18 lets the truncation error of femtofarad nodes limit the step, but at tt it took twice the CPU a simulated nanosecond of the 4 ps deck over the first 37 ns of acquisition (that slice was stopped by hand). Sparse from KLU's operating point costs no more than KLU at tt and gives the same figures. Over the whole 1000 ns at tt the committed deck took 2148 CPU s with Sparse (558399 Newton iterations) and 2166 s with KLU (596314), and both gave a drift of 0.464 ps. The bench therefore takes Sparse, but the whole ff_cold run with it still stopped, at 28.79 ns in acquisition (69 CPU s, 7328 time points, 17 rejected), and at a 3 ps maximum step it stopped at 8.62 ns. The cause of the failed solutions was not found, so drift_ps, lock_flag and step_error_pct still have no figure at ff_cold.

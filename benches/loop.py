@@ -41,9 +41,9 @@ STOP = 1000e-9
 # 5 ps stopped twice at tt in hold with a time step too small and 4 ps ran through (see the failure note
 # on the stops in hold)
 TMAX = 4e-12
-# The transient runs with the Sparse solver, because with KLU it stopped at ff_cold on a PFD edge, and
-# Sparse finds no operating point of the deck. KLU solves the operating point in a run of its own
-# (one step of OP_STEP), and every node is handed on by .ic.
+# KLU solves the operating point in a run of its own (one step of OP_STEP), and the transient starts from
+# every node of it with Sparse. Sparse finds no operating point of this deck, and KLU's transient stopped
+# sooner at ff_cold (see the failure note on that stop).
 OP_STEP = 1e-15
 SOURCE_NODES = {"vdd", "vss", "ph_idle", "ref_src", "rst_n", "band_override"} | {f"band_value{i}" for i in range(6)} \
     | {f"ndiv{i}" for i in range(5)}
@@ -64,11 +64,11 @@ TOP_INSTANCE = [
 
 PROBES = ["ref_i", "div", "div_q", "lock_ind", "lock", "hold_l", "en_strong_l", "xpll.vctrl"]
 
-# the oscillator and divider leave pll_top for the behavioural block
+# the oscillator and divider leave pll_top for the behavioural block, and so do the blocks and wires left
+# with nothing to drive or sample
 REMOVED = re.compile(r"^(Xring|Xbuf\d|Xclk\d|Xdivider|Xdutydet\d|Cwire_(p\d|c\d|band\d|n\d|restart|dd_clk|trim_hi|trim_lo))\b",
                      re.IGNORECASE)
-# control buffers whose loads stay in the settling deck; the band code goes straight to the behavioural
-# oscillator, and the divider, the duty detectors and the phase buffers are out
+# control buffers whose loads stay in the deck; the band code goes straight to the behavioural oscillator
 KEPT_BUFFERS = {"pre", "en_strong", "en_weak", "icp0", "icp1", "icp2", "lock"}
 DUTY_OUT = ("the four duty detectors are out of the settling run: the behavioural oscillator drives no "
             "phase for them to sample, so their comparators would sit at mid supply; dcomp0 to dcomp3 are "

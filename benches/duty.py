@@ -54,7 +54,7 @@ OFFSET_STEPS = 8
 CLOCK_START = 60e-12
 CLOCK_EDGE = 20e-12
 DECISION_WAIT = 0.35e-9
-OFFSET_STEP = 4e-12
+OFFSET_STEP = 2e-12
 
 # A phase whose search ends at a code limit has no trimmed duty, so it counts as the full 50%.
 FAILED_ERROR_PCT = 50.0

@@ -18,21 +18,21 @@ Blocks of pll_top                               In the settling deck
 ==============================================  ==============================================================
 ring, bank, varactors, eight buffers, divider   bhv_oscillator, fitted to the ring sweeps at the corner
 four duty detectors                             left out, with dcomp0 to dcomp3 held low by TIELOx1 cells
-control buffers of band, n, restart, dd_clk     left out, because nothing they drive is left; the band code
-and the trim tie cells                          goes from the logic's bridge to bhv_oscillator
+control buffers of band, n, restart, dd_clk     left out with their loads, and the band code goes from the
+and the trim tie cells                          logic's bridge to bhv_oscillator
 control buffers of pre, en_strong, en_weak,     kept
 icp0 to icp2 and lock
 every other block                               transistors, as in pll_top
 ==============================================  ==============================================================
 
-The duty detectors would sample ph0 to ph3, which bhv_oscillator does not drive. With those inputs at mid supply their output latches sat at 0.335 V in the operating point at tt. The bench log says that they are out and why.
+The duty detectors would sample ph0 to ph3, which bhv_oscillator does not drive. With those inputs at mid supply their output latches sat near mid supply in the operating point. The bench log says that they are out and why.
 
 The operating point is solved with KLU in a deck of its own, which runs one step of 1 fs and writes every node. The settling run then starts from every node of it by .ic and runs with the Sparse solver at a fixed 4 ps maximum step. Sparse finds no operating point of the deck, and with KLU the transient stopped earlier at ff_cold (see the note on the settling run stopped at ff_cold).
 
 Ten transistor cycles
 ---------------------
 
-The ten cycles take their band and vctrl from the ring sweeps, and the ring's own block run confirms them. A first run of 14 ns at code 32 from the ring's own operating point settles the header's gate. A run of 5.5 ns at the swept band, started from its snapshot, must then give 4.0 GHz within 3e-4, which is 0.05 ring periods in ten reference periods. Otherwise vctrl moves by the sweep's slope, and after two runs by their secant, for at most four runs. When the swept band is 32, the first run is the check. correction_sign takes the ring's direction from the sweep's slope.
+The ten cycles take their band and vctrl from the ring sweeps, and the ring's own block run confirms them. A first run of 14 ns at code 32 from the ring's own operating point settles the header's gate (see the note on the first ring block run at the swept band). A run of 5.5 ns at the swept band, started from its snapshot, must then give 4.0 GHz within 3e-4, which is 0.05 ring periods in ten reference periods. Otherwise vctrl moves by the sweep's slope, and after two runs by their secant, for at most four runs. When the swept band is 32, the first run is the check. correction_sign takes the ring's direction from the sweep's slope.
 
 One alignment run from the last snapshot releases the divider 50 ps after the reference source's edge and measures its first div edge against ref_i. Nothing in the block run couples the reference into the ring or the divider, so the whole deck keeps that release and moves only the reference by the measured error, which puts a ref_i edge on the first div edge. This is done while the error is within half a ring period, so that the release stays near the edge from which a flop on ref_i would take it. A larger error falls back to moving the reference and the release together and checking each move in another run. The whole deck prints its start phase error and fails beyond 10 degrees.
 

@@ -17,7 +17,7 @@ ten-cycle run, whole transistor deck               over 12 min, stopped
 Cut in devices
 --------------
 
-Most of a settling point's CPU is device evaluation (151 of 191 s in the first slice below), and a quarter of the deck's FinFETs did nothing in the run. The four duty detectors sampled ph0 to ph3, which the behavioural oscillator does not drive, so every input sat at mid supply and each output latch sat at 0.335 V in the operating point at tt. Seven kit buffers drove only the divider, the duty detectors and the band inputs of the behavioural oscillator, and the two trim tie cells drove only the phase buffers. An earlier attempt to drop the duty detectors lost the operating point, because dcomp0 to dcomp3 were left floating at the logic's bridge. The settling deck now leaves these blocks out, holds dcomp0 to dcomp3 low with kit TIELOx1 cells, as a logic input whose block is absent would be held, and feeds the band code from the logic's bridge straight to the behavioural oscillator. The bench log says that the duty detectors are out and why.
+Most of a settling point's CPU is device evaluation (151 of 191 s in the first slice below), and a third of the deck's FinFETs (132 of 386) did nothing in the run. The four duty detectors sampled ph0 to ph3, which the behavioural oscillator does not drive, so every input sat at mid supply and each output latch sat at 0.335 V in the operating point at tt. Thirteen kit buffers drove only the divider, the duty detectors and the band inputs of the behavioural oscillator, and the two trim tie cells drove only the phase buffers. An earlier attempt to drop the duty detectors lost the operating point, because dcomp0 to dcomp3 were left floating at the logic's bridge. The settling deck now leaves these blocks out, holds dcomp0 to dcomp3 low with kit TIELOx1 cells, as a logic input whose block is absent would be held, and feeds the band code from the logic's bridge straight to the behavioural oscillator. The bench log says that the duty detectors are out and why.
 
 Slices of 50 ns at tt (preset band 31 at 0.3125 V, 4 ps maximum step, sign-off's header and netlist of the clean-clone run of commit 2cd557c) were run two at a time on a loaded machine, so only their ratios carry over:
 
@@ -30,4 +30,4 @@ also without the unloaded buffers (committed)      110.4        12684        298
 committed deck, Sparse from KLU's operating point  108.0        12684        28311       1564
 =================================================  ===========  ===========  ==========  =========
 
-Until the logic drives the band code at its first reference edge, the behavioural oscillator runs at its lower clamp. The band code now reaches it without the kit buffers' delay, so the first div edge comes 195.8 ps after ref_i against 202.1 ps before (17.6 against 18.2 degrees). The acquisition then follows the same course (div 6.6 against 6.3 ps ahead of ref_i at the twelfth edge, vctrl 0.3301 against 0.3309 V over the last 4 ns of the slice). The Sparse solver gave the same div edges as KLU to within 0.01 ps.
+Until the logic drives the band code at its first reference edge, the behavioural oscillator runs at its lower clamp. The band code now reaches it without the kit buffers' delay, so the first div edge comes 195.8 ps after ref_i against 202.1 ps before (17.6 against 18.2 degrees). The acquisition then follows the same course (div 6.6 against 6.3 ps ahead of ref_i at the twelfth edge, vctrl 0.3301 against 0.3309 V over the last 4 ns of the slice). The Sparse solver gave the same div edges as KLU to within 0.01 ps. The whole settling run at tt with the committed deck is in Loop bench, section Runs.

@@ -99,4 +99,4 @@ pump run                                       9 s       8 s
 
 Scaled by the load, the settling run would take about 1450 s and the ten-cycle run about 1410 s in the clean-clone run. The ten cycles wait for the sweeps, so the two processes now end within a minute of each other.
 
-At ss_hot only the settling run was made, through the bench's own function with the preset of the clean-clone run (band 49 at 0.3278 V) at commit 0f2876b. It ran its 1000 ns in 1587 CPU s (2469 s in the clean-clone run) with 566294 Newton iterations, gave a drift of 0.276 ps (0.294 ps in the clean-clone run of commit 4f02ca9) with the lock flag high, and kept vctrl between 0.300 and 0.396 V.
+At ss_hot only the settling run was made, through the bench's own function with the preset of the clean-clone run (band 49 at 0.3278 V) at commit 2fe94de. It ran its 1000 ns in 1587 CPU s (2469 s in the clean-clone run) with 566294 Newton iterations, gave a drift of 0.276 ps (0.294 ps in the clean-clone run of commit 4f02ca9) with the lock flag high, and kept vctrl between 0.300 and 0.396 V.

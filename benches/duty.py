@@ -51,8 +51,12 @@ FINAL_STEP = 1e-12
 # detector offset runs
 OFFSET_RANGE = 0.016
 OFFSET_STEPS = 8
+# dd_clk comes from a ramp through a resistor with about the 180 ps edge that ctrlbuf's HB1xp67 gives the
+# four detectors at tt. The kit buffer itself left the offset runs without an operating point at ff_cold
+# (singular matrix in its input network).
 CLOCK_START = 60e-12
-CLOCK_EDGE = 20e-12
+CLOCK_EDGE = 220e-12
+CLOCK_SOURCE = 1e3
 DECISION_WAIT = 0.35e-9
 OFFSET_STEP = 2e-12
 
@@ -395,7 +399,6 @@ class Setup:
             if ports(self.cells, cell) != wanted:
                 raise BenchError(f"{cell} has ports {' '.join(ports(self.cells, cell))}, the bench expects "
                                  f"{' '.join(wanted)}")
-        self.clock_cell = next((name for name in self.cells if name.startswith("hb1xp67_asap7")), None)
 
     @classmethod
     def from_environment(cls):
@@ -526,8 +529,6 @@ class Detectors:
     """Offsets of the four detectors of a seed, from short runs with each average held at a level."""
 
     def __init__(self, setup, vref):
-        if setup.clock_cell is None:
-            raise BenchError("the netlist has no HB1xp67 cell to drive dd_clk")
         self.setup = setup
         self.vref = vref
         self.runs = []
@@ -540,7 +541,7 @@ class Detectors:
         lines = setup.head(f"* duty bench, {name}", [cells])
         lines += [f"Vref vref_duty 0 {self.vref:.6g}",
                   f"Vclk clk_source 0 PWL(0 0 {CLOCK_START:.4e} 0 {CLOCK_START + CLOCK_EDGE:.4e} {vdd:.6g})",
-                  f"Xclk 0 vdd clk_source dd_clk {self.setup.clock_cell}",
+                  f"Rclk clk_source dd_clk {CLOCK_SOURCE:.4g}",
                   "Cwire_dd_clk dd_clk 0 {1f*wire_scale}", "Cwire_vref vref_duty 0 {1f*wire_scale}"]
         for phase, offset in enumerate(offsets):
             lines += [f"Vph{phase} ph{phase} 0 {self.vref + offset:.7f}",
@@ -548,6 +549,7 @@ class Detectors:
                       f"Cwire_dcomp{phase} dcomp{phase} 0 {{1f*wire_scale}}"]
         # the output latch holds either state while the comparator is in reset, so its start is set
         lines.append(".ic " + " ".join(f"v(dcomp{phase})=0" for phase in range(4)))
+
         probes = [f"dcomp{phase}" for phase in range(4)]
         probes += [f"xdet{phase}.{node}" for phase in range(4) for node in ("on", "op")]
         lines += [".options method=trap klu",
@@ -743,7 +745,7 @@ def main():
     if options.range_corner:
         import corner
         workdir = os.path.join(ROOT, "build", "runs", "duty_range", options.range_corner)
-        corner.prepare(workdir, options.range_corner, ["outbuf", "dutydet", "ring", "bank", "bias", "ctrlbuf"])
+        corner.prepare(workdir, options.range_corner, ["outbuf", "dutydet", "ring", "bank", "bias"])
         vdd = corner.corners()[options.range_corner]["vdd"]
         setup = Setup(os.path.join(workdir, "header.spice"), os.path.join(workdir, "netlist.spice"), workdir,
                       options.range_corner, vdd)

@@ -62,3 +62,18 @@ duty-range: setup
 
 clean:
 	rm -rf build
+
+.PHONY: crossings drift margins
+JOBS ?= 4
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: setup
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
+
+# band held from a lock at tt while temperature and supply move; fails while the varactor cannot follow
+drift: setup
+	$(PYTHON) benches/drift.py --jobs $(JOBS)
+
+# osc, model, loop, duty and quad at the sign-off corners with every wire load doubled
+margins: setup
+	$(PYTHON) benches/margins.py --jobs $(JOBS)

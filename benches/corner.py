@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Corner headers of signoff/pll.limits.toml, and the run folders of the plain block benches."""
+"""Corner headers of signoff/pll.limits.toml and of the crossings, and the run folders of the plain block benches."""
 import os
 import sys
 import tomllib
@@ -9,6 +9,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun  # noqa: E402
 
 KIT = os.path.join(ROOT, "build", "kit", "asap7sc7p5t_28_R.sp")
+CROSSINGS = os.path.join(ROOT, "benches", "crossings.toml")
+FIELDS = {"name", "process", "vdd", "temp", "params", "about"}
+PARAMETERS = {"res_scale", "cap_scale", "wire_scale"}
 
 
 def corners():
@@ -16,8 +19,41 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
+def crossings(path=CROSSINGS):
+    """Crossing corners by name; a missing field, an unknown key or a sign-off corner's name fails."""
+    with open(path, "rb") as handle:
+        entries = tomllib.load(handle).get("crossing", [])
+    if not entries:
+        raise ValueError(f"{path}: no [[crossing]] entries")
+    found = {}
+    signoff = corners()
+    for entry in entries:
+        name = entry.get("name", "?")
+        if set(entry) != FIELDS:
+            raise ValueError(f"{path}: crossing {name} has fields {sorted(entry)}, not {sorted(FIELDS)}")
+        if set(entry["params"]) != PARAMETERS:
+            raise ValueError(f"{path}: crossing {name} sets {sorted(entry['params'])}, not {sorted(PARAMETERS)}")
+        if entry["process"] not in ("tt", "ss", "ff"):
+            raise ValueError(f"{path}: crossing {name} has process {entry['process']}")
+        if name in signoff or name in found:
+            raise ValueError(f"{path}: crossing {name} is named twice")
+        found[name] = entry
+    return found
+
+
+def setting(name):
+    """A sign-off corner or a crossing by name."""
+    known = corners()
+    if name in known:
+        return known[name]
+    try:
+        return crossings()[name]
+    except KeyError:
+        raise SystemExit(f"unknown corner or crossing {name}") from None
+
+
 def header(name, seed=1):
-    corner = corners()[name]
+    corner = setting(name)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [
         f"* {name}",
@@ -82,9 +118,13 @@ def bench(deck, names, may_fail=()):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 2 and sys.argv[1] in corners():
+    names = list(corners()) + list(crossings())
+    if len(sys.argv) == 2 and sys.argv[1] in names:
         sys.stdout.write(header(sys.argv[1]))
     elif len(sys.argv) >= 2 and sys.argv[1].endswith(".sp"):
+        unknown = [name for name in sys.argv[2:] if name not in names]
+        if unknown:
+            sys.exit(f"unknown corner or crossing {' '.join(unknown)}")
         bench(sys.argv[1], sys.argv[2:] or list(corners()))
     else:
-        sys.exit(f"usage: corner.py {{{'|'.join(corners())}}} | corner.py DECK.sp [CORNER ...]")
+        sys.exit(f"usage: corner.py {{{'|'.join(names)}}} | corner.py DECK.sp [CORNER ...]")

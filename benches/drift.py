@@ -1,158 +1,306 @@
 #!/usr/bin/env python3
-"""Drift of the ring with band and control held at the 4.0 GHz point of tt, 0.7 V, 25 C."""
+"""Drift after lock: the band held from a lock at tt, 0.7 V, 25 C while temperature and supply move.
+
+The ring's tuning curve of the held band comes from transistor ring sweeps at tt process over a grid of
+temperature and supply. The loop itself is the stepping model in hold, with the pumps and filter of
+tests/cases/loop_tt.toml.
+"""
 import argparse
-import csv
+import concurrent.futures
+import json
 import os
-import re
 import subprocess
 import sys
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-sys.path.insert(0, HERE)
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCHES)
+sys.path.insert(0, BENCHES)
+sys.path.insert(0, ROOT)
+import blocksim  # noqa: E402
 import corner  # noqa: E402
-from osc import PERIODS, SETTLE, STEPS, Bench, BenchError, frequency_over  # noqa: E402
+from model import stepping  # noqa: E402
 
+CELLS = ["ring", "bank", "outbuf", "bias"]
+NOMINAL = (25.0, 0.7)
+TEMPERATURES = (-40.0, 25.0, 125.0)
+SUPPLIES = (0.665, 0.7, 0.735)
+MARGIN = 0.2
+NDIV = 16
 TARGET = 4.0e9
-CONDITIONS = [
-    ("nominal", 0.7, 25),
-    ("low supply", 0.665, 25),
-    ("high supply", 0.735, 25),
-    ("cold", 0.7, -40),
-    ("hot", 0.7, 125),
-]
-SKIP = 1.5e-9
-SLOWEST = 3.0e9
-FASTEST = 5.0e9
-CURVE = (0.2, 0.275, 0.35, 0.425, 0.5)
-SEARCH = range(28, 35)
+
+# common control grid of the tuning curves; every sweep covers 0.1 V to vdd - 0.1 V
+GRID = np.linspace(0.1, 0.565, 32)
+
+# model run: lock, hold, then each leg at a rate far below the hold loop's bandwidth
+ACQUIRE_CYCLES = 400
+HOLD_CYCLES = 600
+LEG_CYCLES = 20000
+SLIP_DEGREES = 180.0
+SETTLED_CYCLES = 1000
+
+LEGS = {
+    "cold": [NOMINAL, (-40.0, 0.7)],
+    "hot": [NOMINAL, (125.0, 0.7)],
+    "low supply": [NOMINAL, (25.0, 0.665)],
+    "high supply": [NOMINAL, (25.0, 0.735)],
+    "edge at 0.735 V": [NOMINAL, (-40.0, 0.735), (125.0, 0.735)],
+    "edge at 125 C": [NOMINAL, (125.0, 0.735), (125.0, 0.665)],
+    "edge at 0.665 V": [NOMINAL, (125.0, 0.665), (-40.0, 0.665)],
+    "edge at -40 C": [NOMINAL, (-40.0, 0.665), (-40.0, 0.735)],
+}
 
 
-def header(vdd, temp):
+class DriftError(Exception):
+    pass
+
+
+# ring sweeps
+
+def header_text(temperature, supply):
     lines = []
     for line in corner.header("tt").splitlines():
         if line.startswith(".temp"):
-            line = f".temp {temp}"
+            line = f".temp {temperature:g}"
         elif line.startswith(".param vdd="):
-            line = f".param vdd={vdd}"
+            line = f".param vdd={supply:g}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
-def bias_pbias(workdir, header_path, netlist, label):
-    """pbias of the bias block alone at one condition."""
-    deck = [f"* drift, bias block at {label}", f".include {header_path}", f".include {netlist}",
-            "Vdd vdd 0 {vdd}", "Xbias nbias pbias vmid vref_duty vdd 0 bias",
-            ".control", "op", "print v(pbias)", ".endc", ".end"]
-    name = f"bias_{label.replace(' ', '_')}"
-    with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
-        handle.write("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    found = re.search(r"^v\(pbias\)\s*=\s*(\S+)", result.stdout, re.M)
-    if result.returncode != 0 or not found:
-        raise BenchError(f"{name}: the bias block gave no operating point")
-    return float(found.group(1))
+def point_folder(workdir, temperature, supply):
+    folder = os.path.join(workdir, f"t{temperature:g}_v{supply:g}")
+    corner.prepare(folder, "tt", CELLS)
+    with open(os.path.join(folder, "header.spice"), "w") as handle:
+        handle.write(header_text(temperature, supply))
+    return folder
 
 
-def points(bench, name, plan):
-    """Frequency at each (band, vctrl) of plan, in one run after the bias has settled."""
-    length = (SETTLE + PERIODS + 0.5) / SLOWEST
-    segments = [(band, vctrl, length + (SKIP if index == 0 else 0.0))
-                for index, (band, vctrl) in enumerate(plan)]
-    starts, (time, diff, current) = bench.transient(name, segments, 1 / (STEPS * FASTEST))
-    found = {}
-    for start, (band, vctrl, length) in zip(starts, segments):
-        begin = start + (SKIP if start == 0 else 0.0) + SETTLE / SLOWEST
-        result = frequency_over(time, diff, current, begin, start + length, swing=bench.vdd)
-        if result is None:
-            raise BenchError(f"{name}: band {band} at {vctrl:.3f} V gives no frequency "
-                             f"between {SLOWEST / 1e9:.1f} and {FASTEST / 1e9:.1f} GHz")
-        if result[0] > FASTEST:
-            raise BenchError(f"{name}: band {band} at {vctrl:.3f} V runs at {result[0] / 1e9:.2f} GHz, "
-                             f"above the {FASTEST / 1e9:.1f} GHz that sets the time step")
-        found[(band, vctrl)] = result[0]
+def context(folder, supply):
+    return {"header": os.path.join(folder, "header.spice"), "netlist": os.path.join(folder, "netlist.spice"),
+            "workdir": folder, "vdd": supply, "cpu": 0.0}
+
+
+def calibrate(workdir):
+    """Band and vctrl for 4.0 GHz at the nominal point, from the loop bench's own preset search."""
+    folder = point_folder(os.path.join(workdir, "preset"), *NOMINAL)
+    setting = context(folder, NOMINAL[1])
+    found = blocksim.preset(setting)
+    return found, setting["cpu"]
+
+
+def sweep_point(workdir, band, temperature, supply):
+    folder = point_folder(workdir, temperature, supply)
+    setting = context(folder, supply)
+    curve = blocksim.sweep_ring(setting, band)
+    return {"temperature": temperature, "supply": supply, "frequency": list(curve["frequency"]),
+            "low": curve["low"], "high": curve["high"], "supply_a": curve["supply_a"], "cpu": setting["cpu"]}
+
+
+# tuning surface over the conditions
+
+class Surface:
+    """Frequency of the held band against vctrl at any temperature and supply, quadratic in both."""
+
+    def __init__(self, points):
+        self.temperatures = np.array(TEMPERATURES)
+        self.supplies = np.array(SUPPLIES)
+        self.values = np.zeros((len(TEMPERATURES), len(SUPPLIES), GRID.size))
+        for point in points:
+            i = TEMPERATURES.index(point["temperature"])
+            j = SUPPLIES.index(point["supply"])
+            if GRID[-1] > point["high"] + 1e-9:
+                raise DriftError(f"the sweep at {point['temperature']:g} C, {point['supply']:g} V ends below "
+                                 f"{GRID[-1]:.3f} V")
+            self.values[i, j] = np.polyval(point["frequency"], GRID)
+
+    @staticmethod
+    def weights(x, nodes):
+        return np.array([np.prod([(x - nodes[m]) / (nodes[k] - nodes[m]) for m in range(len(nodes)) if m != k])
+                         for k in range(len(nodes))])
+
+    def curve(self, temperature, supply):
+        across = self.weights(temperature, self.temperatures)
+        down = self.weights(supply, self.supplies)
+        return np.tensordot(across, np.tensordot(self.values, down, axes=([1], [0])), axes=([0], [0]))
+
+    def needed(self, temperature, supply):
+        """vctrl at which the held band gives the target, or None when the curve does not reach it."""
+        row = self.curve(temperature, supply)
+        if not np.all(np.diff(row) > 0) or not row[0] <= TARGET <= row[-1]:
+            return None
+        return float(np.interp(TARGET, row, GRID))
+
+
+# model run
+
+def path_points(waypoints, cycles):
+    """Temperature and supply at every cycle along straight lines between the waypoints."""
+    points = []
+    for start, end in zip(waypoints[:-1], waypoints[1:]):
+        for k in range(cycles):
+            share = (k + 1) / cycles
+            points.append((start[0] + share * (end[0] - start[0]), start[1] + share * (end[1] - start[1])))
+    return points
+
+
+def run_leg(parameters, surface, band, vctrl, waypoints, cycles=LEG_CYCLES):
+    """Lock at the first waypoint, then follow the others; returns one row per cycle after the lock."""
+    loop = stepping.Loop(parameters, vctrl=vctrl)
+    loop.tuning_v = list(GRID)
+    loop.tuning_f[band] = list(surface.curve(*waypoints[0]))
+    controls = stepping.Controls(band=band, n=NDIV, restart=False, en_strong=True, icp=(NDIV - 8) // 2)
+    period = loop.period
+    for _ in range(ACQUIRE_CYCLES):
+        loop.step(controls)
+    controls.en_strong, controls.en_weak = False, True
+    phase = []
+    for _ in range(HOLD_CYCLES):
+        phase += div_phase(loop, controls, period)
+    if not phase or max(abs(value) for value in phase[-20:]) > 5.0:
+        raise DriftError(f"the stepping model did not lock at {waypoints[0]} (last phase errors "
+                         f"{[round(value, 2) for value in phase[-5:]]} degrees)")
+
+    rows = []
+    for temperature, supply in path_points(waypoints, cycles):
+        loop.tuning_f[band] = list(surface.curve(temperature, supply))
+        errors = div_phase(loop, controls, period)
+        rows.append((temperature, supply, loop.vctrl, errors[-1] if errors else None))
+    return rows
+
+
+def div_phase(loop, controls, period):
+    """Phase of div's rising edges inside one step, in degrees of the reference period, wrapped to +/-180."""
+    start = loop.cycle * period
+    edges = loop.step(controls)
+    found = []
+    for time, signal, level in edges:
+        if signal == "div" and level:
+            degrees = ((time - start) / period * 360 + 180) % 360 - 180
+            found.append(degrees)
     return found
 
 
+def window_exits(rows):
+    """Where vctrl leaves its window and comes back for good, and the phase slips, along one leg.
+
+    Once vctrl is out of reach the XOR loop slips cycles and vctrl swings across the window edge, so a
+    return counts only after SETTLED_CYCLES inside.
+    """
+    inside = np.array([MARGIN <= vctrl <= supply - MARGIN for _, supply, vctrl, _ in rows])
+    events = []
+    state = True
+    k = 0
+    while k < len(rows):
+        if state and not inside[k]:
+            temperature, supply, vctrl, _ = rows[k]
+            side = "below 0.2 V" if vctrl < MARGIN else "above vdd - 0.2 V"
+            events.append({"temperature": temperature, "supply": supply, "vctrl": float(vctrl), "event": side})
+            state = False
+        elif not state and inside[k:k + SETTLED_CYCLES].all() and k + SETTLED_CYCLES <= len(rows):
+            temperature, supply, vctrl, _ = rows[k]
+            events.append({"temperature": temperature, "supply": supply, "vctrl": float(vctrl),
+                           "event": "back inside"})
+            state = True
+        k += 1
+    slips = 0
+    previous = None
+    for _, _, _, degrees in rows:
+        if degrees is not None and previous is not None and abs(degrees - previous) > SLIP_DEGREES:
+            slips += 1
+        if degrees is not None:
+            previous = degrees
+    return events, slips
+
+
+def held_ranges(surface):
+    """At each supply of the grid, the temperature range over which the held band reaches 4.0 GHz in the window."""
+    temperatures = np.arange(-40.0, 125.5, 0.5)
+    supplies = np.round(np.arange(0.665, 0.7351, 0.0025), 4)
+    table = {}
+    for supply in supplies:
+        held = [t for t in temperatures
+                if (v := surface.needed(t, supply)) is not None and MARGIN <= v <= supply - MARGIN]
+        table[float(supply)] = (float(min(held)), float(max(held))) if held else None
+    return table
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--workdir", default=os.path.join(ROOT, "build", "runs", "ring", "drift"))
-    parser.add_argument("--ring", default=os.path.join(ROOT, "circuits", "ring.sp"),
-                        help="ring netlist, for trying a variant")
-    parser.add_argument("--search", default=f"{SEARCH.start}:{SEARCH.stop}",
-                        help="first:last + 1 of the bands searched for 4.0 GHz at mid-supply control")
-    args = parser.parse_args()
-    args.workdir, args.ring = os.path.abspath(args.workdir), os.path.abspath(args.ring)
-    first, last = (int(word) for word in args.search.split(":"))
-    search_bands = range(first, last)
-    os.makedirs(args.workdir, exist_ok=True)
-    with open(os.path.join(HERE, "spiceinit")) as source, \
-            open(os.path.join(args.workdir, ".spiceinit"), "w") as target:
-        target.write(source.read())
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workdir", default=os.path.join(ROOT, "build", "runs", "drift"))
+    parser.add_argument("--output", default=os.path.join(ROOT, "build", "drift", "results.json"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--cycles", type=int, default=LEG_CYCLES, help="reference cycles a leg between waypoints")
+    arguments = parser.parse_args()
+    sys.path.insert(0, BENCHES)
+    import logic
 
-    netlist = os.path.join(args.workdir, "netlist.spice")
-    with open(netlist, "w") as out:
-        for part in ("build/kit/asap7sc7p5t_28_R.sp", args.ring, "circuits/bank.sp",
-                     "circuits/outbuf.sp", "circuits/bias.sp"):
-            with open(os.path.join(ROOT, part)) as source:
-                out.write(source.read() + "\n")
+    preset, preset_cpu = calibrate(arguments.workdir)
+    band, vctrl = preset["band"], preset["vctrl"]
+    print(f"drift: lock at tt, 0.7 V, 25 C on band {band} at vctrl {vctrl:.4f} V (ring sweeps, {preset_cpu:.0f} s cpu)")
 
-    # The bias block's static pbias at each condition holds the header gate. A live bias block
-    # would add several nanoseconds of settling to every run and nothing to a static drift.
-    def bench_at(vdd, temp, label):
-        path = os.path.join(args.workdir, f"header_{label.replace(' ', '_')}.spice")
-        with open(path, "w") as handle:
-            handle.write(header(vdd, temp))
-        level = bias_pbias(args.workdir, path, netlist, label)
-        print(f"{label}: pbias {level:.4f} V from the bias block")
-        return Bench(path, netlist, args.workdir, "tt", vdd, pbias=[f"Vpbias pbias 0 {level:.6f}"])
+    plan = [(t, v) for t in TEMPERATURES for v in SUPPLIES]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        points = list(pool.map(sweep_point, [arguments.workdir] * len(plan), [band] * len(plan),
+                               [t for t, _ in plan], [v for _, v in plan]))
+    sweep_cpu = sum(point["cpu"] for point in points)
+    surface = Surface(points)
+    print(f"drift: band {band} swept at {len(points)} conditions ({sweep_cpu:.0f} s cpu)")
+    print(f"  {'temp C':>7} {'vdd V':>6} {'f at 0.2 V':>11} {'f at vdd-0.2':>13} {'vctrl for 4 GHz':>16}")
+    for point in points:
+        row = np.polyval(point["frequency"], [MARGIN, point["supply"] - MARGIN]) / 1e9
+        need = surface.needed(point["temperature"], point["supply"])
+        print(f"  {point['temperature']:7.0f} {point['supply']:6.3f} {row[0]:11.4f} {row[1]:13.4f} "
+              f"{'not reached' if need is None else f'{need:.4f} V':>16}")
 
-    nominal = bench_at(0.7, 25, "nominal")
-    middle = nominal.vdd / 2
+    parameters, _ = logic.corner_parameters("tt")
+    legs = {}
+    for name, waypoints in LEGS.items():
+        rows = run_leg(parameters, surface, band, vctrl, waypoints, arguments.cycles)
+        events, slips = window_exits(rows)
+        legs[name] = {"waypoints": waypoints, "events": events, "slips": slips,
+                      "vctrl_range": [min(row[2] for row in rows), max(row[2] for row in rows)]}
+        text = "; ".join(f"{event['event']} at {event['temperature']:.1f} C, {event['supply']:.4f} V "
+                         f"(vctrl {event['vctrl']:.3f} V)" for event in events) or "stays inside the window"
+        print(f"drift: {name}: {text}; {slips} phase slips")
 
-    # band and control for 4.0 GHz
-    search = points(nominal, "search", [(band, middle) for band in search_bands])
-    band = min(search_bands, key=lambda code: abs(search[(code, middle)] - TARGET))
-    curve = points(nominal, "curve", [(band, vctrl) for vctrl in CURVE])
-    frequencies = np.array([curve[(band, vctrl)] for vctrl in CURVE])
-    if np.any(np.diff(frequencies) <= 0) or not frequencies[0] <= TARGET <= frequencies[-1]:
-        raise BenchError(f"band {band} does not pass 4.0 GHz monotonically over the window")
-    vctrl = float(np.interp(TARGET, frequencies, CURVE))
-    print(f"held: band {band}, vctrl {vctrl:.4f} V")
+    ranges = held_ranges(surface)
+    print("drift: temperature range held by one calibration (quasi-static, vctrl for 4.0 GHz inside the window)")
+    for supply, span in ranges.items():
+        print(f"  {supply:.4f} V: " + ("none" if span is None else f"{span[0]:.1f} to {span[1]:.1f} C"))
+    supply_span = [s for s, span in ranges.items() if span and span[0] <= NOMINAL[0] <= span[1]]
+    cold = legs["cold"]["events"]
+    hot = legs["hot"]["events"]
+    low = legs["low supply"]["events"]
+    high = legs["high supply"]["events"]
+    held = {
+        "temperature_c": [cold[0]["temperature"] if cold else -40.0, hot[0]["temperature"] if hot else 125.0],
+        "supply_v": [low[0]["supply"] if low else 0.665, high[0]["supply"] if high else 0.735],
+        "supply_at_25c_quasi_static_v": [min(supply_span), max(supply_span)] if supply_span else None,
+    }
+    print(f"drift: one calibration holds {held['temperature_c'][0]:.1f} to {held['temperature_c'][1]:.1f} C at "
+          f"0.7 V and {held['supply_v'][0]:.4f} to {held['supply_v'][1]:.4f} V at 25 C (stepping model)")
 
-    rows = []
-    for label, vdd, temp in CONDITIONS:
-        bench = bench_at(vdd, temp, label)
-        found = points(bench, label.replace(" ", "_"),
-                       [(band, vctrl), (band, bench.low), (band, bench.high)])
-        rows.append((label, vdd, temp, found[(band, vctrl)], found[(band, bench.low)],
-                     found[(band, bench.high)]))
-
-    reference, low_end, high_end = rows[0][3], rows[0][4], rows[0][5]
-    span = 100 * (high_end - low_end) / reference
-    below = 100 * (reference - low_end) / reference
-    above = 100 * (high_end - reference) / reference
-    print(f"span of band {band} at nominal: {span:.2f} % ({below:.2f} % below the held point, "
-          f"{above:.2f} % above)")
-    print(f"{'condition':12} {'vdd':>6} {'temp':>5} {'held GHz':>9} {'drift %':>8} "
-          f"{'low end GHz':>12} {'high end GHz':>13} {'4.0 GHz in band':>16}")
-    with open(os.path.join(args.workdir, "drift.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["condition", "vdd_v", "temp_c", "held_ghz", "drift_pct", "low_end_ghz",
-                         "high_end_ghz", "target_in_band"])
-        for label, vdd, temp, held, low, high in rows:
-            drift = 100 * (held - reference) / reference
-            inside = "yes" if low <= TARGET <= high else "no"
-            print(f"{label:12} {vdd:6.3f} {temp:5d} {held / 1e9:9.4f} {drift:8.2f} "
-                  f"{low / 1e9:12.4f} {high / 1e9:13.4f} {inside:>16}")
-            writer.writerow([label, vdd, temp, f"{held / 1e9:.5f}", f"{drift:.3f}",
-                             f"{low / 1e9:.5f}", f"{high / 1e9:.5f}", inside])
+    whole = all(not leg["events"] for leg in legs.values())
+    os.makedirs(os.path.dirname(arguments.output), exist_ok=True)
+    with open(arguments.output, "w") as handle:
+        json.dump({"commit": commit(), "kind": "stepping model on transistor ring sweeps (schematic), tt process",
+                   "band": band, "vctrl_v": vctrl, "cpu_s": round(preset_cpu + sweep_cpu, 1), "held": held,
+                   "legs": legs, "temperature_range_by_supply": {f"{s:.4f}": r for s, r in ranges.items()},
+                   "points": points}, handle, indent=1)
+    print(f"drift: {'holds' if whole else 'does not hold'} over the whole range; "
+          f"results in {os.path.relpath(arguments.output, ROOT)}")
+    return 0 if whole else 1
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except BenchError as error:
+        sys.exit(main())
+    except (DriftError, blocksim.BlockError) as error:
         sys.exit(f"drift: {error}")

@@ -182,7 +182,7 @@ def div_phase(loop, controls, period):
     return found
 
 
-def window_exits(rows):
+def window_exits(rows, start_inside=True):
     """Where vctrl leaves its window and comes back for good, and the phase slips, along one leg.
 
     Once vctrl is out of reach the XOR loop slips cycles and vctrl swings across the window edge, so a
@@ -190,7 +190,7 @@ def window_exits(rows):
     """
     inside = np.array([MARGIN <= vctrl <= supply - MARGIN for _, supply, vctrl, _ in rows])
     events = []
-    state = True
+    state = start_inside
     k = 0
     while k < len(rows):
         if state and not inside[k]:
@@ -212,6 +212,11 @@ def window_exits(rows):
         if degrees is not None:
             previous = degrees
     return events, slips
+
+
+def describe(events):
+    return "; ".join(f"{event['event']} at {event['temperature']:.1f} C, {event['supply']:.4f} V "
+                     f"(vctrl {event['vctrl']:.3f} V)" for event in events) or "no crossing of the window edge"
 
 
 def held_ranges(surface):
@@ -265,10 +270,18 @@ def main():
         rows = run_leg(parameters, surface, band, vctrl, waypoints, arguments.cycles)
         events, slips = window_exits(rows)
         legs[name] = {"waypoints": waypoints, "events": events, "slips": slips,
-                      "vctrl_range": [min(row[2] for row in rows), max(row[2] for row in rows)]}
-        text = "; ".join(f"{event['event']} at {event['temperature']:.1f} C, {event['supply']:.4f} V "
-                         f"(vctrl {event['vctrl']:.3f} V)" for event in events) or "stays inside the window"
-        print(f"drift: {name}: {text}; {slips} phase slips")
+                      "vctrl_range": [float(min(row[2] for row in rows)), float(max(row[2] for row in rows))]}
+        print(f"drift: {name}: {describe(events)}; {slips} phase slips")
+        if len(waypoints) > 2:
+            edge = rows[-arguments.cycles:]
+            first = edge[0]
+            inside = [MARGIN <= vctrl <= supply - MARGIN for _, supply, vctrl, _ in edge]
+            along, _ = window_exits(edge, start_inside=inside[0])
+            legs[name]["edge"] = {"start_vctrl": float(first[2]), "inside_share": sum(inside) / len(inside),
+                                  "events": along}
+            print(f"  along the edge from {waypoints[-2]} to {waypoints[-1]}: vctrl {first[2]:.3f} V at the start "
+                  f"({'inside' if inside[0] else 'outside'}), inside the window for {100 * sum(inside) / len(inside):.1f}% "
+                  f"of the edge; {describe(along)}")
 
     ranges = held_ranges(surface)
     print("drift: temperature range held by one calibration (quasi-static, vctrl for 4.0 GHz inside the window)")

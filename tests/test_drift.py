@@ -75,3 +75,10 @@ def test_held_ranges_follow_the_supply():
     assert low < 25.0 < high
     assert ranges[0.735] is None or ranges[0.735][0] > low
     assert np.isfinite(low)
+
+
+def test_leg_that_starts_outside_reports_its_return():
+    rows = [(-40.0, 0.735, 0.1, 0.0)] * 3 + [(0.0, 0.735, 0.3, 0.0)] * drift.SETTLED_CYCLES
+    events, _ = drift.window_exits(rows, start_inside=False)
+    assert [event["event"] for event in events] == ["back inside"]
+    assert events[0]["temperature"] == 0.0

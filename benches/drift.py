@@ -20,6 +20,7 @@ sys.path.insert(0, BENCHES)
 sys.path.insert(0, ROOT)
 import blocksim  # noqa: E402
 import corner  # noqa: E402
+import modelsim  # noqa: E402
 from model import stepping  # noqa: E402
 
 CELLS = ["ring", "bank", "outbuf", "bias"]
@@ -94,7 +95,10 @@ def sweep_point(workdir, band, temperature, supply):
     folder = point_folder(workdir, temperature, supply)
     setting = context(folder, supply)
     curve = blocksim.sweep_ring(setting, band)
-    return {"temperature": temperature, "supply": supply, "frequency": list(curve["frequency"]),
+    # The sweep's cubic turns over where the curve flattens near the top, so the grid takes local fits
+    # to the sweep's own periods. A running maximum then removes the last few kHz of fit noise there.
+    values, _ = modelsim.swept_points(folder, band, GRID)
+    return {"temperature": temperature, "supply": supply, "grid_hz": list(np.maximum.accumulate(values)),
             "low": curve["low"], "high": curve["high"], "supply_a": curve["supply_a"], "cpu": setting["cpu"]}
 
 
@@ -113,7 +117,7 @@ class Surface:
             if GRID[-1] > point["high"] + 1e-9:
                 raise DriftError(f"the sweep at {point['temperature']:g} C, {point['supply']:g} V ends below "
                                  f"{GRID[-1]:.3f} V")
-            self.values[i, j] = np.polyval(point["frequency"], GRID)
+            self.values[i, j] = point["grid_hz"]
 
     @staticmethod
     def weights(x, nodes):
@@ -128,9 +132,11 @@ class Surface:
     def needed(self, temperature, supply):
         """vctrl at which the held band gives the target, or None when the curve does not reach it."""
         row = self.curve(temperature, supply)
-        if not np.all(np.diff(row) > 0) or not row[0] <= TARGET <= row[-1]:
+        above = np.nonzero(row >= TARGET)[0]
+        if above.size == 0 or above[0] == 0:
             return None
-        return float(np.interp(TARGET, row, GRID))
+        k = above[0]
+        return float(GRID[k - 1] + (TARGET - row[k - 1]) / (row[k] - row[k - 1]) * (GRID[k] - GRID[k - 1]))
 
 
 # model run
@@ -259,7 +265,7 @@ def main():
     print(f"drift: band {band} swept at {len(points)} conditions ({sweep_cpu:.0f} s cpu)")
     print(f"  {'temp C':>7} {'vdd V':>6} {'f at 0.2 V':>11} {'f at vdd-0.2':>13} {'vctrl for 4 GHz':>16}")
     for point in points:
-        row = np.polyval(point["frequency"], [MARGIN, point["supply"] - MARGIN]) / 1e9
+        row = np.interp([MARGIN, point["supply"] - MARGIN], GRID, point["grid_hz"]) / 1e9
         need = surface.needed(point["temperature"], point["supply"])
         print(f"  {point['temperature']:7.0f} {point['supply']:6.3f} {row[0]:11.4f} {row[1]:13.4f} "
               f"{'not reached' if need is None else f'{need:.4f} V':>16}")

@@ -18,9 +18,8 @@ def surface():
     points = []
     for temperature in drift.TEMPERATURES:
         for supply in drift.SUPPLIES:
-            slope = frequency(temperature, supply, 1.35) - frequency(temperature, supply, 0.35)
-            intercept = frequency(temperature, supply, 0.0)
-            points.append({"temperature": temperature, "supply": supply, "frequency": [slope, intercept],
+            points.append({"temperature": temperature, "supply": supply,
+                           "grid_hz": list(frequency(temperature, supply, drift.GRID)),
                            "low": 0.1, "high": supply - 0.1})
     return drift.Surface(points)
 
@@ -39,7 +38,7 @@ def test_needed_control_and_its_sign():
 
 
 def test_short_sweep_is_refused():
-    points = [{"temperature": t, "supply": v, "frequency": [1e9, 4e9], "low": 0.1, "high": 0.5}
+    points = [{"temperature": t, "supply": v, "grid_hz": [4e9] * drift.GRID.size, "low": 0.1, "high": 0.5}
               for t in drift.TEMPERATURES for v in drift.SUPPLIES]
     with pytest.raises(drift.DriftError):
         drift.Surface(points)
@@ -67,6 +66,12 @@ def test_brief_return_does_not_count_and_slips_are_counted():
     events, slips = drift.window_exits(rows)
     assert [event["event"] for event in events] == ["above vdd - 0.2 V"]
     assert slips == 2
+
+
+def test_flat_top_that_misses_the_target_is_not_reached():
+    points = [{"temperature": t, "supply": v, "grid_hz": list(np.minimum(3.9e9 + 1e8 * drift.GRID, 3.95e9)),
+               "low": 0.1, "high": v - 0.1} for t in drift.TEMPERATURES for v in drift.SUPPLIES]
+    assert drift.Surface(points).needed(25.0, 0.7) is None
 
 
 def test_held_ranges_follow_the_supply():

@@ -84,22 +84,30 @@ def context(folder, supply):
 
 
 def calibrate(workdir):
-    """Band and vctrl for 4.0 GHz at the nominal point, from the loop bench's own preset search."""
+    """Band and vctrl for 4.0 GHz at the nominal point, from the loop bench's own preset search.
+
+    The preset's sweep of the chosen band also serves as the nominal point of the grid.
+    """
     folder = point_folder(os.path.join(workdir, "preset"), *NOMINAL)
     setting = context(folder, NOMINAL[1])
     found = blocksim.preset(setting)
-    return found, setting["cpu"]
+    nominal = grid_point(folder, found["band"], *NOMINAL, found["curves"][found["band"]], 0.0)
+    return found, setting["cpu"], nominal
+
+
+def grid_point(folder, band, temperature, supply, curve, cpu):
+    # The sweep's cubic turns over where the curve flattens near the top, so the grid takes local fits
+    # to the sweep's own periods. A running maximum then removes the last few kHz of fit noise there.
+    values, _ = modelsim.swept_points(folder, band, GRID)
+    return {"temperature": temperature, "supply": supply, "grid_hz": list(np.maximum.accumulate(values)),
+            "low": curve["low"], "high": curve["high"], "supply_a": curve["supply_a"], "cpu": cpu}
 
 
 def sweep_point(workdir, band, temperature, supply):
     folder = point_folder(workdir, temperature, supply)
     setting = context(folder, supply)
     curve = blocksim.sweep_ring(setting, band)
-    # The sweep's cubic turns over where the curve flattens near the top, so the grid takes local fits
-    # to the sweep's own periods. A running maximum then removes the last few kHz of fit noise there.
-    values, _ = modelsim.swept_points(folder, band, GRID)
-    return {"temperature": temperature, "supply": supply, "grid_hz": list(np.maximum.accumulate(values)),
-            "low": curve["low"], "high": curve["high"], "supply_a": curve["supply_a"], "cpu": setting["cpu"]}
+    return grid_point(folder, band, temperature, supply, curve, setting["cpu"])
 
 
 # tuning surface over the conditions
@@ -252,14 +260,14 @@ def main():
     sys.path.insert(0, BENCHES)
     import logic
 
-    preset, preset_cpu = calibrate(arguments.workdir)
+    preset, preset_cpu, nominal = calibrate(arguments.workdir)
     band, vctrl = preset["band"], preset["vctrl"]
     print(f"drift: lock at tt, 0.7 V, 25 C on band {band} at vctrl {vctrl:.4f} V (ring sweeps, {preset_cpu:.0f} s cpu)")
 
-    plan = [(t, v) for t in TEMPERATURES for v in SUPPLIES]
+    plan = [(t, v) for t in TEMPERATURES for v in SUPPLIES if (t, v) != NOMINAL]
     with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-        points = list(pool.map(sweep_point, [arguments.workdir] * len(plan), [band] * len(plan),
-                               [t for t, _ in plan], [v for _, v in plan]))
+        points = [nominal] + list(pool.map(sweep_point, [arguments.workdir] * len(plan), [band] * len(plan),
+                                           [t for t, _ in plan], [v for _, v in plan]))
     sweep_cpu = sum(point["cpu"] for point in points)
     surface = Surface(points)
     print(f"drift: band {band} swept at {len(points)} conditions ({sweep_cpu:.0f} s cpu)")

@@ -25,6 +25,9 @@ RING_CELLS = ["ring", "bank", "outbuf", "bias"]
 REACH_BANDS = (0, 1, 62, 63)
 LATCHED_BANDS = (0, 63)
 RAMP_BANDS = (0,)
+# The header's gate (pring) recovers from the first operating point with a time constant near 5 ns at
+# ff_cold, and slower with the passives at 1.2, so the first band waits 16 ns rather than osc.py's 6 ns.
+REACH_SETTLE = 16e-9
 
 
 class Record:
@@ -203,7 +206,7 @@ def ring(record):
         segments = []
         for band in REACH_BANDS:
             segments += [(band, vctrl, bench.estimate(known, band, vctrl)) for vctrl in (bench.low, bench.high)]
-        sweep = bench.sweep("reach", segments)
+        sweep = bench.sweep("reach", segments, REACH_SETTLE)
         low = [sweep[(band, bench.low)][0] for band in REACH_BANDS]
         high = [sweep[(band, bench.high)][0] for band in REACH_BANDS]
         record.at_most("f_low_ghz", min(low) / 1e9, 3.5, "GHz")
@@ -212,14 +215,20 @@ def ring(record):
             overlap, _ = osc.worst_overlap(low[first:first + 2], high[first:first + 2])
             pair = f"{REACH_BANDS[first]}_{REACH_BANDS[first + 1]}"
             record.at_least(f"overlap_{pair}_pct", overlap, 20, "%")
-        for band, latched in [(band, True) for band in LATCHED_BANDS] + [(band, False) for band in RAMP_BANDS]:
-            expected = sweep[(band, bench.low)][0]
-            found, started, _ = bench.startup(band, latched, expected)
-            how = "latched" if latched else "ramp"
-            record.figure(f"start_{how}_band{band}_ghz", found / 1e9, "full swing in its window", True, "GHz")
-            record.figure(f"start_{how}_band{band}_ns", started * 1e9, unit="ns")
     except osc.BenchError as error:
         raise RuntimeError(str(error)) from None
+
+    # every start runs even when one before it failed
+    for band, latched in [(band, True) for band in LATCHED_BANDS] + [(band, False) for band in RAMP_BANDS]:
+        how = "latched" if latched else "ramp"
+        try:
+            found, started, _ = bench.startup(band, latched, sweep[(band, bench.low)][0])
+        except osc.BenchError as error:
+            record.figure(f"start_{how}_band{band}_ghz", None, "full swing in its window", False, "GHz")
+            record.figure(f"start_{how}_band{band}_error", str(error))
+            continue
+        record.figure(f"start_{how}_band{band}_ghz", found / 1e9, "full swing in its window", True, "GHz")
+        record.figure(f"start_{how}_band{band}_ns", started * 1e9, unit="ns")
 
 
 BLOCKS = {
@@ -241,7 +250,8 @@ def job(block, crossing):
     before = children_cpu()
     try:
         function(record)
-    except Exception as error:  # every failure is kept as the run's result
+    except (Exception, SystemExit) as error:
+        # the block benches stop with SystemExit, which would otherwise take the worker and the pool down
         record.error = f"{type(error).__name__}: {error}"
         traceback.print_exc()
     record.cpu = children_cpu() - before
@@ -292,6 +302,21 @@ def main():
 
     # the ring runs are the longest, so they go first
     plan = [(block, name) for block in blocks for name in names]
+    order = {key: index for index, key in enumerate(plan)}
+    labels = {BLOCKS[block][0]: block for block in BLOCKS}
+    revision = commit()
+    os.makedirs(os.path.dirname(arguments.output), exist_ok=True)
+
+    # the file is written after every run, so a crash keeps what finished
+    def save(results, complete):
+        results.sort(key=lambda result: order[(labels[result["block"]], result["crossing"])])
+        summary = {"commit": revision, "kind": "schematic", "complete": complete,
+                   "crossings": {name: corner.setting(name) for name in names},
+                   "cpu_s": round(sum(result["cpu_s"] for result in results), 1), "runs": results}
+        with open(arguments.output, "w") as handle:
+            json.dump(summary, handle, indent=1)
+        return summary
+
     results = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {pool.submit(job, block, name): (block, name) for block, name in plan}
@@ -300,15 +325,8 @@ def main():
             print(f"crossings: {result['block']} at {result['crossing']}: {result['status']}, "
                   f"{result['cpu_s']:.0f} s cpu" + (f" ({result['error']})" if result["error"] else ""), flush=True)
             results.append(result)
-    order = {key: index for index, key in enumerate(plan)}
-    labels = {BLOCKS[block][0]: block for block in BLOCKS}
-    results.sort(key=lambda result: order[(labels[result["block"]], result["crossing"])])
-
-    os.makedirs(os.path.dirname(arguments.output), exist_ok=True)
-    summary = {"commit": commit(), "kind": "schematic", "crossings": {name: corner.setting(name) for name in names},
-               "cpu_s": round(sum(result["cpu_s"] for result in results), 1), "runs": results}
-    with open(arguments.output, "w") as handle:
-        json.dump(summary, handle, indent=1)
+            save(results, False)
+    summary = save(results, True)
     print(table(results))
     failed = [result for result in results if result["status"] != "pass"]
     print(f"crossings: {len(results)} runs, {len(failed)} failed, {summary['cpu_s']:.0f} s cpu, "

@@ -1,0 +1,590 @@
+#!/usr/bin/env python3
+"""Quadrature bench: ring, bank, varactors, the eight buffers and the ADC sampling switches over mismatch seeds."""
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402
+from mismatch import SIGMA, Mismatch, NetlistError, instance, ports, subcircuits  # noqa: E402
+from model import edges  # noqa: E402
+from osc import BAND_SOURCE, DIVIDER_GATES, MARGIN, TMAX, Bench, BenchError, ring_instant, pwl  # noqa: E402
+
+TOP = os.path.join(ROOT, "circuits", "pll_top.sp")
+TARGET = 4.0e9
+SEEDS = 20
+GROUP = 20
+MID_CODE = 16
+CODES = 32
+PHASES = 4
+
+# frame and tuning runs
+# Band 32 comes first because KLU finds the ring's operating point there. The guesses only size the
+# windows, so they sit below the slowest corner.
+FRAME_BANDS = (32, 63)
+FRAME_GUESS = (2.5e9, 3.0e9)
+FRAME_SETTLE = 2e-9
+TUNE_STEP = 0.05
+TUNE_DRIFT = 0.01
+
+# The spacings reach their final values within the first nanosecond, though the header keeps the
+# period creeping for several more. Each spacing is taken against the period of its own cycle, so that
+# creep cancels. The 2 ps step leaves about 0.1 ps of scatter from cycle to cycle on the fast falling
+# edge, which the mean over the cycles removes; a larger spread means the ring has not settled.
+SETTLE = 1.0e-9
+CYCLES = 4
+CYCLE_SPREAD = 0.5e-12
+
+# The bias block's own mismatch moves the ring's header current, and with it the frequency by up to
+# about 15% from seed to seed, so the measured window is sized for a ring this much slower than target.
+SLOWEST = 0.75
+
+# trim sweep on one phase of the first seed, appended to its run
+SWEPT_PHASE = 0
+HOLD_PERIODS = 2.2
+SWEEP_SETTLE = 1.1
+TRIM_EDGE = 20e-12
+FALL_STEP_LIMIT = 0.1e-12
+
+
+class QuadError(Exception):
+    pass
+
+
+# measurement
+
+def falling_edges(time, value, level):
+    found = edges.crossings(time, value, level, rising=False)
+    if found.size == 0:
+        raise QuadError("no falling edge")
+    return found
+
+
+def cycle_errors(edge_sets, begin=-np.inf, end=np.inf):
+    """Spacing errors of every whole cycle that starts after begin and ends before end.
+
+    A cycle runs from a falling edge of phase 0 through the next falling edges of phases 1, 2 and 3 to
+    the next of phase 0. Row k of the result holds its four spacings less a quarter of its own period,
+    in seconds; column j is the spacing from phase j to phase j + 1.
+    """
+    if len(edge_sets) != PHASES:
+        raise QuadError(f"{PHASES} phases needed, {len(edge_sets)} given")
+    phases = []
+    for k, values in enumerate(edge_sets):
+        array = np.asarray(values, dtype=float)
+        if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)) or np.any(np.diff(array) <= 0):
+            raise QuadError(f"phase {k}: no ordered falling edges")
+        phases.append(array)
+    rows = []
+    for start in phases[0][phases[0] > begin]:
+        chain = [start]
+        for k in (1, 2, 3, 0):
+            later = phases[k][phases[k] > chain[-1]]
+            if later.size == 0:
+                break
+            chain.append(later[0])
+        if len(chain) < 5 or chain[-1] > end:
+            break
+        spacing = np.diff(chain)
+        rows.append(spacing - (chain[-1] - chain[0]) / 4)
+    if not rows:
+        raise QuadError("no whole cycle of four phases")
+    return np.array(rows)
+
+
+def seed_errors(rows, cycles, spread=CYCLE_SPREAD):
+    """Mean error of each spacing over the last cycles rows; fails when the cycles disagree by more than spread."""
+    if rows.shape[0] < cycles:
+        raise QuadError(f"{rows.shape[0]} whole cycles, {cycles} needed")
+    used = rows[-cycles:]
+    moved = float(np.max(np.ptp(used, axis=0)))
+    if moved > spread:
+        raise QuadError(f"the spacings move by {moved * 1e12:.3f} ps over the measured cycles")
+    return used.mean(axis=0)
+
+
+def worst(errors):
+    """Seed, spacing and value of the error of largest magnitude in {seed: four errors}."""
+    if not errors:
+        raise QuadError("no seed measured")
+    found = None
+    for seed, values in errors.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != (PHASES,) or not np.all(np.isfinite(values)):
+            raise QuadError(f"seed {seed}: four finite spacing errors needed")
+        index = int(np.argmax(np.abs(values)))
+        if found is None or abs(values[index]) > abs(found[2]):
+            found = (seed, index, float(values[index]))
+    return found
+
+
+def largest_step(positions):
+    """Largest move between adjacent codes of an edge position listed by code."""
+    values = np.asarray(positions, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise QuadError("an edge position for every code is needed")
+    steps = np.abs(np.diff(values))
+    index = int(np.argmax(steps))
+    return float(steps[index]), index
+
+
+# product wiring
+
+def buffer_taps(cells, path=TOP):
+    """Ring port and output net of every outbuf instance in the top level, in the top's own order."""
+    with open(path) as handle:
+        top = subcircuits(handle.read())
+    if "pll_top" not in top:
+        raise QuadError(f"{path}: no subcircuit pll_top")
+    ring_ports = ports(cells, "ring")
+    buffer_ports = ports(cells, "outbuf")
+    ring_net = {}
+    taps = []
+    for line in top["pll_top"][1:-1]:
+        words = line.split()
+        if not words or words[0][:1] not in "Xx":
+            continue
+        cell = words[-1].lower()
+        nets = [word.lower() for word in words[1:-1]]
+        if cell == "ring":
+            ring_net = dict(zip(nets, ring_ports))
+        elif cell == "outbuf":
+            if len(nets) != len(buffer_ports):
+                raise QuadError(f"{words[0]}: {len(nets)} nets for {len(buffer_ports)} outbuf ports")
+            taps.append((words[0].lower(), dict(zip(buffer_ports, nets))))
+    if not ring_net:
+        raise QuadError(f"{path}: no ring instance")
+    found = []
+    for label, nets in taps:
+        node = ring_net.get(nets["p_in"])
+        if node is None or not re.fullmatch(r"p[0-7]", node):
+            raise QuadError(f"{label}: input {nets['p_in']} is not a ring node")
+        ties = {pin: nets[pin] for pin in ("t0", "t1", "t2", "t3", "t4")}
+        if not set(ties.values()) <= {"trim_hi", "trim_lo"}:
+            raise QuadError(f"{label}: trim inputs tied to {' '.join(ties.values())}, not to trim_hi and trim_lo")
+        found.append((label, node, nets["ph_out"], ties))
+    outputs = {output for _, _, output, _ in found}
+    missing = [f"ph{k}" for k in range(PHASES) if f"ph{k}" not in outputs]
+    if missing or len(found) != 8 or len({node for _, node, _, _ in found}) != 8:
+        raise QuadError(f"{path}: eight buffers, one on each ring node, with outputs ph0 to ph3 are needed")
+    return found
+
+
+def vector(probe):
+    return probe if "(" in probe else f"v({probe})"
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+class Quad:
+    def __init__(self, bench):
+        self.bench = bench
+        self.vdd = bench.vdd
+        self.cells = bench.cells
+        self.taps = buffer_taps(self.cells)
+        self.runs = []
+
+    # band and control voltage for the target
+
+    def tune(self):
+        """Band and vctrl for 4.0 GHz from a frame of three bands and a run of the chosen band."""
+        bench, middle = self.bench, self.vdd / 2
+        frame = bench.sweep("frame", [(band, middle, guess) for band, guess in zip(FRAME_BANDS, FRAME_GUESS)],
+                            FRAME_SETTLE, drift_limit=TUNE_DRIFT)
+        codes = np.array(FRAME_BANDS, dtype=float)
+        periods = np.array([1 / frame[(band, middle)][0] for band in FRAME_BANDS])
+        fit = np.polyfit(codes, periods, 1)
+        grid = np.arange(64)
+        band = int(grid[np.argmin(np.abs(np.polyval(fit, grid) - 1 / TARGET))])
+
+        levels = (middle - TUNE_STEP, middle, middle + TUNE_STEP)
+        expected = 1 / np.polyval(fit, band)
+        found = bench.sweep("tune", [(band, level, expected) for level in levels], FRAME_SETTLE,
+                            drift_limit=TUNE_DRIFT)
+        frequencies = np.array([found[(band, level)][0] for level in levels])
+        if np.any(np.diff(frequencies) <= 0):
+            raise QuadError(f"band {band} does not rise with vctrl near mid-window")
+        slope = np.polyfit(levels, frequencies, 1)[0]
+        vctrl = middle + (TARGET - frequencies[1]) / slope
+        if not MARGIN <= vctrl <= self.vdd - MARGIN:
+            raise QuadError(f"band {band} needs vctrl {vctrl:.3f} V for {TARGET / 1e9} GHz, outside the window")
+        for level, frequency in zip(levels, frequencies):
+            print(f"tune: band {band} at {level:.3f} V runs at {frequency / 1e9:.4f} GHz")
+        print(f"tune: band {band}, vctrl {vctrl:.4f} V, gain {slope / 1e6:.0f} MHz/V")
+        self.runs += bench.runs
+        bench.runs = []
+        return band, vctrl
+
+    # seed decks
+
+    def circuit(self, band, vctrl, trims):
+        """The ring with the product's own buffer taps; trims maps a buffer label to its five trim sources."""
+        lines = [f".include {self.bench.header}", f".include {self.bench.netlist}", "",
+                 f"Vdd vdd 0 {self.vdd:.6g}", "Vring vdd vdd_ring 0", ""]
+        bias_nets = {"nbias": "nbias", "pbias": "pbias", "pring": "pring", "vmid": "vmid",
+                     "vref_duty": "vref_duty", "vdd": "vdd", "vss": "0"}
+        lines += [instance(self.cells, "Xbias", "bias", bias_nets), ""]
+
+        lines += ["* band code and control"]
+        for bit in range(6):
+            lines += [f"Vband{bit} band{bit}_l 0 {self.vdd * ((band >> bit) & 1):.6g}",
+                      f"Rband{bit} band{bit}_l band{bit} {{{BAND_SOURCE}*res_scale}}"]
+        lines += [f"Vctrl vsource 0 {vctrl:.6f}", "Rfilter vsource vctrl {50*res_scale}",
+                  "Cfilter vctrl 0 {0.8p*cap_scale}", ""]
+
+        ring_nets = {"vctrl": "vctrl", "pbias": "pring", "vdd": "vdd_ring", "vss": "0"}
+        ring_nets.update({f"b{bit}": f"band{bit}" for bit in range(6)})
+        ring_nets.update({f"p{k}": f"p{k}" for k in range(8)})
+        lines += [instance(self.cells, "Xring", "ring", ring_nets), ""]
+
+        lines += ["* buffers on the product's taps", f"Vtrim_hi trim_hi 0 {self.vdd:.6g}", "Vtrim_lo trim_lo 0 0"]
+        for label, node, output, ties in self.taps:
+            nets = dict(ties, p_in=node, ph_out=output, vdd="vdd", vss="0")
+            if label in trims:
+                nets.update({f"t{bit}": f"{label}_t{bit}" for bit in range(5)})
+                lines += [f"V{label}_t{bit} {label}_t{bit} 0 {trims[label][bit]}" for bit in range(5)]
+            lines.append(instance(self.cells, label, "outbuf", nets))
+
+        lines += ["", "* ADC sampling switches", f"Vsig vsig 0 {self.vdd / 2:.6g}"]
+        for k in range(PHASES):
+            lines += [f"Nadc{k} vsig ph{k} hold{k} 0 nmos_lvt l=20n nfin=32",
+                      f"Csample{k} hold{k} 0 {{100f*cap_scale}}"]
+        lines += ["", "* divider clock inputs"]
+        for net, (pfins, nfins) in DIVIDER_GATES.items():
+            lines += [f"Ndivp_{net} div_{net} {net} vdd vdd pmos_lvt l=20n nfin={pfins}",
+                      f"Ndivn_{net} div_{net} {net} 0 0 nmos_lvt l=20n nfin={nfins}",
+                      f"Cwire_div_{net} div_{net} 0 {{0.15f*wire_scale}}"]
+
+        wired = ([f"p{k}" for k in range(8)] + [output for _, _, output, _ in self.taps] + ["vctrl"]
+                 + [f"band{bit}" for bit in range(6)] + ["nbias", "pbias", "pring", "vmid", "vref_duty"])
+        lines += ["", "* wires between blocks"] + [f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in wired]
+        return lines
+
+    def initial(self, trimmed):
+        """Ring at one instant of its cycle, and every trim capacitor behind an open switch at vdd.
+
+        Both hold for the operating point only; at ff_cold Newton finds none while those capacitors float.
+        """
+        state = ring_instant(self.vdd)
+        for label, _, _, ties in self.taps:
+            high = code_bits(MID_CODE) if label in trimmed else [ties[f"t{bit}"] == "trim_hi" for bit in range(5)]
+            for bit in range(5):
+                if high[bit]:
+                    state[f"{label}.c{bit}"] = self.vdd
+        for k in range(PHASES):
+            state[f"hold{k}"] = self.vdd / 2
+        return state
+
+    def trim_sweep(self, start, period):
+        """PWL sources for the swept buffer's five trim bits, codes 0 to 31 after start, and each code's window."""
+        hold = HOLD_PERIODS * period
+        windows, points = [], [[(0.0, self.vdd * bit)] for bit in code_bits(MID_CODE)]
+        previous = code_bits(MID_CODE)
+        for code in range(CODES):
+            at = start + code * hold
+            bits = code_bits(code)
+            for bit in range(5):
+                if bits[bit] != previous[bit]:
+                    points[bit] += [(at, self.vdd * previous[bit]), (at + TRIM_EDGE, self.vdd * bits[bit])]
+            previous = bits
+            windows.append((at + SWEEP_SETTLE * period, at + hold))
+        return [pwl(bit_points) for bit_points in points], windows
+
+    def seed(self, seed, band, vctrl, sweep_period=None):
+        """One seed's run; returns its spacing errors, and with a sweep period the trim sweep's edge positions."""
+        sweep = sweep_period is not None
+        name = f"seed{seed}_sweep" if sweep else f"seed{seed}"
+        measure_end = SETTLE + (CYCLES + 1.5) / (SLOWEST * TARGET)
+        trims, windows = {}, []
+        swept = None
+        if sweep:
+            swept = next(label for label, _, output, _ in self.taps if output == f"ph{SWEPT_PHASE}")
+            sources, windows = self.trim_sweep(measure_end, sweep_period)
+            trims[swept] = sources
+        stop = windows[-1][1] + sweep_period if sweep else measure_end
+
+        draw = Mismatch(self.cells, seed)
+        lines = draw.top(self.circuit(band, vctrl, trims))
+        cells = f"{name}_cells.spice"
+        with open(os.path.join(self.bench.workdir, cells), "w") as handle:
+            handle.write("\n\n".join(draw.copies) + "\n")
+        lines.insert(2, f".include {cells}")
+
+        probes = [f"ph{k}" for k in range(PHASES)]
+        time, columns = self.simulate(name, lines, self.initial(trims), stop, probes + ["i(vdd)", "i(vring)"])
+        table = np.column_stack([time] + [columns[probe] for probe in probes])
+        cpu = self.last_cpu
+
+        level = self.vdd / 2
+        try:
+            falls = [falling_edges(time, table[:, k + 1], level) for k in range(PHASES)]
+        except QuadError as error:
+            raise QuadError(f"{name}: {error}") from None
+        rows = cycle_errors(falls, SETTLE, measure_end)
+        errors = seed_errors(rows, CYCLES)
+        measured = np.diff(falls[0][(falls[0] > SETTLE) & (falls[0] < measure_end)])
+        # ngspice gives a source's current flowing in at its positive node, so the supply delivers -i(vdd)
+        # and the ring draws i(vring) of it
+        inside = (time > SETTLE) & (time < measure_end)
+        current = -columns["i(vdd)"][inside] - columns["i(vring)"][inside]
+        rest = np.trapezoid(current, time[inside]) / np.ptp(time[inside]) * self.vdd
+        result = {"errors": errors, "period": float(np.mean(measured)), "cpu": cpu, "devices": draw.devices,
+                  "power": rest}
+        if sweep:
+            result["sweep"] = self.sweep_positions(time, table, falls, windows, level)
+        return result
+
+    def simulate(self, name, lines, initial, stop, probes):
+        """One run at the fixed step; returns time and the probes' columns. Anything short of stop fails."""
+        datafile = f"{name}.dat"
+        deck = [f"* quadrature bench, {name}"] + lines + [""]
+        deck.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
+        deck += [f".nodeset v({node})={value:.6g}" for node, value in sorted(self.bench.bias_point().items())]
+        deck += [
+            ".options method=trap klu reltol=2e-3",
+            f".tran {TMAX:.4e} {stop:.6e} 0 {TMAX:.4e}",
+            ".save " + " ".join(vector(probe) for probe in probes),
+            ".control",
+            "set wr_singlescale",
+            "option numdgt=12",
+            "run",
+            "rusage all",
+            f"wrdata {datafile} " + " ".join(vector(probe) for probe in probes),
+            ".endc",
+            ".end",
+        ]
+        path = os.path.join(self.bench.workdir, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write("\n".join(deck) + "\n")
+        data = os.path.join(self.bench.workdir, datafile)
+        if os.path.exists(data):
+            os.remove(data)
+        log = os.path.join(self.bench.workdir, f"{name}.log")
+        returncode, cpu = spicerun.ngspice(path, self.bench.workdir, log)
+        with open(log) as handle:
+            text = handle.read()
+        stops = [sign for sign in spicerun.STOPS + ("no convergence",) if sign in text]
+        if returncode != 0 or stops or re.search(r"^\s*error\b", text, re.I | re.M):
+            raise QuadError(f"{name}: ngspice failed (exit {returncode}), see {log}")
+        if not os.path.exists(data):
+            raise QuadError(f"{name}: no waveform written, see {log}")
+        table = np.loadtxt(data, ndmin=2)
+        if table.ndim != 2 or table.shape[1] != len(probes) + 1 or table.shape[0] < 2:
+            raise QuadError(f"{name}: {data} does not hold the probes written")
+        keep = np.concatenate([[True], np.diff(table[:, 0]) > 0])
+        table = table[keep]
+        if table[-1, 0] < stop * (1 - 1e-6):
+            raise QuadError(f"{name}: the run stopped at {table[-1, 0] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+        self.runs.append((name, {"cpu": cpu}))
+        self.last_cpu = cpu
+        return table[:, 0], {probe: table[:, k + 1] for k, probe in enumerate(probes)}
+
+    def sweep_positions(self, time, table, falls, windows, level):
+        """Falling edge of the swept phase against the phase before it, and its duty, in each code's window.
+
+        The position is the spacing from the preceding phase less a quarter of that phase's own last
+        period, so the ring's slow creep over the sweep cancels.
+        """
+        before = falls[(SWEPT_PHASE - 1) % PHASES]
+        rises = edges.crossings(time, table[:, SWEPT_PHASE + 1], level, rising=True)
+        falling, duty = [], []
+        for code, (begin, end) in enumerate(windows):
+            inside = falls[SWEPT_PHASE][(falls[SWEPT_PHASE] > begin) & (falls[SWEPT_PHASE] < end)]
+            earlier = before[before < (inside[0] if inside.size else -np.inf)]
+            rise = rises[rises < (inside[0] if inside.size else -np.inf)]
+            if inside.size == 0 or earlier.size < 2 or rise.size == 0:
+                raise QuadError(f"trim code {code}: no falling edge of ph{SWEPT_PHASE} in its window")
+            period = earlier[-1] - earlier[-2]
+            falling.append(inside[0] - earlier[-1] - period / 4)
+            duty.append(100 * (inside[0] - rise[-1]) / period)
+        return np.array(falling), np.array(duty)
+
+
+class Sensitivity:
+    """Falling-edge shift of a phase buffer for one sigma on each of its FinFETs, driven by the ring's own edge.
+
+    The ring's nominal run gives one period of the tapped node, which a PWL source repeats into one
+    buffer copy per device, each loaded like a phase output.
+    """
+
+    def __init__(self, quad):
+        self.quad = quad
+        self.bench = quad.bench
+
+    def ring_wave(self, band, vctrl, period):
+        label, node, output, _ = next(tap for tap in self.quad.taps if tap[2] == "ph0")
+        stop = SETTLE + 3 * period
+        lines = self.quad.circuit(band, vctrl, {})
+        time, columns = self.quad.simulate("nominal", lines, self.quad.initial({}), stop, [node, output])
+        rises = edges.crossings(time, columns[node], self.quad.vdd / 2, rising=True)
+        rises = rises[rises > SETTLE]
+        if rises.size < 2:
+            raise QuadError("nominal: the ring node has no whole period after settling")
+        begin, end = rises[-2], rises[-1]
+        inside = (time > begin) & (time < end)
+        return begin, end, time[inside], columns[node][inside]
+
+    def deck(self, begin, end, time, wave, repeats=4):
+        period = end - begin
+        level = self.quad.vdd / 2
+        points = []
+        for cycle in range(repeats):
+            shift = cycle * period - begin + 20e-12
+            points += [(begin + shift, level)] + list(zip(time + shift, wave))
+        points.append((repeats * period + 20e-12, level))
+        body = self.bench.cells["outbuf"]
+        devices = [k for k, line in enumerate(body) if line.split() and line.split()[0][:1] in "Nn"]
+        lines = [f".include {self.bench.header}", f".include {self.bench.netlist}", "",
+                 f"Vdd vdd 0 {self.quad.vdd:.6g}", f"Vin pin 0 {pwl([(0.0, points[0][1])] + points)}",
+                 f"Vsig vsig 0 {self.quad.vdd / 2:.6g}", "Vtrim_hi trim_hi 0 {vdd}", "Vtrim_lo trim_lo 0 0"]
+        names = ["nominal"]
+        copies = []
+        for index in [None] + devices:
+            tag = "nominal" if index is None else body[index].split()[0].lower()
+            if index is not None:
+                names.append(tag)
+                found = re.search(r"\bnfin\s*=\s*(\S+)", body[index])
+                code = body[index].partition(" $ ")[0].rstrip()
+                copy = [f".subckt outbuf_{tag} " + " ".join(body[0].split()[2:])]
+                copy += [code + f" delvtrand={{{SIGMA}/sqrt({found.group(1)})}}" if k == index else line
+                         for k, line in enumerate(body[1:-1], start=1)]
+                copies.append("\n".join(copy + [".ends"]))
+            cell = "outbuf" if index is None else f"outbuf_{tag}"
+            lines += [f"X{tag} pin trim_lo trim_lo trim_lo trim_lo trim_hi out_{tag} vdd 0 {cell}",
+                      f"Nsw_{tag} vsig out_{tag} hold_{tag} 0 nmos_lvt l=20n nfin=32",
+                      f"Csample_{tag} hold_{tag} 0 {{100f*cap_scale}}",
+                      f"Cwire_{tag} out_{tag} 0 {{1f*wire_scale}}"]
+        initial = {f"hold_{tag}": self.quad.vdd / 2 for tag in names}
+        initial.update({f"x{tag}.c4": self.quad.vdd for tag in names})
+        return copies + lines, names, initial, repeats * period
+
+    def run(self, band, vctrl, period):
+        begin, end, time, wave = self.ring_wave(band, vctrl, period)
+        lines, names, initial, stop = self.deck(begin, end, time, wave)
+        time, columns = self.quad.simulate("sensitivity", lines, initial, stop, [f"out_{tag}" for tag in names])
+        last = {}
+        for tag in names:
+            falls = falling_edges(time, columns[f"out_{tag}"], self.quad.vdd / 2)
+            last[tag] = falls[-1]
+        shifts = {tag: last[tag] - last["nominal"] for tag in names[1:]}
+        return shifts, end - begin
+
+
+def run_seeds(quad, band, vctrl, seeds, sweep=True):
+    errors, periods = {}, []
+    sweep_result = None
+    for seed in seeds:
+        result = quad.seed(seed, band, vctrl)
+        errors[seed] = result["errors"]
+        periods.append(result["period"])
+        shown = " ".join(f"{value * 1e12:+.3f}" for value in result["errors"])
+        print(f"seed {seed}: period {result['period'] * 1e12:.2f} ps, spacing errors {shown} ps, "
+              f"buffers and bias {result['power'] * 1e3:.2f} mW, {result['devices']} FinFETs drawn, "
+              f"{result['cpu']:.1f} s cpu", flush=True)
+    if sweep:
+        # a run of its own, because the code windows need the seed's own period
+        result = quad.seed(seeds[0], band, vctrl, sweep_period=periods[0])
+        sweep_result = result["sweep"]
+        print(f"seed {seeds[0]} with the trim sweep: {result['cpu']:.1f} s cpu")
+    return errors, periods, sweep_result
+
+
+def report_spread(errors):
+    table = np.array([errors[seed] for seed in sorted(errors)])
+    if table.shape[0] < 2:
+        return table
+    for k in range(PHASES):
+        print(f"spacing ph{k} to ph{(k + 1) % PHASES}: mean {table[:, k].mean() * 1e12:+.3f} ps, "
+              f"sigma {table[:, k].std(ddof=1) * 1e12:.3f} ps")
+    print(f"all spacings: sigma {table.std(ddof=1) * 1e12:.3f} ps about {table.mean() * 1e12:+.3f} ps")
+    return table
+
+
+def standalone(name):
+    """A bench on the corner's header and the listed cells, as sign-off would give them, for long sweeps."""
+    import corner
+
+    if name not in corner.corners():
+        raise QuadError(f"no corner {name}")
+    workdir = os.path.join(ROOT, "build", "runs", "quad", name)
+    corner.prepare(workdir, name, ["ring", "bank", "outbuf", "bias"])
+    return Bench(os.path.join(workdir, "header.spice"), os.path.join(workdir, "netlist.spice"), workdir, name,
+                 float(corner.corners()[name]["vdd"]))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--first", type=int, default=1)
+    parser.add_argument("--no-sweep", dest="sweep", action="store_false")
+    parser.add_argument("--corner", help="run outside sign-off, in build/runs/quad/CORNER")
+    parser.add_argument("--sensitivity", action="store_true")
+    parser.add_argument("--preset", nargs=2, type=float, metavar=("BAND", "VCTRL"))
+    arguments = parser.parse_args()
+
+    bench = standalone(arguments.corner) if arguments.corner else Bench.from_environment()
+    quad = Quad(bench)
+    taps = ", ".join(f"{output} on {node}" for _, node, output, _ in quad.taps)
+    print(f"quad: corner {bench.corner}, vdd {bench.vdd:.3f} V, taps {taps}, maximum step {TMAX * 1e12:.0f} ps")
+    print(f"mismatch: delvtrand sigma {SIGMA * 1e3:.0f} mV over the square root of the fin count, "
+          f"Python random seeds {arguments.first} to {arguments.first + arguments.seeds - 1}")
+    if arguments.preset:
+        band, vctrl = int(arguments.preset[0]), arguments.preset[1]
+        print(f"preset: band {band}, vctrl {vctrl:.4f} V")
+    else:
+        band, vctrl = quad.tune()
+    if arguments.sensitivity:
+        shifts, period = Sensitivity(quad).run(band, vctrl, 1 / TARGET)
+        for tag, shift in sorted(shifts.items(), key=lambda item: -abs(item[1])):
+            print(f"sensitivity: {tag} moves the falling edge {shift * 1e12:+.3f} ps for one sigma")
+        total = np.sqrt(sum(shift ** 2 for shift in shifts.values()))
+        print(f"sensitivity: falling-edge sigma {total * 1e12:.3f} ps for one buffer, ring period {period * 1e12:.2f} ps")
+        return
+
+    seeds = list(range(arguments.first, arguments.first + arguments.seeds))
+    errors, periods, sweep = run_seeds(quad, band, vctrl, seeds, sweep=arguments.sweep)
+    table = report_spread(errors)
+    seed, index, value = worst(errors)
+    print(f"worst: seed {seed}, spacing ph{index} to ph{(index + 1) % PHASES}, {value * 1e12:+.3f} ps; "
+          f"ring {1e-9 / np.mean(periods):.4f} GHz on average")
+
+    if sweep is not None:
+        falling, duty = sweep
+        step, code = largest_step(falling)
+        duty_step, duty_code = largest_step(duty)
+        print(f"trim sweep of ph{SWEPT_PHASE} at seed {seeds[0]}: falling edge moves {step * 1e12:.4f} ps at most "
+              f"(codes {code} to {code + 1}), duty {duty[0]:.2f} % at code 0, {duty[MID_CODE]:.2f} % at code "
+              f"{MID_CODE}, {duty[-1]:.2f} % at code {CODES - 1}, largest duty step {duty_step:.3f} % "
+              f"(codes {duty_code} to {duty_code + 1})")
+        if step >= FALL_STEP_LIMIT:
+            print(f"trim: the falling edge moves {step * 1e12:.3f} ps for one code, over the "
+                  f"{FALL_STEP_LIMIT * 1e12:.1f} ps limit")
+
+    if arguments.seeds > SEEDS:
+        groups = [max(np.max(np.abs(table[k:k + GROUP]), axis=1)) for k in range(0, len(seeds) - GROUP + 1, GROUP)]
+        print(f"groups of {GROUP}: worst {min(groups) * 1e12:.3f} to {max(groups) * 1e12:.3f} ps, "
+              f"median {np.median(groups) * 1e12:.3f} ps over {len(groups)} groups")
+
+    cpu = sum(stats["cpu"] for _, stats in quad.runs)
+    print(f"cpu: {cpu:.0f} s in {len(quad.runs)} ngspice runs")
+    print(f"spacing_error_ps = {abs(value) * 1e12:.4f}")
+    print(f"seeds = {len(errors)}")
+    print(f"vt_sigma_mv = {SIGMA * 1e3:.0f}")
+    if sweep is not None:
+        print(f"trim_fall_step_ps = {step * 1e12:.4f}")
+        if step >= FALL_STEP_LIMIT:
+            sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (QuadError, BenchError, NetlistError, ValueError, OSError) as error:
+        sys.exit(f"quad: {error}")

@@ -44,11 +44,12 @@ CYCLE_SPREAD = 0.5e-12
 # about 15% from seed to seed, so the measured window is sized for a ring this much slower than target.
 SLOWEST = 0.75
 
-# trim sweep on one phase of the first seed, appended to its run
+# Trim sweep of one phase buffer at the first seed. Every code gets its own copy of that buffer with the
+# same draw, all driven by one period of its ring node from the seed's run, repeated. Copies in one run
+# share the time grid, so their falling edges compare to well under the 0.1 ps a cycle that the ring
+# deck scatters by on its 2 ps step.
 SWEPT_PHASE = 0
-HOLD_PERIODS = 2.2
-SWEEP_SETTLE = 1.1
-TRIM_EDGE = 20e-12
+SWEEP_REPEATS = 4
 FALL_STEP_LIMIT = 0.1e-12
 
 
@@ -190,6 +191,7 @@ class Quad:
         self.cells = bench.cells
         self.taps = buffer_taps(self.cells)
         self.runs = []
+        self.extra = ""
 
     # band and control voltage for the target
 
@@ -224,8 +226,8 @@ class Quad:
 
     # seed decks
 
-    def circuit(self, band, vctrl, trims):
-        """The ring with the product's own buffer taps; trims maps a buffer label to its five trim sources."""
+    def circuit(self, band, vctrl):
+        """The ring in its place with the product's own buffer taps, trim at the top level's mid code."""
         lines = [f".include {self.bench.header}", f".include {self.bench.netlist}", "",
                  f"Vdd vdd 0 {self.vdd:.6g}", "Vring vdd vdd_ring 0", ""]
         bias_nets = {"nbias": "nbias", "pbias": "pbias", "pring": "pring", "vmid": "vmid",
@@ -247,9 +249,6 @@ class Quad:
         lines += ["* buffers on the product's taps", f"Vtrim_hi trim_hi 0 {self.vdd:.6g}", "Vtrim_lo trim_lo 0 0"]
         for label, node, output, ties in self.taps:
             nets = dict(ties, p_in=node, ph_out=output, vdd="vdd", vss="0")
-            if label in trims:
-                nets.update({f"t{bit}": f"{label}_t{bit}" for bit in range(5)})
-                lines += [f"V{label}_t{bit} {label}_t{bit} 0 {trims[label][bit]}" for bit in range(5)]
             lines.append(instance(self.cells, label, "outbuf", nets))
 
         lines += ["", "* ADC sampling switches", f"Vsig vsig 0 {self.vdd / 2:.6g}"]
@@ -267,58 +266,36 @@ class Quad:
         lines += ["", "* wires between blocks"] + [f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in wired]
         return lines
 
-    def initial(self, trimmed):
+    def initial(self):
         """Ring at one instant of its cycle, and every trim capacitor behind an open switch at vdd.
 
         Both hold for the operating point only; at ff_cold Newton finds none while those capacitors float.
         """
         state = ring_instant(self.vdd)
         for label, _, _, ties in self.taps:
-            high = code_bits(MID_CODE) if label in trimmed else [ties[f"t{bit}"] == "trim_hi" for bit in range(5)]
             for bit in range(5):
-                if high[bit]:
+                if ties[f"t{bit}"] == "trim_hi":
                     state[f"{label}.c{bit}"] = self.vdd
         for k in range(PHASES):
             state[f"hold{k}"] = self.vdd / 2
         return state
 
-    def trim_sweep(self, start, period):
-        """PWL sources for the swept buffer's five trim bits, codes 0 to 31 after start, and each code's window."""
-        hold = HOLD_PERIODS * period
-        windows, points = [], [[(0.0, self.vdd * bit)] for bit in code_bits(MID_CODE)]
-        previous = code_bits(MID_CODE)
-        for code in range(CODES):
-            at = start + code * hold
-            bits = code_bits(code)
-            for bit in range(5):
-                if bits[bit] != previous[bit]:
-                    points[bit] += [(at, self.vdd * previous[bit]), (at + TRIM_EDGE, self.vdd * bits[bit])]
-            previous = bits
-            windows.append((at + SWEEP_SETTLE * period, at + hold))
-        return [pwl(bit_points) for bit_points in points], windows
-
-    def seed(self, seed, band, vctrl, sweep_period=None):
-        """One seed's run; returns its spacing errors, and with a sweep period the trim sweep's edge positions."""
-        sweep = sweep_period is not None
-        name = f"seed{seed}_sweep" if sweep else f"seed{seed}"
+    def seed(self, seed, band, vctrl):
+        """One seed's run: its four spacing errors, period, buffer power and the swept phase's ring node."""
+        name = f"seed{seed}"
         measure_end = SETTLE + (CYCLES + 1.5) / (SLOWEST * TARGET)
-        trims, windows = {}, []
-        swept = None
-        if sweep:
-            swept = next(label for label, _, output, _ in self.taps if output == f"ph{SWEPT_PHASE}")
-            sources, windows = self.trim_sweep(measure_end, sweep_period)
-            trims[swept] = sources
-        stop = windows[-1][1] + sweep_period if sweep else measure_end
+        stop = measure_end
 
         draw = Mismatch(self.cells, seed)
-        lines = draw.top(self.circuit(band, vctrl, trims))
+        lines = draw.top(self.circuit(band, vctrl))
         cells = f"{name}_cells.spice"
         with open(os.path.join(self.bench.workdir, cells), "w") as handle:
             handle.write("\n\n".join(draw.copies) + "\n")
         lines.insert(2, f".include {cells}")
 
         probes = [f"ph{k}" for k in range(PHASES)]
-        time, columns = self.simulate(name, lines, self.initial(trims), stop, probes + ["i(vdd)", "i(vring)"])
+        node = next(node for _, node, output, _ in self.taps if output == f"ph{SWEPT_PHASE}")
+        time, columns = self.simulate(name, lines, self.initial(), stop, probes + [node, "i(vdd)", "i(vring)"])
         table = np.column_stack([time] + [columns[probe] for probe in probes])
         cpu = self.last_cpu
 
@@ -336,9 +313,7 @@ class Quad:
         current = -columns["i(vdd)"][inside] - columns["i(vring)"][inside]
         rest = np.trapezoid(current, time[inside]) / np.ptp(time[inside]) * self.vdd
         result = {"errors": errors, "period": float(np.mean(measured)), "cpu": cpu, "devices": draw.devices,
-                  "power": rest}
-        if sweep:
-            result["sweep"] = self.sweep_positions(time, table, falls, windows, level)
+                  "power": rest, "wave": last_period(time, columns[node], level, SETTLE)}
         return result
 
     def simulate(self, name, lines, initial, stop, probes):
@@ -386,25 +361,65 @@ class Quad:
         self.last_cpu = cpu
         return table[:, 0], {probe: table[:, k + 1] for k, probe in enumerate(probes)}
 
-    def sweep_positions(self, time, table, falls, windows, level):
-        """Falling edge of the swept phase against the phase before it, and its duty, in each code's window.
-
-        The position is the spacing from the preceding phase less a quarter of that phase's own last
-        period, so the ring's slow creep over the sweep cancels.
-        """
-        before = falls[(SWEPT_PHASE - 1) % PHASES]
-        rises = edges.crossings(time, table[:, SWEPT_PHASE + 1], level, rising=True)
+    def sweep(self, seed, wave):
+        """Falling edge and duty of the swept phase's buffer at every trim code, on its ring node's own edge."""
+        begin, end, time, values = wave
+        label = next(label for label, _, output, _ in self.taps if output == f"ph{SWEPT_PHASE}")
+        draw = Mismatch(self.cells, seed)
+        nets = {"p_in": "pin", "ph_out": "out", "vdd": "vdd", "vss": "0"}
+        nets.update({f"t{bit}": "0" for bit in range(5)})
+        copy = draw.instance(instance(self.cells, f"X{label}", "outbuf", nets), label).split()[-1]
+        lines = [f".include {self.bench.header}", f".include {self.bench.netlist}"] + draw.copies + [
+            f"Vdd vdd 0 {self.vdd:.6g}", periodic_source("Vin pin 0", wave, self.vdd / 2, SWEEP_REPEATS),
+            f"Vsig vsig 0 {self.vdd / 2:.6g}"]
+        initial = {}
+        for code in range(CODES):
+            ties = " ".join("vdd" if bit else "0" for bit in code_bits(code))
+            lines += [f"Xcode{code} pin {ties} out{code} vdd 0 {copy}",
+                      f"Nadc{code} vsig out{code} hold{code} 0 nmos_lvt l=20n nfin=32",
+                      f"Csample{code} hold{code} 0 {{100f*cap_scale}}",
+                      f"Cwire_out{code} out{code} 0 {{1f*wire_scale}}"]
+            initial[f"hold{code}"] = self.vdd / 2
+            initial.update({f"xcode{code}.c{bit}": self.vdd for bit, high in enumerate(code_bits(code)) if high})
+        period = end - begin
+        time, columns = self.simulate(f"seed{seed}_trim", lines, initial, SWEEP_REPEATS * period + 20e-12,
+                                      [f"out{code}" for code in range(CODES)])
         falling, duty = [], []
-        for code, (begin, end) in enumerate(windows):
-            inside = falls[SWEPT_PHASE][(falls[SWEPT_PHASE] > begin) & (falls[SWEPT_PHASE] < end)]
-            earlier = before[before < (inside[0] if inside.size else -np.inf)]
-            rise = rises[rises < (inside[0] if inside.size else -np.inf)]
-            if inside.size == 0 or earlier.size < 2 or rise.size == 0:
-                raise QuadError(f"trim code {code}: no falling edge of ph{SWEPT_PHASE} in its window")
-            period = earlier[-1] - earlier[-2]
-            falling.append(inside[0] - earlier[-1] - period / 4)
-            duty.append(100 * (inside[0] - rise[-1]) / period)
-        return np.array(falling), np.array(duty)
+        level = self.vdd / 2
+        for code in range(CODES):
+            column = columns[f"out{code}"]
+            try:
+                fall = falling_edges(time, column, level)[-1]
+                rise = edges.crossings(time, column, level, rising=True)
+                rise = rise[rise < fall][-1]
+            except (QuadError, IndexError):
+                raise QuadError(f"trim sweep: no whole cycle at code {code}") from None
+            falling.append(fall)
+            duty.append(100 * (fall - rise) / period)
+        return np.array(falling), np.array(duty), self.last_cpu
+
+
+def last_period(time, values, level, after):
+    """The last whole period of a node between rising crossings of level after a time, and its samples."""
+    rises = edges.crossings(time, values, level, rising=True)
+    rises = rises[rises > after]
+    if rises.size < 2:
+        raise QuadError("the ring node has no whole period after settling")
+    begin, end = rises[-2], rises[-1]
+    inside = (time > begin) & (time < end)
+    return begin, end, time[inside], values[inside]
+
+
+def periodic_source(head, wave, level, repeats):
+    """A PWL source that repeats one period of a node, starting 20 ps in on the level of its rising edge."""
+    begin, end, time, values = wave
+    period = end - begin
+    points = [(0.0, level)]
+    for cycle in range(repeats):
+        shift = cycle * period - begin + 20e-12
+        points += [(begin + shift, level)] + list(zip(time + shift, values))
+    points.append((repeats * period + 20e-12, level))
+    return f"{head} {pwl(points)}"
 
 
 class Sensitivity:
@@ -419,30 +434,16 @@ class Sensitivity:
         self.bench = quad.bench
 
     def ring_wave(self, band, vctrl, period):
-        label, node, output, _ = next(tap for tap in self.quad.taps if tap[2] == "ph0")
-        stop = SETTLE + 3 * period
-        lines = self.quad.circuit(band, vctrl, {})
-        time, columns = self.quad.simulate("nominal", lines, self.quad.initial({}), stop, [node, output])
-        rises = edges.crossings(time, columns[node], self.quad.vdd / 2, rising=True)
-        rises = rises[rises > SETTLE]
-        if rises.size < 2:
-            raise QuadError("nominal: the ring node has no whole period after settling")
-        begin, end = rises[-2], rises[-1]
-        inside = (time > begin) & (time < end)
-        return begin, end, time[inside], columns[node][inside]
+        node = next(node for _, node, output, _ in self.quad.taps if output == "ph0")
+        lines = self.quad.circuit(band, vctrl)
+        time, columns = self.quad.simulate("nominal", lines, self.quad.initial(), SETTLE + 3 * period, [node])
+        return last_period(time, columns[node], self.quad.vdd / 2, SETTLE)
 
-    def deck(self, begin, end, time, wave, repeats=4):
-        period = end - begin
-        level = self.quad.vdd / 2
-        points = []
-        for cycle in range(repeats):
-            shift = cycle * period - begin + 20e-12
-            points += [(begin + shift, level)] + list(zip(time + shift, wave))
-        points.append((repeats * period + 20e-12, level))
+    def deck(self, wave, repeats=4):
         body = self.bench.cells["outbuf"]
         devices = [k for k, line in enumerate(body) if line.split() and line.split()[0][:1] in "Nn"]
         lines = [f".include {self.bench.header}", f".include {self.bench.netlist}", "",
-                 f"Vdd vdd 0 {self.quad.vdd:.6g}", f"Vin pin 0 {pwl([(0.0, points[0][1])] + points)}",
+                 f"Vdd vdd 0 {self.quad.vdd:.6g}", periodic_source("Vin pin 0", wave, self.quad.vdd / 2, repeats),
                  f"Vsig vsig 0 {self.quad.vdd / 2:.6g}", "Vtrim_hi trim_hi 0 {vdd}", "Vtrim_lo trim_lo 0 0"]
         names = ["nominal"]
         copies = []
@@ -463,18 +464,15 @@ class Sensitivity:
                       f"Cwire_{tag} out_{tag} 0 {{1f*wire_scale}}"]
         initial = {f"hold_{tag}": self.quad.vdd / 2 for tag in names}
         initial.update({f"x{tag}.c4": self.quad.vdd for tag in names})
-        return copies + lines, names, initial, repeats * period
+        return copies + lines, names, initial, repeats * (wave[1] - wave[0]) + 20e-12
 
     def run(self, band, vctrl, period):
-        begin, end, time, wave = self.ring_wave(band, vctrl, period)
-        lines, names, initial, stop = self.deck(begin, end, time, wave)
+        wave = self.ring_wave(band, vctrl, period)
+        lines, names, initial, stop = self.deck(wave)
         time, columns = self.quad.simulate("sensitivity", lines, initial, stop, [f"out_{tag}" for tag in names])
-        last = {}
-        for tag in names:
-            falls = falling_edges(time, columns[f"out_{tag}"], self.quad.vdd / 2)
-            last[tag] = falls[-1]
+        last = {tag: falling_edges(time, columns[f"out_{tag}"], self.quad.vdd / 2)[-1] for tag in names}
         shifts = {tag: last[tag] - last["nominal"] for tag in names[1:]}
-        return shifts, end - begin
+        return shifts, wave[1] - wave[0]
 
 
 def run_seeds(quad, band, vctrl, seeds, sweep=True):
@@ -488,11 +486,9 @@ def run_seeds(quad, band, vctrl, seeds, sweep=True):
         print(f"seed {seed}: period {result['period'] * 1e12:.2f} ps, spacing errors {shown} ps, "
               f"buffers and bias {result['power'] * 1e3:.2f} mW, {result['devices']} FinFETs drawn, "
               f"{result['cpu']:.1f} s cpu", flush=True)
-    if sweep:
-        # a run of its own, because the code windows need the seed's own period
-        result = quad.seed(seeds[0], band, vctrl, sweep_period=periods[0])
-        sweep_result = result["sweep"]
-        print(f"seed {seeds[0]} with the trim sweep: {result['cpu']:.1f} s cpu")
+        if sweep and seed == seeds[0]:
+            sweep_result = quad.sweep(seed, result["wave"])
+            print(f"trim sweep of ph{SWEPT_PHASE} at seed {seed}: {sweep_result[2]:.1f} s cpu", flush=True)
     return errors, periods, sweep_result
 
 
@@ -556,7 +552,7 @@ def main():
           f"ring {1e-9 / np.mean(periods):.4f} GHz on average")
 
     if sweep is not None:
-        falling, duty = sweep
+        falling, duty, _ = sweep
         step, code = largest_step(falling)
         duty_step, duty_code = largest_step(duty)
         print(f"trim sweep of ph{SWEPT_PHASE} at seed {seeds[0]}: falling edge moves {step * 1e12:.4f} ps at most "

@@ -25,9 +25,9 @@ Cc4 c4 vss {5.05f*cap_scale} $ 16 codes less the wire load
 * pull-down gate, delayed by a replica of pg at mid code
 Nr0_p r0 x vdd vdd pmos_lvt l=20n nfin=32 $ r0 rises on the sampling path: 0.22 ps a sigma at 4 fins
 Nr0_n r0 x vss vss nmos_lvt l=20n nfin=32 $ same as nr0_p
-Nr_p r r0 vdd vdd pmos_lvt l=20n nfin=96 $ sixteen times the pg driver, with cr to match
+Nr_p r r0 vdd vdd pmos_lvt l=20n nfin=96 $ sixteen times the pg driver
 Nr_n r r0 vss vss nmos_lvt l=20n nfin=64 $ sixteen times the pg driver, so the fall tracks pg over corners with little mismatch
-Cr r vss {57.2f*cap_scale} $ sets 50% duty at mid code
+Cr r vss {57.2f*cap_scale} $ scaled with nr_n so the ramp keeps its slope; sets the mid-code duty
 Ng_px gm x vdd vdd pmos_lvt l=20n nfin=48 $ nor pull-up, engages once r has fallen
 Ng_pr g r gm vdd pmos_lvt l=20n nfin=48 $ switches on the slow r ramp: 0.13 ps a sigma at 12 fins
 Ng_nx g x vss vss nmos_lvt l=20n nfin=16 $ releases the pull-down as soon as x rises, before the fastest code needs it

@@ -152,3 +152,22 @@ def test_taps_come_from_the_top_level(tmp_path):
         quad.buffer_taps(cells, moved)
     moved.write_text(Path(quad.TOP).read_text().replace("Xbuf1 p2 ", "Xbuf1 p1 ").replace("Xclk0 p1 ", "Xclk0 p2 "))
     assert {output: node for _, node, output, _ in quad.buffer_taps(cells, moved)}["ph1"] == "p1"
+
+
+# ring node period for the buffer decks
+
+def test_last_period_of_a_clock():
+    time = np.arange(0.0, 2e-9, 0.5e-12)
+    values = 0.35 + 0.3 * np.sin(2 * np.pi * 4e9 * time - 0.3)
+    first = 0.3 / (2 * np.pi * 4e9)
+    begin, end, inside, wave = quad.last_period(time, values, 0.35, 0.5e-9)
+    assert begin == pytest.approx(first + 6 * PERIOD, abs=0.02 * PS)
+    assert end == pytest.approx(first + 7 * PERIOD, abs=0.02 * PS)
+    assert np.all((inside > begin) & (inside < end)) and wave.size == inside.size
+
+
+def test_last_period_needs_two_rising_edges_after_settling():
+    time = np.arange(0.0, 1e-9, 0.5e-12)
+    values = 0.35 + 0.3 * np.sin(2 * np.pi * 4e9 * time)
+    with pytest.raises(quad.QuadError):
+        quad.last_period(time, values, 0.35, 0.8e-9)

@@ -29,7 +29,8 @@ PHASES = 4
 FRAME_BANDS = (32, 63)
 FRAME_GUESS = (2.5e9, 3.0e9)
 FRAME_SETTLE = 2e-9
-TUNE_STEP = 0.05
+TUNE_STEP = 0.1
+TUNE_RUNS = 3
 TUNE_DRIFT = 0.01
 
 # The spacings reach their final values within the first nanosecond, though the header keeps the
@@ -196,7 +197,12 @@ class Quad:
     # band and control voltage for the target
 
     def tune(self):
-        """Band and vctrl for 4.0 GHz from a frame of three bands and a run of the chosen band."""
+        """Band and vctrl for 4.0 GHz from a frame of two bands and runs of the chosen band across mid-window.
+
+        The control voltage is interpolated between measured points only, because the tuning curve
+        flattens towards the top of the window at ff_cold. A band that misses the target there is left
+        for the one that the band step points to.
+        """
         bench, middle = self.bench, self.vdd / 2
         frame = bench.sweep("frame", [(band, middle, guess) for band, guess in zip(FRAME_BANDS, FRAME_GUESS)],
                             FRAME_SETTLE, drift_limit=TUNE_DRIFT)
@@ -205,21 +211,33 @@ class Quad:
         fit = np.polyfit(codes, periods, 1)
         grid = np.arange(64)
         band = int(grid[np.argmin(np.abs(np.polyval(fit, grid) - 1 / TARGET))])
+        step = -fit[0] / np.polyval(fit, band)
 
-        levels = (middle - TUNE_STEP, middle, middle + TUNE_STEP)
-        expected = 1 / np.polyval(fit, band)
-        found = bench.sweep("tune", [(band, level, expected) for level in levels], FRAME_SETTLE,
-                            drift_limit=TUNE_DRIFT)
-        frequencies = np.array([found[(band, level)][0] for level in levels])
-        if np.any(np.diff(frequencies) <= 0):
-            raise QuadError(f"band {band} does not rise with vctrl near mid-window")
-        slope = np.polyfit(levels, frequencies, 1)[0]
-        vctrl = middle + (TARGET - frequencies[1]) / slope
-        if not MARGIN <= vctrl <= self.vdd - MARGIN:
-            raise QuadError(f"band {band} needs vctrl {vctrl:.3f} V for {TARGET / 1e9} GHz, outside the window")
-        for level, frequency in zip(levels, frequencies):
-            print(f"tune: band {band} at {level:.3f} V runs at {frequency / 1e9:.4f} GHz")
-        print(f"tune: band {band}, vctrl {vctrl:.4f} V, gain {slope / 1e6:.0f} MHz/V")
+        levels = np.array([middle - TUNE_STEP, middle, middle + TUNE_STEP])
+        if levels[0] < MARGIN or levels[-1] > self.vdd - MARGIN:
+            raise QuadError(f"the tuning points {levels[0]:.3f} to {levels[-1]:.3f} V leave the control window")
+        tried = []
+        for attempt in range(TUNE_RUNS):
+            found = bench.sweep(f"tune{attempt}", [(band, level, 1 / np.polyval(fit, band)) for level in levels],
+                                FRAME_SETTLE, drift_limit=TUNE_DRIFT)
+            frequencies = np.array([found[(band, level)][0] for level in levels])
+            for level, frequency in zip(levels, frequencies):
+                print(f"tune: band {band} at {level:.3f} V runs at {frequency / 1e9:.4f} GHz")
+            if np.any(np.diff(frequencies) <= 0):
+                raise QuadError(f"band {band} does not rise with vctrl around mid-window")
+            tried.append(band)
+            if frequencies[0] <= TARGET <= frequencies[-1]:
+                break
+            move = int(round(np.log(TARGET / frequencies[1]) / np.log(1 + step))) or int(np.sign(TARGET - frequencies[1]))
+            band = int(np.clip(band + move, 0, 63))
+            if band in tried:
+                raise QuadError(f"no band puts {TARGET / 1e9} GHz within {TUNE_STEP} V of mid-window")
+        else:
+            raise QuadError(f"no band puts {TARGET / 1e9} GHz within {TUNE_STEP} V of mid-window "
+                            f"in {TUNE_RUNS} runs")
+        vctrl = float(np.interp(TARGET, frequencies, levels))
+        gain = float(np.polyfit(levels, frequencies, 1)[0])
+        print(f"tune: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.0f} MHz/V")
         self.runs += bench.runs
         bench.runs = []
         return band, vctrl

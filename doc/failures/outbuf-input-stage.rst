@@ -57,4 +57,4 @@ Every device that the falling edge passes through was enlarged, with the replica
      - 0.19 ps
      - 0.22 ps
 
-The figures come from the sensitivity run of the quadrature testbench (``benches/quad.py --sensitivity``, schematic), which gives each FinFET of one phase buffer its own one-sigma threshold shift in turn. The columns after the change were taken with the 48 + 48-fin input stage at tt and with the final 48 + 144 fins at ss_hot. The heavier buffers slow the ring by about 2% in a band at ss_hot (252.0 ps to 255.4 ps at band 49, 0.35 V). The trim still spans -5.8% to +5.3% around code 16 at 3.5 GHz, with steps of 0.40% to 0.46% at 4.5 GHz (outbuf testbench trim sweeps at tt).
+The figures come from the sensitivity run of the quadrature testbench (``benches/quad.py --sensitivity``, schematic), which gives each FinFET of one phase buffer its own one-sigma threshold shift in turn. The columns after the change were taken with the 48 + 48-fin input stage at tt and with the final 48 + 144 fins at ss_hot. The heavier buffers slow the ring by about 2% in a band at ss_hot (252.0 ps to 255.4 ps at band 49, 0.35 V). The oscillator bench at ss_hot (signoff sim osc, schematic) now gives bands from 2.289 to 4.910 GHz, against 5.08 GHz at the top before, with a worst overlap of 65.5%. The trim still spans -5.8% to +5.3% around code 16 at 3.5 GHz, with steps of 0.40% to 0.46% at 4.5 GHz (outbuf testbench trim sweeps at tt).

@@ -41,9 +41,9 @@ SETTLE = 1.0e-9
 CYCLES = 4
 CYCLE_SPREAD = 0.5e-12
 
-# The bias block's own mismatch moves the ring's header current, and with it the frequency by up to
-# about 15% from seed to seed, so the measured window is sized for a ring this much slower than target.
-SLOWEST = 0.75
+# The bias block's own mismatch moves the ring's header current, and with it the frequency, by more
+# than 30% for a few seeds in 200, so the measured window is sized for a ring at 0.6 of the target.
+SLOWEST = 0.6
 
 # Trim sweep of one phase buffer at the first seed. Every code gets its own copy of that buffer with the
 # same draw, all driven by one period of its ring node from the seed's run, repeated. Copies in one run

@@ -35,13 +35,13 @@ TUNE_DRIFT = 0.01
 
 # The spacings reach their final values within the first nanosecond, though the header keeps the
 # period creeping for several more. Each spacing is taken against the period of its own cycle, so that
-# creep cancels. The 2 ps step scatters the fast falling edge by up to 0.4 ps from cycle to cycle, in a
+# creep cancels. The 2 ps step scatters the fast falling edge by up to 1 ps from cycle to cycle, in a
 # pattern that repeats with the period's phase on the time grid (every other cycle at ff_cold), so a
-# seed's error is the mean over every whole cycle in its window, at least CYCLES of them. A spread
-# beyond CYCLE_SPREAD means the ring has not settled.
+# seed's error is the mean over an even number of whole cycles, every one in its window and at least
+# CYCLES. A spread beyond CYCLE_SPREAD means the ring has not settled.
 SETTLE = 1.0e-9
 CYCLES = 4
-CYCLE_SPREAD = 1.0e-12
+CYCLE_SPREAD = 2.0e-12
 
 # The bias block's own mismatch moves the ring's header current, and with it the frequency, by more
 # than 30% for a few seeds in 200, so the measured window is sized for a ring at 0.6 of the target.
@@ -102,9 +102,13 @@ def cycle_errors(edge_sets, begin=-np.inf, end=np.inf):
 
 
 def seed_errors(rows, cycles, spread=CYCLE_SPREAD):
-    """Mean error of each spacing over at least cycles rows; fails when the rows disagree by more than spread."""
+    """Mean error of each spacing over the last even number of rows, at least cycles of them.
+
+    Fails when the rows disagree by more than spread.
+    """
     if rows.shape[0] < cycles:
         raise QuadError(f"{rows.shape[0]} whole cycles, {cycles} needed")
+    rows = rows[rows.shape[0] % 2:]
     moved = float(np.max(np.ptp(rows, axis=0)))
     if moved > spread:
         raise QuadError(f"the spacings move by {moved * 1e12:.3f} ps over the measured cycles")

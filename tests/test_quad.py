@@ -67,7 +67,7 @@ def test_cycles_outside_the_window_are_left_out():
 
 def test_seed_errors_refuse_cycles_that_disagree():
     sets = phase_edges([0.0, 0.0, 0.0, 0.0])
-    sets[1][-2] += 1.2 * PS
+    sets[1][-2] += 2.5 * PS
     with pytest.raises(quad.QuadError):
         quad.seed_errors(quad.cycle_errors(sets), 5)
 
@@ -75,6 +75,8 @@ def test_seed_errors_refuse_cycles_that_disagree():
 def test_seed_errors_average_every_cycle():
     rows = np.array([[0.3, -0.3, 1.0, -1.0], [-0.3, 0.3, 1.0, -1.0]] * 3) * PS
     assert quad.seed_errors(rows, 4) / PS == pytest.approx([0.0, 0.0, 1.0, -1.0])
+    odd = np.vstack([[[0.9, -0.9, 0.0, 0.0]], rows / PS]) * PS
+    assert quad.seed_errors(odd, 4) / PS == pytest.approx([0.0, 0.0, 1.0, -1.0])
 
 
 def test_seed_errors_need_enough_cycles():

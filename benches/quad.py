@@ -44,8 +44,9 @@ CYCLES = 4
 CYCLE_SPREAD = 2.0e-12
 
 # The bias block's own mismatch moves the ring's header current, and with it the frequency, by more
-# than 30% for a few seeds in 200, so the measured window is sized for a ring at 0.6 of the target.
-SLOWEST = 0.6
+# than 30% for a few seeds in 200 at tt and by half for seed 20 at ff_cold, so the measured window is
+# sized for a ring at 0.45 of the target.
+SLOWEST = 0.45
 
 # Trim sweep of one phase buffer at the first seed. Every code gets its own copy of that buffer with the
 # same draw, all driven by one period of its ring node from the seed's run, repeated. Copies in one run

@@ -51,13 +51,14 @@ def preset(ring, sweep, vdd):
     sweep's gain there."""
     band, vctrl = sweep["band"], sweep["vctrl"]
     curve = sweep["curves"][band]["frequency"]
-    # the ring's own operating point is found at BAND_START only, so the first run is made there and the
-    # band is moved in the run after it
+    # The ring's own operating point is found at BAND_START only, so the first run is made there. The run
+    # that moves to the swept band is as long as a first run, because the header's gate settles again
+    # after a band move, with a time constant near 5 ns at ff_cold.
     if band != toplevel.BAND_START:
         ring.settled(toplevel.BAND_START, vctrl, first=True)
     known = []
     for _ in range(VCTRL_TRIES):
-        found = ring.settled(band, vctrl, first=ring.state is None)
+        found = ring.settled(band, vctrl, first=not known)
         known.append((vctrl, found))
         if abs(found / TARGET - 1) < FREQUENCY_TOLERANCE:
             break

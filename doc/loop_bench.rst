@@ -99,4 +99,27 @@ pump run                                       9 s       8 s
 
 Scaled by the load, the settling run would take about 1450 s and the ten-cycle run about 1410 s in the clean-clone run. The ten cycles wait for the sweeps, so the two processes now end within a minute of each other.
 
+The bench at ff_cold, at commit 2fe94de, chose band 18 at 0.4075 V from the sweeps. Its settling run stopped at 28.8 ns (see the note on the settling run stopped at ff_cold), so the corner has no drift_ps, lock_flag or step_error_pct. Its ten cycles ran, but slower than their preset said.
+
+==================  ==========  ==========================================================
+Figure at ff_cold   Value       Run
+==================  ==========  ==========================================================
+count_error         0.160       ten-cycle run, 159.840 ring periods, start error -0.24 degrees
+correction_sign     1           ten-cycle run, vctrl step +10.45 mV
+spur_dbc            -72.41      ten-cycle run
+power_mw            13.75       ten-cycle run
+==================  ==========  ==========================================================
+
+=============================================  ========  ============================
+Part at ff_cold                                CPU       Before (commit c326fe5)
+=============================================  ========  ============================
+ring sweeps (bands 32, 18, 17 and 19)          254 s     231 s
+settling run, to its stop at 28.8 ns           55 s      20 s
+ten-cycle run, 3 ring block runs               447 s     1233 s (11 runs)
+ten-cycle run, whole deck (60.8 ns)            1365 s    1247 s
+pump run                                       23 s      13 s
+=============================================  ========  ============================
+
+The ring's block run gave 4.00051 GHz at the preset, but the whole deck counted 159.840 ring periods, about 1e-3 slow, against 159.963 before. The vctrl step was 10.2% off the model's 9.48 mV, against 0.6% before, because the ring's frequency error adds a ramp to the cycle means of vctrl. The cause was the 5.5 ns run that moved the band from 32 to 18, whose 3 ns of settling leave the header's gate short of its value at ff_cold (see the note on the first ring block run at the swept band). The run that moves to the swept band now lasts 14 ns like the first.
+
 At ss_hot only the settling run was made, through the bench's own function with the preset of the clean-clone run (band 49 at 0.3278 V) at commit 2fe94de. It ran its 1000 ns in 1587 CPU s (2469 s in the clean-clone run) with 566294 Newton iterations, gave a drift of 0.276 ps (0.294 ps in the clean-clone run of commit 4f02ca9) with the lock flag high, and kept vctrl between 0.300 and 0.396 V.

@@ -76,10 +76,10 @@ def sweep_at(band, vctrl, slope=500e6):
     return {"band": band, "vctrl": vctrl, "curves": {band: {"frequency": np.array([slope, cycles.TARGET - slope * vctrl])}}}
 
 
-def test_preset_on_target_takes_the_first_run_at_code_32_and_one_at_the_band():
+def test_preset_on_target_takes_a_first_run_at_code_32_and_a_long_one_at_the_band():
     ring = FakeRing()
     band, vctrl, found, gain = cycles.preset(ring, sweep_at(31, 0.35), 0.7)
-    assert ring.calls == [(32, 0.35, True), (31, 0.35, False)]
+    assert ring.calls == [(32, 0.35, True), (31, 0.35, True)]
     assert (band, vctrl) == (31, 0.35)
     assert gain == pytest.approx(500e6)
 

@@ -120,6 +120,6 @@ ten-cycle run, whole deck (60.8 ns)            1365 s    1247 s
 pump run                                       23 s      13 s
 =============================================  ========  ============================
 
-The ring's block run gave 4.00051 GHz at the preset, but the whole deck counted 159.840 ring periods, about 1e-3 slow, against 159.963 before. The vctrl step was 10.2% off the model's 9.48 mV, against 0.6% before, because the ring's frequency error adds a ramp to the cycle means of vctrl. The cause was the 5.5 ns run that moved the band from 32 to 18, whose 3 ns of settling leave the header's gate short of its value at ff_cold (see the note on the first ring block run at the swept band). The run that moves to the swept band now lasts 14 ns like the first.
+The ring's block run gave 4.00051 GHz at the preset, but the whole deck counted 159.840 ring periods, about 1e-3 slow, against 159.963 before. The vctrl step was 10.2% off the model's 9.48 mV, against 0.6% before, because the ring's frequency error adds a ramp to the cycle means of vctrl. The cause was the 5.5 ns run that moved the band from 32 to 18, whose 3 ns of settling leave the header's gate short of its value at ff_cold (see the note on the first ring block run at the swept band). The run that moves to the swept band now lasts 14 ns like the first. Run alone at ff_cold with that change, it gave 3.99548 GHz at 0.4075 V, and two more runs moved vctrl to 0.4334 V for 3.99961 GHz (four block runs, 561 CPU s). The whole deck was not run again from that preset, so the figures above are those of the short run.
 
 At ss_hot only the settling run was made, through the bench's own function with the preset of the clean-clone run (band 49 at 0.3278 V) at commit 2fe94de. It ran its 1000 ns in 1587 CPU s (2469 s in the clean-clone run) with 566294 Newton iterations, gave a drift of 0.276 ps (0.294 ps in the clean-clone run of commit 4f02ca9) with the lock flag high, and kept vctrl between 0.300 and 0.396 V.

@@ -69,7 +69,7 @@ The pump run goes after the ten cycles in the second process, so the bench's cri
 Runs
 ----
 
-The whole bench was run by hand at commit fe3700f with the environment that sign-off sets and sign-off's header and netlist of the clean-clone run of commit 2cd557c, one corner at a time. Other work loaded the machine, so every ngspice run took about 1.48 times the CPU of the clean-clone run, which is the ratio of the ten cycles' whole deck (1619 against 1092 s for the same deck).
+The whole bench was run by hand at tt (commit fe3700f) and at ff_cold (commit 2fe94de), with the environment that sign-off sets and sign-off's header and netlist of the clean-clone run of commit 2cd557c, one corner at a time. Other work loaded the machine, so every ngspice run took about 1.48 times the CPU of the clean-clone run, which is the ratio of the ten cycles' whole deck (1619 against 1092 s for the same deck).
 
 The ring sweeps at tt chose band 31 at 0.3125 V, and the ring's block run gave 3.99935 GHz there. The alignment run put div 37.2 ps after ref_i, so the whole deck moved the reference by that much.
 
@@ -99,7 +99,7 @@ pump run                                       9 s       8 s
 
 Scaled by the load, the settling run would take about 1450 s and the ten-cycle run about 1410 s in the clean-clone run. This run still moved the band in a 5.5 ns block run (see the ff_cold run below). The whole deck counted 159.896 ring periods where the block run gave 3.99935 GHz, about 5e-4 slower, so with the 14 ns move at tt a further block run to correct vctrl is likely, and the ten cycles will take one to two block runs' CPU more than above. The ten cycles wait for the sweeps, so the two processes now end within a minute of each other.
 
-The bench at ff_cold, at commit 2fe94de, chose band 18 at 0.4075 V from the sweeps. Its settling run stopped at 28.8 ns (see the note on the settling run stopped at ff_cold), so the corner has no drift_ps, lock_flag or step_error_pct. Its ten cycles ran, but slower than their preset said.
+The bench at ff_cold chose band 18 at 0.4075 V from the sweeps. Its settling run stopped at 28.8 ns (see the note on the settling run stopped at ff_cold), so the corner has no drift_ps, lock_flag or step_error_pct. Its ten cycles ran, but slower than their preset said.
 
 ==================  ==========  ==========================================================
 Figure at ff_cold   Value       Run
@@ -120,6 +120,6 @@ ten-cycle run, whole deck (60.8 ns)            1365 s    1247 s
 pump run                                       23 s      13 s
 =============================================  ========  ============================
 
-The ring's block run gave 4.00051 GHz at the preset, but the whole deck counted 159.840 ring periods, about 1e-3 slow, against 159.963 before. The vctrl step was 10.2% off the model's 9.48 mV, against 0.6% before, because the ring's frequency error adds a ramp to the cycle means of vctrl. The cause was the 5.5 ns run that moved the band from 32 to 18, whose 3 ns of settling leave the header's gate short of its value at ff_cold (see the note on the first ring block run at the swept band). The run that moves to the swept band now lasts 14 ns like the first. Run alone at ff_cold with that change, it gave 3.99548 GHz at 0.4075 V, and two more runs moved vctrl to 0.4334 V for 3.99961 GHz (four block runs, 561 CPU s). The whole deck was not run again from that preset, so the figures above are those of the short run.
+The ring's block run gave 4.00051 GHz at the preset, but the whole deck counted 159.840 ring periods, about 1e-3 slow, against 159.963 before. The vctrl step was 10.2% off the model's 9.48 mV, against 0.6% before, because the ring's frequency error adds a ramp to the cycle means of vctrl. The cause was the 5.5 ns run that moved the band from 32 to 18, whose 3 ns of settling leave the ring short of its steady frequency at ff_cold (see the note on the first ring block run at the swept band). The run that moves to the swept band now lasts 14 ns like the first. Run alone at ff_cold with that change, it gave 3.99548 GHz at 0.4075 V, and two more runs moved vctrl to 0.4334 V for 3.99961 GHz (four block runs, 561 CPU s). The whole deck was not run again from that preset, so the figures above are those of the short run.
 
 At ss_hot only the settling run was made, through the bench's own function with the preset of the clean-clone run (band 49 at 0.3278 V) at commit 2fe94de. It ran its 1000 ns in 1587 CPU s (2469 s in the clean-clone run) with 566294 Newton iterations, gave a drift of 0.276 ps (0.294 ps in the clean-clone run of commit 4f02ca9) with the lock flag high, and kept vctrl between 0.300 and 0.396 V.

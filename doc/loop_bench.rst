@@ -97,7 +97,7 @@ ten-cycle run, whole deck (60.8 ns)            1619 s    1092 s
 pump run                                       9 s       8 s
 =============================================  ========  ============================
 
-Scaled by the load, the settling run would take about 1450 s and the ten-cycle run about 1410 s in the clean-clone run. This run still moved the band in a 5.5 ns block run (see the ff_cold run below). The whole deck counted 159.896 ring periods where the block run gave 3.99935 GHz, about 5e-4 slower, so with the 14 ns move at tt a further block run to correct vctrl is likely, and the ten cycles will take one to two block runs' CPU more than above. The ten cycles wait for the sweeps, so the two processes now end within a minute of each other.
+Scaled by the load, the settling run would take about 1450 s and the ten-cycle run about 1410 s in the clean-clone run. This run still moved the band in a 5.5 ns block run (see the ff_cold run below). The whole deck counted 159.896 ring periods where the block run gave 3.99935 GHz, about 5e-4 slower. Run alone at tt with the 14 ns move, the block runs gave 3.99648 GHz at 0.3125 V and moved vctrl to 0.3163 V for 4.00061 GHz, and the alignment put div 35.0 ps after ref_i (five block runs, 603 CPU s, about 410 s scaled by the load). With the whole deck that makes about 1500 s for the ten-cycle run in the clean-clone run. The whole deck was not run from that preset. The ten cycles wait for the sweeps, so the two processes now end within a minute of each other.
 
 The bench at ff_cold chose band 18 at 0.4075 V from the sweeps. Its settling run stopped at 28.8 ns (see the note on the settling run stopped at ff_cold), so the corner has no drift_ps, lock_flag or step_error_pct. Its ten cycles ran, but slower than their preset said.
 

@@ -40,6 +40,8 @@ class Record:
         self.cpu = 0.0
 
     def figure(self, name, value, limit="", passed=None, unit=""):
+        value = float(value) if isinstance(value, (int, float)) and not isinstance(value, bool) else value
+        passed = None if passed is None else bool(passed)
         self.rows.append({"figure": name, "value": value, "unit": unit, "limit": limit, "passed": passed})
 
     def at_most(self, name, value, top, unit=""):

@@ -78,3 +78,14 @@ def test_a_run_error_fails_with_no_figures():
     result = record.as_dict()
     assert result["status"] == "fail"
     assert "no operating point" in crossings.table([result])
+
+
+def test_numpy_figures_are_written_as_plain_values():
+    import json
+
+    import numpy as np
+
+    record = crossings.Record("ring", "osc.py", "ff_hot")
+    record.at_least("f_high_ghz", np.float64(6.8), 4.5, "GHz")
+    text = json.dumps(record.as_dict())
+    assert '"passed": true' in text and "6.8" in text

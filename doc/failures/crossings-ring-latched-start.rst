@@ -5,4 +5,4 @@ At the ss_cold crossing (slow process, -40 C, 0.665 V, passives at 1.2) the osci
 
 At band 63 every bank bit is high, so each of the eight banks hangs 6552 fins of MOS capacitor on its ring node, and the ring is held at the rails by ``.ic`` for the operating point. The kit's MOS capacitors tie their internal drain nodes to the terminals through a 1 mOhm branch (see the toolchain notes), and at -40 C on slow devices the leakage that defines the other nodes is small. The start uses ``.options sparse rshunt=1e12`` for its operating point in ``benches/osc.py``, which is not enough here.
 
-No fix is in place, and the ring's latched start at band 63 is not shown at this crossing.
+A second run of the ring at this crossing, on commit 058899d (after the output buffer's input stage was enlarged in commit bd9bfb7), solved the same start at band 63 and reached full swing 0.14 ns after the start. The stop is therefore marginal and was not traced to one cause. Nothing in the oscillator bench was changed.

@@ -60,7 +60,7 @@ duty-range: setup
 		$(PYTHON) benches/duty.py --range $$corner; \
 	done
 
-# the quadrature bench over 200 seeds at one corner, outside CI: about an hour of CPU
+# the quadrature bench over 200 seeds at one corner, outside CI: over an hour of CPU
 .PHONY: quad-seeds
 quad-seeds: setup
 	$(PYTHON) benches/quad.py --corner $(CORNER) --seeds 200 --no-sweep

@@ -65,9 +65,6 @@ duty-range: setup
 quad-seeds: setup
 	$(PYTHON) benches/quad.py --corner $(CORNER) --seeds 200 --no-sweep
 
-clean:
-	rm -rf build
-
 .PHONY: crossings drift margins
 JOBS ?= 4
 
@@ -79,6 +76,11 @@ crossings: setup
 drift: setup
 	$(PYTHON) benches/drift.py --jobs $(JOBS)
 
-# osc, model, loop, duty and quad at the sign-off corners with every wire load doubled
+# osc, model, loop, duty and quad at the sign-off corners with every wire load doubled; the figures land
+# in build/margins/spec/values.csv
 margins: setup
-	$(PYTHON) benches/margins.py --jobs $(JOBS)
+	signoff sim signoff/pll.toml osc model loop duty quad --corner tt,ss_hot,ff_cold --at wire_scale=2 \
+		--out build/margins -j $(JOBS)
+
+clean:
+	rm -rf build

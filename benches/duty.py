@@ -422,10 +422,7 @@ class Setup:
         lines = [f"Xbuf{phase} p_in t0 t1 t2 t3 t4 ph vdd vss outbuf" for phase in range(4)]
         lines += [f"Xdet{phase} ph vref_duty clk dcomp vdd vss dutydet" for phase in range(4)]
         mismatch.top(lines)
-        # Kit devices end in layout coordinates ($x=... $y=...), which ngspice reads as a comment, so the
-        # draw is moved ahead of them or the latch cells would keep their nominal thresholds.
         text = "\n\n".join(mismatch.copies) + "\n"
-        text = re.sub(r"(\s\$x=\S+(?:\s\$y=\S+)?)(\s+delvtrand=\{[^}]*\})", r"\2\1", text)
         path = os.path.join(self.workdir, f"seed{seed}_cells.spice")
         with open(path, "w") as handle:
             handle.write(text)

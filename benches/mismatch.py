@@ -70,11 +70,13 @@ class Mismatch:
         return self.active[cell]
 
     def device(self, line):
+        # kit cells end their device lines in layout coordinates ($x=... $y=...), which ngspice reads as a
+        # comment, so everything from the first $ goes before the draw is appended
+        code = line.split("$")[0].rstrip()
         # ngspice works out sigma from nfin, which may be a parameter of the cell
-        found = re.search(r"\bnfin\s*=\s*(\{[^}]*\}|\S+)", line, re.I)
+        found = re.search(r"\bnfin\s*=\s*(\{[^}]*\}|\S+)", code, re.I)
         if not found:
             raise NetlistError(f"no nfin on FinFET line: {line.strip()}")
-        code = line.partition(" $ ")[0].rstrip()
         self.devices += 1
         draw = self.rng.gauss(0.0, 1.0)
         return f"{code} delvtrand={{{draw:.6f}*{SIGMA}/sqrt({found.group(1).strip('{}')})}}"

@@ -62,3 +62,14 @@ def test_instance_with_missing_port_fails():
     cells = mismatch.subcircuits(CELLS)
     with pytest.raises(mismatch.NetlistError):
         mismatch.instance(cells, "Xa", "inv", {"a": "in", "y": "out", "vdd": "vdd"})
+
+
+def test_kit_layout_coordinates_do_not_swallow_the_draw():
+    cells = mismatch.subcircuits(".subckt kit a y vdd vss\nMM1 y a vss vss nmos_lvt l=20n nfin=2 $X=0.1 $Y=0.2\n"
+                                 ".ends kit\n")
+    cells["kit"][1] = cells["kit"][1].replace("MM1", "NM1")
+    draw = mismatch.Mismatch(cells, seed=5)
+    draw.top(["Xk a y vdd vss kit"])
+    line = [row for row in draw.copies[0].splitlines() if row.startswith("NM1")][0]
+    assert "$" not in line
+    assert line.endswith(f"*{mismatch.SIGMA}/sqrt(2)}}")

@@ -25,8 +25,10 @@ test: setup unit rtl-test rtl-lint rtl-synth signoff
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
+# six bench runs at a time, because the loop and model benches run two ngspice processes each and the
+# loop bench needs close to a core a process to finish within its limit
 signoff: setup
-	signoff run signoff/pll.toml
+	signoff run -j 6 signoff/pll.toml
 
 pending:
 	@cat signoff/pending

@@ -102,6 +102,44 @@ ff_cold   3.240 GHz   8.568 GHz   63.7%       band 18, 3.982 GHz, 412 MHz/V, rin
 
 Every start reached full swing: from the latched state within 0.36 ns, and after a supply ramp within 27, 43 and 16 ns at tt, ss_hot and ff_cold, the time the bias block takes to turn the header on. The tuning curves are in ``doc/tuning_tt.png``, ``doc/tuning_ss_hot.png`` and ``doc/tuning_ff_cold.png``.
 
+Output buffers and quadrature
+-----------------------------
+
+Each ring node drives one output buffer of the same kind: the four phase buffers feed the ADC sampling switches (nmos_lvt, 32 fins, source at vdd/2 on 100 fF) and the four clock buffers feed the divider. The ring's nodes swing about 0 to 0.63 V with 41 ps edges at tt, so the buffer's input stage sets the sampling (falling) edge's mismatch. Every device that the falling edge passes through is sized for the quadrature budget (48 + 144 fins at the input), which brings one buffer's falling-edge sigma on the ring's own edges from 0.75 to 0.19 ps at tt and 0.22 ps at ss_hot (``benches/quad.py --sensitivity``, schematic). The heavier load slows the ring by about 2% in a band, and the trim still moves only the rising edge.
+
+The ``quad`` bench (``benches/quad.py``) runs the ring, bank, varactors, the eight buffers wired as in pll_top and the four sampling switches near 4.0 GHz with the trim at mid code, over 20 mismatch seeds (delvtrand on every FinFET, 20 mV over the square root of its fins, seeds 1 to 20). Each spacing of falling edges at the switch gates is judged against a quarter of the seed's own measured period, averaged over the whole cycles of its window. The seeds are not retuned, and the bias block's draw moves the ring's frequency from about -35% to +5% (see the note on seeds that run the ring far from 4 GHz), so a slow seed is judged at its own period.
+
+=========================================  ==========  ==========  ==========  =================================
+Figure (quad bench, schematic)             tt          ss_hot      ff_cold     Run
+=========================================  ==========  ==========  ==========  =================================
+spacing_error_ps, worst of 20 seeds        0.652       0.943       1.238       signoff sim quad, commits 2d8cb9e
+and four spacings                                                              (tt, ff_cold) and a1fed31 (ss_hot)
+spacing sigma, pooled over the four        0.254 ps    0.337 ps    0.293 ps    same runs
+spacings
+falling-edge move for one trim code        0.0031 ps   0.0050 ps   0.0021 ps   same runs, trim sweep of ph0
+CPU                                        480 s       533 s       519 s       same runs
+=========================================  ==========  ==========  ==========  =================================
+
+The row's limit is 3 ps, so the worst seed leaves a margin of 1.8 to 2.3 ps. ``make quad-seeds`` at tt ran 165 of its 200 seeds (seed 166 stopped at its first time point, see the note on it): spacing sigma 0.264 ps, and the worst of each group of 20 between 0.665 and 0.855 ps over eight groups (3371 CPU s). The planted fault ``tests/faults/phase-tap-swap.patch`` swaps the taps of ph1 and the divider clock c1 in pll_top, which put 49.03 ps of spacing error into the quad bench at tt on a patched copy.
+
+Duty trim
+---------
+
+Each phase buffer has a 5-bit trim that moves only its rising edge. After lock the logic trims each phase by successive approximation on its duty detector, which compares the RC average of the phase with vref_duty in a StrongARM comparator. The ``duty`` bench (``benches/duty.py``) drives the four phase buffers with the ring's own node waveforms at the corner (one period of p0, p2, p4 and p6 from a ring run near 4.0 GHz), loads each with its sampling switch and its detector's input network, and runs the logic's search (pll_core in Icarus through cocotb) over 20 mismatch seeds. Each detector's offset comes from its own short runs, and each decision compares the simulated mean of the phase at the code that the logic applies with vref_duty plus that offset. A search that ends at code 0 or 31 fails the seed.
+
+=========================================  ==========  ==========  ==========
+Figure (duty bench, schematic)             tt          ss_hot      ff_cold
+=========================================  ==========  ==========  ==========
+error_pct, worst of 20 seeds and four      1.878       2.136       1.818
+phases after trim
+mean duty after trim                       50.71%      50.90%      50.64%
+detector offset sigma                      3.04 mV     3.18 mV     3.07 mV
+searches ended at a code limit             0           0           0
+CPU                                        478 s       530 s       632 s
+=========================================  ==========  ==========  ==========
+
+The runs are ``signoff sim duty`` at commit be13a59, with the buffer of commit bd9bfb7. The row's limit is 2%, so ss_hot misses by 0.14%. Two causes add: the detectors' offset sigma is about 3 mV against the 2 mV of the duty budget, and the detector averages ph, whose mean sits 0.8 to 1.1% of duty below its duty at vdd/2 near the trim point, so every trimmed phase ends high. The detector must change (a larger pair and latch, chopping, or a squared-up input to the average). The range target (``make duty-range``, nominal buffers on the ring's own edges) gave -5.37/+5.30% at tt, -8.05/+6.38% at ss_hot and -2.72/+4.54% at ff_cold at 3.5 GHz, and a largest step at 4.5 GHz of 0.470%, 0.731% and 0.355%, so the plan's range of plus or minus 6% and step of 0.5% are not met at every corner. In pll_top the buffers' trim pins are tied to mid code, so the logic's codes reach only the duty bench's own decks.
+
 Loop values
 -----------
 
@@ -192,6 +230,53 @@ The loop bench exits with an error at ff_cold because its settling run stops, so
 At tt and ss_hot lock_ind is high from the operating point (no PFD pulses there) and stays high, because a 20 degree start error lies below its release level (36.7 degrees at tt). The logic ignores lock_ind for the first 16 reference cycles of acquisition, so the handover comes at the end of that time, 72.6 ns, when pull-in has brought div within about 30 ps of ref_i at tt (``doc/lock_tt.png``, plotted from the sign-off run of commit abf0ce3). The hold loop then bleeds the charge that acquisition left on C1 through its filter zero (R C1 = 300 ns), which sets the run's length: the linear loop with the measured 411 MHz/V at tt gave 0.55 ps over the last ten cycles for the earlier preset, and that run gave 0.549 ps. The earlier timeline (a 20 degree step at 600 ns, to 1100 ns) left 2.02 ps at tt. The settling run stays at a 4 ps maximum step because 5 ps stopped twice in hold at tt with a time step too small (see the failure note on the stops in hold).
 
 The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. Its third run, at commit a451310 (circuits and logic as in every later commit of this page), ran to its end in the background: 387 CPU s of ring block runs, a 21.8 ns timing slice in 478 s (11000 time points, 43869 Newton iterations), and the whole run of 715.7 ns in 12204 CPU s (360000 time points, 1438366 Newton iterations, no rejected point), about 17 CPU s a simulated nanosecond. It released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns, handed over to hold at 99.8 ns and raised the lock flag at 227.8 ns, which stayed high. Over its last ten reference cycles, to 703.8 ns, div moved from 28.3 to 24.6 ps before ref_i: a drift of 3.70 ps, with the lock flag high, a spur of -50.0 dBc and 9.79 mW. The run has not locked by the specification's measure (drift at most 1 ps). Two causes show in it. vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge (see the note on the strong pump running through the restart); pull-in from there ended in a handover with div about 6.4 degrees early (at 99.4 ns), which grew to 14.6 degrees early in hold at 179 ns. The hold loop then bleeds that error through its filter zero (R C1 = 300 ns): the phase error fell with a time constant of about 282 ns, so by its own decay the drift would reach 1 ps near 1070 ns (an estimate from the run, not a run). The reference source ends one period after the stop, so lock_ind fell at 711 ns, after the measured cycles. The whole transistor lock at tt therefore stays open as lock_full.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges (``make crossings``, ``benches/crossings.py`` with the corners of ``benches/crossings.toml``, schematic, outside CI). They are slow devices at -40 C (ss_cold, at the slow corner's 0.665 V and passives at 1.2), fast devices at 125 C and 0.665 V (ff_hot, passives at 0.8), and passives against devices (ss_hot_rc_low, the slow corner with passives at 0.8, and ff_cold_rc_high, the fast corner with passives at 1.2). The block figures come from the run at commit 6ad710b on the circuits of commit 26d0c40 (the buffer before its input stage grew), and the ring's from a second run at commit 058899d on the present buffer.
+
+==============================  ====================  ====================  ====================  ====================
+Block and bench                 ss_cold               ff_hot                ss_hot_rc_low         ff_cold_rc_high
+==============================  ====================  ====================  ====================  ====================
+bias (``tb_bias.sp``), start    217 ns                128 ns                157 ns                207 ns
+after a 1 ns ramp
+filter (``tb_filter.sp``),      115 ns from 0 V;      55 and 58 ns          66 and 75 ns          101 and 110 ns
+precharge within 2 mV           from vdd stopped at
+                                5.07 ns (pbias)
+PFD (``tb_pfd.sp``), reset      no operating point    36.3 ps               48.8 ps               27.0 ps
+pulse
+lock indicator                  15.6 / 39.3 degrees   19.4 / 34.2 degrees   17.7 / 34.5 degrees   19.3 degrees; the
+(``tb_lockind.py``), assert /                                                                     release search
+release                                                                                           found no operating
+                                                                                                  point
+divider (``tb_div.sp``), N =    no operating point    16, 0.26 degrees      16, 0.40 degrees      no operating point
+16 at 4 GHz, ratio and XOR
+lock point
+hold pump beside the ring       12.8 uA, 0.09%        32.7 uA, -0.41%       32.3 uA, -0.15%       11.3 uA, 3.32%
+(``tb_pump_ring.sp``), Iw and
+up/down match
+duty detector                   right                 two of four wrong     four of four wrong    right
+(``tb_outbuf.py``), decisions
+at 50.5% duty
+ring (oscillator bench, short   2.693 to 5.757 GHz,   2.638 to 6.805 GHz,   2.369 to 5.200 GHz,   2.701 to 6.713 GHz,
+form), bands and overlap of     63 and 63%, every     67 and 67% (first     67 and 68% (first     69 and 56%, every
+the end pairs                   start ran             run)                  run)                  start ran
+==============================  ====================  ====================  ====================  ====================
+
+The short form of the oscillator bench measures bands 0, 1, 62 and 63 at both window ends and the starts, and leaves out bands 2 to 61 and the point near 4 GHz. The ff_hot and ss_hot_rc_low ring figures come from the first run, on the earlier buffer, because only the two cold crossings were run again. The failures are listed as open and none is mended yet: the divider's, the PFD's and the filter's benches find no operating point or stop on pbias at ss_cold, the lock indicator's release search and the divider's bench find none at ff_cold_rc_high, the hold pump carries about 0.6 of its 20 uA at the cold crossings (the beta multiplier's current moves with its resistor) and misses its 2% match at ff_cold_rc_high, and the duty detector decides wrongly at 125 C with passives at 0.8. Each has a note in ``doc/failures/`` (crossings-*).
+
+Drift after lock
+----------------
+
+The band is fixed at lock, so afterwards the varactors alone must follow the ring as supply and temperature move. ``make drift`` (``benches/drift.py``) locks the stepping model at tt, 0.7 V and 25 C on tuning curves of the held band measured by transistor ring runs at tt process over -40 to 125 C and 0.665 to 0.735 V, and then moves the conditions slowly with the hold loop closed. The run at commit 67ef95a locked band 32 at 0.377 V (model on schematic ring runs, 734 CPU s of ring runs).
+
+One calibration holds from -2.6 to 33.1 C at 0.7 V, and from 0.694 to 0.724 V at 25 C. About 36 C of temperature or 30 mV of supply uses the whole control window, and at 125 C no supply holds. Over the specification's range the loop therefore leaves its window, loses lock and searches again, which interrupts the ADC clock. The varactor's span or a header that rejects supply and temperature must grow before one calibration can hold (see the note on the held band).
+
+Wire loads doubled
+------------------
+
+``make margins`` runs the osc, model, loop, duty and quad benches at the three corners with every wire load doubled (``signoff sim`` with wire_scale = 2), and the figures land in ``build/margins/spec/values.csv``. It has not yet run to its end, so this page has no margin table, and every figure above is at wire_scale = 1.
 
 Sign-off run
 ------------

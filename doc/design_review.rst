@@ -34,7 +34,7 @@ Review of the plan
      - Mismatch budgets held at 2.3 sigma fail the worst of 80 quadrature spacings about half the time.
      - serious
      - Budgets are held at 3.2 sigma, with more fins on the timing devices of ring and buffers.
-     - ``quad`` bench with 20 seeds at every corner (not built, not run)
+     - ``quad`` bench with 20 seeds at every corner (run: worst spacing error 0.652, 0.943 and 1.238 ps at tt, ss_hot and ff_cold, spacing sigma 0.25 to 0.34 ps)
    * - 5
      - After a loss of lock, an NDIV write, drift past the varactor's reach or a reference outage, the loop can rest at a rail with no flag.
      - serious
@@ -49,7 +49,7 @@ Review of the plan
      - A switched-load duty trim moves the sampling (falling) edge by 3 to 6 ps.
      - serious
      - The trim switches pull-up fingers in the last stage, so only the rising edge moves.
-     - ``benches/tb_outbuf.py`` falling-edge move per code (run at tt); ``quad`` bench trim sweep (not built, not run)
+     - ``benches/tb_outbuf.py`` falling-edge move per code (run at tt); ``quad`` bench trim sweep of ph0 over its range on the ring's own edges (run: at most 0.0031, 0.0050 and 0.0021 ps a code at tt, ss_hot and ff_cold)
    * - 8
      - The transistor lock run through a 90 degree handover spans 1.4 to 1.6 us and takes up to 0.9 hours.
      - blocking
@@ -59,7 +59,7 @@ Review of the plan
      - Thirty-one trim steps over plus or minus 6% at 3.5 GHz give 0.5% steps at 4.5 GHz.
      - minor
      - Step at most 0.5% at 4.5 GHz, which the duty budget holds with a 0.25% half step.
-     - ``benches/tb_outbuf.py`` step at 4.5 GHz (run at tt); ``duty`` bench at N = 14 and 18 (not built, not run)
+     - ``benches/tb_outbuf.py`` step at 4.5 GHz (run at tt); ``make duty-range``, nominal buffers on the ring's own edges at N = 14 and 18 (run: range -5.37/+5.30%, -8.05/+6.38% and -2.72/+4.54% at 3.5 GHz, largest step 0.470%, 0.731% and 0.355% at 4.5 GHz at tt, ss_hot and ff_cold, so the range misses at tt and ff_cold and the step at ss_hot; open as trim_range)
    * - 10
      - The stock flow repairs one library corner only.
      - minor
@@ -85,7 +85,7 @@ Cases of the second review of the plan
    * - 1
      - The band is fixed at lock and the varactor spans about 2.7 band steps. A supply falling from 0.7 to 0.665 V, or temperature moving across its range, moves the ring by more than that, so the loop runs out of range and searches again while the ADC clock is in use.
      - Not fixed yet. The varactor span, or a supply- and temperature-compensated header, must cover the drift after lock.
-     - ``benches/drift.py`` measured the drift at a fixed band and vctrl (run by hand at tt at an earlier commit, not in CI; it does not run with the bias block's present ports); a run that keeps the code while conditions move is not built
+     - ``make drift`` keeps the band of a lock at tt while temperature and supply move, on the stepping model with transistor ring sweeps (run at commit 67ef95a, outside CI: one calibration holds from -2.6 to 33.1 C at 0.7 V and from 0.694 to 0.724 V at 25 C, never at 125 C, so the case stays open as drift_after_lock)
    * - 2
      - The last gate of the band search counts whole divided periods, so it cannot pick the nearer of two bands, and the error reaches 1.3 band steps.
      - A half-step capacitor on every ring node, switched in only during the search, chosen over a final comparison of the two candidates, which would take about 1 us a candidate. The logic raises search_half during the search and ends it with a 128-cycle gate on the code above the binary result. The capacitor is not in the bank yet.
@@ -135,7 +135,7 @@ Review of the first transistor cut
      - The buffer bench drives 0 to vdd with 20 ps edges, while the ring swings 0 to 0.63 V with 41 ps edges, so the quadrature error is underrated.
      - serious
      - Drive buffer benches from the ring, and enlarge the input stage.
-     - not done; the ``quad`` bench is not built
+     - the input stage is 48 + 144 fins and every device on the falling edge's path grew, so one buffer's falling-edge sigma on the ring's own edges fell from 0.75 to 0.19 ps at tt (``benches/quad.py --sensitivity``, run at tt and ss_hot); the ``quad`` and ``duty`` benches drive the buffers from the ring or from its recorded node waveforms (run at every corner, see finding 1)
    * - 17
      - The divider was tested only at N = 16 from ideal edges at ss_hot and ff_cold, and at N = 15 div_q's duty moved the XOR's lock point 6 degrees.
      - serious

@@ -173,14 +173,16 @@ class Bench:
             raise BenchError(f"environment: {error}") from error
 
     def floating(self):
-        """Buffer trim capacitors behind an open switch, which have no DC path.
+        """Buffer nodes with no DC path: the trim capacitor behind its open switch, and the node between
+        the cut and pull-up devices, both off while the buffer's input is low.
 
         At ff_cold Newton finds no operating point while they are free, so .ic holds them for the
         operating point only.
         """
-        if not any(line.split()[1:2] == ["c4"] for line in self.cells["outbuf"] if len(line.split()) > 1):
-            raise BenchError("outbuf: no trim capacitor node c4")
-        return {f"xbuf{node[1:]}.c4": self.vdd for node in NODES}
+        for node in ("c4", "um"):
+            if not any(line.split()[1:2] == [node] for line in self.cells["outbuf"] if len(line.split()) > 1):
+                raise BenchError(f"outbuf: no node {node}")
+        return {f"xbuf{ring[1:]}.{node}": self.vdd for ring in NODES for node in ("c4", "um")}
 
     def bias_point(self):
         """Operating point of the bias block alone, to guide the whole deck's operating point."""

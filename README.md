@@ -50,12 +50,14 @@ The second builds everything from source and passes the tests. It is the command
 
 `make lock-full` runs the whole transistor lock run at tt, outside CI (hours of CPU), and writes its progress to `build/lock_full/tt/progress.log`. `make osc CORNER=ss_hot` runs the oscillator bench at one corner, and `make tuning-cases` runs it at the three corners and writes the logic bench's tuning curves into `tests/cases/`. `signoff sim signoff/pll.toml model --corner tt` runs the model bench at one corner, and `build/venv/bin/python benches/logic.py` the logic bench. A block bench runs at one corner with `build/venv/bin/python benches/corner.py benches/tb_pfd.sp tt`.
 
+The longer runs outside CI are make targets whose results the datasheet records: `make quad-seeds` (200 mismatch seeds of the quad bench at `CORNER`), `make duty-range` (the trim's range at N = 14 and largest step at N = 18 at each corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make drift` (the band held from a lock at tt while temperature and supply move, on the stepping model) and `make margins` (the osc, model, loop, duty and quad benches at every corner with all wire loads doubled). `JOBS` sets how many runs go at once.
+
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, and `pll_top.sp`, which instantiates them |
-| `benches/` | the command benches (`osc.py`; `loop.py` with `blocksim.py`, `cycles.py` and `toplevel.py`; `model_bench.py` with `modelsim.py`; `logic.py`), the whole transistor run (`lock_full.py`), the block benches, the cosimulation include |
+| `benches/` | the command benches (`osc.py`; `loop.py` with `blocksim.py`, `cycles.py` and `toplevel.py`; `model_bench.py` with `modelsim.py`; `quad.py`; `duty.py`; `logic.py`), the mismatch draw they share (`mismatch.py`), the whole transistor run (`lock_full.py`), the crossing and drift runs (`crossings.py`, `drift.py`), the block benches, the cosimulation include |
 | `rtl/` | the control logic (`pll_ctrl.sv` with `pll_core.sv`, `pll_regs.sv` and the synchronisers), its d_cosim wrapper and the make rules that build, lint and test it |
 | `model/` | the Python package: linear loop, noise estimate, stepping model, lock time, loop parameters and the edge measurements |
 | `behavioural/` | behavioural blocks, the all-behavioural settling run, and the oscillator and divider that the loop bench's settling run fits at each corner; never in a transistor deck |

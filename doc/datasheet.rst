@@ -95,12 +95,12 @@ The oscillator bench (``signoff sim signoff/pll.toml osc --corner CORNER``) meas
 Corner    Lowest      Highest     Least       Near 4 GHz at mid control                       CPU
                                   overlap
 ========  ==========  ==========  ==========  ==============================================  ========
-tt        2.848 GHz   6.791 GHz   65.6%       band 31, 4.018 GHz, 544 MHz/V, ring 9.11 mW     1580 s
-ss_hot    2.326 GHz   5.081 GHz   65.4%       band 49, 4.003 GHz, 670 MHz/V, ring 5.95 mW     1596 s
-ff_cold   3.240 GHz   8.568 GHz   63.7%       band 18, 3.982 GHz, 412 MHz/V, ring 13.01 mW    1592 s
+tt        2.805 GHz   6.557 GHz   65.6%       band 33, 4.033 GHz, 553 MHz/V, ring 9.10 mW     1750 s
+ss_hot    2.289 GHz   4.910 GHz   65.4%       band 51, 4.006 GHz, 670 MHz/V, ring 5.95 mW     1838 s
+ff_cold   3.194 GHz   8.260 GHz   63.7%       band 20, 4.006 GHz, 417 MHz/V, ring 13.00 mW    1840 s
 ========  ==========  ==========  ==========  ==============================================  ========
 
-Every start reached full swing: from the latched state within 0.36 ns, and after a supply ramp within 27, 43 and 16 ns at tt, ss_hot and ff_cold, the time the bias block takes to turn the header on. The tuning curves are in ``doc/tuning_tt.png``, ``doc/tuning_ss_hot.png`` and ``doc/tuning_ff_cold.png``.
+The figures come from the clean-clone sign-off run of commit 27064f0, with the buffers' 48 + 144-fin input stage, which slows the ring about 2% in a band against the earlier 2.848 to 6.791, 2.326 to 5.081 and 3.240 to 8.568 GHz. Every start reached full swing: from the latched state within 0.37 ns, and after a supply ramp within 27, 43 and 16 ns at tt, ss_hot and ff_cold, the time the bias block takes to turn the header on. At ss_hot the ring is still speeding up at the end of the ramp start's window (1.56 GHz at band 0 against 2.30 GHz from the latched state). The tuning curves in ``doc/tuning_tt.png``, ``doc/tuning_ss_hot.png`` and ``doc/tuning_ff_cold.png`` were plotted from the earlier buffer's runs and have not been plotted again.
 
 Output buffers and quadrature
 -----------------------------
@@ -109,18 +109,18 @@ Each ring node drives one output buffer of the same kind: the four phase buffers
 
 The ``quad`` bench (``benches/quad.py``) runs the ring, bank, varactors, the eight buffers wired as in pll_top and the four sampling switches near 4.0 GHz with the trim at mid code, over 20 mismatch seeds (delvtrand on every FinFET, 20 mV over the square root of its fins, seeds 1 to 20). Each spacing of falling edges at the switch gates is judged against a quarter of the seed's own measured period, averaged over the whole cycles of its window. The seeds are not retuned, and the bias block's draw moves the ring's frequency from about -35% to +5% (see the note on seeds that run the ring far from 4 GHz), so a slow seed is judged at its own period.
 
-=========================================  ==========  ==========  ==========  =================================
-Figure (quad bench, schematic)             tt          ss_hot      ff_cold     Run
-=========================================  ==========  ==========  ==========  =================================
-spacing_error_ps, worst of 20 seeds        0.652       0.943       1.238       signoff sim quad, commits 2d8cb9e
-and four spacings                                                              (tt, ff_cold) and a1fed31 (ss_hot)
-spacing sigma, pooled over the four        0.254 ps    0.337 ps    0.293 ps    same runs
+=========================================  ==========  ==========  ==========
+Figure (quad bench, schematic)             tt          ss_hot      ff_cold
+=========================================  ==========  ==========  ==========
+spacing_error_ps, worst of 20 seeds and    0.652       0.944       1.238
+four spacings
+spacing sigma, pooled over the four        0.254 ps    0.335 ps    0.293 ps
 spacings
-falling-edge move for one trim code        0.0031 ps   0.0050 ps   0.0021 ps   same runs, trim sweep of ph0
-CPU                                        480 s       533 s       519 s       same runs
-=========================================  ==========  ==========  ==========  =================================
+falling-edge move for one trim code        0.0031 ps   0.0050 ps   0.0021 ps
+CPU                                        584 s       566 s       671 s
+=========================================  ==========  ==========  ==========
 
-The row's limit is 3 ps, so the worst seed leaves a margin of 1.8 to 2.3 ps. ``make quad-seeds`` at tt ran 165 of its 200 seeds (seed 166 stopped at its first time point, see the note on it): spacing sigma 0.264 ps, and the worst of each group of 20 between 0.665 and 0.855 ps over eight groups (3371 CPU s). The planted fault ``tests/faults/phase-tap-swap.patch`` swaps the taps of ph1 and the divider clock c1 in pll_top, which put 49.03 ps of spacing error into the quad bench at tt on a patched copy.
+The figures come from the clean-clone sign-off run of commit 27064f0, except the trim sweep's move per code, which comes from ``signoff sim quad`` at commits 2d8cb9e (tt, ff_cold) and a1fed31 (ss_hot). The row's limit is 3 ps, so the worst seed leaves a margin of 1.8 to 2.3 ps. ``make quad-seeds`` at tt ran 165 of its 200 seeds (seed 166 stopped at its first time point, see the note on it): spacing sigma 0.264 ps, and the worst of each group of 20 between 0.665 and 0.855 ps over eight groups (3371 CPU s). The planted fault ``tests/faults/phase-tap-swap.patch`` swaps the taps of ph1 and the divider clock c1 in pll_top, which put 49.03 ps of spacing error into the quad bench at tt on a patched copy, before the bench's settling check was added. In the clean-clone sign-off run of commit 27064f0 the bench stopped on that check under the fault at tt (the spacings moved by 2.742 ps over the measured cycles) instead of printing a failing figure, so the fault is not registered with sign-off yet.
 
 Duty trim
 ---------
@@ -132,13 +132,12 @@ Figure (duty bench, schematic)             tt          ss_hot      ff_cold
 =========================================  ==========  ==========  ==========
 error_pct, worst of 20 seeds and four      1.878       2.136       1.818
 phases after trim
-mean duty after trim                       50.71%      50.90%      50.64%
 detector offset sigma                      3.04 mV     3.18 mV     3.07 mV
 searches ended at a code limit             0           0           0
-CPU                                        478 s       530 s       632 s
+CPU                                        559 s       554 s       544 s
 =========================================  ==========  ==========  ==========
 
-The runs are ``signoff sim duty`` at commit be13a59, with the buffer of commit bd9bfb7. The row's limit is 2%, so ss_hot misses by 0.14%. Two causes add: the detectors' offset sigma is about 3 mV against the 2 mV of the duty budget, and the detector averages ph, whose mean sits 0.8 to 1.1% of duty below its duty at vdd/2 near the trim point, so every trimmed phase ends high. The detector must change (a larger pair and latch, chopping, or a squared-up input to the average). The range target (``make duty-range``, nominal buffers on the ring's own edges) gave -5.37/+5.30% at tt, -8.05/+6.38% at ss_hot and -2.72/+4.54% at ff_cold at 3.5 GHz, and a largest step at 4.5 GHz of 0.470%, 0.731% and 0.355%, so the plan's range of plus or minus 6% and step of 0.5% are not met at every corner. In pll_top the buffers' trim pins are tied to mid code, so the logic's codes reach only the duty bench's own decks.
+The runs are those of the clean-clone sign-off run of commit 27064f0. The mean duty after trim (50.71%, 50.90% and 50.64%) comes from ``signoff sim duty`` at commit be13a59, which gave the same error_pct. The row's limit is 2%, so ss_hot misses by 0.14%. Two causes add: the detectors' offset sigma is about 3 mV against the 2 mV of the duty budget, and the detector averages ph, whose mean sits 0.8 to 1.1% of duty below its duty at vdd/2 near the trim point, so every trimmed phase ends high. The detector must change (a larger pair and latch, chopping, or a squared-up input to the average). The range target (``make duty-range``, nominal buffers on the ring's own edges) gave -5.37/+5.30% at tt, -8.05/+6.38% at ss_hot and -2.72/+4.54% at ff_cold at 3.5 GHz, and a largest step at 4.5 GHz of 0.470%, 0.731% and 0.355%, so the plan's range of plus or minus 6% and step of 0.5% are not met at every corner. In pll_top the buffers' trim pins are tied to mid code, so the logic's codes reach only the duty bench's own decks.
 
 Loop values
 -----------
@@ -196,40 +195,40 @@ The bench therefore printed failures = 27 and reset_unknowns = 0 (89 CPU s). The
 Lock runs
 ---------
 
-The whole transistor lock run costs hours of CPU a corner, so the loop bench (``benches/loop.py``, the ``loop`` bench of sign-off) uses the two runs that the specification allows in its place, at N = 16. First it sweeps the transistor ring (with bank, varactors, buffers and the bias block) at the corner and picks the band and control voltage for 4.0 GHz. The settling run then replaces the oscillator and dividers by behavioural blocks fitted to those sweeps, which emit only div and div_q, keeps every other block as transistors with the logic in d_cosim clocked from ref_i, and runs at a 4 ps maximum step from a 20 degree start error through pull-in, the handover and hold, a second reference step of 10 degrees in hold at 300 ns, and on to 1000 ns. The ten-cycle run (``benches/cycles.py``) takes the whole transistor deck in hold, presets band, vctrl and C1's node from the ring's own block run, starts the ring from its own snapshot and releases the divider on a reference edge, then applies a 10 degree reference offset in its last cycles. The two runs share nothing, so the bench runs the ten cycles in a second ngspice process beside the settling run.
+The whole transistor lock run costs hours of CPU a corner, so the loop bench (``benches/loop.py``, the ``loop`` bench of sign-off) uses the two runs that the specification allows in its place, at N = 16. First it sweeps the transistor ring (with bank, varactors, buffers and the bias block) at the corner and picks the band and control voltage for 4.0 GHz. The settling run then replaces the oscillator and dividers by behavioural blocks fitted to those sweeps, which emit only div and div_q, keeps every other block as transistors with the logic in d_cosim clocked from ref_i, and runs at a 4 ps maximum step from a 20 degree start error through pull-in, the handover and hold, a second reference step of 10 degrees in hold at 300 ns, and on to 1000 ns. The duty detectors and the control buffers whose loads left with the ring and divider are out of that deck (``doc/loop_bench.rst``). The ten-cycle run (``benches/cycles.py``) takes the whole transistor deck in hold, presets band, vctrl and C1's node from the sweeps and confirms them in the ring's own block run, starts the ring from its own snapshot and releases the divider on a reference edge, then applies a 10 degree reference offset in its last cycles. It runs in a second ngspice process beside the settling run, once the sweeps have given the preset.
 
-The figures below come from the clean-clone sign-off run of commit abf0ce3 (schematic, except the settling run's behavioural oscillator and divider). The ring sweeps and the first ring block run of the ten cycles start from one instant of the ring's cycle with the buffers' trim capacitors held (see the note on the loop bench at ff_cold), which moved the tt preset from band 30 at 0.385 V to band 31 at 0.3125 V. The step_error_pct comparison with the linear model is described in ``doc/loop_bench.rst``.
+The figures below come from the clean-clone sign-off run of commit 27064f0 (schematic, except the settling run's behavioural oscillator and divider). The step_error_pct comparison with the linear model is described in ``doc/loop_bench.rst``.
 
 ==============================  =====================================  =====================================  ======================================
 Figure                          tt                                     ss_hot                                 ff_cold
 ==============================  =====================================  =====================================  ======================================
-Preset (ring's own sweep)       band 31, 0.3125 V (settling run);      band 49, 0.3278 V (settling run);      band 18, 0.4075 V (settling run);
-                                band 31, 0.3128 V (ten cycles)         band 49, 0.3281 V (ten cycles)         band 18, 0.4268 V (ten cycles)
-Settling run                    start +18.2 degrees, hold step +9.1    start +18.4 degrees, hold step +9.7    stopped at 4.8 ns with a time step
-                                degrees at 300 ns (both measured)      degrees at 300 ns (both measured)      too small
+Preset (ring sweeps)            band 32, 0.3769 V (settling run);      band 51, 0.3237 V (settling run);      band 20, 0.3473 V (settling run);
+                                0.3803 V, 3.99968 GHz (ten cycles)     0.3237 V, 3.99980 GHz (ten cycles)     0.3504 V, 4.00017 GHz (ten cycles)
+Settling run                    start +17.6 degrees, hold step +8.4    start +17.2 degrees, hold step +9.8    no operating point of the deck
+                                degrees at 300 ns (both measured)      degrees at 300 ns (both measured)
 Events                          handover 72.6 ns, lock flag 200.7 ns   handover 72.6 ns, lock flag 200.7 ns   none
-vctrl, whole run                0.299 to 0.386 V, inside its window    0.300 to 0.400 V, inside its window    none
-drift_ps, lock_flag             0.463 ps, 1                            0.288 ps, 1                            none
-Model comparison                acquisition 11.4%, hold step 1.9%,     acquisition 12.3%, hold step 16.2%,    ten cycles 0.6%, the settling run's
-                                ten cycles 1.3%; step_error_pct 11.36  ten cycles 6.3%; step_error_pct 16.19  two are not made
-Ten cycles: start phase         -0.61 degrees                          -0.64 degrees                          -0.16 degrees
-count_error                     0.0992 periods                         0.0109 periods                         0.0368 periods
-correction_sign                 1 (+8.35 mV for 10 degrees)            1 (+7.85 mV)                           1 (+9.67 mV)
-spur_dbc                        -72.6 dBc                              -63.8 dBc                              -75.5 dBc
-power_mw                        9.79 mW                                6.61 mW                                13.75 mW
-CPU, ring sweeps                220 s                                  230 s                                  251 s
-CPU, settling run               2608 s (253040 points, 596415          2579 s (253040 points, 606310          24 s, to its stop
+vctrl, whole run                0.366 to 0.455 V, inside its window    0.296 to 0.391 V, inside its window    none
+drift_ps, lock_flag             0.497 ps, 1                            0.268 ps, 1                            none
+Model comparison                acquisition 6.8%, hold step 3.1%,      acquisition 13.0%, hold step 16.8%,    ten cycles 5.9%, the settling run's
+                                ten cycles 0.4%; step_error_pct 6.83   ten cycles 6.0%; step_error_pct 16.82  two are not made
+Ten cycles: start phase         -0.45 degrees                          -0.67 degrees                          -0.49 degrees
+count_error                     0.072 periods                          0.011 periods                          0.019 periods
+correction_sign                 1 (+8.73 mV for 10 degrees)            1 (+7.84 mV)                           1 (+8.38 mV)
+spur_dbc                        -68.9 dBc                              -64.7 dBc                              -69.9 dBc
+power_mw                        11.19 mW                               8.01 mW                                15.26 mW
+CPU, ring sweeps                184 s                                  200 s                                  244 s
+CPU, settling run               1748 s (253040 points, 559567          1717 s (253040 points, 566338          none
                                 Newton iterations)                     Newton iterations)
-CPU, ten-cycle run              2272 s (ring block runs 1087 s,        2125 s (ring block runs 957 s,         2420 s (ring block runs 1313 s,
-                                whole deck 1185 s)                     whole deck 1167 s)                     whole deck 1108 s)
-CPU, pump run                   14 s                                   5 s                                    13 s
+CPU, ten-cycle run              1964 s (ring block runs 471 s,         1862 s (ring block runs 491 s,         2248 s (ring block runs 856 s,
+                                whole deck 1493 s)                     whole deck 1371 s)                     whole deck 1392 s)
+CPU, pump run                   11 s                                   9 s                                    21 s
 ==============================  =====================================  =====================================  ======================================
 
-The loop bench exits with an error at ff_cold because its settling run stops, so sign-off counts none of that corner's loop figures, the ten cycles' included. The stop is numerical (see the note on the settling run stopped at ff_cold): a 3 ps step stops at 8.62 ns, and a 2 ps step runs through acquisition and the handover but would cost about 4900 CPU s for the whole run.
+The loop bench exits with an error at ff_cold because its settling deck finds no operating point there (gmin and source stepping fail on the PFD's and the XOR's latch nodes), so sign-off counts none of that corner's loop figures, the ten cycles' included. In the earlier run with the smaller buffer (preset band 18) the same deck solved its operating point and then stopped numerically at 28.8 ns (see the note on the settling run stopped at ff_cold). The power grew from 9.79 to 11.19 mW at tt with the buffers' larger input stage, against the 20 mW row.
 
-At tt and ss_hot lock_ind is high from the operating point (no PFD pulses there) and stays high, because a 20 degree start error lies below its release level (36.7 degrees at tt). The logic ignores lock_ind for the first 16 reference cycles of acquisition, so the handover comes at the end of that time, 72.6 ns, when pull-in has brought div within about 30 ps of ref_i at tt (``doc/lock_tt.png``, plotted from the sign-off run of commit abf0ce3). The hold loop then bleeds the charge that acquisition left on C1 through its filter zero (R C1 = 300 ns), which sets the run's length: the linear loop with the measured 411 MHz/V at tt gave 0.55 ps over the last ten cycles for the earlier preset, and that run gave 0.549 ps. The earlier timeline (a 20 degree step at 600 ns, to 1100 ns) left 2.02 ps at tt. The settling run stays at a 4 ps maximum step because 5 ps stopped twice in hold at tt with a time step too small (see the failure note on the stops in hold).
+At tt and ss_hot lock_ind is high from the operating point (no PFD pulses there) and stays high, because a 20 degree start error lies below its release level (36.7 degrees at tt). The logic ignores lock_ind for the first 16 reference cycles of acquisition, so the handover comes at the end of that time, 72.6 ns, when pull-in has brought div within about 30 ps of ref_i at tt (``doc/lock_tt.png``, plotted from the sign-off run of commit abf0ce3). The hold loop then bleeds the charge that acquisition left on C1 through its filter zero (R C1 = 300 ns), which sets the run's length. The settling run stays at a 4 ps maximum step because 5 ps stopped twice in hold at tt with a time step too small (see the failure note on the stops in hold).
 
-The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. Its third run, at commit a451310 (circuits and logic as in every later commit of this page), ran to its end in the background: 387 CPU s of ring block runs, a 21.8 ns timing slice in 478 s (11000 time points, 43869 Newton iterations), and the whole run of 715.7 ns in 12204 CPU s (360000 time points, 1438366 Newton iterations, no rejected point), about 17 CPU s a simulated nanosecond. It released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns, handed over to hold at 99.8 ns and raised the lock flag at 227.8 ns, which stayed high. Over its last ten reference cycles, to 703.8 ns, div moved from 28.3 to 24.6 ps before ref_i: a drift of 3.70 ps, with the lock flag high, a spur of -50.0 dBc and 9.79 mW. The run has not locked by the specification's measure (drift at most 1 ps). Two causes show in it. vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge (see the note on the strong pump running through the restart); pull-in from there ended in a handover with div about 6.4 degrees early (at 99.4 ns), which grew to 14.6 degrees early in hold at 179 ns. The hold loop then bleeds that error through its filter zero (R C1 = 300 ns): the phase error fell with a time constant of about 282 ns, so by its own decay the drift would reach 1 ps near 1070 ns (an estimate from the run, not a run). The reference source ends one period after the stop, so lock_ind fell at 711 ns, after the measured cycles. The whole transistor lock at tt therefore stays open as lock_full.
+The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. Its third run, at commit a451310 (with the output buffer's earlier 2 + 2-fin input stage, and not run again since the stage grew), ran to its end in the background: 387 CPU s of ring block runs, a 21.8 ns timing slice in 478 s (11000 time points, 43869 Newton iterations), and the whole run of 715.7 ns in 12204 CPU s (360000 time points, 1438366 Newton iterations, no rejected point), about 17 CPU s a simulated nanosecond. It released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns, handed over to hold at 99.8 ns and raised the lock flag at 227.8 ns, which stayed high. Over its last ten reference cycles, to 703.8 ns, div moved from 28.3 to 24.6 ps before ref_i: a drift of 3.70 ps, with the lock flag high, a spur of -50.0 dBc and 9.79 mW. The run has not locked by the specification's measure (drift at most 1 ps). Two causes show in it. vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge (see the note on the strong pump running through the restart); pull-in from there ended in a handover with div about 6.4 degrees early (at 99.4 ns), which grew to 14.6 degrees early in hold at 179 ns. The hold loop then bleeds that error through its filter zero (R C1 = 300 ns): the phase error fell with a time constant of about 282 ns, so by its own decay the drift would reach 1 ps near 1070 ns (an estimate from the run, not a run). The reference source ends one period after the stop, so lock_ind fell at 711 ns, after the measured cycles. The whole transistor lock at tt therefore stays open as lock_full.
 
 Crossings
 ---------

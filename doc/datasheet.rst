@@ -299,4 +299,4 @@ ff_cold    ring sweeps 244, settling deck without an     1840        428, the   
                                                                      stopped
 =========  ============================================  ==========  ===========  =====  =====  =====
 
-Sign-off starts its bench runs in the order of the specification's rows, so the oscillator and model benches run first and the loop bench starts when a model run ends, about 8 minutes in. The loop bench then took about 36 minutes a corner (36.3 minutes at tt, under its 58-minute limit), against about 50 minutes before its settling deck lost its idle blocks and the ten cycles took their preset from the sweeps. The earlier clean-clone runs of commits abf0ce3 and 2cd557c took 3362 and 3097 s, and a run of commit afc2ea9, with the same benches, failed when the loop bench at tt passed its 58-minute limit.
+In that run sign-off started the oscillator and model benches first, and the loop bench when the model runs ended, about 8 minutes in, whatever the order of the benches in ``signoff/pll.toml``. The loop bench then took about 36 minutes a corner (36.3 minutes at tt, under its 58-minute limit), against about 50 minutes before its settling deck lost its idle blocks and the ten cycles took their preset from the sweeps. The earlier clean-clone runs of commits abf0ce3 and 2cd557c took 3362 and 3097 s, and a run of commit afc2ea9, with the same benches, failed when the loop bench at tt passed its 58-minute limit.

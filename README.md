@@ -19,22 +19,24 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Oscillator range, tt / ss_hot / ff_cold | 2.85 to 6.79 / 2.33 to 5.08 / 3.24 to 8.57 GHz, least overlap 63.7% | schematic | `osc` bench, sign-off run of commit abf0ce3 |
-| Band nearest 4 GHz at mid control, tt / ss_hot / ff_cold | 31 / 49 / 18, Kvco 544 / 670 / 412 MHz/V | schematic | `osc` bench, same run |
+| Oscillator range, tt / ss_hot / ff_cold | 2.80 to 6.56 / 2.29 to 4.91 / 3.19 to 8.26 GHz, least overlap 63.7% | schematic | `osc` bench, sign-off run of commit 27064f0 |
+| Band nearest 4 GHz at mid control, tt / ss_hot / ff_cold | 33 / 51 / 20, Kvco 553 / 670 / 417 MHz/V | schematic | `osc` bench, same run |
+| Quadrature spacing error, worst of 20 seeds, tt / ss_hot / ff_cold | 0.65 / 0.94 / 1.24 ps (limit 3 ps) | schematic | `quad` bench, same run |
+| Duty after trim, worst of 20 seeds, tt / ss_hot / ff_cold | 1.88 / 2.14 / 1.82% from 50% (limit 2%) | schematic, with the logic's search in Icarus | `duty` bench, same run |
 | PFD reset pulse, tt / ss_hot / ff_cold | 36.4 / 48.8 / 27.0 ps, no dead zone | schematic | `benches/tb_pfd.sp` |
 | Lock indicator asserts / releases, tt | below 17.5 / above 36.7 degrees (5.8% / 11.2% pulse fill) | schematic | `benches/tb_lockind.py` |
 | Divider, N = 14 to 18, every corner | every ratio right, XOR lock point within 0.65 degrees of the PFD's | schematic | `benches/tb_div.py` |
 | Precharge within 2 mV of vmid, from either rail | 49 to 142 ns over the three corners | schematic | `benches/tb_filter.sp` |
-| Hold pump current moved by the running ring | at most 4.4e-5% | schematic | `benches/tb_pump_ring.sp` at three corners |
-| Settling run, tt / ss_hot | drift 0.463 / 0.288 ps and lock flag 1 over the last ten reference cycles; at ff_cold the run stops numerically at 4.8 ns | schematic with behavioural oscillator and divider | `loop` bench, sign-off run of commit abf0ce3 |
-| Ten transistor cycles started in lock, tt / ss_hot / ff_cold | count error 0.099 / 0.011 / 0.037 periods, correction sign 1, spur -72.6 / -63.8 / -75.5 dBc, power 9.79 / 6.61 / 13.75 mW | schematic | `loop` bench, same run |
-| Model against the loop, tt / ss_hot | step_error_pct 11.4 / 16.2% | linear model on block runs, against the two runs | `loop` bench, same run |
-| Hold bandwidth, lowest over N = 14 to 18 and the window, tt / ss_hot / ff_cold | 0.76 / 2.39 / 0.16 MHz, peaking 4.4 / 1.2 / 18.3 dB | model on transistor block runs | `model` bench, same run |
-| Jitter, 10 kHz to 100 MHz, tt / ss_hot / ff_cold | 1.48 / 1.37 / 9.19 ps (estimate) | model on transistor block runs | `model` bench, same run |
-| Lock time from reset, ss_hot / ff_cold | 2.47 / 3.52 us; at tt no lock at N = 14 | stepping model with the RTL | `model` bench, same run |
+| Settling run, tt / ss_hot | drift 0.497 / 0.268 ps and lock flag 1 over the last ten reference cycles; at ff_cold the deck finds no operating point | schematic with behavioural oscillator and divider | `loop` bench, sign-off run of commit 27064f0 |
+| Ten transistor cycles started in lock, tt / ss_hot / ff_cold | count error 0.072 / 0.011 / 0.019 periods, correction sign 1, spur -68.9 / -64.7 / -69.9 dBc, power 11.19 / 8.01 / 15.26 mW | schematic | `loop` bench, same run |
+| Model against the loop, tt / ss_hot | step_error_pct 6.8 / 16.8% | linear model on block runs, against the two runs | `loop` bench, same run |
+| Hold bandwidth, lowest over N = 14 to 18 and the window, tt / ss_hot | 0.76 / 2.43 MHz, peaking 4.5 / 1.2 dB | model on transistor block runs | `model` bench, same run |
+| Jitter, 10 kHz to 100 MHz, tt / ss_hot | 1.46 / 1.37 ps (estimate) | model on transistor block runs | `model` bench, same run |
+| Lock time from reset, ss_hot | 3.64 us; at tt no lock at N = 17; at ff_cold no figure | stepping model with the RTL | `model` bench, same run |
 | Logic bench | 27 of 106 cases missed (band search without the half-step capacitor), 0 unknown bits after reset | RTL with the stepping model | `logic` bench, same run |
+| One calibration holds | -2.6 to 33.1 C at 0.7 V, 0.694 to 0.724 V at 25 C | stepping model on transistor ring runs | `make drift` at commit 67ef95a |
 
-The loop meets the lock at tt and ss_hot in the settling run, and the ten transistor cycles meet their rows at all three corners, but the settling run at ff_cold stops numerically, so the every-corner lock rows stay open. The ring's tuning curve flattens above about 0.45 V, so at the top of the control window Kvco falls to 47 MHz/V at tt and 2 MHz/V at ff_cold, which breaks the hold bandwidth, peaking and jitter rows there, and the band search needs its half-step capacitor, which is not in the bank yet. The whole transistor run at tt (`make lock-full`, commit a451310, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the details.
+The loop meets the lock at tt and ss_hot in the settling run, and the ten transistor cycles meet their rows at all three corners, but the settling deck at ff_cold finds no operating point, so the every-corner lock rows stay open. The quadrature rows are met at every corner, and the duty row misses at ss_hot by 0.14%, because the duty detector's offset and its average of the phase's mean leave the trimmed phases high. The ring's tuning curve flattens above about 0.45 V, so at the top of the control window Kvco falls to 46 MHz/V at tt, which breaks the hold bandwidth and peaking rows, and the band search needs its half-step capacitor, which is not in the bank yet. One calibration holds only about 36 C of temperature or 30 mV of supply, so the varactor's span must grow for the loop to hold lock over the specification's range. The crossings of the specification's ranges stop several block benches (see the datasheet). The whole transistor run at tt (`make lock-full`, commit a451310, on the earlier buffer, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the details.
 
 ## Set-up and use
 

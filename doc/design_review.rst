@@ -93,7 +93,7 @@ Cases of the second review of the plan
    * - 3
      - Model agreement never tests the hold loop, so a factor of 2 in the XOR gain or the weak pump passes the agreement row.
      - A second reference phase step in hold, and step_error_pct is the largest error of three responses.
-     - the settling run takes a second reference step of 10 degrees in hold at 300 ns, and the loop bench compares the linear model with it (run at tt at commit 38fc62b: 1.9% of the step after the hold step, 11.4% in acquisition); at ff_cold the settling run stops at 4.838 ns, so neither step is compared there
+     - the settling run takes a second reference step of 10 degrees in hold at 300 ns, and the loop bench compares the linear model with it (clean-clone run of commit 27064f0: 3.1% of the step after the hold step and 6.8% in acquisition at tt, 16.8% and 13.0% at ss_hot); at ff_cold the settling deck finds no operating point, so neither step is compared there
    * - 4
      - The four-stage ring has a latched state with both nodes of each stage equal, and a preset start hides it.
      - Keepers at 0.625 of the main inverters. The oscillator bench starts the ring from that state and from a supply ramp at bands 0 and 63 with a fixed mismatch draw, and fails when it does not start.
@@ -115,12 +115,12 @@ Review of the first transistor cut
      - The whole transistor lock run does not fit CI. A 20 ns slice took 466 s of CPU, so the run costs two to five CPU hours a corner.
      - blocking
      - Two runs stand in at every corner: the settling run with behavioural oscillator and dividers fitted at that corner, and ten transistor cycles started in lock. The whole transistor run at tt is ``make lock-full``, with ``set xtrtol=7`` and the probes only saved.
-     - the loop bench's two runs (run by hand at tt at commit 38fc62b: drift 0.463 ps, lock flag 1; at ss_hot in the clean-clone run of commit 4f02ca9: 0.294 ps, lock flag 1; the ten cycles' count, sign, spur and power met at all three corners; at ff_cold the settling run stops numerically at 4.838 ns, so that corner has no drift or lock flag); ``make lock-full`` at tt (run at commit a451310, see the datasheet)
+     - the loop bench's two runs (clean-clone run of commit 27064f0: drift 0.497 ps at tt and 0.268 ps at ss_hot, lock flag 1 at both; the ten cycles' count, sign, spur and power met at all three corners; at ff_cold the settling deck finds no operating point, so that corner has no drift or lock flag); ``make lock-full`` at tt (run at commit a451310, see the datasheet)
    * - 13
      - Lock presets came from a table, a band off at ss_hot and ff_cold, and the uic start gave vctrl two values.
      - blocking
      - The loop bench takes band and vctrl from its own ring simulation at the corner and fails when the preset is more than a band from 4.0 GHz. The logic drives the one band preset.
-     - the loop bench prints the preset band, vctrl and ring frequency from its own sweep (run: band 31 at 0.3125 V at tt at commit 38fc62b, band 49 at 0.333 V at ss_hot at commit 4f02ca9, band 18 at 0.4075 V at ff_cold at commit c326fe5, after the ring's operating point was mended there)
+     - the loop bench prints the preset band, vctrl and ring frequency from its own sweep (clean-clone run of commit 27064f0, with the buffers' larger input stage: band 32 at 0.3769 V at tt, band 51 at 0.3237 V at ss_hot, band 20 at 0.3473 V at ff_cold)
    * - 14
      - Precharge through a 7.5 kohm divider and the 10 kohm zero resistor takes 1.9 us to settle.
      - serious
@@ -170,7 +170,7 @@ Review of the first transistor cut
      - Agreement judged against a fit of itself, and the whole transistor loop no longer had to lock.
      - serious
      - The model is also compared with the ten transistor cycles' response, and the whole transistor run at tt stays open until a recorded ``make lock-full`` locks.
-     - the loop bench compares the linear model with the settling run's acquisition and hold step and with the ten cycles' vctrl step (run at tt at commit 38fc62b: 11.4, 1.9 and 1.3%, step_error_pct 11.36; at ff_cold only the ten cycles' comparison, 0.6%, because the settling run stops); ``make lock-full`` at tt ran to its end (715.7 ns, 12204 CPU s) with drift 3.70 ps and the lock flag high, not locked by the 1 ps measure (see the datasheet), so the whole transistor lock stays open
+     - the loop bench compares the linear model with the settling run's acquisition and hold step and with the ten cycles' vctrl step (clean-clone run of commit 27064f0: 6.8, 3.1 and 0.4% at tt, step_error_pct 6.83, and 13.0, 16.8 and 6.0% at ss_hot, step_error_pct 16.82; at ff_cold only the ten cycles' comparison, 5.9%, because the settling deck finds no operating point); ``make lock-full`` at tt ran to its end (715.7 ns, 12204 CPU s) with drift 3.70 ps and the lock flag high, not locked by the 1 ps measure (see the datasheet), so the whole transistor lock stays open
    * - 24
      - At odd N the lock indicator could drop in hold, because div_q put the XOR's lock point 6 degrees from the PFD's.
      - serious
@@ -180,7 +180,7 @@ Review of the first transistor cut
      - The benches' CPU would take CI past 120 minutes.
      - serious
      - The behavioural oscillator emits only the divided clocks, and each bench's budget is set from a timed run.
-     - timed slices (run: settling deck 280 s for 100 ns at ss_hot, whole deck 612 s for 20 ns at tt, oscillator bench about 26.5 CPU minutes a corner); in the clean-clone sign-off run of commit abf0ce3 (56 minutes of wall time) the loop bench took ring sweeps of 220 to 251 CPU s and settling runs of 2608 and 2579 s at tt and ss_hot, with the ten cycles (2125 to 2420 s) beside them, over the plan's 30 minutes, and its limit is 58 minutes; the model bench's block runs took 853 to 941 s a corner and the logic bench 92 s; the logic bench reads the committed tuning curves (``make tuning-cases``)
+     - timed slices (run: settling deck 280 s for 100 ns at ss_hot, whole deck 612 s for 20 ns at tt, oscillator bench about 26.5 CPU minutes a corner); in the clean-clone sign-off run of commit 27064f0 (63 minutes of wall time, six bench runs at a time) the loop bench took ring sweeps of 184 to 244 CPU s and settling runs of 1748 and 1717 s at tt and ss_hot, with the ten cycles (1862 to 2248 s) beside them, about 36 minutes a corner against the plan's 30 and its 58-minute limit; the oscillator bench took 1750 to 1840 s, the model bench's block runs 428 to 838 s, the quad and duty benches 544 to 671 s a corner and the logic bench about 108 s; the logic bench reads the committed tuning curves (``make tuning-cases``)
    * - 26
      - A layout fault was listed although no block is drawn.
      - serious

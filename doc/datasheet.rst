@@ -275,7 +275,30 @@ One calibration holds from -2.6 to 33.1 C at 0.7 V, and from 0.694 to 0.724 V at
 Wire loads doubled
 ------------------
 
-``make margins`` runs the osc, model, loop, duty and quad benches at the three corners with every wire load doubled (``signoff sim`` with wire_scale = 2), and the figures land in ``build/margins/spec/values.csv``. It has not yet run to its end, so this page has no margin table, and every figure above is at wire_scale = 1.
+``make margins`` runs the osc, model, loop, duty and quad benches at the three corners with every wire load doubled (``signoff sim`` with wire_scale = 2), and the figures land in ``build/margins/spec/values.csv``. It was run at commit e45c90d for the osc, duty and quad benches only (``signoff sim signoff/pll.toml osc quad duty --corner tt,ss_hot,ff_cold --at wire_scale=2``), on the same circuits as the clean-clone run of commit 27064f0 that gives the wire_scale = 1 figures. The model and loop benches were not run with doubled wires, so their rows have no margin figure yet.
+
+==================  =========  =============================  =============================  =============================
+Row (limit)         Corner     wire_scale 1 (margin)          wire_scale 2 (margin)          Change
+==================  =========  =============================  =============================  =============================
+quadrature (3 ps)   tt         0.652 ps (2.35 ps)             0.658 ps (2.34 ps)             +0.006 ps
+quadrature          ss_hot     0.944 ps (2.06 ps)             0.973 ps (2.03 ps)             +0.029 ps
+quadrature          ff_cold    1.238 ps (1.76 ps)             1.245 ps (1.76 ps)             +0.007 ps
+duty (2%)           tt         1.878% (0.12%)                 2.202% (-0.20%, missed)        +0.32%
+duty                ss_hot     2.136% (-0.14%, missed)        2.829% (-0.83%, missed)        +0.69%
+duty                ff_cold    1.818% (0.18%)                 1.702% (0.30%)                 -0.12%
+band_low (3.5 GHz)  tt         2.805 GHz (0.695 GHz)          2.801 GHz (0.699 GHz)          -0.004 GHz
+band_low            ss_hot     2.289 GHz (1.211 GHz)          2.285 GHz (1.215 GHz)          -0.004 GHz
+band_low            ff_cold    3.194 GHz (0.306 GHz)          3.190 GHz (0.310 GHz)          -0.004 GHz
+band_high (4.5      tt         6.557 GHz (2.057 GHz)          6.536 GHz (2.036 GHz)          -0.021 GHz
+GHz)
+band_high           ss_hot     4.910 GHz (0.410 GHz)          4.893 GHz (0.393 GHz)          -0.017 GHz
+band_high           ff_cold    8.260 GHz (3.760 GHz)          8.236 GHz (3.736 GHz)          -0.024 GHz
+band_overlap (20%)  tt         65.6% (45.6%)                  65.6% (45.6%)                  0
+band_overlap        ss_hot     65.4% (45.4%)                  65.4% (45.4%)                  0
+band_overlap        ff_cold    63.7% (43.7%)                  63.8% (43.8%)                  +0.1%
+==================  =========  =============================  =============================  =============================
+
+Doubled wires break the duty row at tt as well as at ss_hot, and the cause has not been studied yet. The ss_hot oscillator figures at wire_scale 2 are read from the bench's log of its sweeps, whose start-up runs were still running when this page was written. Every figure here is from the schematic, the wire loads being the estimated capacitors on every net (0.15 fF a local net and 1 fF a net between blocks at wire_scale = 1). The quadrature spacing hardly moves, because every ring node and buffer carries the same wire load, so the added load is common to the four phases.
 
 Sign-off run
 ------------

@@ -80,8 +80,8 @@ Largest trim step at 4.5 GHz, tt                  0.481%                        
 Falling-edge move per trim code, 4 GHz, tt        at most 0.003 ps                      ``tb_outbuf.py``
 Hold pump current moved by the ring on the same   -2.2e-6 / 9.5e-6 / -4.4e-5% (up),     ``tb_pump_ring.sp``
 bias block, icp = 4                               1.3e-5 / -4.0e-7 / 4.1e-5% (down)
-Ripple with the ring running, pring / nbias       5.8 / 4.3 / 5.4 mV, 0.25 / 0.16 /    ``tb_pump_ring.sp``
-                                                  0.38 uV
+Ripple with the ring running, pring / nbias       5.8 / 4.3 / 5.4 mV, 0.25 /            ``tb_pump_ring.sp``
+                                                  0.16 / 0.38 uV
 ================================================  ====================================  ==========================
 
 The pump and buffer figures of ``tb_pumps.py`` and ``tb_outbuf.py`` were made before the bias block gained its own ring branch and its vmid follower, and have not been run again since. ``tb_pump_ring.sp`` (run at commit f426f83) places the hold pump on a bias block whose ring branch drives the running ring near 4.0 GHz, beside a second bias block with the same pump and no ring, and subtracts the two pumps' currents point by point over 28 whole ring periods. The separate ring branch keeps the ring's kicks off the pumps' bias, and the pump's up/down match (0.05, -0.29 and 0.10%) is the same in both copies. The supply is ideal in that bench, so a supply impedance shared with the ring is not modelled. The divider bench runs at 4 GHz and at the highest frequency that the band search visits (5.2 GHz at tt and ss_hot, 4.8 GHz at ff_cold), from ring-like edges through the clock buffers. div_q's duty is (N - 8)/N, because div_q is div delayed by four ring periods and div stays low for eight periods at every N. This centres div_q's high phase half a reference period after div's rising edge, where the XOR locks.
@@ -263,7 +263,7 @@ form), bands and overlap of     63 and 63%, every     67 and 67% (first     67 a
 the end pairs                   start ran             run)                  run)                  start ran
 ==============================  ====================  ====================  ====================  ====================
 
-The short form of the oscillator bench measures bands 0, 1, 62 and 63 at both window ends and the starts, and leaves out bands 2 to 61 and the point near 4 GHz. The ff_hot and ss_hot_rc_low ring figures come from the first run, on the earlier buffer, because only the two cold crossings were run again. The failures are listed as open and none is mended yet: the divider's, the PFD's and the filter's benches find no operating point or stop on pbias at ss_cold, the lock indicator's release search and the divider's bench find none at ff_cold_rc_high, the hold pump carries about 0.6 of its 20 uA at the cold crossings (the beta multiplier's current moves with its resistor) and misses its 2% match at ff_cold_rc_high, and the duty detector decides wrongly at 125 C with passives at 0.8. Each has a note in ``doc/failures/`` (crossings-*).
+The short form of the oscillator bench measures bands 0, 1, 62 and 63 at both window ends and the starts, and leaves out bands 2 to 61 and the point near 4 GHz. The ff_hot and ss_hot_rc_low ring figures come from the first run, on the earlier buffer, because only the two cold crossings were run again. The failures are listed as open and none is mended yet: the divider's, the PFD's and the filter's benches find no operating point or stop on pbias at ss_cold, the lock indicator's release search and the divider's bench find none at ff_cold_rc_high, the hold pump carries about 0.6 of its 20 uA at the cold crossings (the beta multiplier's current moves with its resistor) and misses its 2% match at ff_cold_rc_high, and the duty detector decides wrongly at 125 C with passives at 0.8. Each has a note in ``doc/failures/`` whose name begins with crossings.
 
 Drift after lock
 ----------------
@@ -289,8 +289,7 @@ duty                ff_cold    1.818% (0.18%)                 1.702% (0.30%)    
 band_low (3.5 GHz)  tt         2.805 GHz (0.695 GHz)          2.801 GHz (0.699 GHz)          -0.004 GHz
 band_low            ss_hot     2.289 GHz (1.211 GHz)          2.285 GHz (1.215 GHz)          -0.004 GHz
 band_low            ff_cold    3.194 GHz (0.306 GHz)          3.190 GHz (0.310 GHz)          -0.004 GHz
-band_high (4.5      tt         6.557 GHz (2.057 GHz)          6.536 GHz (2.036 GHz)          -0.021 GHz
-GHz)
+band_high (4.5)     tt         6.557 GHz (2.057 GHz)          6.536 GHz (2.036 GHz)          -0.021 GHz
 band_high           ss_hot     4.910 GHz (0.410 GHz)          4.893 GHz (0.393 GHz)          -0.017 GHz
 band_high           ff_cold    8.260 GHz (3.760 GHz)          8.236 GHz (3.736 GHz)          -0.024 GHz
 band_overlap (20%)  tt         65.6% (45.6%)                  65.6% (45.6%)                  0

@@ -103,6 +103,20 @@ def worst_overlap(f_low, f_high):
     return worst
 
 
+def phase_loads(vsig):
+    """The ADC sampling switches on ph0 to ph3 and the divider's clock gates on c0 to c3."""
+    lines = ["", "* ADC sampling switches", f"Vsig vsig 0 {vsig}"]
+    for k in range(4):
+        lines += [f"Nadc{k} vsig ph{k} hold{k} 0 nmos_lvt l=20n nfin=32",
+                  f"Csample{k} hold{k} 0 {{100f*cap_scale}}"]
+    lines += ["", "* divider clock inputs"]
+    for net, (pfins, nfins) in DIVIDER_GATES.items():
+        lines += [f"Ndivp_{net} div_{net} {net} vdd vdd pmos_lvt l=20n nfin={pfins}",
+                  f"Ndivn_{net} div_{net} {net} 0 0 nmos_lvt l=20n nfin={nfins}",
+                  f"Cwire_div_{net} div_{net} 0 {{0.15f*wire_scale}}"]
+    return lines
+
+
 # stimuli
 
 def ring_instant(vdd):
@@ -247,16 +261,7 @@ class Bench:
         for node in NODES:
             label = f"Xbuf{node[1:]}"
             lines.append(instance(self.cells, label, "outbuf", dict(trim, p_in=node, ph_out=outputs[node])))
-        lines += ["", "* ADC sampling switches"]
-        lines.append(f"Vsig vsig 0 {supply(self.vdd / 2)}")
-        for k in range(4):
-            lines += [f"Nadc{k} vsig ph{k} hold{k} 0 nmos_lvt l=20n nfin=32",
-                      f"Csample{k} hold{k} 0 {{100f*cap_scale}}"]
-        lines += ["", "* divider clock inputs"]
-        for net, (pfins, nfins) in DIVIDER_GATES.items():
-            lines += [f"Ndivp_{net} div_{net} {net} vdd vdd pmos_lvt l=20n nfin={pfins}",
-                      f"Ndivn_{net} div_{net} {net} 0 0 nmos_lvt l=20n nfin={nfins}",
-                      f"Cwire_div_{net} div_{net} 0 {{0.15f*wire_scale}}"]
+        lines += phase_loads(supply(self.vdd / 2))
 
         lines += ["", "* wires between blocks"]
         wired = (NODES + [f"ph{k}" for k in range(4)] + list(DIVIDER_GATES) + ["vctrl"]

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun  # noqa: E402
 from mismatch import SIGMA, Mismatch, NetlistError, instance, ports, subcircuits  # noqa: E402
 from model import edges  # noqa: E402
-from osc import BAND_SOURCE, DIVIDER_GATES, MARGIN, TMAX, Bench, BenchError, ring_instant, pwl  # noqa: E402
+from osc import BAND_SOURCE, MARGIN, TMAX, Bench, BenchError, phase_loads, ring_instant, pwl  # noqa: E402
 
 TOP = os.path.join(ROOT, "circuits", "pll_top.sp")
 TARGET = 4.0e9
@@ -86,14 +86,8 @@ def cycle_errors(edge_sets, begin=-np.inf, end=np.inf):
             raise QuadError(f"phase {k}: no ordered falling edges")
         phases.append(array)
     rows = []
-    for start in phases[0][phases[0] > begin]:
-        chain = [start]
-        for k in (1, 2, 3, 0):
-            later = phases[k][phases[k] > chain[-1]]
-            if later.size == 0:
-                break
-            chain.append(later[0])
-        if len(chain) < 5 or chain[-1] > end:
+    for chain in edges.phase_chains([phases[0][phases[0] > begin]] + phases[1:]):
+        if chain[-1] > end:
             break
         spacing = np.diff(chain)
         rows.append(spacing - (chain[-1] - chain[0]) / 4)
@@ -275,15 +269,7 @@ class Quad:
             nets = dict(ties, p_in=node, ph_out=output, vdd="vdd", vss="0")
             lines.append(instance(self.cells, label, "outbuf", nets))
 
-        lines += ["", "* ADC sampling switches", f"Vsig vsig 0 {self.vdd / 2:.6g}"]
-        for k in range(PHASES):
-            lines += [f"Nadc{k} vsig ph{k} hold{k} 0 nmos_lvt l=20n nfin=32",
-                      f"Csample{k} hold{k} 0 {{100f*cap_scale}}"]
-        lines += ["", "* divider clock inputs"]
-        for net, (pfins, nfins) in DIVIDER_GATES.items():
-            lines += [f"Ndivp_{net} div_{net} {net} vdd vdd pmos_lvt l=20n nfin={pfins}",
-                      f"Ndivn_{net} div_{net} {net} 0 0 nmos_lvt l=20n nfin={nfins}",
-                      f"Cwire_div_{net} div_{net} 0 {{0.15f*wire_scale}}"]
+        lines += phase_loads(f"{self.vdd / 2:.6g}")
 
         wired = ([f"p{k}" for k in range(8)] + [output for _, _, output, _ in self.taps] + ["vctrl"]
                  + [f"band{bit}" for bit in range(6)] + ["nbias", "pbias", "pring", "vmid", "vref_duty"])

@@ -2,7 +2,7 @@
 
 * input stage, identical in every copy
 Nin_p y p_in vdd vdd pmos_lvt l=20n nfin=48 $ sets the falling edge on the ring's 41 ps edge: 0.62 ps a sigma at 2 fins
-Nin_n y p_in vss vss nmos_lvt l=20n nfin=144 $ three times nin_p, so the switching point sits low on the ring swing and the mid-code duty near 50%
+Nin_n y p_in vss vss nmos_lvt l=20n nfin=144 $ three times nin_p, so the switching point sits low on the ring swing and lifts the mid-code duty
 Nx_p x y vdd vdd pmos_lvt l=20n nfin=32 $ drives about 140 fins of x at a fan-out of two
 Nx_n x y vss vss nmos_lvt l=20n nfin=32 $ x falls on the sampling path: 0.2 ps a sigma at 5 fins
 

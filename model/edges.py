@@ -109,6 +109,18 @@ def spur_dbc(edges, fref):
     return 20.0 * float(np.log10(max(amplitude, 1e-15) / 2.0))
 
 
+def phase_chains(phases):
+    """From each edge of phase 0, the next edges of phases 1, 2, 3 and 0, while all four follow."""
+    for start in phases[0]:
+        chain = [start]
+        for k in (1, 2, 3, 0):
+            later = phases[k][phases[k] > chain[-1]]
+            if later.size == 0:
+                return
+            chain.append(later[0])
+        yield chain
+
+
 def spacing_error_ps(edge_sets, period):
     """Worst deviation from period / 4 of the spacing between successive phases' falling edges."""
     if len(edge_sets) != 4:
@@ -118,15 +130,8 @@ def spacing_error_ps(edge_sets, period):
         raise ValueError("period must be positive")
 
     deviations = []
-    for start in phases[0]:
-        chain = [start]
-        for k in (1, 2, 3, 0):
-            later = phases[k][phases[k] > chain[-1]]
-            if later.size == 0:
-                break
-            chain.append(later[0])
-        if len(chain) == 5:
-            deviations.extend(np.diff(chain) - period / 4.0)
+    for chain in phase_chains(phases):
+        deviations.extend(np.diff(chain) - period / 4.0)
     if not deviations:
         raise ValueError("no whole cycle of four phases")
     return 1e12 * abs(worst(deviations))

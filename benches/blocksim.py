@@ -119,8 +119,8 @@ def ring_deck(header, netlist, vdd, band, control, stop, datafile, start=None, k
         f"Vctrl vctrl 0 PWL({points})",
         *band_sources(band, vdd, origin),
         "",
-        "Xbias nbias pbias pring vmid vref_duty vdd 0 bias",
-        "Xring vctrl b0 b1 b2 b3 b4 b5 pring " + " ".join(NODES) + " vdd 0 ring",
+        "Xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias",
+        "Xring vctrl b0 b1 b2 b3 b4 b5 0 pring " + " ".join(NODES) + " vdd 0 ring",
     ]
     for k in range(8):
         output = f"ph{k // 2}" if k % 2 == 0 else f"c{k // 2}"

@@ -437,7 +437,7 @@ class Setup:
     def vref(self):
         """vref_duty of the bias block at this corner."""
         lines = self.head("* duty bench, bias point")
-        lines += ["Xbias nbias pbias pring vmid vref_duty vdd 0 bias", ".control", "op",
+        lines += ["Xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias", ".control", "op",
                   "print v(vref_duty)", ".endc", ".end"]
         path = os.path.join(self.workdir, "bias_point.sp")
         with open(path, "w") as handle:

@@ -48,7 +48,8 @@ def reset_levels(band, ndiv=NDIV):
     levels = toplevel.bits("band", band, 6)
     levels.update(toplevel.bits("n", ndiv, 5))
     levels.update(toplevel.bits("icp", toplevel.ICP_HOLD, 3))
-    levels.update({"restart_l": 1, "pre_l": 0, "en_strong_l": 0, "en_weak_l": 0, "dd_clk_l": 0, "lock_l": 0})
+    levels.update({"search_half_l": 0, "restart_l": 1, "pre_l": 0, "en_strong_l": 0, "en_weak_l": 0, "dd_clk_l": 0,
+                   "lock_l": 0})
     return levels
 
 
@@ -57,6 +58,8 @@ def logic_lines(band, vdd):
         f".include {os.path.join(HERE, 'cosim.inc')}",
         f"Vrst rst_n 0 {toplevel.pwl([(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + EDGE, vdd)])}",
         f"Vband_override band_override 0 {vdd:.6g}",
+        "* the overridden band skips the search, so search_half stays low",
+        "Vsearch_half_l search_half_l 0 0",
     ]
     lines += [f"Vband_value{i} band_value{i} 0 {vdd * ((band >> i) & 1):.6g}" for i in range(6)]
     lines += [f"Vndiv{i} ndiv{i} 0 {vdd * ((NDIV >> i) & 1):.6g}" for i in range(5)]

@@ -45,7 +45,7 @@ TMAX = 4e-12
 # every node of it with Sparse. Sparse finds no operating point of this deck, and KLU's transient stopped
 # sooner at ff_cold (see the failure note on that stop).
 OP_STEP = 1e-15
-SOURCE_NODES = {"vdd", "vss", "ph_idle", "ref_src", "rst_n", "band_override"} | {f"band_value{i}" for i in range(6)} \
+SOURCE_NODES = {"vdd", "vss", "ph_idle", "ref_src", "rst_n", "band_override", "search_half_l"} | {f"band_value{i}" for i in range(6)} \
     | {f"ndiv{i}" for i in range(5)}
 DRIFT_CYCLES = 10
 
@@ -57,7 +57,7 @@ DOUT = [f"band{i}_l" for i in range(6)] + [f"n{i}_l" for i in range(5)] + [
 
 TOP_INSTANCE = [
     "Xpll ref_in",
-    "+ band0_l band1_l band2_l band3_l band4_l band5_l n0_l n1_l n2_l n3_l n4_l restart_l pre_l",
+    "+ band0_l band1_l band2_l band3_l band4_l band5_l search_half_l n0_l n1_l n2_l n3_l n4_l restart_l pre_l",
     "+ en_strong_l en_weak_l icp0_l icp1_l icp2_l dd_clk_l lock_l",
     "+ ref_i div div_q lock_ind dcomp0 dcomp1 dcomp2 dcomp3 lock ph_idle ph_idle ph_idle ph_idle vdd vss pll_settle",
 ]
@@ -66,7 +66,7 @@ PROBES = ["ref_i", "div", "div_q", "lock_ind", "lock", "hold_l", "en_strong_l", 
 
 # the oscillator and divider leave pll_top for the behavioural block, and so do the blocks and wires left
 # with nothing to drive or sample
-REMOVED = re.compile(r"^(Xring|Xbuf\d|Xclk\d|Xdivider|Xdutydet\d|Cwire_(p\d|c\d|band\d|n\d|restart|dd_clk|trim_hi|trim_lo))\b",
+REMOVED = re.compile(r"^(Xring|Xbuf\d|Xclk\d|Xdivider|Xdutydet\d|Cwire_(p\d|c\d|band\d|search_half|n\d|restart|dd_clk|trim_hi|trim_lo))\b",
                      re.IGNORECASE)
 # control buffers whose loads stay in the deck; the band code goes straight to the behavioural oscillator
 KEPT_BUFFERS = {"pre", "en_strong", "en_weak", "icp0", "icp1", "icp2", "lock"}
@@ -174,6 +174,8 @@ def settle_deck(context, preset, stop, datafile, initial=None):
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "Vidle ph_idle 0 {vdd/2}",
+        "* the run starts after the band search, so search_half stays low",
+        "Vsearch_half_l search_half_l 0 0",
         "",
         "* reference through 50 ohm and the pad",
         f"Vref ref_src 0 PWL({reference_pwl(vdd, stop)})",

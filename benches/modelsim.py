@@ -209,7 +209,7 @@ def ring_tuning(workdir, header, netlist, vdd):
 
 def pump_circuit(vdd):
     lines = [
-        "Xbias nbias pbias pring vmid vref_duty vdd 0 bias",
+        "Xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias",
         "Vup up 0 0",
         f"Vupb upb 0 {vdd}",
         "Vdn dn 0 0",
@@ -368,7 +368,7 @@ def precharge(workdir, header, netlist, vdd):
     start = 5e-9
     lines = common(header, netlist, "precharge of vctrl and C1's node from the low rail") + [
         "Vbias_supply vdd vddbias 0",
-        "Xbias nbias pbias pring vmid vref_duty vddbias 0 bias",
+        "Xbias nbias pbias pring vmid vref_duty pre vddbias 0 bias",
         f"Vpre_l pre_l 0 PWL(0 0 {start:.3e} 0 {start + 20e-12:.4e} {vdd})",
         "Xbuffer_pre 0 vdd pre_l pre HB1xp67_ASAP7_75t_R",
         "Xfilter vctrl vmid pre vdd 0 filter",

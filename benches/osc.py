@@ -202,7 +202,7 @@ class Bench:
         """Operating point of the bias block alone, to guide the whole deck's operating point."""
         if self.bias_nodes is None:
             deck = ["* oscillator bench, bias point", f".include {self.header}", f".include {self.netlist}"]
-            deck += [f"Vdd vdd 0 {self.vdd:.6g}", "Xbias nbias pbias pring vmid vref_duty vdd 0 bias",
+            deck += [f"Vdd vdd 0 {self.vdd:.6g}", "Xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias",
                      ".control", "op", "print all", ".endc", ".end"]
             with open(os.path.join(self.workdir, "bias_point.sp"), "w") as handle:
                 handle.write("\n".join(deck) + "\n")
@@ -235,7 +235,7 @@ class Bench:
         ]
 
         bias_nets = {"nbias": "nbias", "pbias": "pbias", "pring": "pring", "vmid": "vmid",
-                     "vref_duty": "vref_duty", "vdd": "vdd", "vss": "0"}
+                     "vref_duty": "vref_duty", "pre": "0", "vdd": "vdd", "vss": "0"}
         lines += [instance(self.cells, "Xbias", "bias", bias_nets), ""]
 
         lines += ["* band code and trim ties"] + logic
@@ -245,7 +245,7 @@ class Bench:
         lines += ["* control through the filter's shunt capacitor"] + control
         lines += ["Cfilter vctrl 0 {0.8p*cap_scale}", ""]
 
-        ring_nets = {"vctrl": "vctrl", "pbias": "pring", "vdd": "vdd_ring", "vss": "0"}
+        ring_nets = {"vctrl": "vctrl", "half": "0", "pbias": "pring", "vdd": "vdd_ring", "vss": "0"}
         ring_nets.update({f"b{i}": f"band{i}" for i in range(6)})
         ring_nets.update({node: node for node in NODES})
         lines += [instance(self.cells, "Xring", "ring", ring_nets), ""]

@@ -249,7 +249,7 @@ class Quad:
         lines = [f".include {self.bench.header}", f".include {self.bench.netlist}", "",
                  f"Vdd vdd 0 {self.vdd:.6g}", "Vring vdd vdd_ring 0", ""]
         bias_nets = {"nbias": "nbias", "pbias": "pbias", "pring": "pring", "vmid": "vmid",
-                     "vref_duty": "vref_duty", "vdd": "vdd", "vss": "0"}
+                     "vref_duty": "vref_duty", "pre": "0", "vdd": "vdd", "vss": "0"}
         lines += [instance(self.cells, "Xbias", "bias", bias_nets), ""]
 
         lines += ["* band code and control"]
@@ -259,7 +259,7 @@ class Quad:
         lines += [f"Vctrl vsource 0 {vctrl:.6f}", "Rfilter vsource vctrl {50*res_scale}",
                   "Cfilter vctrl 0 {0.8p*cap_scale}", ""]
 
-        ring_nets = {"vctrl": "vctrl", "pbias": "pring", "vdd": "vdd_ring", "vss": "0"}
+        ring_nets = {"vctrl": "vctrl", "half": "0", "pbias": "pring", "vdd": "vdd_ring", "vss": "0"}
         ring_nets.update({f"b{bit}": f"band{bit}" for bit in range(6)})
         ring_nets.update({f"p{k}": f"p{k}" for k in range(8)})
         lines += [instance(self.cells, "Xring", "ring", ring_nets), ""]

@@ -7,7 +7,7 @@ tb_bias: bias start-up from a supply ramp, branch currents, power, vmid and vref
 
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vbiassupply vdd vddbias 0
-xbias nbias pbias pring vmid vref_duty vddbias 0 bias
+xbias nbias pbias pring vmid vref_duty 0 vddbias 0 bias
 
 * users: both pumps disabled, the filter in hold, four duty detectors idle
 xstrong 0 vdd 0 vdd 0 vctrl nbias pbias vdd 0 cp_strong

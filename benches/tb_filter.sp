@@ -9,7 +9,7 @@ tb_filter: precharge of vctrl and cint to vmid from either rail, bias block driv
 
 vsupply vdd 0 {vdd}
 vbiassupply vdd vddbias 0
-xbias nbias pbias pring vmid vref_duty vddbias 0 bias
+xbias nbias pbias pring vmid vref_duty pre vddbias 0 bias
 
 * precharge request through the kit buffer that drives it in the chip
 vprel pre_l 0 pwl(0 0 {tpre} 0 {tpre+20p} {vdd} {topen} {vdd} {topen+20p} 0)

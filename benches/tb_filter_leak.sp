@@ -4,7 +4,7 @@ tb_filter_leak: current of the open precharge switches against vctrl, bias block
 .include netlist.spice
 
 vsupply vdd 0 {vdd}
-xbias nbias pbias pring vmid vref_duty vdd 0 bias
+xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias
 
 * precharge released through its kit buffer
 vprel pre_l 0 0

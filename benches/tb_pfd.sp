@@ -4,7 +4,7 @@ tb_pfd: three-state pfd into the enabled strong pump and the lock indicator, div
 .include netlist.spice
 
 vsupply vdd 0 {vdd}
-xbias nbias pbias pring vmid vref_duty vdd 0 bias
+xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias
 
 * reference through its 50 ohm source and the receiver
 * launched 6 ps late to match the delay of the div driver at tt

@@ -12,7 +12,7 @@ tb_pump_ring: hold pump current with the ring running on the same bias block, ag
 vsupply vdd 0 {vdd}
 
 * copy a, ring on pring
-xbias_a nbias_a pbias_a pring_a vmid_a vref_a vdd 0 bias
+xbias_a nbias_a pbias_a pring_a vmid_a vref_a 0 vdd 0 bias
 
 vband0 band0_l 0 {vdd*(floor(band/1) - 2*floor(band/2))}
 vband1 band1_l 0 {vdd*(floor(band/2) - 2*floor(band/4))}
@@ -31,7 +31,7 @@ vtune tune 0 {vtune}
 rfilter tune vctrl_ring {50*res_scale}
 cfilter vctrl_ring 0 {0.8p*cap_scale}
 
-xring vctrl_ring band0 band1 band2 band3 band4 band5 pring_a p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
+xring vctrl_ring band0 band1 band2 band3 band4 band5 0 pring_a p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
 
 * phase and clock buffers at mid trim code
 vtrim_hi trim_hi 0 {vdd}
@@ -70,7 +70,7 @@ cwdiv2 div2 0 {0.15f*wire_scale}
 cwdiv3 div3 0 {0.15f*wire_scale}
 
 * copy b, no ring
-xbias_b nbias_b pbias_b pring_b vmid_b vref_b vdd 0 bias
+xbias_b nbias_b pbias_b pring_b vmid_b vref_b 0 vdd 0 bias
 
 * xor drive
 * x is high until tup (up alone), low until tdown (down alone), then a 500 mhz square wave as at lock

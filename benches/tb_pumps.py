@@ -198,7 +198,7 @@ def bench_bias(corner, vdd, checks, report):
         text = deck_head(f"bias start-up, {ramp_name} supply ramp, {corner}", corner) + f"""
 vsupply vdd 0 pwl(0 0 {ramp:g} {vdd})
 vbiassupply vddbias vdd 0
-xbias nbias pbias pring vmid vref_duty vddbias 0 bias
+xbias nbias pbias pring vmid vref_duty 0 vddbias 0 bias
 
 * users: one mirror of each kind, the ring's header on pbias, and the filter precharging through vmid
 vmirrorn mirrorn 0 {vdd / 2}
@@ -285,7 +285,7 @@ set wr_vecnames
 def dc_deck(title, corner, vdd, body, states, name):
     text = deck_head(title, corner) + f"""
 vsupply vdd 0 {vdd}
-xbias nbias pbias pring vmid vref_duty vdd 0 bias
+xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias
 vctrlsource vctrl 0 {vdd / 2}
 {body}
 .control
@@ -427,7 +427,7 @@ def bench_strong_tran(corner, vdd, checks, report):
         text = deck_head(f"cp_strong switching at 250 MHz into the filter, vctrl from {vstart:.3f} V, {corner}",
                          corner) + f"""
 vsupply vdd 0 {vdd}
-xbias nbias pbias pring vmid vref_duty vdd 0 bias
+xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias
 vupin upin 0 {pulse_train(vdd, starts['up'], False)}
 vupbin upbin 0 {pulse_train(vdd, starts['up'], True)}
 vdnin dnin 0 {pulse_train(vdd, starts['dn'], False)}
@@ -503,7 +503,7 @@ def bench_weak_tran(corner, vdd, checks, report):
         text = deck_head(f"cp_weak switching at 500 MHz into the filter, vctrl from {vstart:.3f} V, {corner}",
                          corner) + f"""
 vsupply vdd 0 {vdd}
-xbias nbias pbias pring vmid vref_duty vdd 0 bias
+xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias
 vxin xin 0 {square(vdd, XOR_PERIOD, cycles, first, False)}
 vxbin xbin 0 {square(vdd, XOR_PERIOD, cycles, first, True)}
 xdrivex xin x vdd 0 driver
@@ -578,7 +578,7 @@ def bench_loop(corner, vdd, checks, report, block):
         pump = "xpump 0 vdd 0 0 0 vdd vctrl nbias pbias vdd 0 cp_weak"
     text = deck_head(f"{block} matching loop, 20 mV step on vctrl with the pump idle, {corner}", corner) + f"""
 vsupply vdd 0 {vdd}
-xbias nbias pbias pring vmid vref_duty vdd 0 bias
+xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias
 vctrlsource vctrl 0 pwl(0 {start} 50n {start} {50e-9 + EDGE:.6g} {start + step})
 {pump}
 .options method=trap

@@ -26,7 +26,7 @@ TMAX = 2e-12
 ICP_HOLD = 4
 
 # inputs of the control buffers, driven by the logic or by sources
-LOGIC_NETS = ([f"band{i}_l" for i in range(6)] + [f"n{i}_l" for i in range(5)]
+LOGIC_NETS = ([f"band{i}_l" for i in range(6)] + ["search_half_l"] + [f"n{i}_l" for i in range(5)]
               + ["restart_l", "pre_l", "en_strong_l", "en_weak_l", "icp0_l", "icp1_l", "icp2_l",
                  "dd_clk_l", "lock_l"])
 
@@ -104,7 +104,8 @@ def hold_levels(band, ndiv=NDIV):
     levels = bits("band", band, 6)
     levels.update(bits("n", ndiv, 5))
     levels.update(bits("icp", ICP_HOLD, 3))
-    levels.update({"restart_l": 0, "pre_l": 0, "en_strong_l": 0, "en_weak_l": 1, "dd_clk_l": 0, "lock_l": 0})
+    levels.update({"search_half_l": 0, "restart_l": 0, "pre_l": 0, "en_strong_l": 0, "en_weak_l": 1, "dd_clk_l": 0,
+                   "lock_l": 0})
     return levels
 
 

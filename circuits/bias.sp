@@ -1,4 +1,4 @@
-.subckt bias nbias pbias pring vmid vref_duty vdd vss
+.subckt bias nbias pbias pring vmid vref_duty pre vdd vss
 
 * beta multiplier
 Np1 pbias pbias vdd vdd pmos_lvt l=40n nfin=4 $ pbias diode, 10 uA at 2.5 uA a fin

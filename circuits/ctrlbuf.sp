@@ -1,7 +1,7 @@
 .subckt ctrlbuf
-+ band0_l band1_l band2_l band3_l band4_l band5_l n0_l n1_l n2_l n3_l n4_l restart_l pre_l
++ band0_l band1_l band2_l band3_l band4_l band5_l search_half_l n0_l n1_l n2_l n3_l n4_l restart_l pre_l
 + en_strong_l en_weak_l icp0_l icp1_l icp2_l dd_clk_l lock_l
-+ band0 band1 band2 band3 band4 band5 n0 n1 n2 n3 n4 restart pre en_strong en_weak icp0
++ band0 band1 band2 band3 band4 band5 search_half n0 n1 n2 n3 n4 restart pre en_strong en_weak icp0
 + icp1 icp2 dd_clk lock trim_hi trim_lo vdd vss
 
 * band code
@@ -11,6 +11,7 @@ Xbuf_band2 vss vdd band2_l band2 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the 
 Xbuf_band3 vss vdd band3_l band3 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate
 Xbuf_band4 vss vdd band4_l band4 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate
 Xbuf_band5 vss vdd band5_l band5 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate
+Xbuf_search_half vss vdd search_half_l search_half HB1xp67_ASAP7_75t_R
 
 * divide ratio
 Xbuf_n0 vss vdd n0_l n0 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate

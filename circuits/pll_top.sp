@@ -1,10 +1,10 @@
 .subckt pll_top ref_in
-+ band0_l band1_l band2_l band3_l band4_l band5_l n0_l n1_l n2_l n3_l n4_l restart_l pre_l
++ band0_l band1_l band2_l band3_l band4_l band5_l search_half_l n0_l n1_l n2_l n3_l n4_l restart_l pre_l
 + en_strong_l en_weak_l icp0_l icp1_l icp2_l dd_clk_l lock_l
 + ref_i div div_q lock_ind dcomp0 dcomp1 dcomp2 dcomp3 lock ph0 ph1 ph2 ph3 vdd vss
 
 * references
-Xbias nbias pbias pring vmid vref_duty vdd vss bias
+Xbias nbias pbias pring vmid vref_duty pre vdd vss bias
 Xrefbuf ref_in ref_i vdd vss refbuf
 
 * detectors and pumps
@@ -16,7 +16,7 @@ Xcp_weak x xb en_weak icp0 icp1 icp2 vctrl nbias pbias vdd vss cp_weak
 Xfilter vctrl vmid pre vdd vss filter
 
 * oscillator
-Xring vctrl band0 band1 band2 band3 band4 band5 pring p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
+Xring vctrl band0 band1 band2 band3 band4 band5 search_half pring p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
 
 * phase buffers
 Xbuf0 p0 trim_lo trim_lo trim_lo trim_lo trim_hi ph0 vdd vss outbuf
@@ -40,9 +40,9 @@ Xdutydet3 ph3 vref_duty dd_clk dcomp3 vdd vss dutydet
 
 * logic outputs through kit buffers
 Xctrlbuf
-+ band0_l band1_l band2_l band3_l band4_l band5_l n0_l n1_l n2_l n3_l n4_l restart_l pre_l
++ band0_l band1_l band2_l band3_l band4_l band5_l search_half_l n0_l n1_l n2_l n3_l n4_l restart_l pre_l
 + en_strong_l en_weak_l icp0_l icp1_l icp2_l dd_clk_l lock_l
-+ band0 band1 band2 band3 band4 band5 n0 n1 n2 n3 n4 restart pre en_strong en_weak icp0
++ band0 band1 band2 band3 band4 band5 search_half n0 n1 n2 n3 n4 restart pre en_strong en_weak icp0
 + icp1 icp2 dd_clk lock trim_hi trim_lo vdd vss ctrlbuf
 
 * wires between blocks
@@ -85,6 +85,7 @@ Cwire_band2 band2 vss {1f*wire_scale}
 Cwire_band3 band3 vss {1f*wire_scale}
 Cwire_band4 band4 vss {1f*wire_scale}
 Cwire_band5 band5 vss {1f*wire_scale}
+Cwire_search_half search_half vss {1f*wire_scale}
 Cwire_n0 n0 vss {1f*wire_scale}
 Cwire_n1 n1 vss {1f*wire_scale}
 Cwire_n2 n2 vss {1f*wire_scale}
@@ -111,6 +112,7 @@ Cwire_band2_l band2_l vss {1f*wire_scale}
 Cwire_band3_l band3_l vss {1f*wire_scale}
 Cwire_band4_l band4_l vss {1f*wire_scale}
 Cwire_band5_l band5_l vss {1f*wire_scale}
+Cwire_search_half_l search_half_l vss {1f*wire_scale}
 Cwire_n0_l n0_l vss {1f*wire_scale}
 Cwire_n1_l n1_l vss {1f*wire_scale}
 Cwire_n2_l n2_l vss {1f*wire_scale}

@@ -1,4 +1,4 @@
-.subckt ring vctrl b0 b1 b2 b3 b4 b5 pbias p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
+.subckt ring vctrl b0 b1 b2 b3 b4 b5 half pbias p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 
 * header
 Nhead vr pbias vdd vdd pmos_lvt l=40n nfin=8000 $ 20 ma from pbias: near triode at tt, limits the ring current at ff_cold
@@ -55,13 +55,13 @@ Nvar6 vctrl p6 vctrl vss nmos_slvt l=100n nfin=340
 Nvar7 vctrl p7 vctrl vss nmos_slvt l=100n nfin=340
 
 * band banks
-Xbank0 p0 b0 b1 b2 b3 b4 b5 vdd vss bank
-Xbank1 p1 b0 b1 b2 b3 b4 b5 vdd vss bank
-Xbank2 p2 b0 b1 b2 b3 b4 b5 vdd vss bank
-Xbank3 p3 b0 b1 b2 b3 b4 b5 vdd vss bank
-Xbank4 p4 b0 b1 b2 b3 b4 b5 vdd vss bank
-Xbank5 p5 b0 b1 b2 b3 b4 b5 vdd vss bank
-Xbank6 p6 b0 b1 b2 b3 b4 b5 vdd vss bank
-Xbank7 p7 b0 b1 b2 b3 b4 b5 vdd vss bank
+Xbank0 p0 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank1 p1 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank2 p2 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank3 p3 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank4 p4 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank5 p5 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank6 p6 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank7 p7 b0 b1 b2 b3 b4 b5 half vdd vss bank
 
 .ends ring

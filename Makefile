@@ -25,10 +25,13 @@ test: setup unit rtl-test rtl-lint rtl-synth signoff
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# six bench runs at a time, because the loop and model benches run two ngspice processes each and the
-# loop bench needs close to a core a process to finish within its limit
+# The loop and model benches run two ngspice processes each, so sign-off starts half as many bench runs
+# as the machine has cores, and the processes never outnumber the cores.
+CORES := $(shell nproc)
+SIGNOFF_JOBS := $(shell n=$$(( $(CORES) / 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
+
 signoff: setup
-	signoff run -j 6 signoff/pll.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/pll.toml
 
 pending:
 	@cat signoff/pending

@@ -502,6 +502,15 @@ def run_seeds(quad, band, vctrl, seeds, sweep=True):
     return errors, periods, sweep_result
 
 
+def frequency_spread(periods, nominal):
+    """Lowest and highest seed frequency and their sigma, in percent off nominal."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.size < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0) or nominal <= 0:
+        raise ValueError("need at least two positive seed periods and a positive nominal frequency")
+    offsets = 100.0 * (1.0 / periods / nominal - 1.0)
+    return float(offsets.min()), float(offsets.max()), float(offsets.std(ddof=1))
+
+
 def report_spread(errors):
     table = np.array([errors[seed] for seed in sorted(errors)])
     if table.shape[0] < 2:
@@ -557,6 +566,10 @@ def main():
     seeds = list(range(arguments.first, arguments.first + arguments.seeds))
     errors, periods, sweep = run_seeds(quad, band, vctrl, seeds, sweep=arguments.sweep)
     table = report_spread(errors)
+    if len(periods) > 1:
+        low, high, sigma = frequency_spread(periods, TARGET)
+        print(f"ring frequency over {len(periods)} seeds before any retuning: {low:+.2f} to {high:+.2f}% "
+              f"off {TARGET / 1e9:.1f} GHz, sigma {sigma:.2f}%")
     seed, index, value = worst(errors)
     print(f"worst: seed {seed}, spacing ph{index} to ph{(index + 1) % PHASES}, {value * 1e12:+.3f} ps; "
           f"ring {1e-9 / np.mean(periods):.4f} GHz on average")

@@ -178,3 +178,23 @@ def test_last_period_needs_two_rising_edges_after_settling():
     values = 0.35 + 0.3 * np.sin(2 * np.pi * 4e9 * time)
     with pytest.raises(quad.QuadError):
         quad.last_period(time, values, 0.35, 0.8e-9)
+
+
+# ring frequency over the seeds
+
+def test_frequency_spread_in_percent():
+    periods = [1 / 3.8e9, 1 / 4.0e9, 1 / 4.2e9]
+    low, high, sigma = quad.frequency_spread(periods, 4.0e9)
+    assert low == pytest.approx(-5.0)
+    assert high == pytest.approx(5.0)
+    assert sigma == pytest.approx(5.0)
+
+
+def test_frequency_spread_in_either_order():
+    assert quad.frequency_spread([1 / 4.2e9, 1 / 3.8e9], 4.0e9)[:2] == pytest.approx((-5.0, 5.0))
+
+
+def test_frequency_spread_refuses_garbled_input():
+    for periods in ([1 / 4e9], [1 / 4e9, float("nan")], [1 / 4e9, -1e-10]):
+        with pytest.raises(ValueError):
+            quad.frequency_spread(periods, 4.0e9)

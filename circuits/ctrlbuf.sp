@@ -5,13 +5,15 @@
 + icp1 icp2 dd_clk lock trim_hi trim_lo vdd vss
 
 * band code
-Xbuf_band0 vss vdd band0_l band0 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate
-Xbuf_band1 vss vdd band1_l band1 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate
-Xbuf_band2 vss vdd band2_l band2 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate
-Xbuf_band3 vss vdd band3_l band3 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate
-Xbuf_band4 vss vdd band4_l band4 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate
-Xbuf_band5 vss vdd band5_l band5 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate
-Xbuf_search_half vss vdd search_half_l search_half HB1xp67_ASAP7_75t_R
+* Every band net carries the channels of its bit in all eight banks and must settle within 2 ns of its
+* input (benches/tb_bandbuf.sp), so each buffer is the smallest kit cell that settles in 1.5 ns at ss_hot.
+Xbuf_band0 vss vdd band0_l band0 BUFx2_ASAP7_75t_R $ smallest buffer: 8 x 104 fins settle in 0.4 ns
+Xbuf_band1 vss vdd band1_l band1 BUFx2_ASAP7_75t_R $ smallest buffer: 8 x 208 fins settle in 0.8 ns
+Xbuf_band2 vss vdd band2_l band2 BUFx3_ASAP7_75t_R $ 8 x 416 fins in 1.0 ns, bufx2 took 1.5 ns
+Xbuf_band3 vss vdd band3_l band3 BUFx5_ASAP7_75t_R $ 8 x 832 fins in 1.2 ns, bufx4 took 1.55 ns
+Xbuf_band4 vss vdd band4_l band4 BUFx10_ASAP7_75t_R $ 8 x 1664 fins in 1.4 ns, bufx8 took 1.6 ns
+Xbuf_band5 vss vdd band5_l band5 BUFx24_ASAP7_75t_R $ largest kit buffer: 2.3 pf settles in 1.7 ns
+Xbuf_search_half vss vdd search_half_l search_half BUFx2_ASAP7_75t_R $ smallest buffer: 8 x 52 fins settle in 0.2 ns
 
 * divide ratio
 Xbuf_n0 vss vdd n0_l n0 HB1xp67_ASAP7_75t_R $ smallest kit buffer: the net is static or at reference rate

@@ -44,12 +44,13 @@ cwpring pring 0 {1f*wire_scale}
 cwvref vref_duty 0 {1f*wire_scale}
 
 .ic v(vctrl)={vstart*vdd} v(xfilter.vz)={vstart*vdd}
-* trap rings point to point on vmid, a node of a few femtofarads between the follower and 37 pf, so gear
+* trap rings point to point on vmid between the divider and 37 pf, so gear. Steps of 0.5 ns stop the
+* precharge from vdd as pre rises (a time step too small named at pbias), so 20 ps.
 .options method=gear
 .save v(vctrl) v(xfilter.vz) v(vmid) v(pre) v(vdd)
 
 .control
-tran 0.1n 355n 0 0.5n
+tran 0.1n 355n 0 20p
 let half = v(vdd)[0] / 2
 meas tran tpre_low when v(pre)=$&half rise=1
 meas tran vmid_low find v(vmid) at=250n
@@ -57,20 +58,26 @@ let ectrl = abs(v(vctrl) - vmid_low)
 let ez = abs(v(xfilter.vz) - vmid_low)
 meas tran settle_ctrl_low when ectrl=2m fall=last
 meas tran settle_z_low when ez=2m fall=last
+let hctrl = abs(v(vctrl) - half)
+let hz = abs(v(xfilter.vz) - half)
+meas tran reach_ctrl_low when hctrl=2m fall=last
+meas tran reach_z_low when hz=2m fall=last
 meas tran before_ctrl_low find v(vctrl) at=254n
 meas tran after_ctrl_low find v(vctrl) at=350n
 meas tran before_z_low find v(xfilter.vz) at=254n
 meas tran after_z_low find v(xfilter.vz) at=350n
 let precharge_ctrl_low = settle_ctrl_low - tpre_low
 let precharge_z_low = settle_z_low - tpre_low
+let half_ctrl_low = reach_ctrl_low - tpre_low
+let half_z_low = reach_z_low - tpre_low
 let vmid_error_low = vmid_low - half
 let open_shift_ctrl_low = after_ctrl_low - before_ctrl_low
 let open_shift_z_low = after_z_low - before_z_low
-print precharge_ctrl_low precharge_z_low vmid_error_low open_shift_ctrl_low open_shift_z_low
+print precharge_ctrl_low precharge_z_low half_ctrl_low half_z_low vmid_error_low open_shift_ctrl_low open_shift_z_low
 
 alterparam vstart=1
 reset
-tran 0.1n 355n 0 0.5n
+tran 0.1n 355n 0 20p
 let half = v(vdd)[0] / 2
 meas tran tpre_high when v(pre)=$&half rise=1
 meas tran vmid_high find v(vmid) at=250n
@@ -78,16 +85,22 @@ let ectrl = abs(v(vctrl) - vmid_high)
 let ez = abs(v(xfilter.vz) - vmid_high)
 meas tran settle_ctrl_high when ectrl=2m fall=last
 meas tran settle_z_high when ez=2m fall=last
+let hctrl = abs(v(vctrl) - half)
+let hz = abs(v(xfilter.vz) - half)
+meas tran reach_ctrl_high when hctrl=2m fall=last
+meas tran reach_z_high when hz=2m fall=last
 meas tran before_ctrl_high find v(vctrl) at=254n
 meas tran after_ctrl_high find v(vctrl) at=350n
 meas tran before_z_high find v(xfilter.vz) at=254n
 meas tran after_z_high find v(xfilter.vz) at=350n
 let precharge_ctrl_high = settle_ctrl_high - tpre_high
 let precharge_z_high = settle_z_high - tpre_high
+let half_ctrl_high = reach_ctrl_high - tpre_high
+let half_z_high = reach_z_high - tpre_high
 let vmid_error_high = vmid_high - half
 let open_shift_ctrl_high = after_ctrl_high - before_ctrl_high
 let open_shift_z_high = after_z_high - before_z_high
 
-print precharge_ctrl_high precharge_z_high vmid_error_high open_shift_ctrl_high open_shift_z_high
+print precharge_ctrl_high precharge_z_high half_ctrl_high half_z_high vmid_error_high open_shift_ctrl_high open_shift_z_high
 .endc
 .end

@@ -1,15 +1,20 @@
-tb_filter_leak: current of the open precharge switches against vctrl, bias block driving vmid
+tb_filter_leak: current of the open precharge switches against vctrl, bias block driving vmid, and the ring header's gate leakage on pring
 * cells: bias filter
 .include header.spice
 .include netlist.spice
 
 vsupply vdd 0 {vdd}
-xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias
+vbiaspre biaspre 0 0
+xbias nbias pbias pring vmid vref_duty biaspre vdd 0 bias
 
 * precharge released through its kit buffer
 vprel pre_l 0 0
 xbufpre 0 vdd pre_l pre HB1xp67_ASAP7_75t_R
 xfilter vctrl vmid pre vdd 0 filter
+
+* ring header on pring, the ring's 13 ma as a resistor
+Nhead vr pring vdd vdd pmos_lvt l=40n nfin=8000
+rring vr 0 {46*res_scale}
 
 * vctrl held across its range; cint follows through rzero
 vctrlsource vctrl 0 {vdd/2}
@@ -25,6 +30,19 @@ cwvref vref_duty 0 {1f*wire_scale}
 
 .control
 op
+* pring with the reference filter in, against pring with it bypassed as during precharge
+let pring_open = v(pring)
+let filter_offset = v(xbias.nringgate) - v(nbias)
+let vmid_open_error = v(vmid) - v(vdd) / 2
+let top = v(vdd)
+print filter_offset vmid_open_error
+set pring_open = "$&pring_open"
+set supply = "$&top"
+alter vbiaspre $supply
+op
+let pring_offset = $pring_open - v(pring)
+print pring_offset
+alter vbiaspre 0
 let top = v(vdd)
 let low_edge = 0.2
 let high_edge = top - 0.2

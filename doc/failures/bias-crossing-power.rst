@@ -18,3 +18,5 @@ ff_cold_rc_high    90.3 uW
 The crossing run holds this figure to 0.2 mW, so ff_hot and ss_hot_rc_low miss it by about 5%, while the plan's own bound for the block is 0.5 mW. While pre is high the switched vmid divider adds about 0.4 mW (534 uW in all at tt, 699 uW at ff_cold).
 
 No fix is in place. The branch could run at a lower density with more fins, at the cost of a different pring, or the crossing check could take the plan's bound.
+
+These figures predate the 40 uA core, which adds about 42 uW at tt (0.18 mW with pre low, ``benches/tb_bias.sp`` at tt); the crossings have not been run on it.

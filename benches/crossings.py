@@ -204,13 +204,12 @@ def ring(record):
     bench = osc.Bench(os.path.join(workdir, "header.spice"), os.path.join(workdir, "netlist.spice"),
                       workdir, name, vdd)
     try:
-        known = bench.frame()
-        segments = []
-        for band in REACH_BANDS:
-            segments += [(band, vctrl, bench.estimate(known, band, vctrl)) for vctrl in (bench.low, bench.high)]
+        known = {band: found for (band, _, _), found in bench.frame().items()}
+        segments = [(band, vctrl, 0, bench.estimate(known, band)) for vctrl in (bench.low, bench.high)
+                    for band in REACH_BANDS]
         sweep = bench.sweep("reach", segments, REACH_SETTLE)
-        low = [sweep[(band, bench.low)][0] for band in REACH_BANDS]
-        high = [sweep[(band, bench.high)][0] for band in REACH_BANDS]
+        low = [sweep[(band, bench.low, 0)][0] for band in REACH_BANDS]
+        high = [sweep[(band, bench.high, 0)][0] for band in REACH_BANDS]
         record.at_most("f_low_ghz", min(low) / 1e9, 3.5, "GHz")
         record.at_least("f_high_ghz", max(high) / 1e9, 4.5, "GHz")
         for first in (0, 2):
@@ -224,7 +223,7 @@ def ring(record):
     for band, latched in [(band, True) for band in LATCHED_BANDS] + [(band, False) for band in RAMP_BANDS]:
         how = "latched" if latched else "ramp"
         try:
-            found, started, _ = bench.startup(band, latched, sweep[(band, bench.low)][0])
+            found, started, _, _ = bench.startup(band, latched, sweep[(band, bench.low, 0)][0])
         except osc.BenchError as error:
             record.figure(f"start_{how}_band{band}_ghz", None, "full swing in its window", False, "GHz")
             record.figure(f"start_{how}_band{band}_error", str(error))

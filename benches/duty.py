@@ -260,15 +260,16 @@ class Ring:
 
     def choose_band(self, target):
         if self.frame is None:
-            segments = [(band, self.middle, RING_GUESS) for band in RING_BANDS]
-            self.frame = self.bench.sweep("ring_frame", segments, osc.FIRST_SETTLE, drift_limit=0.01)
-        estimate = {band: osc.Bench.estimate(self.frame, band, self.middle) for band in range(64)}
+            segments = [(band, self.middle, 0, RING_GUESS) for band in RING_BANDS]
+            found = self.bench.sweep("ring_frame", segments, osc.FIRST_SETTLE, drift_limit=0.01)
+            self.frame = {band: result for (band, _, _), result in found.items()}
+        estimate = {band: osc.Bench.estimate(self.frame, band) for band in range(64)}
         return min(range(64), key=lambda band: abs(estimate[band] - target))
 
     def run(self, name, band, expected):
         bench = self.bench
         stop = RING_SETTLE + (RING_PERIODS + 1.5) / expected
-        lines = bench.circuit(bench.logic([0.0], [band]), bench.control([0.0], [self.middle]))
+        lines = bench.circuit(bench.logic([0.0], [band], [0]), bench.control([0.0], [self.middle]))
         initial = dict(osc.ring_instant(bench.vdd), **bench.floating())
         probes = list(PHASE_NODES)
         deck = [f"* duty bench, ring at band {band}"] + lines + [""]
@@ -292,7 +293,7 @@ class Ring:
 
     def edges_at(self, target, name):
         band = self.choose_band(target)
-        expected = osc.Bench.estimate(self.frame, band, self.middle)
+        expected = osc.Bench.estimate(self.frame, band)
         for attempt in range(2):
             time, waves, cpu = self.run(f"{name}_band{band}", band, expected)
             late = waves["p0"][time > RING_SETTLE]
@@ -311,13 +312,13 @@ class Ring:
 
             # the frame's estimate is taken to be off by the same factor at the neighbouring bands
             ratio = frequency / expected
-            better = min(range(64), key=lambda code: abs(ratio * osc.Bench.estimate(self.frame, code, self.middle)
+            better = min(range(64), key=lambda code: abs(ratio * osc.Bench.estimate(self.frame, code)
                                                          - target))
             if attempt or better == band:
                 raise BenchError(f"{name}: band {band} runs at {frequency / 1e9:.4f} GHz, more than "
                                  f"{100 * RING_TOLERANCE:.0f}% from {target / 1e9:.2f} GHz")
             print(f"{name}: band {band} runs at {frequency / 1e9:.4f} GHz, trying band {better}")
-            band, expected = better, ratio * osc.Bench.estimate(self.frame, better, self.middle)
+            band, expected = better, ratio * osc.Bench.estimate(self.frame, better)
 
         periods_of = one_period(time, waves, "p0", period, rises[0])
         scale = (1 / target) / period

@@ -3,7 +3,6 @@
 import csv
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -16,28 +15,34 @@ import spicerun  # noqa: E402
 from mismatch import SIGMA, Mismatch, NetlistError, instance, ports, subcircuits  # noqa: E402
 from model import edges  # noqa: E402
 
-# The sign-off netlist holds only the listed cells (ring, bank, outbuf), so the bias block is included
-# from the repository.
-
 # The kit's MOS capacitors (bank, varactors) stop a transient at a larger step.
 TMAX = 2e-12
 MARGIN = 0.2
-TARGET = 4.0e9
-KVCO_STEP = 0.025
+KVCO_STEP = 0.020
+
+# bands that N = 14 to 18 use, by their frequency at mid control
+CURVE_TARGETS = (3.5e9, 3.75e9, 4.0e9, 4.25e9, 4.5e9)
+# inner points of their tuning curves, as fractions of the control window
+CURVE_FRACTIONS = (1 / 3, 1 / 2, 2 / 3)
 
 # segment timing, in ring periods of the expected frequency
-PERIODS = 2
-SETTLE = 1.5
+PERIODS = 1.5
+SETTLE = 0.2
 SLACK = 0.06
-FIRST_SETTLE = 6e-9
+FIRST_SETTLE = 2e-9
 FRAME_SETTLE = 2e-9
 LOGIC_EDGE = 20e-12
 CONTROL_EDGE = 20e-12
 
-# The band nets are driven through 200 ohm, which settles band5 (about 2.3 pF of bank) within 1 ns.
+# The varactor gates follow a vctrl step with a time constant of a few ns, so every step of vctrl
+# waits this long, and the sweeps step vctrl as seldom as they can.
+VCTRL_SETTLE = 3e-9
+
+# The band nets are driven through 50 ohm, which settles band5 (about 2.3 pF of bank) within 0.6 ns.
 # ctrlbuf's hold buffers slew that net at about 32 mV/ns and would add some 150 ns to the sweep.
-BAND_SOURCE = 200
-BIT_SETTLE = (0.2e-9, 0.2e-9, 0.4e-9, 0.8e-9, 1.5e-9, 3.0e-9)
+BAND_SOURCE = 50
+BIT_SETTLE = (0.04e-9, 0.05e-9, 0.08e-9, 0.15e-9, 0.3e-9, 0.6e-9)
+HALF_SETTLE = 0.04e-9
 BIT_TOLERANCE = 0.010
 DRIFT_LIMIT = 1e-3
 
@@ -46,8 +51,11 @@ SEED = 1
 RAMP = 1e-9
 # After a supply ramp the ring runs starved (about 0.5 mA) until the bias block has started and pring
 # has pulled the header on, which took 16 ns at ff_cold, 28 ns at tt and 43 ns at ss_hot.
+# A start ends once the differential swing passes vdd in both halves of the last measuring window,
+# checked every CHUNK_POINTS time points, or fails at the end of its window.
 LATCHED_WINDOW = 4e-9
-RAMP_WINDOW = 50e-9
+RAMP_WINDOW = 60e-9
+CHUNK_POINTS = 250
 START_BANDS = (0, 63)
 LATCHED = {"p0": 0, "p4": 0, "p1": 1, "p5": 1, "p2": 0, "p6": 0, "p3": 1, "p7": 1}
 
@@ -69,23 +77,27 @@ class BenchError(Exception):
 def frequency_over(time, diff, current, start, end, periods=PERIODS, swing=0.0):
     """Frequency, mean current and drift over the first 2 x periods half cycles of diff after start.
 
-    Both directions of zero crossing count, so a window needs only half a period of slack. The
-    drift is the relative change from the first to the last whole period of the window.
+    Both directions of zero crossing count, so a window needs only half a period of slack, and periods
+    may be a whole number of half cycles. The drift is the relative change from the first whole period
+    of the window to the last.
     """
+    halves = int(round(2 * periods))
+    if halves < 3:
+        raise ValueError("a window needs at least three half cycles")
     rises = edges.crossings(time, diff, 0.0, rising=True)
     falls = edges.crossings(time, diff, 0.0, rising=False)
     cross = np.sort(np.concatenate([rises, falls]))
     cross = cross[(cross > start) & (cross < end)]
-    if len(cross) < 2 * periods + 1:
+    if len(cross) < halves + 1:
         return None
-    first, last = cross[0], cross[2 * periods]
+    first, last = cross[0], cross[halves]
     inside = (time >= first) & (time <= last)
     if np.ptp(diff[inside]) < swing:
         return None
     span = np.concatenate([[first], time[inside], [last]])
     charge = np.trapezoid(np.interp(span, time, current), span)
-    drift = (cross[2 * periods] - cross[2 * periods - 2]) / (cross[2] - cross[0]) - 1
-    return periods / (last - first), charge / (last - first), drift
+    drift = (cross[halves] - cross[halves - 2]) / (cross[2] - cross[0]) - 1
+    return halves / 2 / (last - first), charge / (last - first), drift
 
 
 def worst_overlap(f_low, f_high):
@@ -145,14 +157,17 @@ class Run:
         # points closer than the printed precision, as at source breakpoints, come out with equal times
         data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
         self.time, self.diff, self.current, self.vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-        self.bands = data[:, 4:10]
+        self.logic = data[:, 4:11]
         self.stats = stats
 
-    def band_error(self, begin, end, code, vdd):
-        """Largest distance of a band net's mean over begin to end from its rail."""
+    def logic_error(self, begin, end, code, half, vdd):
+        """Largest distance of a band net's or the half net's mean over begin to end from its rail."""
         inside = (self.time >= begin) & (self.time <= end)
-        target = np.array([vdd * ((code >> i) & 1) for i in range(6)])
-        return float(np.max(np.abs(self.bands[inside].mean(axis=0) - target)))
+        target = np.array([vdd * ((code >> i) & 1) for i in range(6)] + [vdd * half])
+        return float(np.max(np.abs(self.logic[inside].mean(axis=0) - target)))
+
+
+PROBES = ["diff", "i(vring)", "v(vctrl)"] + [f"v(band{i})" for i in range(6)] + ["v(half)"]
 
 
 class Bench:
@@ -170,12 +185,13 @@ class Bench:
         self.cells = {}
         with open(netlist) as handle:
             self.cells.update(subcircuits(handle.read()))
-        if "pring" not in ports(self.cells, "bias"):
-            raise BenchError("the bias block has no pring port for the ring header")
+        for cell, port in (("bias", "pring"), ("bias", "pre"), ("ring", "half")):
+            if port not in ports(self.cells, cell):
+                raise BenchError(f"the {cell} block has no {port} port")
         self.low = MARGIN
         self.high = vdd - MARGIN
         self.runs = []
-        self.band_errors = []
+        self.logic_errors = []
         self.bias_nodes = None
 
     @classmethod
@@ -202,7 +218,9 @@ class Bench:
         """Operating point of the bias block alone, to guide the whole deck's operating point."""
         if self.bias_nodes is None:
             deck = ["* oscillator bench, bias point", f".include {self.header}", f".include {self.netlist}"]
-            deck += [f"Vdd vdd 0 {self.vdd:.6g}", "Xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias",
+            bias_nets = {"nbias": "nbias", "pbias": "pbias", "pring": "pring", "vmid": "vmid",
+                         "vref_duty": "vref_duty", "pre": "0", "vdd": "vdd", "vss": "0"}
+            deck += [f"Vdd vdd 0 {self.vdd:.6g}", instance(self.cells, "Xbias", "bias", bias_nets),
                      ".control", "op", "print all", ".endc", ".end"]
             with open(os.path.join(self.workdir, "bias_point.sp"), "w") as handle:
                 handle.write("\n".join(deck) + "\n")
@@ -234,18 +252,22 @@ class Bench:
             "",
         ]
 
+        # The product holds pre high from power-up, which bypasses the filter on pring, so a ramp start
+        # does too. Every other run keeps pre low and starts from the operating point.
+        lines += ["* precharge", f"Vpre pre 0 {supply(self.vdd) if ramp else 0}"]
         bias_nets = {"nbias": "nbias", "pbias": "pbias", "pring": "pring", "vmid": "vmid",
-                     "vref_duty": "vref_duty", "pre": "0", "vdd": "vdd", "vss": "0"}
+                     "vref_duty": "vref_duty", "pre": "pre", "vdd": "vdd", "vss": "0"}
         lines += [instance(self.cells, "Xbias", "bias", bias_nets), ""]
 
-        lines += ["* band code and trim ties"] + logic
+        lines += ["* band code, search_half and trim ties"] + logic
         lines += [f"Rband{i} band{i}_l band{i} {{{BAND_SOURCE}*res_scale}}" for i in range(6)]
+        lines += [f"Rhalf half_l half {{{BAND_SOURCE}*res_scale}}"]
         lines += [f"Vtrim_hi trim_hi 0 {supply(self.vdd)}", "Vtrim_lo trim_lo 0 0", ""]
 
         lines += ["* control through the filter's shunt capacitor"] + control
         lines += ["Cfilter vctrl 0 {0.8p*cap_scale}", ""]
 
-        ring_nets = {"vctrl": "vctrl", "half": "0", "pbias": "pring", "vdd": "vdd_ring", "vss": "0"}
+        ring_nets = {"vctrl": "vctrl", "half": "half", "pbias": "pring", "vdd": "vdd_ring", "vss": "0"}
         ring_nets.update({f"b{i}": f"band{i}" for i in range(6)})
         ring_nets.update({node: node for node in NODES})
         lines += [instance(self.cells, "Xring", "ring", ring_nets), ""]
@@ -264,67 +286,79 @@ class Bench:
         lines += phase_loads(supply(self.vdd / 2))
 
         lines += ["", "* wires between blocks"]
-        wired = (NODES + [f"ph{k}" for k in range(4)] + list(DIVIDER_GATES) + ["vctrl"]
+        wired = (NODES + [f"ph{k}" for k in range(4)] + list(DIVIDER_GATES) + ["vctrl", "half"]
                  + [f"band{i}" for i in range(6)]
                  + [net for net in bias_nets.values() if net not in ("0", "vdd")])
         lines += [f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in wired]
         return lines
 
-    def logic(self, starts, codes, ramp=False):
+    def logic(self, starts, codes, halves, ramp=False):
         lines = []
-        for i in range(6):
-            levels = [self.vdd * ((code >> i) & 1) for code in codes]
+        nets = [(f"Vband{i} band{i}_l", [self.vdd * ((code >> i) & 1) for code in codes]) for i in range(6)]
+        nets.append(("Vhalf half_l", [self.vdd * half for half in halves]))
+        for source, levels in nets:
             if ramp:
                 points = [(0.0, 0.0), (RAMP, levels[0])]
             else:
                 points = steps(starts, levels, LOGIC_EDGE)
-            lines.append(f"Vband{i} band{i}_l 0 {pwl(points)}")
+            lines.append(f"{source} 0 {pwl(points)}")
         return lines
 
     def control(self, starts, levels, ramp=False):
         points = [(0.0, 0.0), (RAMP, levels[0])] if ramp else steps(starts, levels, CONTROL_EDGE)
         return [f"Vctrl vsource 0 {pwl(points)}", "Rfilter vsource vctrl {50*res_scale}"]
 
-    def run(self, name, lines, stop, initial=None, options="", guide=None):
-        """One ngspice run at the fixed maximum step; anything short of the stop time fails the bench."""
+    def run(self, name, lines, stop, initial=None, options="", guide=None, chunks=None):
+        """One ngspice run at the fixed maximum step; anything short of the stop time fails the bench.
+
+        With chunks (points, count, window) the run goes on in chunks of points until the swing holds
+        over the last window, and it fails when count chunks pass without that.
+        """
         datafile = os.path.join(self.workdir, f"{name}.dat")
+        heldfile = os.path.join(self.workdir, f"{name}.held")
         deck = [f"* oscillator bench, {name}"] + lines + [""]
         if initial:
             deck.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
         if guide:
             deck += [f".nodeset v({node})={value:.6g}" for node, value in sorted(guide.items())]
+        write = f"wrdata {name}.dat " + " ".join(PROBES)
         # reltol 2e-3 moves a period by 0.01% and saves 14% of the iterations
         deck += [
             f".options method=trap {options or 'klu'} reltol=2e-3",
             f".tran {TMAX:.4e} {stop:.6e} 0 {TMAX:.4e}",
-            ".save v(p0) v(p4) i(vring) v(vctrl) " + " ".join(f"v(band{i})" for i in range(6)),
+            ".save v(p0) v(p4) i(vring) v(vctrl) v(half) " + " ".join(f"v(band{i})" for i in range(6)),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
-            "run",
-            "rusage all",
-            "let diff = v(p0) - v(p4)",
-            f"wrdata {name}.dat diff i(vring) v(vctrl) " + " ".join(f"v(band{i})" for i in range(6)),
-            ".endc",
-            ".end",
         ]
+        if chunks:
+            deck += self.chunked(name, write, *chunks)
+        else:
+            deck += ["run", "rusage all", "let diff = v(p0) - v(p4)", write]
+        deck += [".endc", ".end"]
         with open(os.path.join(self.workdir, f"{name}.sp"), "w") as handle:
             handle.write("\n".join(deck) + "\n")
-        if os.path.exists(datafile):
-            os.remove(datafile)
+        for path in (datafile, heldfile, os.path.join(self.workdir, f"{name}.stopped")):
+            if os.path.exists(path):
+                os.remove(path)
         log = os.path.join(self.workdir, f"{name}.log")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.workdir,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        returncode, cpu = spicerun.ngspice(f"{name}.sp", self.workdir, log)
         with open(log) as handle:
             text = handle.read()
-        failure = self.failure(result.returncode, text, datafile, stop)
+        stoppedfile = os.path.join(self.workdir, f"{name}.stopped")
+        if chunks and os.path.exists(stoppedfile):
+            with open(stoppedfile) as handle:
+                raise BenchError(f"{name}: {handle.read().strip()}, see {log}")
+        if chunks:
+            stop = None
+            if os.path.exists(heldfile):
+                with open(heldfile) as handle:
+                    stop = float(handle.read().split()[0])
+        failure = self.failure(returncode, text, datafile, stop)
         if failure:
             raise BenchError(f"{name}: {failure}, see {log}")
-        stats = {"cpu": cpu, "stop": stop}
+        stats = {"cpu": cpu}
         for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
                              ("accepted", r"Accepted timepoints\s*=\s*(\d+)"),
                              ("rejected", r"Rejected timepoints\s*=\s*(\d+)"),
@@ -332,9 +366,48 @@ class Bench:
             found = re.search(pattern, text)
             stats[key] = int(found.group(1)) if found else -1
         self.runs.append((name, stats))
-        print(f"{name}: {stop * 1e9:.2f} ns, {stats['accepted']} time points accepted, "
+        data = np.loadtxt(datafile, skiprows=1, ndmin=2)
+        print(f"{name}: {data[-1, 0] * 1e9:.2f} ns, {stats['accepted']} time points accepted, "
               f"{stats['rejected']} rejected, {stats['iterations']} iterations, {cpu:.1f} s cpu")
-        return Run(name, np.loadtxt(datafile, skiprows=1, ndmin=2), stats)
+        return Run(name, data, stats), os.path.exists(heldfile)
+
+    def chunked(self, name, write, points, count, window):
+        """Control lines that stop the run once the differential swing passes vdd in both halves of the
+        last window.
+
+        Chunks end on a count of points rather than a time, because a time condition puts a breakpoint
+        in the run. An aborted transient starts again from zero at the next resume, so the
+        run quits unless time has advanced.
+        """
+        lines = ["let previous = -1"]
+        for index in range(count):
+            lines += ["delete all", f"stop after {points * (index + 1)}", "run" if index == 0 else "resume",
+                      "let last = length(time) - 1",
+                      "let reached = time[last]",
+                      "if reached <= previous",
+                      f"  echo chunk {index} ended at $&reached, not after $&previous > {name}.stopped",
+                      "  quit",
+                      "end",
+                      "let previous = reached"]
+            if (index + 1) * points * TMAX < window:
+                continue
+            lines += [
+                "let diff = v(p0) - v(p4)",
+                f"let early = (time ge ($&reached - {window:.6e})) * (time lt ($&reached - {window / 2:.6e}))",
+                f"let late = time ge ($&reached - {window / 2:.6e})",
+                "let swing_early = vecmax(diff * early - 10 * (1 - early)) - vecmin(diff * early + 10 * (1 - early))",
+                "let swing_late = vecmax(diff * late - 10 * (1 - late)) - vecmin(diff * late + 10 * (1 - late))",
+                f"if swing_early > {self.vdd:.6g}",
+                f"  if swing_late > {self.vdd:.6g}",
+                "    rusage all",
+                f"    {write}",
+                f"    echo $&reached > {name}.held",
+                "    quit",
+                "  end",
+                "end",
+            ]
+        lines += ["rusage all", "let diff = v(p0) - v(p4)", write]
+        return lines
 
     @staticmethod
     def failure(returncode, text, datafile, stop):
@@ -353,105 +426,118 @@ class Bench:
         if not os.path.exists(datafile):
             return "no waveform written"
         data = np.loadtxt(datafile, skiprows=1, ndmin=2)
-        if data.shape[0] < 2 or data.shape[1] != 10:
+        if data.shape[0] < 2 or data.shape[1] != len(PROBES) + 1:
             return "no waveform written"
-        if data[-1, 0] < stop * (1 - 1e-6):
+        if stop is not None and data[-1, 0] < stop * (1 - 1e-6):
             return f"the run stopped at {data[-1, 0] * 1e9:.3f} ns of {stop * 1e9:.3f} ns"
         return None
 
-    # segments at a fixed code and control
+    # segments at a fixed code, search_half and control
 
     def plan(self, segments, first_settle=FIRST_SETTLE):
-        """Start, settle and window of each (band, vctrl, expected frequency) in one run."""
+        """Start, settle and window of each (band, vctrl, half, expected frequency) in one run."""
         timed, time, previous = [], 0.0, None
-        for band, vctrl, expected in segments:
+        for band, vctrl, half, expected in segments:
             period = 1 / expected
-            if previous is None:
-                settle = first_settle
-            else:
-                settle = SETTLE * period
+            settle = first_settle if previous is None else SETTLE * period
+            if previous is not None:
                 changed = band ^ previous[0]
-                if changed:
-                    settle = max(settle, BIT_SETTLE[changed.bit_length() - 1] + SETTLE * period)
+                if vctrl != previous[1]:
+                    settle += VCTRL_SETTLE
+                elif changed:
+                    settle += BIT_SETTLE[changed.bit_length() - 1]
+                elif half != previous[2]:
+                    settle += HALF_SETTLE
             window = (PERIODS + 0.5) * period * (1 + SLACK)
-            timed.append((band, vctrl, time, time + settle, time + settle + window))
+            timed.append((band, vctrl, half, time, time + settle, time + settle + window))
             time += settle + window
-            previous = (band, vctrl)
+            previous = (band, vctrl, half)
         return timed
 
     def sweep(self, name, segments, first_settle=FIRST_SETTLE, drift_limit=DRIFT_LIMIT):
-        """One run through segments; returns {(band, vctrl): (frequency, current, drift)}."""
+        """One run through segments from the operating point at the first segment's control.
+
+        Returns {(band, vctrl, half): (frequency, current, drift)}.
+        """
         timed = self.plan(segments, first_settle)
-        starts = [start for _, _, start, _, _ in timed]
-        logic = self.logic(starts, [band for band, _, _, _, _ in timed])
-        control = self.control(starts, [vctrl for _, vctrl, _, _, _ in timed])
+        starts = [start for _, _, _, start, _, _ in timed]
+        logic = self.logic(starts, [segment[0] for segment in timed], [segment[2] for segment in timed])
+        control = self.control(starts, [segment[1] for segment in timed])
         initial = dict(ring_instant(self.vdd), **self.floating())
-        run = self.run(name, self.circuit(logic, control), timed[-1][4], initial, guide=self.bias_point())
+        run, _ = self.run(name, self.circuit(logic, control), timed[-1][5], initial, guide=self.bias_point())
         found = {}
-        for band, vctrl, start, begin, end in timed:
-            error = run.band_error(begin, end, band, self.vdd)
-            self.band_errors.append(error)
+        for band, vctrl, half, start, begin, end in timed:
+            what = f"band {band} at {vctrl:.3f} V" + (" with search_half high" if half else "")
+            error = run.logic_error(begin, end, band, half, self.vdd)
+            self.logic_errors.append(error)
             if error > BIT_TOLERANCE:
-                raise BenchError(f"{name}: a band net is {error * 1e3:.1f} mV from its rail on average when band "
-                                 f"{band} at {vctrl:.3f} V is read")
+                raise BenchError(f"{name}: a band or half net is {error * 1e3:.1f} mV from its rail on average "
+                                 f"when {what} is read")
             result = frequency_over(run.time, run.diff, run.current, begin, end, swing=self.vdd)
             if result is None:
-                raise BenchError(f"{name}: no full-swing oscillation over {PERIODS} periods for band {band} "
-                                 f"at {vctrl:.3f} V ({begin * 1e9:.3f} to {end * 1e9:.3f} ns)")
+                raise BenchError(f"{name}: no full-swing oscillation over {PERIODS} periods for {what} "
+                                 f"({begin * 1e9:.3f} to {end * 1e9:.3f} ns)")
             if abs(result[2]) > drift_limit:
-                raise BenchError(f"{name}: band {band} at {vctrl:.3f} V still moves "
-                                 f"{100 * result[2]:.3f}% a window after its settling time")
-            found[(band, vctrl)] = result
+                raise BenchError(f"{name}: {what} still moves {100 * result[2]:.3f}% a window after its "
+                                 f"settling time")
+            found[(band, vctrl, half)] = result
         return found
 
     def frame(self):
-        """Bands 0, 32 and 63 at both window ends, from a deliberately low estimate.
+        """Bands 0, 32 and 63 at the bottom of the window, from a deliberately low estimate.
 
         These figures only time the sweep, so the first window comes before the header has settled.
         """
         guess = 2.0e9
-        segments = [(band, vctrl, guess) for band in (0, 32, 63)
-                    for vctrl in (self.low, self.high)]
+        segments = [(band, self.low, 0, guess) for band in (0, 32, 63)]
         return self.sweep("frame", segments, FRAME_SETTLE, drift_limit=0.01)
 
     @staticmethod
-    def estimate(measured, band, vctrl):
+    def estimate(measured, band):
         """Frequency expected at a band from a quadratic in the code through the measured periods."""
-        points = sorted((code, 1 / found[0]) for (code, end), found in measured.items() if end == vctrl)
+        points = sorted((code, 1 / found[0]) for code, found in measured.items())
         codes = np.array([code for code, _ in points], dtype=float)
         periods = np.array([period for _, period in points])
         fit = np.polyfit(codes, periods, min(2, len(points) - 1))
         return 1 / np.polyval(fit, band)
 
-    def bands(self):
-        """Every band at both window ends, then the band nearest 4 GHz around mid control, in one run."""
-        known = self.frame()
-        segments = []
-        for band in range(64):
-            order = (self.low, self.high) if band % 2 == 0 else (self.high, self.low)
-            segments += [(band, vctrl, self.estimate(known, band, vctrl)) for vctrl in order]
-        middle = self.vdd / 2
-        estimate = {band: (self.estimate(known, band, self.low) + self.estimate(known, band, self.high)) / 2
-                    for band in range(64)}
-        self.kvco_band = min(range(64), key=lambda band: abs(estimate[band] - TARGET))
-        segments += [(self.kvco_band, vctrl, estimate[self.kvco_band])
-                     for vctrl in (middle - KVCO_STEP, middle, middle + KVCO_STEP)]
+    def ends(self):
+        """Every band at the bottom of the window, then every band at the top, in one run.
+
+        The frame's figures at the bottom time both halves, because the ring only speeds up with vctrl.
+        """
+        known = {band: found for (band, _, _), found in self.frame().items()}
+        expected = {band: self.estimate(known, band) for band in range(64)}
+        segments = [(band, self.low, 0, expected[band]) for band in range(64)]
+        segments += [(band, self.high, 0, expected[band]) for band in reversed(range(64))]
         return self.sweep("bands", segments)
 
-    def kvco(self, sweep):
-        """Frequency, gain and ring power of the band nearest 4 GHz at mid control."""
-        middle = self.vdd / 2
-        frequency, current, _ = sweep[(self.kvco_band, middle)]
-        gain = (sweep[(self.kvco_band, middle + KVCO_STEP)][0]
-                - sweep[(self.kvco_band, middle - KVCO_STEP)][0]) / (2 * KVCO_STEP)
-        return self.kvco_band, frequency, gain, current * self.vdd
+    def curves(self, ends):
+        """Inner points of the tuning curves of the bands nearest the targets at mid control, and
+        search_half at mid control, in one run that steps vctrl upward.
+        """
+        middle = {band: (ends[(band, self.low, 0)][0] + ends[(band, self.high, 0)][0]) / 2 for band in range(64)}
+        bands = sorted({min(range(63), key=lambda band: abs(middle[band] - target)) for target in CURVE_TARGETS})
+        self.curve_bands = bands
+        self.levels = [self.low, self.low + KVCO_STEP]
+        self.levels += [self.low + fraction * (self.high - self.low) for fraction in CURVE_FRACTIONS]
+        self.levels += [self.high - KVCO_STEP, self.high]
+        self.middle = self.low + 0.5 * (self.high - self.low)
+        segments = []
+        for vctrl in self.levels[1:-1]:
+            for band in bands:
+                expected = ends[(band, self.low, 0)][0]
+                segments.append((band, vctrl, 0, expected))
+                if vctrl == self.middle:
+                    segments += [(band, vctrl, 1, expected), (band + 1, vctrl, 0, expected)]
+        return self.sweep("curves", segments)
 
     # start-up
 
     def startup(self, band, latched, expected):
         """Start from the latched state or from a supply ramp, with the bench's mismatch draw."""
         name = f"start_{'latched' if latched else 'ramp'}_band{band}"
-        logic = self.logic([0.0], [band], ramp=not latched)
+        logic = self.logic([0.0], [band], [0], ramp=not latched)
         control = self.control([0.0], [self.vdd / 2], ramp=not latched)
         mismatch = Mismatch(self.cells, SEED)
         lines = mismatch.top(self.circuit(logic, control, ramp=not latched))
@@ -461,22 +547,37 @@ class Bench:
         lines.insert(2, f".include {cells}")
         begin = 0.0 if latched else RAMP
         window = LATCHED_WINDOW if latched else RAMP_WINDOW
-        # the header is still settling after a ramp, so the window allows for a ring well below expected
-        stop = begin + window + 2 * (PERIODS + 1) / expected
+        # the header may still be settling after a ramp, so the measuring window allows for a ring at
+        # half the expected frequency
+        measure = 2 * (PERIODS + 1.5) / expected
+        stop = begin + window + measure
+        chunks = (CHUNK_POINTS, int(np.ceil(1.5 * stop / (CHUNK_POINTS * TMAX))), measure)
+        horizon = 2 * chunks[1] * CHUNK_POINTS * TMAX
         if latched:
             initial = {node: self.vdd * level for node, level in LATCHED.items()}
             initial.update(self.floating())
             # only Sparse with a 1 pA shunt on every node finds the operating point with the ring held latched
-            run = self.run(name, lines, stop, initial, "sparse rshunt=1e12", guide=self.bias_point())
+            run, held = self.run(name, lines, horizon, initial, "sparse rshunt=1e12", guide=self.bias_point(),
+                                 chunks=chunks)
         else:
-            run = self.run(name, lines, stop)
-        found = frequency_over(run.time, run.diff, run.current, begin + window, stop, swing=self.vdd)
-        late = run.diff[run.time > begin + window]
-        if found is None:
+            run, held = self.run(name, lines, horizon, chunks=chunks)
+        end = run.time[-1]
+        found = frequency_over(run.time, run.diff, run.current, end - measure, end, swing=self.vdd)
+        if not held or found is None:
+            late = run.diff[run.time > end - measure]
             raise BenchError(f"{name}: no full-swing oscillation {window * 1e9:.0f} ns after the start "
                              f"(differential swing {np.ptp(late):.3f} V at the end)")
         started = run.time[np.argmax(np.abs(run.diff) > self.vdd / 2)] - begin
-        return found[0], started, mismatch.devices
+        return found[0], started, end - begin, mismatch.devices
+
+
+def kvco_ends(curve, low, high):
+    """Kvco at both window ends from the points KVCO_STEP inside each end, and their ratio."""
+    at_low = (curve[low + KVCO_STEP] - curve[low]) / KVCO_STEP
+    at_high = (curve[high] - curve[high - KVCO_STEP]) / KVCO_STEP
+    if at_low <= 0 or at_high <= 0:
+        raise ValueError("the tuning curve does not rise at a window end")
+    return at_low, at_high, max(at_low / at_high, at_high / at_low)
 
 
 def main():
@@ -484,18 +585,19 @@ def main():
     print(f"osc: corner {bench.corner}, vdd {bench.vdd:.3f} V, "
           f"control window {bench.low:.3f} to {bench.high:.3f} V, maximum step {TMAX * 1e12:.0f} ps")
 
-    sweep = bench.bands()
-    f_low = [sweep[(band, bench.low)][0] for band in range(64)]
-    f_high = [sweep[(band, bench.high)][0] for band in range(64)]
+    ends = bench.ends()
+    f_low = [ends[(band, bench.low, 0)][0] for band in range(64)]
+    f_high = [ends[(band, bench.high, 0)][0] for band in range(64)]
     overlap, pair = worst_overlap(f_low, f_high)
+    sweep = {**ends, **bench.curves(ends)}
     drift = max(abs(found[2]) for found in sweep.values())
-    band, frequency, gain, power = bench.kvco(sweep)
 
     with open(os.path.join(bench.workdir, "tuning.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "frequency_ghz", "ring_current_ma"])
-        for (code, vctrl), (freq, current, _) in sorted(sweep.items()):
-            writer.writerow([code, f"{vctrl:.4f}", f"{freq / 1e9:.5f}", f"{current * 1e3:.4f}"])
+        for (code, vctrl, half), (freq, current, _) in sorted(sweep.items()):
+            if not half:
+                writer.writerow([code, f"{vctrl:.4f}", f"{freq / 1e9:.5f}", f"{current * 1e3:.4f}"])
 
     step = [f_low[k + 1] / f_low[k] - 1 for k in range(63)]
     span = [(f_high[k] - f_low[k]) / (f_low[k + 1] - f_low[k]) for k in range(63)]
@@ -503,18 +605,36 @@ def main():
           f"to {100 * max(step):.2f} %, span {min(span):.2f} to {max(span):.2f} steps, "
           f"largest drift within a window {100 * drift:.3f} %")
     print(f"overlap: worst {overlap:.1f} % between bands {pair} and {pair + 1}")
-    print(f"near 4 GHz: band {band} gives {frequency / 1e9:.4f} GHz at vctrl {bench.vdd / 2:.3f} V, "
-          f"kvco {gain / 1e6:.0f} MHz/V, ring power {power * 1e3:.2f} mW")
+
+    ratios = []
+    for band in bench.curve_bands:
+        curve = {vctrl: sweep[(band, vctrl, 0)][0] for vctrl in bench.levels}
+        at_low, at_high, ratio = kvco_ends(curve, bench.low, bench.high)
+        ratios.append(ratio)
+        middle, current, _ = sweep[(band, bench.middle, 0)]
+        below, above = bench.levels[2], bench.levels[4]
+        gain = (curve[above] - curve[below]) / (above - below)
+        half = sweep[(band, bench.middle, 1)][0]
+        following = sweep[(band + 1, bench.middle, 0)][0]
+        print(f"band {band}: {middle / 1e9:.4f} GHz at vctrl {bench.middle:.3f} V, kvco {at_low / 1e6:.0f} MHz/V "
+              f"at {bench.low:.3f} V, {gain / 1e6:.0f} MHz/V from {below:.3f} to {above:.3f} V, "
+              f"{at_high / 1e6:.0f} MHz/V at {bench.high:.3f} V, ring power {current * bench.vdd * 1e3:.2f} mW, "
+              f"search_half high {(half - middle) / (following - middle):.3f} of the step to band {band + 1}")
+        print(f"band {band} curve: " + ", ".join(f"{curve[vctrl] / 1e9:.4f} GHz at {vctrl:.3f} V"
+                                                 for vctrl in bench.levels))
+    print(f"kvco: worst ratio of the two window ends {max(ratios):.2f} over bands "
+          + " ".join(str(band) for band in bench.curve_bands))
 
     print(f"mismatch: delvtrand sigma {SIGMA * 1e3:.0f} mV over the square root of the fin count, "
           f"Python random seed {SEED}")
     for start_band in START_BANDS:
         for latched in (True, False):
             expected = f_low[start_band]
-            found, started, devices = bench.startup(start_band, latched, expected)
-            how = "the latched state" if latched else f"a {RAMP * 1e9:.0f} ns supply ramp"
+            found, started, held, devices = bench.startup(start_band, latched, expected)
+            how = "the latched state" if latched else f"a {RAMP * 1e9:.0f} ns supply ramp with pre high"
             print(f"start-up from {how} at band {start_band}: {found / 1e9:.3f} GHz, "
-                  f"full swing {started * 1e9:.2f} ns after the start, {devices} FinFETs drawn")
+                  f"full swing {started * 1e9:.2f} ns after the start and held by {held * 1e9:.2f} ns, "
+                  f"{devices} FinFETs drawn")
 
     cpu = sum(stats["cpu"] for _, stats in bench.runs)
     points = sum(stats["accepted"] for _, stats in bench.runs)

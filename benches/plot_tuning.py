@@ -17,7 +17,8 @@ BAND_HIGH = 4.5
 def load(path):
     curves = {}
     with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
+        lines = [line for line in handle if not line.startswith("#")]
+        for row in csv.DictReader(lines):
             band = int(row["band"])
             curves.setdefault(band, []).append((float(row["vctrl_v"]), float(row["frequency_ghz"])))
     if sorted(curves) != list(range(64)):
@@ -31,8 +32,9 @@ def main():
     path, run, output = sys.argv[1:]
     curves = load(path)
     ends = np.array([[curves[band][0, 1], curves[band][-1, 1]] for band in range(64)])
+    measured = [band for band in range(64) if len(curves[band]) > 2]
 
-    figure, (fan, edges) = plt.subplots(1, 2, figsize=(8, 3.4))
+    figure, (fan, edges, shape) = plt.subplots(1, 3, figsize=(11, 3.4))
     colours = plt.cm.viridis(np.linspace(0, 1, 64))
     for band in range(64):
         fan.plot(curves[band][:, 0], curves[band][:, 1], color=colours[band], lw=0.7)
@@ -48,6 +50,17 @@ def main():
         axis.axhspan(BAND_LOW, BAND_HIGH, color="tab:orange", alpha=0.15, lw=0, label="3.5 to 4.5 GHz")
         axis.grid(alpha=0.3)
     edges.legend(fontsize=7, loc="upper left")
+
+    # each measured curve relative to its own window bottom, so that the bends show
+    for band in measured:
+        curve = curves[band]
+        shape.plot(curve[:, 0], 100 * (curve[:, 1] / curve[0, 1] - 1), marker="o", ms=3, lw=0.9,
+                   color=colours[band], label=f"band {band}, {curve[0, 1]:.2f} GHz at bottom")
+    shape.set_xlabel("vctrl (V)")
+    shape.set_ylabel("frequency above window bottom (%)")
+    shape.grid(alpha=0.3)
+    if measured:
+        shape.legend(fontsize=7, loc="upper left")
     figure.suptitle(f"ring tuning, transistor schematic, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)

@@ -204,10 +204,10 @@ class Quad:
         for the one that the band step points to.
         """
         bench, middle = self.bench, self.vdd / 2
-        frame = bench.sweep("frame", [(band, middle, guess) for band, guess in zip(FRAME_BANDS, FRAME_GUESS)],
+        frame = bench.sweep("frame", [(band, middle, 0, guess) for band, guess in zip(FRAME_BANDS, FRAME_GUESS)],
                             FRAME_SETTLE, drift_limit=TUNE_DRIFT)
         codes = np.array(FRAME_BANDS, dtype=float)
-        periods = np.array([1 / frame[(band, middle)][0] for band in FRAME_BANDS])
+        periods = np.array([1 / frame[(band, middle, 0)][0] for band in FRAME_BANDS])
         fit = np.polyfit(codes, periods, 1)
         grid = np.arange(64)
         band = int(grid[np.argmin(np.abs(np.polyval(fit, grid) - 1 / TARGET))])
@@ -218,9 +218,9 @@ class Quad:
             raise QuadError(f"the tuning points {levels[0]:.3f} to {levels[-1]:.3f} V leave the control window")
         tried = []
         for attempt in range(TUNE_RUNS):
-            found = bench.sweep(f"tune{attempt}", [(band, level, 1 / np.polyval(fit, band)) for level in levels],
+            found = bench.sweep(f"tune{attempt}", [(band, level, 0, 1 / np.polyval(fit, band)) for level in levels],
                                 FRAME_SETTLE, drift_limit=TUNE_DRIFT)
-            frequencies = np.array([found[(band, level)][0] for level in levels])
+            frequencies = np.array([found[(band, level, 0)][0] for level in levels])
             for level, frequency in zip(levels, frequencies):
                 print(f"tune: band {band} at {level:.3f} V runs at {frequency / 1e9:.4f} GHz")
             if np.any(np.diff(frequencies) <= 0):

@@ -40,10 +40,27 @@ def test_drift_has_the_sign_of_the_period_change():
     assert 0 < drift < 0.02
 
 
+def test_half_cycles_count_toward_the_window():
+    time, diff = sine(4.0e9, 3e-9)
+    current = np.zeros_like(time)
+    assert osc.frequency_over(time, diff, current, 0.1e-9, 0.5e-9, periods=1.5)[0] == pytest.approx(4.0e9, rel=1e-5)
+    assert osc.frequency_over(time, diff, current, 0.1e-9, 0.5e-9, periods=2) is None
+    with pytest.raises(ValueError):
+        osc.frequency_over(time, diff, current, 0.1e-9, 2.9e-9, periods=1)
+
+
+def test_drift_over_three_half_cycles():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    frequency = 4e9 * (1 - 0.05 * time / 4e-9)
+    diff = np.sin(2 * np.pi * np.cumsum(frequency) * 1e-12)
+    _, _, drift = osc.frequency_over(time, diff, np.zeros_like(time), 0.1e-9, 3.9e-9, periods=1.5)
+    assert 0 < drift < 0.01
+
+
 def test_short_window_or_small_swing_gives_nothing():
     time, diff = sine(4.0e9, 3e-9)
     current = np.zeros_like(time)
-    assert osc.frequency_over(time, diff, current, 0.1e-9, 0.6e-9) is None
+    assert osc.frequency_over(time, diff, current, 0.1e-9, 0.4e-9) is None
     assert osc.frequency_over(time, 0.01 * diff, current, 0.1e-9, 2.9e-9, swing=0.7) is None
     assert osc.frequency_over(time, diff + 1.0, current, 0.1e-9, 2.9e-9) is None
 
@@ -79,3 +96,40 @@ def test_overlap_rejects_garbled_bands():
         osc.worst_overlap([3.0, 3.3], [3.5])
     with pytest.raises(ValueError):
         osc.worst_overlap([3.0, 3.3], [2.9, 3.6])
+
+
+# gain at the window ends
+
+def test_kvco_at_both_ends():
+    low, high = 0.2, 0.5
+    curve = {low: 4.00e9, low + osc.KVCO_STEP: 4.01e9, high - osc.KVCO_STEP: 4.20e9, high: 4.205e9}
+    at_low, at_high, ratio = osc.kvco_ends(curve, low, high)
+    assert at_low == pytest.approx(0.01e9 / osc.KVCO_STEP)
+    assert at_high == pytest.approx(0.005e9 / osc.KVCO_STEP)
+    assert ratio == pytest.approx(2.0)
+
+
+def test_kvco_rejects_a_falling_end():
+    low, high = 0.2, 0.5
+    curve = {low: 4.00e9, low + osc.KVCO_STEP: 3.99e9, high - osc.KVCO_STEP: 4.20e9, high: 4.21e9}
+    with pytest.raises(ValueError):
+        osc.kvco_ends(curve, low, high)
+
+
+# segment timing
+
+def test_plan_waits_for_vctrl_and_band_bits():
+    bench = osc.Bench.__new__(osc.Bench)
+    segments = [(0, 0.2, 0, 4e9), (1, 0.2, 0, 4e9), (32, 0.2, 0, 4e9), (32, 0.22, 0, 4e9), (32, 0.22, 1, 4e9)]
+    timed = bench.plan(segments)
+    period = 0.25e-9
+    settles = [begin - start for _, _, _, start, begin, _ in timed]
+    assert settles[0] == pytest.approx(osc.FIRST_SETTLE)
+    assert settles[1] == pytest.approx(osc.SETTLE * period + osc.BIT_SETTLE[0])
+    assert settles[2] == pytest.approx(osc.SETTLE * period + osc.BIT_SETTLE[5])
+    assert settles[3] == pytest.approx(osc.SETTLE * period + osc.VCTRL_SETTLE)
+    assert settles[4] == pytest.approx(osc.SETTLE * period + osc.HALF_SETTLE)
+    for (_, _, _, _, begin, end), following in zip(timed, timed[1:] + [None]):
+        assert end - begin == pytest.approx((osc.PERIODS + 0.5) * period * (1 + osc.SLACK))
+        if following:
+            assert following[3] == pytest.approx(end)

@@ -44,15 +44,56 @@ Nkpp3 p3 p7 vr vr pmos_lvt l=40n nfin=300
 Nknp7 p7 p3 vss vss nmos_lvt l=40n nfin=240
 Nkpp7 p7 p3 vr vr pmos_lvt l=40n nfin=300
 
+* varactor gate bias
+* The gates sit at vbvar, one slvt threshold above vdd/2, which centres the varactor's c-v transition in
+* the control window at every corner. vbvar waits for pring, so pring must settle early in the
+* precharge: with pring bypassed while pre was high, the gates settled 175 ns after a supply ramp at ss_hot.
+* The gates follow a vctrl step with a time constant near 0.6 ns (2 kohm on about 300 ff). vbvar's own
+* time constant is near 8 ns, so a reading of kvco must wait for the part of a vctrl step that the
+* varactors couple onto vbvar (up to about 10% at the window's low end) to die away.
+Nvbsource vbvar pbias vdd vdd pmos_lvt l=40n nfin=16 $ 31 ua at tt, enough to charge the gates within the precharge
+Nvbdiode vbvar vbvar vbmid vss nmos_slvt l=100n nfin=240 $ same device as the varactors, 0.13 ua a fin puts vgs on their transition
+Rvbtop vdd vbmid {1.2k*res_scale} $ vdd/2, lifted 19 mv by the diode current, which balances the window's two ends
+Rvbbottom vbmid vss {1.2k*res_scale} $ matches rvbtop
+Cvbvar vbvar vss {2p*cap_scale} $ holds vbvar against the gates' kicks, with their couplers
+Cwire_vbvar vbvar vss {0.15f*wire_scale}
+Cwire_vbmid vbmid vss {0.15f*wire_scale}
+
 * varactors
-Nvar0 vctrl p0 vctrl vss nmos_slvt l=100n nfin=340 $ slvt stays partly on over the whole control window; about 3 band steps
-Nvar1 vctrl p1 vctrl vss nmos_slvt l=100n nfin=340
-Nvar2 vctrl p2 vctrl vss nmos_slvt l=100n nfin=340
-Nvar3 vctrl p3 vctrl vss nmos_slvt l=100n nfin=340
-Nvar4 vctrl p4 vctrl vss nmos_slvt l=100n nfin=340
-Nvar5 vctrl p5 vctrl vss nmos_slvt l=100n nfin=340
-Nvar6 vctrl p6 vctrl vss nmos_slvt l=100n nfin=340
-Nvar7 vctrl p7 vctrl vss nmos_slvt l=100n nfin=340
+Nvar0 vctrl g0 vctrl vss nmos_slvt l=100n nfin=240 $ 59 ff at most at tt: 480 to 590 mhz/v and 3.6 band steps at 4 ghz
+Ccouple0 p0 g0 {240f*cap_scale} $ 4 x the varactor at tt, 3 x at ff_cold
+Rgate0 g0 vbvar {2k*res_scale} $ 280 mhz corner, so the loop sees the static kvco
+Nvar1 vctrl g1 vctrl vss nmos_slvt l=100n nfin=240
+Ccouple1 p1 g1 {240f*cap_scale}
+Rgate1 g1 vbvar {2k*res_scale}
+Nvar2 vctrl g2 vctrl vss nmos_slvt l=100n nfin=240
+Ccouple2 p2 g2 {240f*cap_scale}
+Rgate2 g2 vbvar {2k*res_scale}
+Nvar3 vctrl g3 vctrl vss nmos_slvt l=100n nfin=240
+Ccouple3 p3 g3 {240f*cap_scale}
+Rgate3 g3 vbvar {2k*res_scale}
+Nvar4 vctrl g4 vctrl vss nmos_slvt l=100n nfin=240
+Ccouple4 p4 g4 {240f*cap_scale}
+Rgate4 g4 vbvar {2k*res_scale}
+Nvar5 vctrl g5 vctrl vss nmos_slvt l=100n nfin=240
+Ccouple5 p5 g5 {240f*cap_scale}
+Rgate5 g5 vbvar {2k*res_scale}
+Nvar6 vctrl g6 vctrl vss nmos_slvt l=100n nfin=240
+Ccouple6 p6 g6 {240f*cap_scale}
+Rgate6 g6 vbvar {2k*res_scale}
+Nvar7 vctrl g7 vctrl vss nmos_slvt l=100n nfin=240
+Ccouple7 p7 g7 {240f*cap_scale}
+Rgate7 g7 vbvar {2k*res_scale}
+
+* gate wires
+Cwire_g0 g0 vss {0.15f*wire_scale}
+Cwire_g1 g1 vss {0.15f*wire_scale}
+Cwire_g2 g2 vss {0.15f*wire_scale}
+Cwire_g3 g3 vss {0.15f*wire_scale}
+Cwire_g4 g4 vss {0.15f*wire_scale}
+Cwire_g5 g5 vss {0.15f*wire_scale}
+Cwire_g6 g6 vss {0.15f*wire_scale}
+Cwire_g7 g7 vss {0.15f*wire_scale}
 
 * band banks
 Xbank0 p0 b0 b1 b2 b3 b4 b5 half vdd vss bank

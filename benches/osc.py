@@ -502,19 +502,22 @@ class Bench:
         return 1 / np.polyval(fit, band)
 
     def ends(self):
-        """Every band at the bottom of the window, then every band at the top, in one run.
+        """Every band at the bottom of the window in one run, and at the top in another.
 
-        The frame's figures at the bottom time both halves, because the ring only speeds up with vctrl.
+        The frame's figures at the bottom time both runs, because the ring only speeds up with vctrl.
         """
         known = {band: found for (band, _, _), found in self.frame().items()}
         expected = {band: self.estimate(known, band) for band in range(64)}
-        segments = [(band, self.low, 0, expected[band]) for band in range(64)]
-        segments += [(band, self.high, 0, expected[band]) for band in reversed(range(64))]
-        return self.sweep("bands", segments)
+        found = self.sweep("bands_low", [(band, self.low, 0, expected[band]) for band in range(64)])
+        found.update(self.sweep("bands_high", [(band, self.high, 0, expected[band]) for band in reversed(range(64))]))
+        return found
 
     def curves(self, ends):
         """Inner points of the tuning curves of the bands nearest the targets at mid control, and
-        search_half at mid control, in one run that steps vctrl upward.
+        search_half at mid control, one run a control voltage.
+
+        Each run starts from its own operating point, because after a vctrl step the varactor gates'
+        bias (vbvar) recovers over several nanoseconds and would bend the curve.
         """
         middle = {band: (ends[(band, self.low, 0)][0] + ends[(band, self.high, 0)][0]) / 2 for band in range(64)}
         bands = sorted({min(range(63), key=lambda band: abs(middle[band] - target)) for target in CURVE_TARGETS})
@@ -523,14 +526,16 @@ class Bench:
         self.levels += [self.low + fraction * (self.high - self.low) for fraction in CURVE_FRACTIONS]
         self.levels += [self.high - KVCO_STEP, self.high]
         self.middle = self.low + 0.5 * (self.high - self.low)
-        segments = []
-        for vctrl in self.levels[1:-1]:
+        found = {}
+        for index, vctrl in enumerate(self.levels[1:-1]):
+            segments = []
             for band in bands:
                 expected = ends[(band, self.low, 0)][0]
                 segments.append((band, vctrl, 0, expected))
                 if vctrl == self.middle:
                     segments += [(band, vctrl, 1, expected), (band + 1, vctrl, 0, expected)]
-        return self.sweep("curves", segments)
+            found.update(self.sweep(f"curves_{index + 1}", segments))
+        return found
 
     # start-up
 

@@ -17,6 +17,8 @@ from model import edges  # noqa: E402
 
 # The kit's MOS capacitors (bank, varactors) stop a transient at a larger step.
 TMAX = 2e-12
+# vbvar above vdd/2: 0.178 to 0.212 V over the corners in benches/tb_varactor.sp
+GATE_OFFSET = 0.2
 MARGIN = 0.2
 KVCO_STEP = 0.020
 
@@ -203,16 +205,23 @@ class Bench:
             raise BenchError(f"environment: {error}") from error
 
     def floating(self):
-        """Buffer nodes with no DC path: the trim capacitor behind its open switch, and the node between
-        the cut and pull-up devices, both off while the buffer's input is low.
+        """Nodes that .ic holds for the operating point only.
 
-        At ff_cold Newton finds no operating point while they are free, so .ic holds them for the
-        operating point only.
+        In the buffers, the trim capacitor behind its open switch and the node between the cut and
+        pull-up devices have no DC path while the buffer's input is low. The varactor gates hang on
+        vbvar through their resistors, and with them free Newton finds no operating point at tt and
+        ff_cold. They are held near vbvar and reach it within the first settling time (0.6 ns time
+        constant).
         """
         for node in ("c4", "um"):
             if not any(line.split()[1:2] == [node] for line in self.cells["outbuf"] if len(line.split()) > 1):
                 raise BenchError(f"outbuf: no node {node}")
-        return {f"xbuf{ring[1:]}.{node}": self.vdd for ring in NODES for node in ("c4", "um")}
+        held = {f"xbuf{ring[1:]}.{node}": self.vdd for ring in NODES for node in ("c4", "um")}
+        gates = [line.split()[1] for line in self.cells["ring"] if line.split()[0].lower().startswith("rgate")]
+        if len(gates) != len(NODES):
+            raise BenchError(f"ring: {len(gates)} varactor gate resistors, not {len(NODES)}")
+        held.update({f"xring.{gate}": self.vdd / 2 + GATE_OFFSET for gate in gates})
+        return held
 
     def bias_point(self):
         """Operating point of the bias block alone, to guide the whole deck's operating point."""

@@ -277,11 +277,14 @@ class Quad:
         return lines
 
     def initial(self):
-        """Ring at one instant of its cycle, and every trim capacitor behind an open switch at vdd.
+        """Ring at one instant of its cycle, every trim capacitor behind an open switch at vdd, and the
+        varactor gates near vbvar.
 
-        Both hold for the operating point only; at ff_cold Newton finds none while those capacitors float.
+        All hold for the operating point only; at ff_cold Newton finds none while those capacitors float,
+        and at tt none with the gates free.
         """
         state = ring_instant(self.vdd)
+        state.update({node: value for node, value in self.bench.floating().items() if node.startswith("xring.")})
         for label, _, _, ties in self.taps:
             for bit in range(5):
                 if ties[f"t{bit}"] == "trim_hi":

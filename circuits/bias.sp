@@ -13,9 +13,9 @@ cpbias pbias vdd {1p*cap_scale} $ holds pbias against gate kicks, referred to vd
 
 * start-up
 * rstart pulls kick up while nbias is low. Once nbias is up, nsense holds kick near vss and nkick stays off.
-rstart vdd kick {500k*res_scale} $ 1.4 uA when running
-Nsense kick nbias vss vss nmos_lvt l=40n nfin=2 $ 5 uA capability, well over what rstart passes
-Nkick pbias kick vss vss nmos_lvt l=40n nfin=1 $ pulls pbias down out of the zero-current state
+rstart vdd kick {125k*res_scale} $ 5.6 uA when running
+Nsense kick nbias vss vss nmos_lvt l=40n nfin=8 $ 20 uA capability, well over what rstart passes
+Nkick pbias kick vss vss nmos_lvt l=40n nfin=4 $ pulls pbias down out of the zero-current state, scaled with the 40 ua core
 
 * ring header reference
 Nringsink pring nringgate vss vss nmos_lvt l=40n nfin=64 $ 160 uA, the same density as nn1

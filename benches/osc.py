@@ -17,7 +17,7 @@ from model import edges  # noqa: E402
 
 # The kit's MOS capacitors (bank, varactors) stop a transient at a larger step.
 TMAX = 2e-12
-# vbvar above vdd/2: 0.178 to 0.212 V over the corners in benches/tb_varactor.sp
+# vbvar above vdd/2: 0.27 of vdd from the ring's divider, 0.19 to 0.2 V over the corners
 GATE_OFFSET = 0.2
 MARGIN = 0.2
 KVCO_STEP = 0.020

@@ -45,19 +45,14 @@ Nknp7 p7 p3 vss vss nmos_lvt l=40n nfin=240
 Nkpp7 p7 p3 vr vr pmos_lvt l=40n nfin=300
 
 * varactor gate bias
-* The gates sit at vbvar, one slvt threshold above vdd/2, which centres the varactor's c-v transition in
-* the control window at every corner. vbvar waits for pring, so pring must settle early in the
-* precharge: with pring bypassed while pre was high, the gates settled 175 ns after a supply ramp at ss_hot.
-* The gates follow a vctrl step with a time constant near 0.6 ns (2 kohm on about 300 ff). vbvar's own
-* time constant is near 8 ns, so a reading of kvco must wait for the part of a vctrl step that the
-* varactors couple onto vbvar (up to about 10% at the window's low end) to die away.
-Nvbsource vbvar pbias vdd vdd pmos_lvt l=40n nfin=16 $ 31 ua at tt, enough to charge the gates within the precharge
-Nvbdiode vbvar vbvar vbmid vss nmos_slvt l=100n nfin=240 $ same device as the varactors, 0.13 ua a fin puts vgs on their transition
-Rvbtop vdd vbmid {1.2k*res_scale} $ vdd/2, lifted 19 mv by the diode current, which balances the window's two ends
-Rvbbottom vbmid vss {1.2k*res_scale} $ matches rvbtop
+* vbvar sits at 0.77 of vdd, which centres the varactor's c-v transition in the control window at
+* every corner. A replica diode on a vdd/2 divider tracked the threshold as closely, but with it the
+* oscillator decks lost their time step after band changes. The gates follow a vctrl step with a time
+* constant near 0.6 ns (2 kohm on about 300 ff).
+Rvbtop vdd vbvar {1.5k*res_scale} $ with rvbbottom 0.77 of vdd, 108 ua
+Rvbbottom vbvar vss {5k*res_scale} $ 1.15 kohm thevenin: the gates' kick from a vctrl step dies in 2.4 ns
 Cvbvar vbvar vss {2p*cap_scale} $ holds vbvar against the gates' kicks, with their couplers
 Cwire_vbvar vbvar vss {0.15f*wire_scale}
-Cwire_vbmid vbmid vss {0.15f*wire_scale}
 
 * varactors
 Nvar0 vctrl g0 vctrl vss nmos_slvt l=100n nfin=240 $ 59 ff at most at tt: 480 to 590 mhz/v and 3.6 band steps at 4 ghz

@@ -39,6 +39,9 @@ CONTROL_EDGE = 20e-12
 # The varactor gates follow a vctrl step with a time constant of a few ns, so every step of vctrl
 # waits this long, and the sweeps step vctrl as seldom as they can.
 VCTRL_SETTLE = 3e-9
+# A band read 0.2 periods after its change sits about 0.1% below one read after 1.5, which is nothing to
+# the band rows but a third of a 20 mV Kvco step, so every point of a curve is read the slower way.
+CURVE_SETTLE = 1.5
 
 # The band nets are driven through 50 ohm, which settles band5 (about 2.3 pF of bank) within 0.6 ns.
 # ctrlbuf's hold buffers slew that net at about 32 mV/ns and would add some 150 ns to the sweep.
@@ -443,12 +446,12 @@ class Bench:
 
     # segments at a fixed code, search_half and control
 
-    def plan(self, segments, first_settle=FIRST_SETTLE):
+    def plan(self, segments, first_settle=FIRST_SETTLE, settle_periods=SETTLE):
         """Start, settle and window of each (band, vctrl, half, expected frequency) in one run."""
         timed, time, previous = [], 0.0, None
         for band, vctrl, half, expected in segments:
             period = 1 / expected
-            settle = first_settle if previous is None else SETTLE * period
+            settle = first_settle if previous is None else settle_periods * period
             if previous is not None:
                 changed = band ^ previous[0]
                 if vctrl != previous[1]:
@@ -463,12 +466,12 @@ class Bench:
             previous = (band, vctrl, half)
         return timed
 
-    def sweep(self, name, segments, first_settle=FIRST_SETTLE, drift_limit=DRIFT_LIMIT):
+    def sweep(self, name, segments, first_settle=FIRST_SETTLE, drift_limit=DRIFT_LIMIT, settle_periods=SETTLE):
         """One run through segments from the operating point at the first segment's control.
 
         Returns {(band, vctrl, half): (frequency, current, drift)}.
         """
-        timed = self.plan(segments, first_settle)
+        timed = self.plan(segments, first_settle, settle_periods)
         starts = [start for _, _, _, start, _, _ in timed]
         logic = self.logic(starts, [segment[0] for segment in timed], [segment[2] for segment in timed])
         control = self.control(starts, [segment[1] for segment in timed])
@@ -522,11 +525,12 @@ class Bench:
         return found
 
     def curves(self, ends):
-        """Inner points of the tuning curves of the bands nearest the targets at mid control, and
+        """Tuning curves of the bands nearest the targets at mid control, window ends included, and
         search_half at mid control, one run a control voltage.
 
         Each run starts from its own operating point, because after a vctrl step the varactor gates'
-        bias (vbvar) recovers over several nanoseconds and would bend the curve.
+        bias (vbvar) takes nanoseconds to recover and would bend the curve. The window ends are read
+        again here, so that both points of each end's Kvco come from runs of the same kind.
         """
         middle = {band: (ends[(band, self.low, 0)][0] + ends[(band, self.high, 0)][0]) / 2 for band in range(64)}
         bands = sorted({min(range(63), key=lambda band: abs(middle[band] - target)) for target in CURVE_TARGETS})
@@ -536,14 +540,14 @@ class Bench:
         self.levels += [self.high - KVCO_STEP, self.high]
         self.middle = self.low + 0.5 * (self.high - self.low)
         found = {}
-        for index, vctrl in enumerate(self.levels[1:-1]):
+        for index, vctrl in enumerate(self.levels):
             segments = []
             for band in bands:
                 expected = ends[(band, self.low, 0)][0]
                 segments.append((band, vctrl, 0, expected))
                 if vctrl == self.middle:
                     segments += [(band, vctrl, 1, expected), (band + 1, vctrl, 0, expected)]
-            found.update(self.sweep(f"curves_{index + 1}", segments))
+            found.update(self.sweep(f"curves_{index}", segments, settle_periods=CURVE_SETTLE))
         return found
 
     # start-up

@@ -61,7 +61,8 @@ RAMP = 1e-9
 LATCHED_WINDOW = 4e-9
 RAMP_WINDOW = 60e-9
 CHUNK_POINTS = 250
-START_BANDS = (0, 63)
+# The supply-ramp start waits for the bias block, so it runs at the slowest band only.
+STARTS = ((0, True), (0, False), (63, True))
 LATCHED = {"p0": 0, "p4": 0, "p1": 1, "p5": 1, "p2": 0, "p6": 0, "p3": 1, "p7": 1}
 
 NODES = [f"p{k}" for k in range(8)]
@@ -574,8 +575,9 @@ class Bench:
         if latched:
             initial = {node: self.vdd * level for node, level in LATCHED.items()}
             initial.update(self.floating())
-            # only Sparse with a 1 pA shunt on every node finds the operating point with the ring held latched
-            run, held = self.run(name, lines, horizon, initial, "sparse rshunt=1e12", guide=self.bias_point(),
+            # Only Sparse with a 1 nA/V shunt on every node finds the operating point with the ring held
+            # latched (1 pA/V stopped at band 63 at ff_cold with the coupled varactor gates).
+            run, held = self.run(name, lines, horizon, initial, "sparse rshunt=1e9", guide=self.bias_point(),
                                  chunks=chunks)
         else:
             run, held = self.run(name, lines, horizon, chunks=chunks)
@@ -645,14 +647,13 @@ def main():
 
     print(f"mismatch: delvtrand sigma {SIGMA * 1e3:.0f} mV over the square root of the fin count, "
           f"Python random seed {SEED}")
-    for start_band in START_BANDS:
-        for latched in (True, False):
-            expected = f_low[start_band]
-            found, started, held, devices = bench.startup(start_band, latched, expected)
-            how = "the latched state" if latched else f"a {RAMP * 1e9:.0f} ns supply ramp with pre high"
-            print(f"start-up from {how} at band {start_band}: {found / 1e9:.3f} GHz, "
-                  f"full swing {started * 1e9:.2f} ns after the start and held by {held * 1e9:.2f} ns, "
-                  f"{devices} FinFETs drawn")
+    for start_band, latched in STARTS:
+        expected = f_low[start_band]
+        found, started, held, devices = bench.startup(start_band, latched, expected)
+        how = "the latched state" if latched else f"a {RAMP * 1e9:.0f} ns supply ramp with pre high"
+        print(f"start-up from {how} at band {start_band}: {found / 1e9:.3f} GHz, "
+              f"full swing {started * 1e9:.2f} ns after the start and held by {held * 1e9:.2f} ns, "
+              f"{devices} FinFETs drawn")
 
     cpu = sum(stats["cpu"] for _, stats in bench.runs)
     points = sum(stats["accepted"] for _, stats in bench.runs)

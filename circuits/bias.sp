@@ -20,14 +20,14 @@ Nkick pbias kick vss vss nmos_lvt l=40n nfin=4 $ pulls pbias down out of the zer
 * ring header reference
 Nringsink pring nringgate vss vss nmos_lvt l=40n nfin=64 $ 160 uA, the same density as nn1
 Nringdiode pring pring vdd vdd pmos_lvt l=40n nfin=64 $ 125:1 to the 8000-fin header, same density as np1
-cpring pring vdd {10p*cap_scale} $ takes the header's gate kicks, referred to vdd like its source
+cpring pring vdd {2p*cap_scale} $ takes the header's gate kicks, referred to vdd like its source
 
 * reference filter
 * The filter sits on the sink's gate rather than on pring, because the header's gate current through a
 * resistor on pring would move pring by 3 to 19 mV. The sink's 64 fins leak about a hundredth of that.
 * While pre is high the switches bypass rfilter, so the sink settles within the precharge.
-rfilter nbias nringgate {1.6meg*res_scale} $ 10 khz with cfilter
-cfilter nringgate vss {10p*cap_scale} $ corner near 10 khz, below the loop's zero
+rfilter nbias nringgate {6.4meg*res_scale} $ 10 khz with cfilter
+cfilter nringgate vss {2.5p*cap_scale} $ corner near 10 khz; through the bypass it loads nbias, and 10 pf made the ring start 79 ns after a supply ramp at tt
 Nbypassn nringgate prebuffer nbias vss nmos_slvt l=20n nfin=16 $ the gate follows nbias as it settles
 Nbypassp nringgate preinverse nbias vdd pmos_slvt l=20n nfin=16 $ pairs with nbypassn
 

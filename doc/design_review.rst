@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times and the first transistor cut once. Each finding was worked as a concrete failing case, and the table below gives its fix and the bench or run of this project that covers it. A bench that has not been run is marked as not run, and a run names its corner. Every figure comes from the transistor schematic unless it is marked as a model, and no block is drawn, so nothing comes from extraction.
+The plan was reviewed four times and each of the two transistor cuts once. Each finding was worked as a concrete failing case, and the tables below give its fix and the bench or run of this project that covers it. A bench that has not been run is marked as not run, a fix that is not built yet is marked so and stands in ``signoff/pending``, and a run names its corner. Every figure comes from the transistor schematic unless it is marked as a model, and no block is drawn, so nothing comes from extraction.
 
 Review of the plan
 ------------------

@@ -20,3 +20,5 @@ A resistor small enough for a 0.2 mV offset at ss_hot (20 kohm) puts the corner 
 Fix: the 1.6 Mohm and 10 pF filter moved from pring to the gate of the 64-fin sink that sets the diode's current, with the same bypass while pre is high. The sink's gate leaks about a hundredth of the header's, and the diode, not a resistor, now supplies the header's gate current. pring keeps a 10 pF capacitor to vdd for the header's gate kicks. pring then moves by 7.0 to 16.4 uV between pre high and pre low (``benches/tb_filter_leak.sp``, pring_offset, at tt, ss_hot, ff_cold, ss_cold and ff_hot, schematic). The bias core's noise reaches the header through the 10 kHz corner, but the noise of the sink and the diode themselves reaches pring unfiltered, so the jitter estimate must carry them as a source of their own.
 
 With the filter's 10 pF on nbias through the bypass, the 10 uA core took 550 ns to bring nbias within 1% after a 1 ns supply ramp at tt (``benches/tb_bias.sp``, start_fast). The core now runs 40 uA at the same densities, so nbias and pbias are unchanged, and nbias is within 1% at 287 ns and pring within 0.2 mV at 418 ns at tt, with the block at 0.18 mW while pre is low (same bench, schematic).
+
+Through the bypass the filter's capacitor loads nbias while pre is high, and with 10 pF on nbias and 10 pF on pring the oscillator bench's supply-ramp start reached full swing only 79 ns after the ramp at tt (``signoff sim osc`` at commit 2ec8f82, 340 CPU s for that start alone). The filter is now 6.4 Mohm and 2.5 pF (the same 10 kHz corner) and pring's capacitor 2 pF, which brings the bias block within 1% in 99 ns and pring within 0.2 mV in 179 ns at tt (``benches/tb_bias.sp``), and leaves pring 36 and 66 uV from its bypassed value at tt and ss_hot (``benches/tb_filter_leak.sp``). The resistor's own noise below the corner is twice that of 1.6 Mohm, which the jitter estimate must carry.

@@ -99,25 +99,39 @@ The pump and buffer figures of ``tb_pumps.py`` and ``tb_outbuf.py`` were made be
 Oscillator
 ----------
 
-The oscillator bench (``signoff sim signoff/pll.toml osc --corner CORNER``) measures every band at both ends of the control window at a fixed 2 ps step, with the ring loaded by its eight buffers, the ADC switches and the divider's clock gates, and the header driven from the bias block's pring. It also starts the ring from the latched state and from a 1 ns supply ramp at bands 0 and 63 with a fixed mismatch draw (seed 1, every FinFET, 20 mV over the square root of the fin count).
+Each ring node carries a MOS varactor (nmos_slvt, 240 fins, l = 100 nm) whose channel is on vctrl and whose gate is coupled to the node through 240 fF and biased through 2 kohm from vbvar, 0.77 of vdd from a divider inside the ring. That puts the varactor's C-V transition in the middle of the control window at every corner, so Kvco holds within about 1.2 x from one end of the window to the other. The bank's half-step device (half the b0 unit) is switched by search_half, but with the wrong polarity (see the note on the half step's polarity).
 
-========  ==========  ==========  ==========  ==============================================  ========
-Corner    Lowest      Highest     Least       Near 4 GHz at mid control                       CPU
-                                  overlap
-========  ==========  ==========  ==========  ==============================================  ========
-tt        2.805 GHz   6.557 GHz   65.6%       band 33, 4.033 GHz, 553 MHz/V, ring 9.10 mW     1750 s
-ss_hot    2.289 GHz   4.910 GHz   65.4%       band 51, 4.006 GHz, 670 MHz/V, ring 5.95 mW     1838 s
-ff_cold   3.194 GHz   8.260 GHz   63.7%       band 20, 4.006 GHz, 417 MHz/V, ring 13.00 mW    1840 s
-========  ==========  ==========  ==========  ==============================================  ========
+The oscillator bench (``signoff sim signoff/pll.toml osc --corner CORNER``) measures every band at both ends of the control window at a fixed 2 ps step, with the ring loaded by its eight buffers, the ADC switches and the divider's clock gates, and the header driven from the bias block's pring. Each end is one run through the 64 bands from its own operating point. It then reads the tuning curves of the bands nearest 3.5, 3.75, 4.0, 4.25 and 4.5 GHz at mid control at seven control voltages, one run a voltage, which give Kvco at both ends (20 mV steps) and the half step at mid control. It starts the ring from the latched state at bands 0 and 63 and from a 1 ns supply ramp with pre high at band 0, with a fixed mismatch draw (seed 1, every FinFET, 20 mV over the square root of the fin count), and ends each start once full swing holds.
 
-The figures come from the clean-clone sign-off run of commit 27064f0, with the buffers' 48 + 144-fin input stage, which slows the ring about 2% in a band against the earlier 2.848 to 6.791, 2.326 to 5.081 and 3.240 to 8.568 GHz. Every start reached full swing: from the latched state within 0.37 ns, and after a supply ramp within 27, 43 and 16 ns at tt, ss_hot and ff_cold, the time the bias block takes to turn the header on. At ss_hot the ring is still speeding up at the end of the ramp start's window (1.56 GHz at band 0 against 2.30 GHz from the latched state). The tuning curves in ``doc/tuning_tt.png``, ``doc/tuning_ss_hot.png`` and ``doc/tuning_ff_cold.png`` were plotted from the earlier buffer's runs and have not been plotted again.
+========  ==========  ==========  ==========  ==========  ==================  ==================  ========
+Corner    Lowest      Highest     Least       Band step   Kvco at 0.2 V,      Kvco at vdd - 0.2   CPU
+                                  overlap                 bands in use        V, bands in use
+========  ==========  ==========  ==========  ==========  ==================  ==================  ========
+tt        2.753 GHz   6.397 GHz   70.9%       0.82 to     429 to 691 MHz/V    374 to 629 MHz/V    1223 s
+                                              1.85%
+ss_hot    2.259 GHz   4.799 GHz   67.9%       0.79 to     493 to 811 MHz/V    453 to 766 MHz/V    1393 s
+                                              1.61%
+ff_cold   3.098 GHz   8.054 GHz   72.6%       0.81 to     381 to 609 MHz/V    320 to 557 MHz/V    1233 s
+                                              2.16%
+========  ==========  ==========  ==========  ==========  ==================  ==================  ========
+
+===========  ==================================  ===============  ==================
+Corner       Bands in use (N = 14 to 18)         Worst Kvco ratio  search_half high,
+                                                 of the two ends   share of a step
+===========  ==================================  ===============  ==================
+tt           23, 29, 35, 39, 43                  1.15             +0.478 to +0.496
+ss_hot       43, 48, 53, 57, 61                  1.09             +0.494 to +0.496
+ff_cold      11, 17, 23, 28, 32                  1.19             +0.439 to +0.498
+===========  ==================================  ===============  ==================
+
+The figures come from ``signoff sim osc`` at commit 1214b55 (schematic), run with about seven ngspice processes on the machine, so the CPU times are those of a busy machine; the 40-minute limit puts two thirds at 1600 s. The band span is 3.4 to 4.2 band steps. Every start reached full swing: from the latched state within 0.53 ns, and after the supply ramp within 20.5, 29.4 and 12.6 ns at tt, ss_hot and ff_cold, the time the bias block takes to turn the header on. The tuning curves are in ``doc/tuning_tt.png``, ``doc/tuning_ss_hot.png`` and ``doc/tuning_ff_cold.png`` (``benches/plot_tuning.py`` on the same runs), and the logic bench reads them from ``tests/cases/`` (``benches/tuning_cases.py``).
 
 Output buffers and quadrature
 -----------------------------
 
 Each ring node drives one output buffer of the same kind: the four phase buffers feed the ADC sampling switches (nmos_lvt, 32 fins, source at vdd/2 on 100 fF) and the four clock buffers feed the divider. The ring's nodes swing about 0 to 0.63 V with 41 ps edges at tt, so the buffer's input stage sets the sampling (falling) edge's mismatch. Every device that the falling edge passes through is sized for the quadrature budget (48 + 144 fins at the input), which brings one buffer's falling-edge sigma on the ring's own edges from 0.75 to 0.19 ps at tt and 0.22 ps at ss_hot (``benches/quad.py --sensitivity``, schematic). The heavier load slows the ring by about 2% in a band, and the trim still moves only the rising edge.
 
-The ``quad`` bench (``benches/quad.py``) runs the ring, bank, varactors, the eight buffers wired as in pll_top and the four sampling switches near 4.0 GHz with the trim at mid code, over 20 mismatch seeds (delvtrand on every FinFET, 20 mV over the square root of its fins, seeds 1 to 20). Each spacing of falling edges at the switch gates is judged against a quarter of the seed's own measured period, averaged over the whole cycles of its window. The seeds are not retuned, and the bias block's draw moves the ring's frequency from about -35% to +5% (see the note on seeds that run the ring far from 4 GHz), so a slow seed is judged at its own period.
+The ``quad`` bench (``benches/quad.py``) runs the ring, bank, varactors, the eight buffers wired as in pll_top and the four sampling switches near 4.0 GHz with the trim at mid code, over 20 mismatch seeds (delvtrand on every FinFET, 20 mV over the square root of its fins, seeds 1 to 20). Each spacing of falling edges at the switch gates is judged against a quarter of the seed's own measured period, averaged over the whole cycles of its window. The seeds are not retuned, so a slow seed is judged at its own period. With the header's reference on a 64-fin diode the ring's frequency over the 20 seeds before any retuning ran from -10.63 to +3.45% off 4.0 GHz at tt (sigma 3.53%, ``signoff sim quad`` at commit c8f60fb, schematic), against about -35 to +5% with the first cut's 4-fin diode, and the worst spacing error there was 0.538 ps (745 CPU s on a busy machine). The remaining spread comes from the bias core and the diode's sink, which set the header's current.
 
 =========================================  ==========  ==========  ==========
 Figure (quad bench, schematic)             tt          ss_hot      ff_cold

@@ -19,14 +19,17 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Oscillator range, tt / ss_hot / ff_cold | 2.80 to 6.56 / 2.29 to 4.91 / 3.19 to 8.26 GHz, least overlap 63.7% | schematic | `osc` bench, sign-off run of commit 27064f0 |
-| Band nearest 4 GHz at mid control, tt / ss_hot / ff_cold | 33 / 51 / 20, Kvco 553 / 670 / 417 MHz/V | schematic | `osc` bench, same run |
+| Oscillator range, tt / ss_hot / ff_cold | 2.75 to 6.40 / 2.26 to 4.80 / 3.10 to 8.05 GHz, least overlap 67.9% | schematic | `osc` bench, `signoff sim` at commit 1214b55 |
+| Kvco at the two ends of the control window, bands that N = 14 to 18 use, tt / ss_hot / ff_cold | 374 to 691 / 453 to 811 / 320 to 609 MHz/V, the ends within 1.15 / 1.09 / 1.19 x of each other | schematic | `osc` bench, same run |
+| Half step during the search's gates | +0.44 to +0.50 of a band step (faster, where the search needs slower) | schematic | `osc` bench, same run |
+| Band bits and search_half settled within 2% of vdd | at most 1.73 ns (band5 on BUFx24) at every corner | schematic | `benches/tb_bandbuf.sp` |
+| Ring frequency over 20 mismatch seeds before retuning, tt | -10.63 to +3.45% off 4.0 GHz, sigma 3.53% | schematic | `quad` bench, `signoff sim` at commit c8f60fb |
 | Quadrature spacing error, worst of 20 seeds, tt / ss_hot / ff_cold | 0.65 / 0.94 / 1.24 ps (limit 3 ps) | schematic | `quad` bench, same run |
 | Duty after trim, worst of 20 seeds, tt / ss_hot / ff_cold | 1.88 / 2.14 / 1.82% from 50% (limit 2%) | schematic, with the logic's search in Icarus | `duty` bench, same run |
 | PFD reset pulse, tt / ss_hot / ff_cold | 36.4 / 48.8 / 27.0 ps, no dead zone | schematic | `benches/tb_pfd.sp` |
 | Lock indicator asserts / releases, tt | below 17.5 / above 36.7 degrees (5.8% / 11.2% pulse fill) | schematic | `benches/tb_lockind.py` |
 | Divider, N = 14 to 18, every corner | every ratio right, XOR lock point within 0.65 degrees of the PFD's | schematic | `benches/tb_div.py` |
-| Precharge within 2 mV of vmid, from either rail | 49 to 142 ns over the three corners | schematic | `benches/tb_filter.sp` |
+| Precharge within 2 mV of vmid, from either rail | 40.8 to 105.7 ns over the three corners and ss_cold | schematic | `benches/tb_filter.sp` |
 | Settling run, tt / ss_hot | drift 0.497 / 0.268 ps and lock flag 1 over the last ten reference cycles; at ff_cold the deck finds no operating point | schematic with behavioural oscillator and divider | `loop` bench, sign-off run of commit 27064f0 |
 | Ten transistor cycles started in lock, tt / ss_hot / ff_cold | count error 0.072 / 0.011 / 0.019 periods, correction sign 1, spur -68.9 / -64.7 / -69.9 dBc, power 11.19 / 8.01 / 15.26 mW | schematic | `loop` bench, same run |
 | Model against the loop, tt / ss_hot | step_error_pct 6.8 / 16.8% | linear model on block runs, against the two runs | `loop` bench, same run |

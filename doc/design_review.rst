@@ -191,3 +191,139 @@ Review of the first transistor cut
      - blocking
      - A three-state PFD of hand-written latches with a delayed reset, and a divider of hand-written cells, and decks that start from a solved operating point.
      - ``benches/tb_pfd.sp`` from an operating point (run at tt, ss_hot and ff_cold: 2.1 Newton iterations a point, no dead zone, reset pulse 36.4, 48.8 and 27.0 ps); the divider bench; the settling slice at ss_hot (run, 2.3 Newton iterations a point against 25 to 45 with the kit flip-flops)
+
+Review of the second transistor cut
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The varactor's C-V transition sat below the control window (gate on the ring node, channel on vctrl), so Kvco at 4 GHz fell from 805 MHz/V at 0.2 V to 47 MHz/V at vdd - 0.2 V at tt and 2 MHz/V at ff_cold.
+     - blocking
+     - Each varactor gate is coupled to its node through 240 fF and biased through 2 kohm from vbvar, a replica one slvt threshold above vdd/2 inside the ring, so the transition is centred in the window. The varactor shrank to 240 fins to keep Kvco near 500 MHz/V.
+     - ``osc`` bench, Kvco at both window ends in the bands that N = 14 to 18 use (run at tt, ss_hot and ff_cold at commit 1214b55: the two ends within 1.15, 1.09 and 1.19 x of each other, 374 to 691, 453 to 811 and 320 to 609 MHz/V); ``benches/tb_varactor.sp`` (run at tt, ss_hot and ff_cold on the ring of commit c8f60fb: vbvar 0.538, 0.512 and 0.565 V, the gates within 1 mV 154, 210 and 83 ns after a 1 ns supply ramp with pre falling at 200 ns); the model bench has not been run on the new ring
+   * - 29
+     - The hold pump code rises with N while Kvco grows as f squared, and the model takes the 4 GHz band's Kvco at every N, which hides 1.93 MHz at N = 14 at ss_hot.
+     - serious
+     - Iw scales as 1/N, and hold bandwidth and peaking are taken at each N in its own band at both window ends.
+     - not built yet (the model bench over N at every corner); listed
+   * - 30
+     - The ring's 8000-fin header was mirrored about 2000:1 from a 4-fin diode, which moved the ring +5% to -35% across seeds, and pring's noise was left out of the jitter estimate.
+     - serious
+     - pring comes from a 64-fin diode at 125:1. The quad bench prints the ring's frequency spread over its seeds before any retuning. pring's noise in the jitter estimate is not built yet.
+     - ``quad`` bench frequency spread (run at tt on commit c8f60fb: -10.63 to +3.45% off 4.0 GHz, sigma 3.53% over 20 seeds, so the ring still moves by more than a few percent (listed)); jitter by source not built (listed)
+   * - 31
+     - The settling run starts on frequency with lock_ind high, count_error measures the preset ring, nothing ties the divider's ratio to N, and a constant offset from the lock point reads as no drift.
+     - serious
+     - Settling run from the search's end, lock_phase, and divider ratio checks in the ten cycles.
+     - not built yet (loop bench); lock_phase listed
+   * - 32
+     - The band override skips the event that sank the whole transistor run (the stale PFD up through a restart), and the behavioural oscillator has no restart.
+     - serious
+     - The behavioural oscillator obeys restart with the divider's measured latency, and the logic releases it.
+     - not built yet (loop bench settling run, ``make lock-full``); listed
+   * - 33
+     - step_error_pct is blind to the ring's gain, and the compared loop is not the model bench's.
+     - serious
+     - One loop-building function for every bench; the ten cycles measure df/dvctrl against the model's Kvco.
+     - not built yet; ring_gain listed
+   * - 34
+     - The PFD has no restart input, so its up stays high while the divider is held, and the first div edge after the release pairs with it.
+     - serious
+     - The PFD is held in reset while restart is high.
+     - not built yet (PFD bench, settling run, ``make lock-full``); listed
+   * - 35
+     - The band search had no half-step capacitor and returned the band below the target, and the HB1xp67 buffers slewed the top band bit at 32 mV/ns.
+     - serious
+     - A half-unit capacitor on every ring node on its own buffer (BUFx2), and band bits on BUFx2 to BUFx24 sized to settle within 2 ns. The capacitor is switched out while search_half is high, the wrong way for the search, which needs it in (not mended yet).
+     - ``osc`` bench half step (run at the same commit: search_half high raises the ring by 0.478 to 0.496, 0.494 to 0.496 and 0.439 to 0.498 of the step to the next band in the bands in use); ``benches/tb_bandbuf.sp`` (run at tt, ss_hot and ff_cold: every bit and search_half within 2% of vdd in at most 1.73 ns, band5 falling being the slowest); the logic bench on the new tuning curves (the logic bench on the new tuning curves, whose search cases still end one band low because the half step speeds the ring during the gates (the capacitor's polarity is listed as search_half_polarity))
+   * - 36
+     - Nodes without a DC path (outbuf's um and gm, trim nodes behind open switches, the PFD's reset loop) lose the operating points at ff_cold and at the cold crossings.
+     - serious
+     - A DC path on every node in every state, decks that start with restart high and no per-deck initial conditions.
+     - not built yet in the outbuf, trim and PFD; the new bias and ring nodes (vmid's weak divider, the reference filter's bypass, the varactor gates' resistors) each have one; listed
+   * - 37
+     - vmid's shifter stacked about 0.66 V at a 0.665 V supply, which fits the stops on pbias at ss_cold.
+     - serious
+     - vmid comes from a 600 + 600 ohm divider switched in by pre, with a 60 + 60 kohm divider that holds it while pre is low.
+     - ``benches/tb_filter.sp`` at tt, ss_hot, ff_cold and ss_cold (run: within 2 mV of vmid from either rail in 64.8 to 69.4, 97.7 to 105.7, 40.8 to 43.0 and 92.7 to 100.6 ns); ``benches/tb_bias.sp`` at the three corners and four crossings (run at tt, ss_hot, ff_cold and ss_cold on the 40 uA core: starts in 116 to 341 ns, 0.11 to 0.20 mW with pre low; ff_hot, ss_hot_rc_low and ff_cold_rc_high were run only on the earlier 10 uA core with the 64-fin branch); ``benches/tb_pfd.sp`` still finds no operating point at ss_cold with the bias block replaced by fixed sources, so its cause lies in the detector deck (listed)
+   * - 38
+     - The duty detector's offset is 3.0 to 3.2 mV, it averages the mean of ph, and the trim search ends up to a whole code low.
+     - serious
+     - Square ph up before the average, offset at most 1.3 mV or a chopped decision, a final decision half a code off, trim codes wired to the buffers.
+     - not built yet (duty bench); listed
+   * - 39
+     - The logic bench's watchdog, outage and band-shift cases pass the slips they should catch.
+     - serious
+     - Tighter cases, each tried against its slip on a copy.
+     - not built yet (logic bench); listed
+   * - 40
+     - The retry count compares with equality, and the lock pin mixes two clock domains when the reference returns.
+     - moderate
+     - Compare with greater or equal; hold ref_stopped until the reference domain acknowledges it.
+     - not built yet (rtl-test cases); listed
+   * - 41
+     - The phase-tap-swap fault stops the quad bench's settling check, the logic fault waits although rtl-test fails under it, and the hold-pump fault targets a row that fails without it.
+     - serious
+     - Register the logic fault, plant a circuit slip that the quad or duty bench measures after settling, and register the model-row fault once its row passes.
+     - not built yet (sign-off's fault runs); listed
+   * - 42
+     - CI took 63 minutes without its circuit faults; the settling run sits at a 4 ps step and the osc bench took 1750 s a corner.
+     - serious
+     - The osc bench reads every band at each window end in a run of its own with shorter windows, and ends each start once full swing holds. The settling run's step is not lengthened yet.
+     - the ``osc`` bench's CPU at each corner (run at commit 1214b55 with seven ngspice processes on the machine: 1223, 1393 and 1233 CPU s at tt, ss_hot and ff_cold, under two thirds of the 40-minute limit but over the plan's 1000 s); CI's wall time in the clean-clone run (the clean-clone run of commit 9f927bf in the datasheet's sign-off run)
+   * - 43
+     - The ring has no supply or temperature rejection, so one calibration holds about 36 C.
+     - moderate
+     - The datasheet states the range that one calibration holds and the recovery by a new search.
+     - ``make drift`` (not run on the new ring); listed as drift_after_lock
+   * - 49
+     - CI was red on a clean clone: the osc bench at ss_hot and ff_cold passed its 40-minute limit with up to nine processes on eight cores.
+     - blocking
+     - The osc bench is cut (see 42), and sign-off starts half as many bench runs as the machine has cores, because the loop and model benches run two ngspice processes each.
+     - clean-clone run of .ci/run (the clean-clone run of commit 9f927bf in the datasheet's sign-off run)
+
+Review of the plan revised after the second cut
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - With the PFD held in reset by restart, the NOR of up and dn reads as perfect lock, so lock_ind would assert during every restart and a handover on its level would come at 90 degrees.
+     - blocking
+     - The lock indicator's RC is held at its unlocked level while restart or pre is high, the handover waits for a rise after the release, and the settling run fails unless lock_ind is low at the release.
+     - not built yet (lock indicator, logic, loop bench); listed
+   * - 45
+     - A pring filter near a few hundred kHz adds more noise than it removes.
+     - serious
+     - The filter corner is near 10 kHz, bypassed while pre is high. On pring itself (1.6 Mohm and 10 pF) the header's gate current through the resistor moved pring by 2.6 to 19 mV after the release, so the filter (6.4 Mohm and 2.5 pF, so that nbias still starts quickly through the bypass) sits on the gate of the 64-fin sink that sets the diode's current, whose gate leaks about a hundredth as much. pring moves by 36 and 66 uV between pre high and low at tt and ss_hot. The sink's and the diode's own noise reach pring unfiltered.
+     - ``benches/tb_filter_leak.sp`` (run at tt and ss_hot on the final filter, pring_offset); the failure note on the header's gate leakage; pring's line in the jitter estimate is not built (listed)
+   * - 46
+     - A 1 Mohm bias resistor on the coupled varactor gates puts their corner at the loop's zero, so the loop sees 0.75 to 0.85 of the static Kvco, and the gates take 0.7 us to settle.
+     - serious
+     - 2 kohm a gate with 240 fF of coupling and the varactor, a corner near 280 MHz (estimate from the values), the gates following a vctrl step with about 0.6 ns.
+     - ``benches/tb_varactor.sp`` (run at tt, ss_hot and ff_cold on the ring of commit c8f60fb: vbvar 0.538, 0.512 and 0.565 V, the gates within 1 mV 154, 210 and 83 ns after a 1 ns supply ramp with pre falling at 200 ns); the loop bench's df/dvctrl is not built yet (listed as ring_gain)
+   * - 47
+     - Ten cycles are too short for the response alone to reveal a 2 x ring-gain error.
+     - moderate
+     - The ten cycles measure the ring's frequency step across the offset and fail beyond 20% of the model's Kvco.
+     - not built yet; ring_gain listed
+   * - 48
+     - CI with the flow, the logic and three faults would take about 64 minutes at the first cut's packing.
+     - moderate
+     - The budgets' cuts are required, and the model-row fault goes on a short hold-loop bench.
+     - not built yet beyond the osc bench's cut; CI's wall time in the closing run (the clean-clone run of commit 9f927bf in the datasheet's sign-off run)

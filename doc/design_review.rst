@@ -288,7 +288,7 @@ Review of the second transistor cut
      - CI was red on a clean clone: the osc bench at ss_hot and ff_cold passed its 40-minute limit with up to nine processes on eight cores.
      - blocking
      - The osc bench is cut (see 42), and sign-off starts half as many bench runs as the machine has cores, because the loop and model benches run two ngspice processes each.
-     - clean-clone run of .ci/run (the clean-clone run of commit 9f927bf in the datasheet's sign-off run)
+     - the clean-clone run of .ci/run at commit 9f927bf (datasheet, sign-off run)
 
 Review of the plan revised after the second cut
 -----------------------------------------------

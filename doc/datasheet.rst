@@ -326,6 +326,23 @@ Doubled wires break the duty row at tt as well as at ss_hot, and the cause has n
 Sign-off run
 ------------
 
+A clean clone of commit 9f927bf with ``.ci/run`` (empty HOME, ``signoff run -j 4 signoff/pll.toml``, four bench runs at a time on an 8-core machine) took about 75 minutes of wall time, 4358 s of it in the spec check. The unit tests (201), ``make rtl-test``, ``make rtl-lint`` and ``make rtl-synth`` passed. The verdict was SIGNOFF FAIL because the loop bench at tt exited non-zero: its settling run locked (drift 0.463 ps, lock flag 1), but the ten transistor cycles' second ring block run found no operating point in the divider, so lock_typical and power gave no value. Both now stand in ``signoff/pending``, and every other failing row already did. The quad bench gave 0.542, 0.714 and 0.501 ps, the duty bench 1.793, 2.134 and 1.695%, the oscillator bench the band rows of the oscillator section, and the model bench met its rows at tt and ss_hot (its divider block run still stops at ff_cold). The planted trim-reset fault turned logic_reset from pass to fail.
+
+=========  ==============================================  ==========  ===========  =====  =====  =====
+Corner     loop                                            osc         model        quad   duty   logic
+=========  ==============================================  ==========  ===========  =====  =====  =====
+tt         ring sweeps 191, settling run 1746; ten-cycle   1099        902 (block   751    541    97 s
+           run stopped after its first ring run (216)                  runs)
+ss_hot     ring sweeps 173, settling run 1778; ten-cycle   1201        798          734    571    none
+           run 2118 beside it
+ff_cold    ring sweeps 239, settling deck without an       1108        304, the     782    548    none
+           operating point; ten-cycle run 2869 beside it               divider
+                                                                       block run
+                                                                       stopped
+=========  ==============================================  ==========  ===========  =====  =====  =====
+
+The figures in CPU seconds come from that run. The text below describes the earlier clean-clone run of commit 27064f0.
+
 A clean clone of commit 27064f0 with ``.ci/run`` (empty HOME, the whole ``signoff run -j 6 signoff/pll.toml``) took 3756 s of wall time on an 8-core machine. The unit tests (193), ``make rtl-test``, ``make rtl-lint`` and ``make rtl-synth`` passed before the sign-off. The spec check was open with 11 of its 26 items met: the three band rows, lock_typical (0.497 ps at tt), power (11.19 mW at tt), the three quadrature rows, duty_seeds, duty_sigma and logic_reset. Every other row stood in ``signoff/pending``. The planted trim-reset fault turned logic_reset from pass to fail, but under the planted phase-tap-swap fault the quad bench stopped on its settling check instead of printing a failing figure, so the faults check failed and the verdict was SIGNOFF FAIL. Commit e45c90d takes that fault out of sign-off and lists it, and changes nothing else that sign-off runs, so its verdict is expected to be SIGNOFF OPEN. No whole clean-clone run of commit e45c90d was made.
 
 The CPU seconds of each bench at each corner in the run of commit 27064f0 (six bench runs at a time):

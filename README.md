@@ -23,20 +23,20 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | Kvco at the two ends of the control window, bands that N = 14 to 18 use, tt / ss_hot / ff_cold | 374 to 691 / 453 to 811 / 320 to 609 MHz/V, the ends within 1.15 / 1.09 / 1.19 x of each other | schematic | `osc` bench, same run |
 | Half step during the search's gates | +0.44 to +0.50 of a band step (faster, where the search needs slower) | schematic | `osc` bench, same run |
 | Band bits and search_half settled within 2% of vdd | at most 1.73 ns (band5 on BUFx24) at every corner | schematic | `benches/tb_bandbuf.sp` |
-| Ring frequency over 20 mismatch seeds before retuning, tt | -10.63 to +3.45% off 4.0 GHz, sigma 3.53% | schematic | `quad` bench, `signoff sim` at commit c8f60fb |
-| Quadrature spacing error, worst of 20 seeds, tt / ss_hot / ff_cold | 0.65 / 0.94 / 1.24 ps (limit 3 ps) | schematic | `quad` bench, same run |
-| Duty after trim, worst of 20 seeds, tt / ss_hot / ff_cold | 1.88 / 2.14 / 1.82% from 50% (limit 2%) | schematic, with the logic's search in Icarus | `duty` bench, same run |
+| Ring frequency over 20 mismatch seeds before retuning, tt / ss_hot / ff_cold | -10.4 to +3.5 / -2.6 to +1.6 / -27.1 to +8.2% off 4.0 GHz | schematic | `quad` bench, clean-clone sign-off run of commit 9f927bf |
+| Quadrature spacing error, worst of 20 seeds, tt / ss_hot / ff_cold | 0.54 / 0.71 / 0.50 ps (limit 3 ps) | schematic | `quad` bench, same run |
+| Duty after trim, worst of 20 seeds, tt / ss_hot / ff_cold | 1.79 / 2.13 / 1.69% from 50% (limit 2%) | schematic, with the logic's search in Icarus | `duty` bench, same run |
 | PFD reset pulse, tt / ss_hot / ff_cold | 36.4 / 48.8 / 27.0 ps, no dead zone | schematic | `benches/tb_pfd.sp` |
 | Lock indicator asserts / releases, tt | below 17.5 / above 36.7 degrees (5.8% / 11.2% pulse fill) | schematic | `benches/tb_lockind.py` |
 | Divider, N = 14 to 18, every corner | every ratio right, XOR lock point within 0.65 degrees of the PFD's | schematic | `benches/tb_div.py` |
 | Precharge within 2 mV of vmid, from either rail | 40.8 to 105.7 ns over the three corners and ss_cold | schematic | `benches/tb_filter.sp` |
-| Settling run, tt / ss_hot | drift 0.497 / 0.268 ps and lock flag 1 over the last ten reference cycles; at ff_cold the deck finds no operating point | schematic with behavioural oscillator and divider | `loop` bench, sign-off run of commit 27064f0 |
-| Ten transistor cycles started in lock, tt / ss_hot / ff_cold | count error 0.072 / 0.011 / 0.019 periods, correction sign 1, spur -68.9 / -64.7 / -69.9 dBc, power 11.19 / 8.01 / 15.26 mW | schematic | `loop` bench, same run |
-| Model against the loop, tt / ss_hot | step_error_pct 6.8 / 16.8% | linear model on block runs, against the two runs | `loop` bench, same run |
-| Hold bandwidth, lowest over N = 14 to 18 and the window, tt / ss_hot | 0.76 / 2.43 MHz, peaking 4.5 / 1.2 dB | model on transistor block runs | `model` bench, same run |
-| Jitter, 10 kHz to 100 MHz, tt / ss_hot | 1.46 / 1.37 ps (estimate) | model on transistor block runs | `model` bench, same run |
-| Lock time from reset, ss_hot | 3.64 us; at tt no lock at N = 17; at ff_cold no figure | stepping model with the RTL | `model` bench, same run |
-| Logic bench | 27 of 106 cases missed (band search without the half-step capacitor), 0 unknown bits after reset | RTL with the stepping model | `logic` bench, same run |
+| Settling run, tt / ss_hot | drift 0.463 / 0.255 ps and lock flag 1 over the last ten reference cycles; at ff_cold the deck finds no operating point | schematic with behavioural oscillator and divider | `loop` bench, same run |
+| Ten transistor cycles started in lock, ss_hot | count error 0.016 periods, correction sign 1, spur -70.1 dBc, power 8.32 mW; at tt the second ring block run found no operating point in the divider, so tt gave no figure (11.52 mW and count error 0.009 in `signoff sim loop` at tt on the ring of commit c8f60fb) | schematic | `loop` bench, same run |
+| Model against the loop, ss_hot | step_error_pct 16.3% | linear model on block runs, against the two runs | `loop` bench, same run |
+| Hold bandwidth, the end nearer its limit over N = 14 to 18 and the window, tt / ss_hot | 4.82 / 8.65 MHz, peaking 0.93 / 0.54 dB; at ff_cold no figure | model on transistor block runs | `model` bench, same run |
+| Jitter, 10 kHz to 100 MHz, tt / ss_hot | 0.99 / 1.10 ps (estimate, without pring and the varactor bias as sources) | model on transistor block runs | `model` bench, same run |
+| Lock time from reset, tt / ss_hot | 1.76 / 1.78 us; at ff_cold no figure | stepping model with the RTL | `model` bench, same run |
+| Logic bench | 40 of 106 cases missed (the half step speeds the ring during the gates), 0 unknown bits after reset | RTL with the stepping model | `logic` bench, same run |
 | One calibration holds | -2.6 to 33.1 C at 0.7 V, 0.694 to 0.724 V at 25 C | stepping model on transistor ring runs | `make drift` at commit 67ef95a |
 
 The ring's varactor gates are now coupled to their nodes and biased from a divider at 0.77 of vdd, which centres the varactor's C-V transition in the control window, so Kvco at the two ends of the window stays within 1.2 x of each other in every band that N = 14 to 18 uses, at every corner. With that gain the model bench meets lock time, hold bandwidth, peaking and jitter at tt and ss_hot (1.76 / 1.78 us, 4.82 / 8.65 MHz, 0.93 / 0.54 dB, 0.99 / 1.10 ps, model on transistor block runs, clean-clone run of commit 9f927bf), but at ff_cold its divider block run still stops, so those rows stay open, and the jitter estimate does not yet carry the header's reference or the varactor bias. The loop meets the lock at tt and ss_hot in the settling run, but the settling deck at ff_cold finds no operating point, so the every-corner lock rows stay open. The duty row misses at ss_hot (2.13%), because of the duty detector's offset and its average of the phase's mean. The bank's half-step capacitor is in, but it is switched the wrong way: it speeds the ring during the search's gates where the search needs it slower, so the logic bench's search still ends one band low. The header's reference comes from a 64-fin diode at 125:1, yet the ring still moves by -10.6 to +3.5% across mismatch seeds, because the bias core and the diode's sink set the header's current. One calibration held only about 36 C or 30 mV on the first cut's ring, and ``make drift`` has not been run on the new one. The crossings of the specification's ranges stop several block benches (see the datasheet). The whole transistor run at tt (`make lock-full`, commit a451310, on the earlier buffer, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the details.

@@ -55,7 +55,7 @@ Cvbvar vbvar vss {2p*cap_scale} $ holds vbvar against the gates' kicks, with the
 Cwire_vbvar vbvar vss {0.15f*wire_scale}
 
 * varactors
-Nvar0 vctrl g0 vctrl vss nmos_slvt l=100n nfin=240 $ 59 ff at most at tt: 480 to 590 mhz/v and 3.6 band steps at 4 ghz
+Nvar0 vctrl g0 vctrl vss nmos_slvt l=100n nfin=240 $ 59 ff at most at tt: 495 to 600 mhz/v and 3.4 to 3.7 band steps near 4 ghz at tt
 Ccouple0 p0 g0 {240f*cap_scale} $ 4 x the varactor at tt, 3 x at ff_cold
 Rgate0 g0 vbvar {2k*res_scale} $ 280 mhz corner, so the loop sees the static kvco
 Nvar1 vctrl g1 vctrl vss nmos_slvt l=100n nfin=240

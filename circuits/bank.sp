@@ -7,6 +7,6 @@ Nb2 b2 node b2 vss nmos_slvt l=48n nfin=416 $ 4 units
 Nb3 b3 node b3 vss nmos_slvt l=48n nfin=832 $ 8 units
 Nb4 b4 node b4 vss nmos_slvt l=48n nfin=1664 $ 16 units
 Nb5 b5 node b5 vss nmos_slvt l=48n nfin=3328 $ 32 units
-Nhalf half node half vss nmos_slvt l=48n nfin=52 $ half a unit, off while search_half is high so a gate sees a band's centre
+Nhalf half node half vss nmos_slvt l=48n nfin=52 $ half a unit, in while its line is low; the ring drives the line with search_half inverted
 
 .ends bank

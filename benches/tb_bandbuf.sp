@@ -61,7 +61,7 @@ cwpring pring 0 {1f*wire_scale}
 + v(p4)={vdd} v(p5)={0.5*vdd*1.707107} v(p6)={0.5*vdd} v(p7)={0.5*vdd*0.292893}
 
 .save v(vdd) v(p0) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(search_half)
-+ v(band0_l) v(band1_l) v(band2_l) v(band3_l) v(band4_l) v(band5_l) v(search_half_l) v(xring.half_line)
++ v(band0_l) v(band1_l) v(band2_l) v(band3_l) v(band4_l) v(band5_l) v(search_half_l)
 
 .control
 * the kit's mos capacitors stop a transient at a 5 ps step or more
@@ -109,34 +109,6 @@ foreach net band0 band1 band2 band3 band4 band5 search_half
   if window_end > tolerance
     echo error: $net is not settled low by the end of its window
   end
-end
-
-* The ring's half-step line is search_half inverted: it falls after search_half_l rises and rises after
-* it falls, each time taken from the input's 50% crossing as above.
-let line = v(xring.half_line)
-let line_low = abs(line)
-let line_high = abs(line - rail)
-let first_rise = in_rise_search_half
-let last_rise = in_fall_search_half
-let first_fall = in_fall_search_half
-let last_fall = 12e-9
-let ripple_rise = last_rise - 0.5e-9
-let ripple_fall = last_fall - 0.5e-9
-meas tran settled_fall_half_line when line_low=$&tolerance fall=last from=$&first_rise to=$&last_rise
-let settle_fall_half_line = settled_fall_half_line - in_rise_search_half
-meas tran ripple_fall_half_line max line_low from=$&ripple_rise to=$&last_rise
-print settle_fall_half_line
-let window_end = ripple_fall_half_line
-if window_end > tolerance
-  echo error: the half-step line is not settled low by the end of its window
-end
-meas tran settled_rise_half_line when line_high=$&tolerance fall=last from=$&first_fall to=$&last_fall
-let settle_rise_half_line = settled_rise_half_line - in_fall_search_half
-meas tran ripple_rise_half_line max line_high from=$&ripple_fall to=$&last_fall
-print settle_rise_half_line
-let window_end = ripple_rise_half_line
-if window_end > tolerance
-  echo error: the half-step line is not settled high by the end of its window
 end
 .endc
 .end

@@ -90,21 +90,14 @@ Cwire_g5 g5 vss {0.15f*wire_scale}
 Cwire_g6 g6 vss {0.15f*wire_scale}
 Cwire_g7 g7 vss {0.15f*wire_scale}
 
-* half-step line
-* The bank's half device is in while its channel line is low, so the line is search_half inverted:
-* the capacitor is in, and the ring half a band step slower, while search_half is high.
-Nhalf_p half_line half vdd vdd pmos_lvt l=20n nfin=4 $ pulls 8 x 52 channel fins high within 0.2 ns, as the band0 buffer does
-Nhalf_n half_line half vss vss nmos_lvt l=20n nfin=4 $ same as the pmos: the line falls as fast as it rises
-Cwire_half_line half_line vss {0.15f*wire_scale}
-
 * band banks
-Xbank0 p0 b0 b1 b2 b3 b4 b5 half_line vdd vss bank
-Xbank1 p1 b0 b1 b2 b3 b4 b5 half_line vdd vss bank
-Xbank2 p2 b0 b1 b2 b3 b4 b5 half_line vdd vss bank
-Xbank3 p3 b0 b1 b2 b3 b4 b5 half_line vdd vss bank
-Xbank4 p4 b0 b1 b2 b3 b4 b5 half_line vdd vss bank
-Xbank5 p5 b0 b1 b2 b3 b4 b5 half_line vdd vss bank
-Xbank6 p6 b0 b1 b2 b3 b4 b5 half_line vdd vss bank
-Xbank7 p7 b0 b1 b2 b3 b4 b5 half_line vdd vss bank
+Xbank0 p0 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank1 p1 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank2 p2 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank3 p3 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank4 p4 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank5 p5 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank6 p6 b0 b1 b2 b3 b4 b5 half vdd vss bank
+Xbank7 p7 b0 b1 b2 b3 b4 b5 half vdd vss bank
 
 .ends ring

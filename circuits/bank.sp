@@ -9,11 +9,13 @@ Nb4 b4 node b4 vss nmos_slvt l=48n nfin=1664 $ 16 units
 Nb5 b5 node b5 vss nmos_slvt l=48n nfin=3328 $ 32 units
 
 * half step
-* A metal capacitor behind a switch, in while search_half is high. A MOS capacitor like the band bits',
-* held out with its channel at vdd, stopped oscillator transients with a time step too small after band changes.
-Chalf node halfplate {4.2f*cap_scale} $ half the b0 unit's swing, plus what the open switch leaves in
-Nhalf halfplate half vss vss nmos_lvt l=20n nfin=8 $ about 1 kohm: the plate's corner is near 40 ghz
-Rhalf halfplate vss {1meg*res_scale} $ holds the plate at vss while the switch is open
+* Half a unit behind a switch, in while search_half is high. The same device as the units keeps the step
+* near half a band step at every corner and band, where a metal capacitor gave 0.35 to 0.89. Held out by
+* a stiff line at vdd, like a unit, it stopped oscillator transients after band changes, so its channel
+* floats on the plate instead.
+Nhalf halfplate node halfplate vss nmos_slvt l=48n nfin=52 $ half a unit
+Nhalfswitch halfplate half vss vss nmos_lvt l=20n nfin=8 $ about 1 kohm: the plate's corner is near 40 ghz
+Rhalf halfplate vss {1meg*res_scale} $ holds the plate near vss while the switch is open
 Cwire_halfplate halfplate vss {0.15f*wire_scale}
 
 .ends bank

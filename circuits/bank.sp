@@ -10,10 +10,10 @@ Nb5 b5 node b5 vss nmos_slvt l=48n nfin=3328 $ 32 units
 
 * half step
 * Half a unit behind a switch, in while search_half is high. The same device as the units keeps the step
-* near half a band step at every corner and band, where a metal capacitor gave 0.35 to 0.89. Held out by
+* close to half a band step over the corners, where a metal capacitor gave 0.35 to 0.89. Held out by
 * a stiff line at vdd, like a unit, it stopped oscillator transients after band changes, so its channel
 * floats on the plate instead.
-Nhalf halfplate node halfplate vss nmos_slvt l=48n nfin=52 $ half a unit
+Nhalf halfplate node halfplate vss nmos_slvt l=48n nfin=44 $ 0.42 of a unit: its floating channel leaves less in than a unit held off at vdd
 Nhalfswitch halfplate half vss vss nmos_lvt l=20n nfin=8 $ about 1 kohm: the plate's corner is near 40 ghz
 Rhalf halfplate vss {1meg*res_scale} $ holds the plate near vss while the switch is open
 Cwire_halfplate halfplate vss {0.15f*wire_scale}

@@ -2,7 +2,7 @@ corner = "ff_cold"
 tuning = "tuning_ff_cold.csv"       # oscillator bench at ff_cold, every band at both window ends
 vdd_v = 0.735                       # Datasheet, Ports (0.7 V plus 5%)
 fref_hz = 250e6                     # Datasheet, Ports
-half_step = +0.0052                 # oscillator bench at commit 1214b55: search_half high speeds band 23 by 0.492 of its band step (about 1.05%)
+half_step = -0.0059                 # oscillator bench at commit 4abd328: search_half high slows band 22 by 0.496 of its band step (about 1.19%)
 strong_a = 200e-6                   # Loop values, Values: Is (no strong pump figure at ff_cold)
 strong_rail_v = 0.1                 # assumed: pump current falls to zero over the last 0.1 V before the rail it drives toward
 weak_unit_a = 2.5675e-6             # Datasheet, Block figures: Iw 20.54 uA at icp = 4, as 2.5 uA x (4 + icp) scaled

@@ -2,7 +2,7 @@ corner = "ss_hot"
 tuning = "tuning_ss_hot.csv"        # oscillator bench at ss_hot, every band at both window ends
 vdd_v = 0.665                       # Datasheet, Ports (0.7 V less 5%)
 fref_hz = 250e6                     # Datasheet, Ports
-half_step = +0.0066                 # oscillator bench at commit 1214b55: search_half high speeds band 53 by 0.495 of its band step (about 1.3%)
+half_step = -0.0074                 # oscillator bench at commit 4abd328: search_half high slows band 52 by 0.519 of its band step (about 1.43%)
 strong_a = 200e-6                   # Loop values, Values: Is (no strong pump figure at ss_hot)
 strong_rail_v = 0.1                 # assumed: pump current falls to zero over the last 0.1 V before the rail it drives toward
 weak_unit_a = 2.6625e-6             # Datasheet, Block figures: Iw 21.30 uA at icp = 4, as 2.5 uA x (4 + icp) scaled

@@ -2,7 +2,7 @@ corner = "tt"
 tuning = "tuning_tt.csv"            # oscillator bench at tt, every band at both window ends
 vdd_v = 0.7                         # Datasheet, Ports
 fref_hz = 250e6                     # Datasheet, Ports
-half_step = +0.0059                 # oscillator bench at commit 1214b55: search_half high speeds band 35 by 0.493 of its band step (about 1.2%)
+half_step = -0.0064                 # oscillator bench at commit 4abd328: search_half high slows band 34 by 0.510 of its band step (about 1.25%)
 strong_a = 194e-6                   # Datasheet, Block figures: strong pump up current at vdd/2, tt
 strong_rail_v = 0.1                 # assumed: pump current falls to zero over the last 0.1 V before the rail it drives toward
 weak_unit_a = 2.519e-6              # Datasheet, Block figures: Iw 20.15 uA at icp = 4, as 2.5 uA x (4 + icp) scaled

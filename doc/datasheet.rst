@@ -67,8 +67,8 @@ Precharge to within 2 mV of vmid, either rail     64.8 to 69.4 / 97.7 to 105.7 /
                                                   40.8 to 43.0 ns
 vbvar (varactor gate bias)                        0.538 / 0.512 / 0.565 V               ``tb_varactor.sp``
 Varactor gates within 1 mV after a supply ramp    66 / 97 / 36 ns                       ``tb_varactor.sp``
-Band bit settled within 2% of vdd, slowest        band5 falling, 1.67 / 1.71 / 1.73 ns  ``tb_bandbuf.sp``
-(every other bit and search_half)                 at most 1.39 ns
+Band bit settled within 2% of vdd, slowest        band5 falling, 1.73 / 1.70 / 1.78 ns  ``tb_bandbuf.sp``
+(every other bit and search_half)                 at most 1.38 ns
 PFD reset pulse at zero offset                    36.4 / 48.8 / 27.0 ps                 ``tb_pfd.sp``
 PFD lock point (div pin offset)                   -2.6 / -3.5 / -1.7 ps                 ``tb_pfd.sp``
 PFD Newton iterations a point                     2.10 / 2.12 / 2.09                    ``tb_pfd.sp``
@@ -92,14 +92,14 @@ Ripple with the ring running, pring / nbias       5.8 / 4.3 / 5.4 mV, 0.25 /    
                                                   0.16 / 0.38 uV
 ================================================  ====================================  ==========================
 
-The bias block is a 40 uA beta multiplier (the densities of the first cut's 10 uA core, so nbias and pbias are unchanged for the pumps). The ring header's reference pring comes from a 64-fin pmos diode at 160 uA, 125:1 to the 8000-fin header. The diode's sink is filtered on its gate by 6.4 Mohm and 2.5 pF (near 10 kHz), bypassed while pre is high, because a resistor on pring itself carried the header's gate current and moved pring by 2.6 to 19 mV after the release (see the note on the header's gate leakage). vmid comes from a 600 + 600 ohm divider switched in by pre, with a 60 + 60 kohm divider that holds it while pre is low, so it no longer stacks devices against the supply. The bias figures above come from ``tb_bias.sp``, ``tb_filter_leak.sp`` and ``tb_varactor.sp`` on the circuits of commit 1214b55, and ``tb_filter.sp`` on the bias circuit of commit 2ec8f82, whose vmid divider is the same (all schematic). At the ss_cold crossing the filter precharges in 92.7 to 100.6 ns (commit 2ec8f82). pring settles after the 200 ns precharge at ss_hot (271 ns after a 1 ns supply ramp), so there the reset must stay asserted for about 100 ns after the supply is up. The band bits are on kit buffers (BUFx2 for band0, band1 and search_half, BUFx3, BUFx5, BUFx10 and BUFx24 for band2 to band5), each the smallest that settles its eight banks within 1.5 ns at ss_hot, except band5, where the largest kit buffer leaves 1.7 ns. ``tb_bandbuf.sp`` runs them into the ring while it oscillates (87 to 123 CPU s a corner).
+The bias block is a 40 uA beta multiplier (the densities of the first cut's 10 uA core, so nbias and pbias are unchanged for the pumps). The ring header's reference pring comes from a 64-fin pmos diode at 160 uA, 125:1 to the 8000-fin header. The diode's sink is filtered on its gate by 6.4 Mohm and 2.5 pF (near 10 kHz), bypassed while pre is high, because a resistor on pring itself carried the header's gate current and moved pring by 2.6 to 19 mV after the release (see the note on the header's gate leakage). vmid comes from a 600 + 600 ohm divider switched in by pre, with a 60 + 60 kohm divider that holds it while pre is low, so it no longer stacks devices against the supply. The bias figures above come from ``tb_bias.sp``, ``tb_filter_leak.sp`` and ``tb_varactor.sp`` on the circuits of commit 1214b55, and ``tb_filter.sp`` on the bias circuit of commit 2ec8f82, whose vmid divider is the same (all schematic). At the ss_cold crossing the filter precharges in 92.7 to 100.6 ns (commit 2ec8f82). pring settles after the 200 ns precharge at ss_hot (271 ns after a 1 ns supply ramp), so there the reset must stay asserted for about 100 ns after the supply is up. The band bits are on kit buffers (BUFx2 for band0, band1 and search_half, BUFx3, BUFx5, BUFx10 and BUFx24 for band2 to band5), each the smallest that settles its eight banks within 1.5 ns at ss_hot, except band5, where the largest kit buffer leaves 1.7 to 1.8 ns. ``tb_bandbuf.sp`` runs them into the ring while it oscillates, and the figures above come from it at commit 4abd328.
 
 The pump and buffer figures of ``tb_pumps.py`` and ``tb_outbuf.py`` were made before the bias block gained its own ring branch and its vmid follower, and have not been run again since. ``tb_pump_ring.sp`` (run at commit f426f83) places the hold pump on a bias block whose ring branch drives the running ring near 4.0 GHz, beside a second bias block with the same pump and no ring, and subtracts the two pumps' currents point by point over 28 whole ring periods. The separate ring branch keeps the ring's kicks off the pumps' bias, and the pump's up/down match (0.05, -0.29 and 0.10%) is the same in both copies. The supply is ideal in that bench, so a supply impedance shared with the ring is not modelled. The divider bench runs at 4 GHz and at the highest frequency that the band search visits (5.2 GHz at tt and ss_hot, 4.8 GHz at ff_cold), from ring-like edges through the clock buffers. div_q's duty is (N - 8)/N, because div_q is div delayed by four ring periods and div stays low for eight periods at every N. This centres div_q's high phase half a reference period after div's rising edge, where the XOR locks.
 
 Oscillator
 ----------
 
-Each ring node carries a MOS varactor (nmos_slvt, 240 fins, l = 100 nm) whose channel is on vctrl and whose gate is coupled to the node through 240 fF and biased through 2 kohm from vbvar, 0.77 of vdd from a divider inside the ring. That puts the varactor's C-V transition in the middle of the control window at every corner, so Kvco holds within about 1.2 x from one end of the window to the other. The bank's half-step device (half the b0 unit) is switched by search_half, but with the wrong polarity (see the note on the half step's polarity).
+Each ring node carries a MOS varactor (nmos_slvt, 240 fins, l = 100 nm) whose channel is on vctrl and whose gate is coupled to the node through 240 fF and biased through 2 kohm from vbvar, 0.77 of vdd from a divider inside the ring. That puts the varactor's C-V transition in the middle of the control window at every corner, so Kvco holds within about 1.2 x from one end of the window to the other. The bank's half step is a 44-fin device of the units' kind behind an 8-fin switch that search_half closes, so the ring runs about half a band step slower during the search's gates. While the switch is open the device's channel floats on a plate held near vss by 1 Mohm (see the note on the half step's polarity).
 
 The oscillator bench (``signoff sim signoff/pll.toml osc --corner CORNER``) measures every band at both ends of the control window at a fixed 2 ps step, with the ring loaded by its eight buffers, the ADC switches and the divider's clock gates, and the header driven from the bias block's pring. Each end is one run through the 64 bands from its own operating point. It then reads the tuning curves of the bands nearest 3.5, 3.75, 4.0, 4.25 and 4.5 GHz at mid control at seven control voltages, one run a voltage, which give Kvco at both ends (20 mV steps) and the half step at mid control. It starts the ring from the latched state at bands 0 and 63 and from a 1 ns supply ramp with pre high at band 0, with a fixed mismatch draw (seed 1, every FinFET, 20 mV over the square root of the fin count), and ends each start once full swing holds.
 
@@ -107,24 +107,24 @@ The oscillator bench (``signoff sim signoff/pll.toml osc --corner CORNER``) meas
 Corner    Lowest      Highest     Least       Band step   Kvco at 0.2 V,      Kvco at vdd - 0.2   CPU
                                   overlap                 bands in use        V, bands in use
 ========  ==========  ==========  ==========  ==========  ==================  ==================  ========
-tt        2.753 GHz   6.397 GHz   70.9%       0.82 to     429 to 691 MHz/V    374 to 629 MHz/V    1223 s
-                                              1.85%
-ss_hot    2.259 GHz   4.799 GHz   67.9%       0.79 to     493 to 811 MHz/V    453 to 766 MHz/V    1393 s
-                                              1.61%
-ff_cold   3.098 GHz   8.054 GHz   72.6%       0.81 to     381 to 609 MHz/V    320 to 557 MHz/V    1233 s
-                                              2.16%
+tt        2.769 GHz   6.480 GHz   71.0%       0.83 to     424 to 714 MHz/V    370 to 617 MHz/V    1330 s
+                                              1.87%
+ss_hot    2.272 GHz   4.855 GHz   67.9%       0.80 to     491 to 805 MHz/V    448 to 752 MHz/V    1521 s
+                                              1.63%
+ff_cold   3.115 GHz   8.172 GHz   72.6%       0.85 to     377 to 612 MHz/V    313 to 565 MHz/V    1322 s
+                                              2.18%
 ========  ==========  ==========  ==========  ==========  ==================  ==================  ========
 
 ===========  ==================================  ===============  ==================
 Corner       Bands in use (N = 14 to 18)         Worst Kvco ratio  search_half high,
                                                  of the two ends   share of a step
 ===========  ==================================  ===============  ==================
-tt           23, 29, 35, 39, 43                  1.15             +0.478 to +0.496
-ss_hot       43, 48, 53, 57, 61                  1.09             +0.494 to +0.496
-ff_cold      11, 17, 23, 28, 32                  1.19             +0.439 to +0.498
+tt           22, 29, 34, 39, 43                  1.16             -0.499 to -0.607
+ss_hot       42, 47, 52, 56, 60                  1.09             -0.511 to -0.529
+ff_cold      10, 16, 22, 27, 31                  1.20             -0.471 to -0.811
 ===========  ==================================  ===============  ==================
 
-The figures come from ``signoff sim osc`` at commit 1214b55 (schematic), run with about seven ngspice processes on the machine, so the CPU times are those of a busy machine; the 40-minute limit puts two thirds at 1600 s. The band span is 3.4 to 4.2 band steps. Every start reached full swing: from the latched state within 0.53 ns, and after the supply ramp within 20.5, 29.4 and 12.6 ns at tt, ss_hot and ff_cold, the time the bias block takes to turn the header on. The tuning curves are in ``doc/tuning_tt.png``, ``doc/tuning_ss_hot.png`` and ``doc/tuning_ff_cold.png`` (``benches/plot_tuning.py`` on the same runs), and the logic bench reads them from ``tests/cases/`` (``benches/tuning_cases.py``).
+The figures come from ``signoff sim osc`` at commit 4abd328 (schematic), run with about eight ngspice processes on the machine, so the CPU times are those of a busy machine; the 40-minute limit puts two thirds at 1600 s. The band span is 3.1 to 4.2 band steps. The half step is a share of the measured step to the next band at mid control. Its largest values come where that step is small: the step from band 22 to 23 at tt is 0.92% and from band 10 to 11 at ff_cold 0.76%, against 1.05 to 1.1% for their neighbours, and the half step there is about half the neighbours' step. Every start reached full swing: from the latched state within 0.53 ns, and after the supply ramp within 20.5, 29.4 and 12.6 ns at tt, ss_hot and ff_cold, the time the bias block takes to turn the header on. The tuning curves are in ``doc/tuning_tt.png``, ``doc/tuning_ss_hot.png`` and ``doc/tuning_ff_cold.png`` (``benches/plot_tuning.py`` on the same runs), and the logic bench reads them from ``tests/cases/`` (``benches/tuning_cases.py``).
 
 Output buffers and quadrature
 -----------------------------
@@ -198,14 +198,15 @@ The control logic (``rtl/``, described in ``doc/logic.rst``) is one top, pll_ctr
 The logic bench (``benches/logic.py``, the ``logic`` bench of sign-off) runs pll_ctrl in Icarus through cocotb, closed around the stepping model on the three corners' tuning curves (``tests/cases/tuning_*.csv``, written by ``make tuning-cases`` from the oscillator bench) and on four synthetic curves at the ends of the plan's bank, and then runs the Icarus reset test. Its figures come from the RTL and the stepping model, never from transistors.
 
 ========================================================  ====================================================
-Case family                                               Result (logic bench at commit 8d1a4d6)              
+Case family                                               Result (logic bench at commit 5cda2a4)
 ========================================================  ====================================================
 search, synthetic curves, 0.1 band step either side       40 of 40 find the nearer band
 of a boundary, N = 14 to 18
-search, measured curves, 0.1 band step below a boundary   15 of 15
-search, measured curves, 0.1 band step above a boundary   0 of 15, each one band low (no half-step capacitor)
-release phase, target at a band's centre                  0 of 12, each one band low (no half-step capacitor)
-NDIV changed while locked                                 4 of 4 relock within 3 us (253 to 292 cycles)
+search, measured curves, 0.1 band step above a boundary   15 of 15
+search, measured curves, 0.1 band step below a boundary   12 of 15, one band high at bands 22 and 23 (tt),
+                                                          10 and 11 and 16 and 17 (ff_cold)
+release phase, target at a band's centre                  12 of 12
+NDIV changed while locked                                 4 of 4 relock within 3 us (385 to 416 cycles)
 reference removed for 1 us, in a gate and in hold         6 of 6 recover, ref_lost set
 tuning curve shifted three bands after lock               3 of 3 lose lock and search again
 1000 hold windows with 4 ps edge jitter, N = 15, 16, 17   3 of 3, no false loss of lock
@@ -214,7 +215,7 @@ target above and below every band                         2 of 2, failure flagge
 Icarus reset test                                         0 unknown output bits after reset
 ========================================================  ====================================================
 
-The bench therefore printed failures = 27 and reset_unknowns = 0 (89 CPU s). The misses need the half-step capacitor in the bank, which the logic already drives (search_half).
+The bench therefore printed failures = 3 and reset_unknowns = 0 (92 CPU s), on the tuning curves of ``signoff sim osc`` at commit 4abd328 with the half step measured there. The three misses sit where the measured step between two bands is 0.76 to 0.93%, against 1.05 to 1.1% for the neighbouring steps, so half the mean step carries the gated ring past the midpoint between those two bands.
 
 Lock runs
 ---------

@@ -242,8 +242,8 @@ Review of the second transistor cut
    * - 35
      - The band search had no half-step capacitor and returned the band below the target, and the HB1xp67 buffers slewed the top band bit at 32 mV/ns.
      - serious
-     - A half-unit capacitor on every ring node on its own buffer (BUFx2), and band bits on BUFx2 to BUFx24 sized to settle within 2 ns. The capacitor is switched out while search_half is high, the wrong way for the search, which needs it in (not mended yet).
-     - ``osc`` bench half step (run at the same commit: search_half high raises the ring by 0.478 to 0.496, 0.494 to 0.496 and 0.439 to 0.498 of the step to the next band in the bands in use); ``benches/tb_bandbuf.sp`` (run at tt, ss_hot and ff_cold: every bit and search_half within 2% of vdd in at most 1.73 ns, band5 falling being the slowest); the logic bench on the new tuning curves (the logic bench on the new tuning curves, whose search cases still end one band low because the half step speeds the ring during the gates (the capacitor's polarity is listed as search_half_polarity))
+     - A half step on every ring node, switched in by search_half on its own buffer (BUFx2), and band bits on BUFx2 to BUFx24 sized to settle within 2 ns. The half step is a 44-fin device of the units' kind behind an 8-fin switch, because a device switched out by a stiff line stopped the oscillator decks and a metal capacitor could not follow the band step over the corners.
+     - ``osc`` bench half step (run at commit 4abd328 at tt, ss_hot and ff_cold: search_half high slows the ring by 0.499 to 0.607, 0.511 to 0.529 and 0.471 to 0.811 of the step to the next band in the bands in use, the largest where that step is small); ``benches/tb_bandbuf.sp`` (run at commit 4abd328 at tt, ss_hot and ff_cold: every bit and search_half within 2% of vdd in at most 1.78 ns, band5 falling the slowest, search_half within 0.08 ns); the logic bench on the new tuning curves (run at commit 5cda2a4: 3 of 106 cases missed, each 0.1 band step below the midpoint of two bands whose measured step is 0.76 to 0.93%; listed)
    * - 36
      - Nodes without a DC path (outbuf's um and gm, trim nodes behind open switches, the PFD's reset loop) lose the operating points at ff_cold and at the cold crossings.
      - serious

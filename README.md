@@ -22,7 +22,7 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | Oscillator range, tt / ss_hot / ff_cold | 2.75 to 6.40 / 2.26 to 4.80 / 3.10 to 8.05 GHz, least overlap 67.9% | schematic | `osc` bench, `signoff sim` at commit 1214b55 |
 | Kvco at the two ends of the control window, bands that N = 14 to 18 use, tt / ss_hot / ff_cold | 374 to 691 / 453 to 811 / 320 to 609 MHz/V, the ends within 1.15 / 1.09 / 1.19 x of each other | schematic | `osc` bench, same run |
 | Half step during the search's gates | +0.44 to +0.50 of a band step (faster, where the search needs slower) | schematic | `osc` bench, same run |
-| Band bits and search_half settled within 2% of vdd | at most 1.73 ns (band5 on BUFx24) at every corner | schematic | `benches/tb_bandbuf.sp` |
+| Band bits and search_half settled within 2% of vdd | at most 1.78 ns (band5 on BUFx24) at every corner | schematic | `benches/tb_bandbuf.sp` at commit 4abd328 |
 | Ring frequency over 20 mismatch seeds before retuning, tt / ss_hot / ff_cold | -10.4 to +3.5 / -2.6 to +1.6 / -27.1 to +8.2% off 4.0 GHz | schematic | `quad` bench, clean-clone sign-off run of commit 9f927bf |
 | Quadrature spacing error, worst of 20 seeds, tt / ss_hot / ff_cold | 0.54 / 0.71 / 0.50 ps (limit 3 ps) | schematic | `quad` bench, same run |
 | Duty after trim, worst of 20 seeds, tt / ss_hot / ff_cold | 1.79 / 2.13 / 1.69% from 50% (limit 2%) | schematic, with the logic's search in Icarus | `duty` bench, same run |
@@ -36,10 +36,10 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | Hold bandwidth, the end nearer its limit over N = 14 to 18 and the window, tt / ss_hot | 4.82 / 8.65 MHz, peaking 0.93 / 0.54 dB; at ff_cold no figure | model on transistor block runs | `model` bench, same run |
 | Jitter, 10 kHz to 100 MHz, tt / ss_hot | 0.99 / 1.10 ps (estimate, without pring and the varactor bias as sources) | model on transistor block runs | `model` bench, same run |
 | Lock time from reset, tt / ss_hot | 1.76 / 1.78 us; at ff_cold no figure | stepping model with the RTL | `model` bench, same run |
-| Logic bench | 40 of 106 cases missed (the half step speeds the ring during the gates), 0 unknown bits after reset | RTL with the stepping model | `logic` bench, same run |
+| Logic bench | 3 of 106 cases missed (targets just below the midpoint of two bands whose measured step is small), 0 unknown bits after reset | RTL with the stepping model on the tuning curves of `signoff sim osc` at commit 4abd328 | `benches/logic.py` at commit 5cda2a4 |
 | One calibration holds | -2.6 to 33.1 C at 0.7 V, 0.694 to 0.724 V at 25 C | stepping model on transistor ring runs | `make drift` at commit 67ef95a |
 
-The ring's varactor gates are now coupled to their nodes and biased from a divider at 0.77 of vdd, which centres the varactor's C-V transition in the control window, so Kvco at the two ends of the window stays within 1.2 x of each other in every band that N = 14 to 18 uses, at every corner. With that gain the model bench meets lock time, hold bandwidth, peaking and jitter at tt and ss_hot (1.76 / 1.78 us, 4.82 / 8.65 MHz, 0.93 / 0.54 dB, 0.99 / 1.10 ps, model on transistor block runs, clean-clone run of commit 9f927bf), but at ff_cold its divider block run still stops, so those rows stay open, and the jitter estimate does not yet carry the header's reference or the varactor bias. The loop meets the lock at tt and ss_hot in the settling run, but the settling deck at ff_cold finds no operating point, and in the clean-clone run the ten transistor cycles at tt lost their second ring block run's operating point in the divider, so the typical lock, power and every-corner lock rows stand open. The duty row misses at ss_hot (2.13%), because of the duty detector's offset and its average of the phase's mean. The bank's half-step capacitor is in, but it is switched the wrong way: it speeds the ring during the search's gates where the search needs it slower, so the logic bench's search still ends one band low. The header's reference comes from a 64-fin diode at 125:1, yet the ring still moves by -10.6 to +3.5% across mismatch seeds, because the bias core and the diode's sink set the header's current. One calibration held only about 36 C or 30 mV on the first cut's ring, and ``make drift`` has not been run on the new one. The crossings of the specification's ranges stop several block benches (see the datasheet). The whole transistor run at tt (`make lock-full`, commit a451310, on the earlier buffer, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the details.
+The ring's varactor gates are now coupled to their nodes and biased from a divider at 0.77 of vdd, which centres the varactor's C-V transition in the control window, so Kvco at the two ends of the window stays within 1.2 x of each other in every band that N = 14 to 18 uses, at every corner. With that gain the model bench meets lock time, hold bandwidth, peaking and jitter at tt and ss_hot (1.76 / 1.78 us, 4.82 / 8.65 MHz, 0.93 / 0.54 dB, 0.99 / 1.10 ps, model on transistor block runs, clean-clone run of commit 9f927bf), but at ff_cold its divider block run still stops, so those rows stay open, and the jitter estimate does not yet carry the header's reference or the varactor bias. The loop meets the lock at tt and ss_hot in the settling run, but the settling deck at ff_cold finds no operating point, and in the clean-clone run the ten transistor cycles at tt lost their second ring block run's operating point in the divider, so the typical lock, power and every-corner lock rows stand open. The duty row misses at ss_hot (2.13%), because of the duty detector's offset and its average of the phase's mean. The bank's half step now slows the ring by about half a band step during the search's gates, and the logic bench misses 3 of its 106 cases, where the measured step between two bands is small. The header's reference comes from a 64-fin diode at 125:1, yet the ring still moves by -10.6 to +3.5% across mismatch seeds, because the bias core and the diode's sink set the header's current. One calibration held only about 36 C or 30 mV on the first cut's ring, and ``make drift`` has not been run on the new one. The crossings of the specification's ranges stop several block benches (see the datasheet). The whole transistor run at tt (`make lock-full`, commit a451310, on the earlier buffer, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the details.
 
 ## Set-up and use
 

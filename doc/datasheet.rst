@@ -92,7 +92,7 @@ Ripple with the ring running, pring / nbias       5.8 / 4.3 / 5.4 mV, 0.25 /    
                                                   0.16 / 0.38 uV
 ================================================  ====================================  ==========================
 
-The bias block is a 40 uA beta multiplier (the densities of the first cut's 10 uA core, so nbias and pbias are unchanged for the pumps). The ring header's reference pring comes from a 64-fin pmos diode at 160 uA, 125:1 to the 8000-fin header. The diode's sink is filtered on its gate by 6.4 Mohm and 2.5 pF (near 10 kHz), bypassed while pre is high, because a resistor on pring itself carried the header's gate current and moved pring by 2.6 to 19 mV after the release (see the note on the header's gate leakage). vmid comes from a 600 + 600 ohm divider switched in by pre, with a 60 + 60 kohm divider that holds it while pre is low, so it no longer stacks devices against the supply. The bias figures above come from ``tb_bias.sp``, ``tb_filter_leak.sp`` and ``tb_varactor.sp`` on the circuits of commit 1214b55, and ``tb_filter.sp`` on the bias circuit of commit 2ec8f82, whose vmid divider is the same (all schematic). At the ss_cold crossing the filter precharges in 92.7 to 100.6 ns (commit 2ec8f82). pring settles after the 200 ns precharge at ss_hot (271 ns after a 1 ns supply ramp), so there the reset must stay asserted for about 100 ns after the supply is up. The band bits are on kit buffers (BUFx2 for band0, band1 and search_half, BUFx3, BUFx5, BUFx10 and BUFx24 for band2 to band5), each the smallest that settles its eight banks within 1.5 ns at ss_hot, except band5, where the largest kit buffer leaves 1.7 to 1.8 ns. ``tb_bandbuf.sp`` runs them into the ring while it oscillates, and the figures above come from it at commit 4abd328.
+The bias block is a 40 uA beta multiplier (the densities of the first cut's 10 uA core, so nbias and pbias are unchanged for the pumps). The ring header's reference pring comes from a 64-fin pmos diode at 160 uA, 125:1 to the 8000-fin header. The diode's sink is filtered on its gate by 6.4 Mohm and 2.5 pF (near 10 kHz), bypassed while pre is high, because a resistor on pring itself carried the header's gate current and moved pring by 2.6 to 19 mV after the release (see the note on the header's gate leakage). vmid comes from a 600 + 600 ohm divider switched in by pre, with a 60 + 60 kohm divider that holds it while pre is low, so it no longer stacks devices against the supply. The bias figures above come from ``tb_bias.sp``, ``tb_filter_leak.sp`` and ``tb_varactor.sp`` on the circuits of commit 1214b55, and ``tb_filter.sp`` on the bias circuit of commit 2ec8f82, whose vmid divider is the same (all schematic). At the ss_cold crossing the filter precharged in 92.7 to 100.6 ns on the bias block of commit 2ec8f82, but on the present block its precharge from vdd finds no operating point there (``benches/corner.py benches/tb_filter.sp ss_cold`` at commit 4493ebe). pring settles after the 200 ns precharge at ss_hot (271 ns after a 1 ns supply ramp), so there the reset must stay asserted for about 100 ns after the supply is up. The band bits are on kit buffers (BUFx2 for band0, band1 and search_half, BUFx3, BUFx5, BUFx10 and BUFx24 for band2 to band5), each the smallest that settles its eight banks within 1.5 ns at ss_hot, except band5, where the largest kit buffer leaves 1.7 to 1.8 ns. ``tb_bandbuf.sp`` runs them into the ring while it oscillates, and the figures above come from it at commit 4abd328.
 
 The pump and buffer figures of ``tb_pumps.py`` and ``tb_outbuf.py`` were made before the bias block gained its own ring branch and its vmid follower, and have not been run again since. ``tb_pump_ring.sp`` (run at commit f426f83) places the hold pump on a bias block whose ring branch drives the running ring near 4.0 GHz, beside a second bias block with the same pump and no ring, and subtracts the two pumps' currents point by point over 28 whole ring periods. The separate ring branch keeps the ring's kicks off the pumps' bias, and the pump's up/down match (0.05, -0.29 and 0.10%) is the same in both copies. The supply is ideal in that bench, so a supply impedance shared with the ring is not modelled. The divider bench runs at 4 GHz and at the highest frequency that the band search visits (5.2 GHz at tt and ss_hot, 4.8 GHz at ff_cold), from ring-like edges through the clock buffers. div_q's duty is (N - 8)/N, because div_q is div delayed by four ring periods and div stays low for eight periods at every N. This centres div_q's high phase half a reference period after div's rising edge, where the XOR locks.
 

@@ -253,7 +253,7 @@ Review of the second transistor cut
      - vmid's shifter stacked about 0.66 V at a 0.665 V supply, which fits the stops on pbias at ss_cold.
      - serious
      - vmid comes from a 600 + 600 ohm divider switched in by pre, with a 60 + 60 kohm divider that holds it while pre is low.
-     - ``benches/tb_filter.sp`` at tt, ss_hot, ff_cold and ss_cold (run: within 2 mV of vmid from either rail in 64.8 to 69.4, 97.7 to 105.7, 40.8 to 43.0 and 92.7 to 100.6 ns); ``benches/tb_bias.sp`` at the three corners and four crossings (run at tt, ss_hot, ff_cold and ss_cold on the 40 uA core: starts in 116 to 341 ns, 0.11 to 0.20 mW with pre low; ff_hot, ss_hot_rc_low and ff_cold_rc_high were run only on the earlier 10 uA core with the 64-fin branch); ``benches/tb_pfd.sp`` still finds no operating point at ss_cold with the bias block replaced by fixed sources, so its cause lies in the detector deck (listed)
+     - ``benches/tb_filter.sp`` at tt, ss_hot, ff_cold and ss_cold (run: within 2 mV of vmid from either rail in 64.8 to 69.4, 97.7 to 105.7, 40.8 to 43.0 and, on the bias block of commit 2ec8f82, 92.7 to 100.6 ns; run again at commit 4493ebe on the present block, the ss_cold precharge from vdd finds no operating point, listed); ``benches/tb_bias.sp`` at the three corners and four crossings (run at tt, ss_hot, ff_cold and ss_cold on the 40 uA core: starts in 116 to 341 ns, 0.11 to 0.20 mW with pre low; ff_hot, ss_hot_rc_low and ff_cold_rc_high were run only on the earlier 10 uA core with the 64-fin branch); ``benches/tb_pfd.sp`` still finds no operating point at ss_cold with the bias block replaced by fixed sources, so its cause lies in the detector deck (listed)
    * - 38
      - The duty detector's offset is 3.0 to 3.2 mV, it averages the mean of ph, and the trim search ends up to a whole code low.
      - serious

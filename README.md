@@ -29,7 +29,7 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | PFD reset pulse, tt / ss_hot / ff_cold | 36.4 / 48.8 / 27.0 ps, no dead zone | schematic | `benches/tb_pfd.sp` |
 | Lock indicator asserts / releases, tt | below 17.5 / above 36.7 degrees (5.8% / 11.2% pulse fill) | schematic | `benches/tb_lockind.py` |
 | Divider, N = 14 to 18, every corner | every ratio right, XOR lock point within 0.65 degrees of the PFD's | schematic | `benches/tb_div.py` |
-| Precharge within 2 mV of vmid, from either rail | 40.8 to 105.7 ns over the three corners and ss_cold | schematic | `benches/tb_filter.sp` |
+| Precharge within 2 mV of vmid, from either rail | 40.8 to 105.7 ns over the three corners; at the ss_cold crossing the precharge from vdd finds no operating point (commit 4493ebe) | schematic | `benches/tb_filter.sp` |
 | Settling run, tt / ss_hot | drift 0.463 / 0.255 ps and lock flag 1 over the last ten reference cycles; at ff_cold the deck finds no operating point | schematic with behavioural oscillator and divider | `loop` bench, same run |
 | Ten transistor cycles started in lock, ss_hot | count error 0.016 periods, correction sign 1, spur -70.1 dBc, power 8.32 mW; at tt the second ring block run found no operating point in the divider, so tt gave no figure (11.52 mW and count error 0.009 in `signoff sim loop` at tt on the ring of commit c8f60fb) | schematic | `loop` bench, same run |
 | Model against the loop, ss_hot | step_error_pct 16.3% | linear model on block runs, against the two runs | `loop` bench, same run |

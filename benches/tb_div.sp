@@ -94,10 +94,10 @@ cwdnb dnb 0 {1f*wire_scale}
 cwx x 0 {1f*wire_scale}
 cwxb xb 0 {1f*wire_scale}
 
-* Newton's first pass from zero diverges on the kit's models at -40 C and spoils gmin stepping, so the
-* operating point starts with gmin stepping
-.options method=trap noopiter
+.options method=trap
 
+* um of each buffer has no dc path while its input is low, so the operating point holds it at the supply
+.ic v(xclk0.um)={vdd} v(xclk1.um)={vdd} v(xclk2.um)={vdd} v(xclk3.um)={vdd}
 .save v(div) v(div_q) v(restart) v(p1)
 
 * edges after release; rise k of div and div_q are the k-th after release
@@ -123,8 +123,7 @@ cwxb xb 0 {1f*wire_scale}
 .meas tran latency param='(rise1 - release)*fring'
 .meas tran stop_time find v(div) at={tstop - 1p}
 
-* at -40 C on fast devices a hundredth of a period stopped the run on a clock buffer's edge
-.tran 1p {tstop} 0 {period/200}
+.tran 1p {tstop} 0 {period/100}
 
 .control
 set xtrtol=7

@@ -1,8 +1,7 @@
 * later 2/3 cell, true single-phase like the first at half its size, since the fastest runs at half the ring rate
-* The dynamic nodes and the stack nodes that can be cut off at both ends are ports, because each cell of
-* the chain is held in restart at its own state and clock level, so the divider places the few restart
-* devices that each one needs.
-.subckt div23 clk mod_in p out mod_out mod_outb xo yo xm ym xo_b xo_c yo_a ym_a vdd vss
+* The dynamic nodes are ports because each cell of the chain is held in restart at its own state and
+* clock level, so the divider places the few restart devices that each one needs.
+.subckt div23 clk mod_in p out mod_out mod_outb xo yo xm ym vdd vss
 
 * out flop: xo = not(out or mod_out and p)
 Nxo_out xo_a out vdd vdd pmos_lvt l=20n nfin=3 $ three in series charge xo within one ring period at 5.2 ghz ss_hot

@@ -12,15 +12,12 @@ Nxo_outn xo out vss vss nmos_lvt l=20n nfin=2 $ a single device matches the four
 Nxo_pn xo p xo_d vss nmos_lvt l=20n nfin=3 $ stacked pair matches the single device
 Nxo_modn xo_d mod_out vss vss nmos_lvt l=20n nfin=3 $ p is the upper device, so xo_d cannot share its charge with a floating xo when mod_out rises
 Nxo_rstn xo rst vss vss nmos_lvt l=20n nfin=1 $ minimum, the pull-up stack is open in restart
-Nxo_rsta xo_a rst vss vss nmos_lvt l=20n nfin=1 $ minimum, the stack is cut off at both ends in restart while clk is high
-Nxo_rstd xo_d rst vss vss nmos_lvt l=20n nfin=1 $ minimum, p and mod_out are both low in restart at even n
 
 * out flop, precharged stage and output stage
 Nyo_pre yo clk vdd vdd pmos_lvt l=20n nfin=2 $ precharges yo and two gates within a half period
 Nyo_x yo xo yo_a vss nmos_lvt l=20n nfin=3 $ stacked pair beats the precharge within a half period
 Nyo_clk yo_a clk vss vss nmos_lvt l=20n nfin=3 $ same as the device above
 Nyo_rst yo rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, holds yo high in restart while clk is high
-Nyo_rsta yo_a rst vss vss nmos_lvt l=20n nfin=1 $ minimum, xo and clk are both low in restart
 Nout_p out yo vdd vdd pmos_lvt l=20n nfin=4 $ out clocks the next cell and feeds both first stages here
 Nout_clk out clk out_a vss nmos_lvt l=20n nfin=4 $ stacked pair matches the pull-up
 Nout_y out_a yo vss vss nmos_lvt l=20n nfin=4 $ same as the device above
@@ -32,8 +29,6 @@ Nxm_in xm_a mod_in vdd vdd pmos_lvt l=20n nfin=4 $ same as the device above
 Nxm_clk xm clk xm_a vdd pmos_lvt l=20n nfin=4 $ same as the pair above
 Nxm_outn xm out xm_b vss nmos_lvt l=20n nfin=3 $ stacked pair
 Nxm_inn xm_b mod_in vss vss nmos_lvt l=20n nfin=3 $ same as the device above
-Nxm_rst xm rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, holds xm high in restart while clk is high
-Nxm_rstb xm_b rst vss vss nmos_lvt l=20n nfin=1 $ minimum, out and mod_in are both low in restart
 Nym_pre ym clk vdd vdd pmos_lvt l=20n nfin=2 $ precharges ym within a half period
 Nym_x ym xm ym_a vss nmos_lvt l=20n nfin=3 $ stacked pair beats the precharge within a half period
 Nym_clk ym_a clk vss vss nmos_lvt l=20n nfin=3 $ same as the device above

@@ -10,9 +10,9 @@ Nn4b_n n4b n4 vss vss nmos_lvt l=20n nfin=1 $ minimum, static select
 
 * 2/3 chain; cell 3 is bypassed for n below 16
 Xcell0 c0 m1 n0 restart rstb o0 m0 vdd vss div23_tspc
-Xcell1 o0 m2 n1 o1 m1 m1b xo1 yo1 xm1 ym1 xb1 xc1 ya1 yma1 vdd vss div23
-Xcell2 o1 mi2 n2 o2 m2 m2b xo2 yo2 xm2 ym2 xb2 xc2 ya2 yma2 vdd vss div23
-Xcell3 o2 vdd n3 o3 m3 m3b xo3 yo3 xm3 ym3 xb3 xc3 ya3 yma3 vdd vss div23
+Xcell1 o0 m2 n1 o1 m1 m1b xo1 yo1 xm1 ym1 vdd vss div23
+Xcell2 o1 mi2 n2 o2 m2 m2b xo2 yo2 xm2 ym2 vdd vss div23
+Xcell3 o2 vdd n3 o3 m3 m3b xo3 yo3 xm3 ym3 vdd vss div23
 Next_p mi2 m3b vdd vdd pmos_lvt l=20n nfin=1 $ minimum, changes once a divided period
 Next_n4p mi2 n4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static select
 Next_n mi2 m3b ext_a vss nmos_lvt l=20n nfin=2 $ stacked pair drives cell 2 mod_in
@@ -24,9 +24,6 @@ Next_n4n ext_a n4 vss vss nmos_lvt l=20n nfin=2 $ same as the device above
 * devices for its own clock level.
 Nr1_out o1 rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, no driver opposes it in restart
 Nr1_mod m1b rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, restart only
-Nr1_xc xc1 restart vss vss nmos_lvt l=20n nfin=1 $ minimum, cut off at both ends in restart when n1 is low
-Nr1_ya ya1 restart vss vss nmos_lvt l=20n nfin=1 $ minimum, xo1 and the clock are both low in restart
-Nr1_yma yma1 restart vss vss nmos_lvt l=20n nfin=1 $ minimum, xm1 and the clock are both low in restart
 Nr2_xo xo2 restart vss vss nmos_lvt l=20n nfin=1 $ minimum, restart only
 Nr2_hi yo2 restart r2_a vss nmos_lvt l=20n nfin=1 $ minimum, restart only
 Nr2_hin4 r2_a n4 vss vss nmos_lvt l=20n nfin=1 $ minimum, static select
@@ -34,14 +31,12 @@ Nr2_lo yo2 rstb r2_b vdd pmos_lvt l=20n nfin=1 $ minimum, restart only
 Nr2_lon4 r2_b n4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static select
 Nr2_xm xm2 restart vss vss nmos_lvt l=20n nfin=1 $ minimum, restart only
 Nr2_ym ym2 rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, restart only
-Nr2_xb xb2 restart vss vss nmos_lvt l=20n nfin=1 $ minimum, low so that no charge reaches xo2 when the clock falls
 Nr3_xo xo3 restart r3_a vss nmos_lvt l=20n nfin=1 $ minimum, gated by n4 because the stack drives xo3 high while o2 is held low
 Nr3_xon4 r3_a n4 vss vss nmos_lvt l=20n nfin=1 $ minimum, static select
 Nr3_yo yo3 rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, restart only
 Nr3_out o3 restart vss vss nmos_lvt l=20n nfin=1 $ minimum, restart only
 Nr3_xm xm3 rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, restart only
 Nr3_mod m3b rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, restart only
-Nr3_xc xc3 restart r3_a vss nmos_lvt l=20n nfin=1 $ minimum, follows xo3's restart path, which n4 gates for the same reason
 
 * last active mod_out
 Nsel3_n raw n4 m3 vss nmos_lvt l=20n nfin=1 $ minimum pass gate, raw changes once per half divided period
@@ -58,7 +53,6 @@ Narm_p1 arm_b restart vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 Narm_p2 arm armx arm_b vdd pmos_lvt l=20n nfin=1 $ minimum
 Narm_n1 arm restart vss vss nmos_lvt l=20n nfin=1 $ minimum
 Narm_n2 arm armx vss vss nmos_lvt l=20n nfin=1 $ minimum
-Narm_b arm_b restart vss vss nmos_lvt l=20n nfin=1 $ minimum, both pull-ups are off in restart
 
 * retiming clock
 Nck1_p ckb c0 vdd vdd pmos_lvt l=20n nfin=2 $ fanout of two into the ck driver
@@ -80,7 +74,6 @@ Nrt_n5 rq ck rt_d vss nmos_lvt l=20n nfin=2 $ stacked pair matches the pull-up
 Nrt_n6 rt_d rt_y vss vss nmos_lvt l=20n nfin=2 $ same as the device above
 Nrt_rst rq rstb vdd vdd pmos_lvt l=20n nfin=1 $ div low in restart while ck is low
 Nrt_rstx rt_x rstb vdd vdd pmos_lvt l=20n nfin=1 $ the same while ck is high
-Nrt_rstb rt_b rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, high because raw can connect it to rt_x in restart
 
 * four-period delay; each flop inverts
 Nf1_p1 f1_a rq vdd vdd pmos_lvt l=20n nfin=2 $ two in series charge x within a half period
@@ -132,10 +125,6 @@ Nd3_x f3_x restart vss vss nmos_lvt l=20n nfin=1 $ minimum, holds the first stag
 Nd3_y f3_y rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, holds the precharged stage while ck is high
 Nd4_t t4 rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, no driver opposes it in restart
 Nd4_x f4_x rstb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, holds the first stage while ck is high
-Nd1_a f1_a restart vss vss nmos_lvt l=20n nfin=1 $ minimum, rq holds the pull-up off in restart
-Nd1_b f1_b restart vss vss nmos_lvt l=20n nfin=1 $ minimum, f1_x holds the pull-down off in restart
-Nd3_a f3_a restart vss vss nmos_lvt l=20n nfin=1 $ minimum, t2 holds the pull-up off in restart
-Nd3_b f3_b restart vss vss nmos_lvt l=20n nfin=1 $ minimum, f3_x holds the pull-down off in restart
 
 * outputs, matched
 Ndiv_p div rq vdd vdd pmos_lvt l=20n nfin=3 $ pfd input, a bridge input and 1 ff of wire

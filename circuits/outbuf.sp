@@ -21,11 +21,6 @@ Cc1 c1 vss {0.5f*cap_scale} $ 2 codes less the wire load
 Cc2 c2 vss {1.15f*cap_scale} $ 4 codes less the wire load
 Cc3 c3 vss {2.45f*cap_scale} $ 8 codes less the wire load
 Cc4 c4 vss {5.05f*cap_scale} $ 16 codes less the wire load
-Nk0 c0 t0 vss vss nmos_lvt l=20n nfin=1 $ minimum, holds a disconnected capacitor at ground
-Nk1 c1 t1 vss vss nmos_lvt l=20n nfin=1 $ same for bit 1
-Nk2 c2 t2 vss vss nmos_lvt l=20n nfin=1 $ same for bit 2
-Nk3 c3 t3 vss vss nmos_lvt l=20n nfin=1 $ same for bit 3
-Nk4 c4 t4 vss vss nmos_lvt l=20n nfin=1 $ same for bit 4
 
 * pull-down gate, delayed by a replica of pg at mid code
 Nr0_p r0 x vdd vdd pmos_lvt l=20n nfin=32 $ r0 rises on the sampling path: 0.22 ps a sigma at 4 fins
@@ -37,7 +32,6 @@ Ng_px gm x vdd vdd pmos_lvt l=20n nfin=48 $ nor pull-up, engages once r has fall
 Ng_pr g r gm vdd pmos_lvt l=20n nfin=48 $ switches on the slow r ramp: 0.13 ps a sigma at 12 fins
 Ng_nx g x vss vss nmos_lvt l=20n nfin=16 $ releases the pull-down as soon as x rises, before the fastest code needs it
 Ng_nr g r vss vss nmos_lvt l=20n nfin=24 $ its threshold on the slow r ramp sets the falling edge
-Ng_tie gm r0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, holds gm at the supply while x holds both pull-ups off, so gm is ready when x falls
 
 * last stage
 * The cut device opens the pull-up when the input falls, so pg recharging with the trim load cannot reach the falling edge.
@@ -46,7 +40,6 @@ Ncut um y vdd vdd pmos_lvt l=20n nfin=6 $ series with the pull-up, opens first o
 Ndn ph_out g vss vss nmos_lvt l=20n nfin=16 $ fast falling edge into the switch gate: 0.12 ps a sigma at 6 fins
 Nkx km x vdd vdd pmos_lvt l=20n nfin=4 $ holds the output between cut and pull-down
 Nkg ph_out g km vdd pmos_lvt l=20n nfin=4 $ clamps the pg kick, which would bias the duty average
-Num_tie um y ph_out vss nmos_lvt l=20n nfin=1 $ minimum, ties um to the low output while the cut device and pull-up are both open
 
 * wire loads
 Cy y vss {0.15f*wire_scale}

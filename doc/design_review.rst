@@ -248,7 +248,7 @@ Review of the second transistor cut
      - Nodes without a DC path (outbuf's um and gm, trim nodes behind open switches, the PFD's reset loop) lose the operating points at ff_cold and at the cold crossings.
      - serious
      - A DC path on every node in every state, decks that start with restart high and no per-deck initial conditions.
-     - outbuf (um, gm and the trim capacitors behind open switches) and the divider's stack nodes in restart each have a DC path (commit 07fc966), and ``benches/tb_div.sp`` runs without initial conditions at tt, ss_hot, ff_cold, ss_cold and ff_cold_rc_high (run: ratio 16 at each); the ten-cycle run's ring block run with the divider now solves at tt (run), but its whole deck finds no operating point at the PFD's state nodes, whose reset loop is not built yet; the new bias and ring nodes (vmid's weak divider, the reference filter's bypass, the varactor gates' resistors) each have one; listed
+     - not built yet in the outbuf, trim and PFD: DC paths on every divider and buffer node (commit 07fc966) let ``benches/tb_div.sp`` run without initial conditions at tt, ss_hot, ff_cold, ss_cold and ff_cold_rc_high and the ten-cycle run's ring block run with the divider solve at tt (run), but the buffer ties stopped the oscillator bench at tt and ff_cold, so the change is reverted (see the note on it); the new bias and ring nodes (vmid's weak divider, the reference filter's bypass, the varactor gates' resistors) each have one; listed
    * - 37
      - vmid's shifter stacked about 0.66 V at a 0.665 V supply, which fits the stops on pbias at ss_cold.
      - serious

@@ -24,7 +24,7 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | Half step during the search's gates | +0.44 to +0.50 of a band step (faster, where the search needs slower) | schematic | `osc` bench, same run |
 | Band bits and search_half settled within 2% of vdd | at most 1.78 ns (band5 on BUFx24) at every corner | schematic | `benches/tb_bandbuf.sp` at commit 4abd328 |
 | Ring frequency over 20 mismatch seeds before retuning, tt / ss_hot / ff_cold | -10.4 to +3.5 / -2.6 to +1.6 / -27.1 to +8.2% off 4.0 GHz | schematic | `quad` bench, clean-clone sign-off run of commit 9f927bf |
-| Quadrature spacing error, worst of 20 seeds, tt / ss_hot / ff_cold | 0.54 / 0.71 / 0.50 ps (limit 3 ps) | schematic | `quad` bench, same run |
+| Quadrature spacing error, worst of 20 seeds, tt / ss_hot / ff_cold | 0.530 / 0.743 / 0.622 ps (limit 3 ps) | schematic | `signoff sim quad` at commit 9a022b2 |
 | Duty after trim, worst of 20 seeds, tt / ss_hot / ff_cold | 1.779 / 2.156 / 1.684% from 50% (limit 2%) | schematic, with the logic's search in Icarus | `signoff sim duty` at commit 9a022b2 |
 | PFD reset pulse, tt / ss_hot / ff_cold | 36.4 / 48.8 / 27.0 ps, no dead zone | schematic | `benches/tb_pfd.sp` |
 | Lock indicator asserts / releases, tt | below 17.5 / above 36.7 degrees (5.8% / 11.2% pulse fill) | schematic | `benches/tb_lockind.py` |

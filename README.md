@@ -39,7 +39,7 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | Logic bench | 3 of 106 cases missed (targets just below the midpoint of two bands whose measured step is small), 0 unknown bits after reset | RTL with the stepping model on the tuning curves of `signoff sim osc` at commit 4abd328 | `benches/logic.py` at commit 5cda2a4 |
 | One calibration holds | -2.6 to 33.1 C at 0.7 V, 0.694 to 0.724 V at 25 C | stepping model on transistor ring runs | `make drift` at commit 67ef95a |
 
-The ring's varactor gates are now coupled to their nodes and biased from a divider at 0.77 of vdd, which centres the varactor's C-V transition in the control window, so Kvco at the two ends of the window stays within 1.2 x of each other in every band that N = 14 to 18 uses, at every corner. With that gain the model bench meets lock time, hold bandwidth, peaking and jitter at tt and ss_hot (1.76 / 1.78 us, 4.82 / 8.65 MHz, 0.93 / 0.54 dB, 0.99 / 1.10 ps, model on transistor block runs, clean-clone run of commit 9f927bf), but at ff_cold its divider block run still stops (with DC paths on every divider and buffer node it ran, and the stepping model then did not lock at N = 17, but those ties stopped the oscillator bench and are reverted), so those rows stay open, and the jitter estimate does not yet carry the header's reference or the varactor bias. The loop meets the lock at tt and ss_hot in the settling run, but the settling deck at ff_cold finds no operating point, and in the clean-clone run the ten transistor cycles at tt lost their second ring block run's operating point in the divider. With a DC path on every divider node that run solved, but the whole deck then stopped at the PFD's state nodes, and the buffer ties of the same change stopped the oscillator bench, so the change is reverted and the typical lock, power and every-corner lock rows stand open. The duty row misses at ss_hot (2.156%, `signoff sim duty` at commit 9a022b2, schematic), because of the duty detector's offset and its average of the phase's mean. The bank's half step now slows the ring by about half a band step during the search's gates, and the logic bench misses 3 of its 106 cases, where the measured step between two bands is small. The header's reference comes from a 64-fin diode at 125:1, yet the ring still moves by -10.6 to +3.5% across mismatch seeds, because the bias core and the diode's sink set the header's current. One calibration held only about 36 C or 30 mV on the first cut's ring, and ``make drift`` has not been run on the new one. The crossings of the specification's ranges stop several block benches (see the datasheet). The whole transistor run at tt (`make lock-full`, commit a451310, on the earlier buffer, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the details.
+The ring's varactor gates are now coupled to their nodes and biased from a divider at 0.77 of vdd, which centres the varactor's C-V transition in the control window, so Kvco at the two ends of the window stays within 1.2 x of each other in every band that N = 14 to 18 uses, at every corner. With that gain the model bench meets lock time, hold bandwidth, peaking and jitter at tt and ss_hot (1.76 / 1.78 us, 4.82 / 8.65 MHz, 0.93 / 0.54 dB, 0.99 / 1.10 ps, model on transistor block runs, clean-clone run of commit 9f927bf), but at ff_cold its divider block run still stops (with DC paths on every divider and buffer node it ran, and the stepping model then did not lock at N = 17, but those ties stopped the oscillator bench and are reverted), so those rows stay open, and the jitter estimate does not yet carry the header's reference or the varactor bias. The loop meets the lock at tt and ss_hot in the settling run, but the settling deck at ff_cold finds no operating point, and in the clean-clone run the ten transistor cycles at tt lost their second ring block run's operating point in the divider. On the half-step bank the same run went through at tt in the clean-clone run of commit 8fc10a7 (drift 0.394 ps, lock flag 1, 11.53 mW, schematic), so the typical lock and power rows are met again, while the every-corner lock rows stand open for ff_cold. The duty row misses at ss_hot (2.156%, `signoff sim duty` at commit 9a022b2, schematic), because of the duty detector's offset and its average of the phase's mean. The bank's half step now slows the ring by about half a band step during the search's gates, and the logic bench misses 3 of its 106 cases, where the measured step between two bands is small. The header's reference comes from a 64-fin diode at 125:1, yet the ring still moves by -10.6 to +3.5% across mismatch seeds, because the bias core and the diode's sink set the header's current. One calibration held only about 36 C or 30 mV on the first cut's ring, and ``make drift`` has not been run on the new one. The crossings of the specification's ranges stop several block benches (see the datasheet). The whole transistor run at tt (`make lock-full`, commit a451310, on the earlier buffer, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the details.
 
 ## Set-up and use
 

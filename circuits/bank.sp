@@ -14,7 +14,7 @@ Nb5 b5 node b5 vss nmos_slvt l=48n nfin=3328 $ 32 units
 * a stiff line at vdd, like a unit, it stopped oscillator transients after band changes, so its channel
 * floats on the plate instead.
 Nhalf halfplate node halfplate vss nmos_slvt l=48n nfin=44 $ 0.42 of a unit: its floating channel leaves less in than a unit held off at vdd
-Nhalfswitch halfplate half vss vss nmos_lvt l=20n nfin=8 $ about 1 kohm: the plate's corner is near 40 ghz
+Nhalfswitch halfplate half vss vss nmos_lvt l=20n nfin=8 $ on resistance small against the 44 fins at 4 ghz; the osc bench measures the step it gives
 Rhalf halfplate vss {1meg*res_scale} $ holds the plate near vss while the switch is open
 Cwire_halfplate halfplate vss {0.15f*wire_scale}
 

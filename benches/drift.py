@@ -22,6 +22,7 @@ import blocksim  # noqa: E402
 import corner  # noqa: E402
 import modelsim  # noqa: E402
 from model import stepping  # noqa: E402
+from model.parameters import hold_code  # noqa: E402
 
 CELLS = ["ring", "bank", "outbuf", "bias"]
 NOMINAL = (25.0, 0.7)
@@ -164,7 +165,7 @@ def run_leg(parameters, surface, band, vctrl, waypoints, cycles=LEG_CYCLES):
     loop = stepping.Loop(parameters, vctrl=vctrl)
     loop.tuning_v = list(GRID)
     loop.tuning_f[band] = list(surface.curve(*waypoints[0]))
-    controls = stepping.Controls(band=band, n=NDIV, restart=False, en_strong=True, icp=(NDIV - 8) // 2)
+    controls = stepping.Controls(band=band, n=NDIV, restart=False, en_strong=True, icp=hold_code(NDIV))
     period = loop.period
     for _ in range(ACQUIRE_CYCLES):
         loop.step(controls)

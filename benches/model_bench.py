@@ -14,7 +14,7 @@ sys.path.insert(0, HERE)
 import blocksim  # noqa: E402
 import modelsim  # noqa: E402
 from model import linear, noise  # noqa: E402
-from model.parameters import LoopParameters  # noqa: E402
+from model.parameters import LoopParameters, hold_code  # noqa: E402
 
 FREF = 250e6
 RATIOS = range(14, 19)
@@ -24,10 +24,6 @@ RING_NODES = 8
 
 class BenchError(Exception):
     pass
-
-
-def hold_code(ndiv):
-    return (ndiv - 8) // 2
 
 
 def context_from_environment():

@@ -8,6 +8,16 @@ BANDS = 64
 WEAK_CODES = 8
 
 
+def hold_code(ndiv):
+    """The hold pump code that the logic sets at ratio N (rtl/pll_core.sv, icp_follow): Iw = 2.5 uA x (4 + code)
+    falls as 1 / N, so that the hold loop's gain Iw Kvco / N stays flat while Kvco grows as f^2."""
+    if ndiv <= 10:
+        return 7
+    if ndiv >= 24:
+        return 0
+    return (24 - ndiv) >> 1
+
+
 @dataclasses.dataclass
 class LoopParameters:
     """Inputs of the stepping and linear loop models, in SI units."""

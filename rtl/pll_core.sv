@@ -555,9 +555,12 @@ module pll_core (
   assign trim3 = trim_out[3];
 
   // outputs
+  // hold pump code: Iw = 2.5 uA x (4 + icp) scaled as 1 / N, because Kvco grows as f^2 at the band each N
+  // locks in, so the loop gain Iw Kvco / N stays flat only if Iw falls with N: codes 5, 4, 4, 3, 3 for
+  // N = 14 to 18 give Iw N within 297.5 to 320 uA (one code step is 2.5 uA)
   logic [2:0] icp_follow;
 
-  assign icp_follow = 3'((ndiv - 5'd8) >> 1);
+  assign icp_follow = (ndiv <= 5'd10) ? 3'd7 : (ndiv >= 5'd24) ? 3'd0 : 3'((5'd24 - ndiv) >> 1);
 
   assign band = band_override ? band_value : band_code;
   assign pre  = precharge & ~band_override;

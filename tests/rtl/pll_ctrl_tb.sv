@@ -66,7 +66,7 @@ module pll_ctrl_tb;
   logic [2:0]  icp_expected;
 
   assign observed = {dout[5:0], dout[11], dout[12], dout[13], dout[14], dout[18], dout[19]};
-  assign icp_expected = 3'((ndiv - 5'd8) >> 1);
+  assign icp_expected = (ndiv <= 5'd10) ? 3'd7 : (ndiv >= 5'd24) ? 3'd0 : 3'((5'd24 - ndiv) >> 1);
 
   always @(dout or reset_seen)
     if (reset_seen && $isunknown(dout)) begin
@@ -371,7 +371,7 @@ module pll_ctrl_tb;
     wait (pre);
     expected_band = nearest_band(3.75);
     wait_lock("N = 15", 1000);
-    if (band !== 6'(expected_band) || icp !== 3'd3 || n !== 5'd15)
+    if (band !== 6'(expected_band) || icp !== 3'd4 || n !== 5'd15)
       fail($sformatf("N = 15: band %0d icp %0d n %0d, expected band %0d", band, icp, n, expected_band));
 
     // 0.1 band step above a boundary, where a 16-cycle gate released late in a ring period calls

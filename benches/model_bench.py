@@ -48,7 +48,12 @@ def ring_blocks(workdir, header, netlist, vdd):
     pumps_noise = modelsim.pump_noise(workdir, header, netlist, vdd, tuning["vctrl"])
     isf = modelsim.ring_isf(workdir, header, netlist, vdd, tuning["band"], tuning["vctrl"], tuning["frequency"])
     devices = modelsim.ring_device_noise(workdir, header, netlist, vdd, isf["bias"])
-    return {"tuning": tuning, "pump_noise": pumps_noise, "isf": isf, "ring_noise": devices}
+    vr = float(np.mean(isf["bias"]["xring.vr"]))
+    bias_noise = modelsim.ring_bias_noise(workdir, header, netlist, vdd, tuning["vctrl"], vr)
+    gain = modelsim.ring_bias_gain(workdir, header, netlist, vdd, tuning["band"], tuning["vctrl"], bias_noise["pring"],
+                                   bias_noise["vbvar"])
+    return {"tuning": tuning, "pump_noise": pumps_noise, "isf": isf, "ring_noise": devices,
+            "ring_bias_noise": bias_noise, "ring_gain": gain}
 
 
 def other_blocks(workdir, header, netlist, vdd):
@@ -187,13 +192,22 @@ def noise_inputs(context, blocks, parameters, ndiv, grid):
     ring, _, _ = noise.ring_phase_noise(isf["phase"], isf["sensitivity"], isf["bias_phase"], devices["frequency"],
                                         devices["psd"], RING_NODES, grid, white_hz=1e9)
     temperature = modelsim.header_value(context["header"], "temp")
+    bias, gain = blocks["ring_bias_noise"], blocks["ring_gain"]
     return {
         "reference": noise.reference_psd(blocks["reference"]["edge_jitter"], parameters.fref_hz),
         "weak pump": noise.loglog(frequency, weak, grid),
         "strong pump": noise.loglog(frequency, off, grid),
         "resistor": noise.resistor_psd(parameters.r_ohm, temperature),
         "ring": ring,
+        "header reference": noise.frequency_psd(noise.loglog(bias["frequency"], bias["pring_psd"], grid),
+                                                gain["header_gain"]),
+        "varactor bias": noise.frequency_psd(noise.loglog(bias["frequency"], bias["vbvar_psd"], grid),
+                                             gain["varactor_gain"]),
     }
+
+
+LABELS = {"reference": "reference", "weak pump": "weak pump", "strong pump": "strong pump", "resistor": "resistor",
+          "ring": "ring", "header reference": "pring", "varactor bias": "vbvar", "total": "total"}
 
 
 def jitter_figures(context, blocks, parameters):
@@ -202,14 +216,58 @@ def jitter_figures(context, blocks, parameters):
     for case in hold_cases(parameters):
         inputs = noise_inputs(context, blocks, parameters, case["ndiv"], grid)
         jitter = noise.jitter_by_source(case["loop"], inputs, case["ndiv"] * parameters.fref_hz, grid)
-        rows.append(dict(case, jitter=jitter))
+        rows.append(dict(case, jitter=jitter, inputs=inputs))
     columns = list(noise.SOURCES) + ["total"]
     print("jitter estimate in ps rms, 10 kHz to 100 MHz, by source (model on simulated device noise)")
-    print(f"{'N':>3} {'window end':>12} " + " ".join(f"{name:>11}" for name in columns))
+    print(f"{'N':>3} {'window end':>12} " + " ".join(f"{LABELS[name]:>11}" for name in columns))
     for row in rows:
         print(f"{row['ndiv']:3d} {row['end']:>12} " + " ".join(f"{row['jitter'][name] * 1e12:11.4f}"
                                                               for name in columns))
-    return rows, max(rows, key=lambda row: row["jitter"]["total"])
+    worst = max(rows, key=lambda row: row["jitter"]["total"])
+
+    print(f"jitter by source at N = {worst['ndiv']} with Kvco at {worst['end']}, ps rms:")
+    for name in noise.SOURCES:
+        print(f"  {name:<17} {worst['jitter'][name] * 1e12:8.4f}")
+    for name in noise.NOT_SIMULATED:
+        print(f"  {name:<17} not simulated, so it has no figure and is not in the total")
+    print(f"  {'total':<17} {worst['jitter']['total'] * 1e12:8.4f}")
+
+    write_phase_noise(context, worst, grid)
+    ring_figures(blocks, worst["inputs"])
+    return rows, worst
+
+
+def write_phase_noise(context, worst, grid):
+    """The output phase noise of each source at the worst case, in dBc/Hz, for plot_noise.py."""
+    spectra = noise.output_noise(worst["loop"], worst["inputs"], grid)
+    total = sum(spectra.values())
+    path = os.path.join(context["workdir"], "phase_noise.csv")
+    with open(path, "w") as handle:
+        handle.write(f"# output phase noise by source, model bench at {context['corner']} in {context['workdir']}, "
+                     f"N = {worst['ndiv']} with Kvco at {worst['end']}; the divider is not simulated\n")
+        handle.write(",".join(["frequency_hz"] + [name.replace(" ", "_") for name in noise.SOURCES] + ["total"]) + "\n")
+        for k, frequency in enumerate(grid):
+            values = [noise.dbc(max(spectra[name][k], 1e-300)) for name in noise.SOURCES]
+            values.append(noise.dbc(total[k]))
+            handle.write(",".join([f"{frequency:.6g}"] + [f"{value:.3f}" for value in values]) + "\n")
+    print(f"phase noise by source written to {path}")
+
+
+def ring_figures(blocks, inputs, offset=1e6):
+    """Free-running phase noise of the ring at 1 MHz and its figure of merit on its own supply."""
+    gain = blocks["ring_gain"]
+    grid = noise.GRID
+    at = np.argmin(np.abs(grid - offset))
+    if not np.isclose(grid[at], offset, rtol=1e-6):
+        raise BenchError(f"the noise grid holds no point at {offset:.3g} Hz")
+    ring = inputs["ring"][at]
+    bias = sum(noise.free_running(inputs[name], grid)[at] for name in noise.FREQUENCY_SOURCES)
+    for label, value in (("its devices alone", ring), ("with pring and vbvar", ring + bias)):
+        level = noise.dbc(value)
+        merit = noise.figure_of_merit(level, gain["frequency"], gain["power_w"], offset)
+        print(f"ring free running at {gain['frequency'] / 1e9:.4f} GHz, {label}: {level:.2f} dBc/Hz at "
+              f"{offset / 1e6:.0f} MHz, figure of merit {merit:.2f} dB with {gain['power_w'] * 1e3:.2f} mW from "
+              f"the ring's own supply")
 
 
 # lock time
@@ -273,9 +331,10 @@ def main():
         print(f"hold_peaking_db = {peak['peaking']:.4f}")
 
         _, jitter = jitter_figures(context, blocks, parameters)
-        print(f"jitter_ps is an estimate from device noise (.noise of the pumps and of the ring's devices at bias "
-              f"points, the ring's impulse sensitivity from charge kicks), the largest total at N = "
-              f"{jitter['ndiv']} with Kvco at {jitter['end']}; the divider's noise is not simulated ({run})")
+        print(f"jitter_ps is an estimate from device noise (.noise of the pumps, of the ring's devices at bias "
+              f"points, of pring and of vbvar, the ring's impulse sensitivity from charge kicks and its gain from "
+              f"pring and vbvar), the largest total at N = {jitter['ndiv']} with Kvco at {jitter['end']}; the "
+              f"divider's noise is not simulated and is not in the total ({run})")
         print(f"jitter_ps = {jitter['jitter']['total'] * 1e12:.4f}")
 
     times, missed = lock_times(context, path)

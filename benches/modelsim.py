@@ -680,3 +680,145 @@ def ring_device_noise(workdir, header, netlist, vdd, bias):
     names = ", ".join(words[0] for words in devices)
     say(f"ring device noise: {names} at {BIAS_POINTS} bias points")
     return {"frequency": frequency, "psd": psd, "cpu": cpu}
+
+
+# ring: header reference and varactor bias
+
+RING_BIAS_ELEMENTS = re.compile(r"(nhead|rvbtop|rvbbottom|cvbvar|cwire_vbvar|nvar\d|ccouple\d|rgate\d|cwire_g\d)$")
+HEADER_STEP = 5e-3
+VARACTOR_STEP = 5e-3
+GAIN_SETTLE = 2e-9
+GAIN_STOP = 5e-9
+
+
+def ring_bias_noise(workdir, header, netlist, vdd, vctrl, vr):
+    """Voltage noise (V^2/Hz) at pring and at the varactor gates' bias vbvar, with their operating points.
+
+    pring is loaded by a copy of the ring's header whose drain is held at the ring's mean supply node vr,
+    so that the bias block sees the header at the ring's current. vbvar keeps the ring's own divider, gate
+    resistors, couplers and varactors, with the ring nodes held at ac ground and vctrl at the preset.
+    """
+    _, body = subcircuit(netlist, "ring")
+    copied = [line.split() for line in body if RING_BIAS_ELEMENTS.match(line.split()[0].lower())]
+    names = {words[0].lower() for words in copied}
+    if "nhead" not in names or not {"rvbtop", "rvbbottom", "cvbvar"} <= names:
+        raise SimulationError("ring: no header or varactor bias divider to copy")
+    nets = {"vss": "0", "pbias": "pring", "vr": "vr_hold"} | {f"p{k}": "ring_ac" for k in range(8)}
+    elements = []
+    for words in copied:
+        count = 4 if words[0][0] in "Nn" else 2
+        terminals = [nets.get(net, net) for net in words[1:1 + count]]
+        elements.append(" ".join([words[0], *terminals, *words[1 + count:]]))
+
+    lines = common(header, netlist, "noise at pring with the header at the ring's current, and at vbvar") + [
+        "Xbias nbias pbias pring vmid vref_duty 0 vdd 0 bias",
+        "Cwire_pring pring 0 {1f*wire_scale}",
+        f"Vvr vr_hold 0 {vr:.5f}",
+        f"Vctrl vctrl 0 {vctrl:.5f}",
+        f"Vring_ac ring_ac 0 {vdd / 2:.5f} ac 1",
+        *elements,
+        "* KLU breaks .noise",
+        ".options sparse",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let pring_op = v(pring)",
+        "let vbvar_op = v(vbvar)",
+        "let header_current = i(vvr)",
+        "print pring_op vbvar_op header_current",
+    ]
+    for node in ("pring", "vbvar"):
+        lines += [f"noise v({node}) vring_ac {NOISE_SPAN}", "setplot previous",
+                  "let density = onoise_spectrum * onoise_spectrum", f"wrdata {node}_noise.dat density",
+                  "setplot const"]
+    lines += [".endc", ".end"]
+    _, values, cpu = run(workdir, "ring_bias_noise", "\n".join(lines) + "\n")
+    missing = [key for key in ("pring_op", "vbvar_op", "header_current") if key not in values]
+    if missing:
+        raise SimulationError(f"ring_bias_noise: no {' '.join(missing)} in the log")
+
+    result = {"pring": values["pring_op"], "vbvar": values["vbvar_op"], "header_current": values["header_current"],
+              "cpu": cpu}
+    for node in ("pring", "vbvar"):
+        table = read_table(os.path.join(workdir, f"{node}_noise.dat"))
+        result["frequency"] = table["frequency"]
+        result[node + "_psd"] = table["density"]
+    at = {node: np.sqrt(np.interp(1e6, result["frequency"], result[node + "_psd"])) for node in ("pring", "vbvar")}
+    say(f"ring bias noise: pring {result['pring']:.4f} V with the header at {result['header_current'] * 1e3:.2f} mA, "
+        f"{at['pring'] * 1e9:.2f} nV/rtHz at 1 MHz; vbvar {result['vbvar']:.4f} V, {at['vbvar'] * 1e9:.2f} nV/rtHz "
+        f"at 1 MHz; {cpu:.1f} s cpu")
+    return result
+
+
+def ring_tap(netlist):
+    """The ring subcircuit again as ring_tap, with vbvar brought out as its last port."""
+    ports, body = subcircuit(netlist, "ring")
+    if "vbvar" in ports:
+        raise SimulationError("ring: vbvar is already a port")
+    return "\n".join([f".subckt ring_tap {' '.join(ports)} vbvar", *body, ".ends ring_tap"])
+
+
+def ring_gain_run(workdir, header, netlist, vdd, band, vctrl, pring, vbvar, name):
+    """Frequency and the ring's own supply current with pring and vbvar held by sources."""
+    datafile = os.path.join(workdir, f"{name}.dat")
+    text = blocksim.ring_deck(header, netlist, vdd, band, [(0.0, vctrl), (GAIN_STOP, vctrl)], GAIN_STOP, datafile)
+    probes = "v(p0) v(p4) i(vring_supply)"
+    ring_line = "Xring vctrl b0 b1 b2 b3 b4 b5 0 pring " + " ".join(blocksim.NODES) + " vdd 0 ring"
+    lines, replaced = [], 0
+    for line in text.splitlines():
+        if line == ring_line:
+            lines += [ring_tap(netlist),
+                      "Xring vctrl b0 b1 b2 b3 b4 b5 0 pring_hold " + " ".join(blocksim.NODES)
+                      + " vdd_ring 0 vbvar_hold ring_tap",
+                      f"Vpring_hold pring_hold 0 {pring:.6f}", f"Vvbvar_hold vbvar_hold 0 {vbvar:.6f}",
+                      "Vring_supply vdd vdd_ring 0"]
+        elif line.startswith(".save"):
+            lines.append(f".save {probes}")
+        elif line.startswith("wrdata"):
+            lines.append(f"wrdata {datafile} {probes}")
+        else:
+            lines.append(line)
+            continue
+        replaced += 1
+    if replaced != 3:
+        raise SimulationError("the ring deck has changed its ring, .save or wrdata line")
+    if os.path.exists(datafile):
+        os.remove(datafile)
+    _, _, cpu = run(workdir, name, "\n".join(lines) + "\n")
+    try:
+        time, columns = spicerun.read_columns(datafile, ["p0", "p4", "supply"], GAIN_STOP)
+    except (ValueError, OSError) as error:
+        raise SimulationError(f"{name}: {error}")
+
+    rising = edges.crossings(time, columns["p0"] - columns["p4"], 0.0, rising=True)
+    rising = rising[rising > GAIN_SETTLE]
+    if rising.size < 8:
+        raise SimulationError(f"{name}: the ring gives {rising.size} periods after {GAIN_SETTLE * 1e9:.0f} ns")
+    period = np.polyfit(np.arange(rising.size), rising, 1)[0]
+    inside = (time >= rising[0]) & (time <= rising[-1])
+    supply = np.trapezoid(columns["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return {"frequency": 1 / period, "periods": rising.size - 1, "supply_a": supply, "cpu": cpu}
+
+
+def ring_bias_gain(workdir, header, netlist, vdd, band, vctrl, pring, vbvar):
+    """The ring's frequency gain (Hz/V) from pring and from vbvar, each stepped a few mV from its operating point.
+
+    All three runs start from the same state, so the ring's settling is the same in each and drops out of
+    the differences.
+    """
+    base = ring_gain_run(workdir, header, netlist, vdd, band, vctrl, pring, vbvar, "ring_gain_base")
+    stepped = ring_gain_run(workdir, header, netlist, vdd, band, vctrl, pring + HEADER_STEP, vbvar, "ring_gain_pring")
+    varied = ring_gain_run(workdir, header, netlist, vdd, band, vctrl, pring, vbvar + VARACTOR_STEP,
+                           "ring_gain_vbvar")
+    header_gain = (stepped["frequency"] - base["frequency"]) / HEADER_STEP
+    varactor_gain = (varied["frequency"] - base["frequency"]) / VARACTOR_STEP
+    cpu = base["cpu"] + stepped["cpu"] + varied["cpu"]
+    power = vdd * base["supply_a"]
+    say(f"ring gain at band {band}, vctrl {vctrl:.4f} V: {base['frequency'] / 1e9:.4f} GHz over {base['periods']} "
+        f"periods, {power * 1e3:.2f} mW from the ring's own supply; {header_gain / 1e9:+.2f} GHz/V from pring "
+        f"({HEADER_STEP * 1e3:.0f} mV step), {varactor_gain / 1e6:+.1f} MHz/V from vbvar "
+        f"({VARACTOR_STEP * 1e3:.0f} mV step); {cpu:.0f} s cpu")
+    return {"header_gain": header_gain, "varactor_gain": varactor_gain, "frequency": base["frequency"],
+            "power_w": power, "cpu": cpu}

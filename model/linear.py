@@ -75,6 +75,10 @@ class Loop:
     def from_ring(self):
         return control.minreal(self.sensitivity, verbose=False)
 
+    def from_frequency_control(self, gain_hz_per_v):
+        """A voltage that moves the ring by gain_hz_per_v beside vctrl (pring, the varactor bias)."""
+        return control.minreal(2 * np.pi * gain_hz_per_v / self.s * self.sensitivity, verbose=False)
+
     def transfer(self, source):
         return {"reference": self.from_reference, "divider": self.from_divider,
                 "pump": self.from_pump_current, "resistor": self.from_resistor_voltage,

@@ -5,9 +5,12 @@ built from its impulse sensitivity (phase shift per charge, from small charge ki
 transient) and from .noise of the devices that drive that node, held at bias points across the cycle.
 The pumps' current noise comes from .noise with the pump on, the filter resistor's from 4kTR, and the
 reference receiver's from .noise at its switching point over its edge rate, which overstates it because
-a real edge crosses the high-gain region in picoseconds. Not simulated: the divider and the XOR, the ring
-header and the bias block's ring branch, and gate noise.
+a real edge crosses the high-gain region in picoseconds. The header's reference (pring) and the varactor
+gates' bias (vbvar) move the ring's frequency beside vctrl, so their .noise enters as frequency noise,
+scaled by the ring's gain from each node. Not simulated: the divider and the XOR, the header's own channel
+noise, and gate noise.
 """
+import control
 import numpy as np
 
 from model import linear
@@ -15,7 +18,9 @@ from model import linear
 BOLTZMANN = 1.380649e-23
 LOW, HIGH = 10e3, 100e6
 GRID = np.logspace(np.log10(LOW), np.log10(HIGH), 801)
-SOURCES = ("reference", "weak pump", "strong pump", "resistor", "ring")
+SOURCES = ("reference", "weak pump", "strong pump", "resistor", "ring", "header reference", "varactor bias")
+FREQUENCY_SOURCES = ("header reference", "varactor bias")
+NOT_SIMULATED = ("divider",)
 
 
 def loglog(frequency, values, grid):
@@ -83,23 +88,48 @@ def reference_psd(edge_jitter_s, fref):
     return 2 * variance / fref
 
 
+def frequency_psd(voltage_psd, gain_hz_per_v):
+    """Frequency noise (Hz^2/Hz) of the ring from voltage noise at a node that tunes it by gain_hz_per_v."""
+    return gain_hz_per_v ** 2 * np.asarray(voltage_psd, dtype=float)
+
+
+def free_running(frequency_noise, grid):
+    """Phase noise (rad^2/Hz) of the free-running ring from its frequency noise."""
+    return np.asarray(frequency_noise, dtype=float) / np.asarray(grid, dtype=float) ** 2
+
+
+def dbc(phase_psd):
+    """Single-sideband phase noise in dBc/Hz from one-sided phase noise in rad^2/Hz."""
+    return 10 * np.log10(np.asarray(phase_psd, dtype=float) / 2)
+
+
+def figure_of_merit(phase_noise_dbc, f0, power_w, offset=1e6):
+    return phase_noise_dbc - 20 * np.log10(f0 / offset) + 10 * np.log10(power_w / 1e-3)
+
+
+def gain(loop, source, grid):
+    """Squared magnitude of the transfer from a source's point of entry to the output phase."""
+    if source in FREQUENCY_SOURCES:
+        # frequency noise in Hz^2/Hz, so the transfer is taken at 1 Hz/V
+        response, _, _ = control.frequency_response(loop.from_frequency_control(1.0), 2 * np.pi * grid)
+        return np.abs(response) ** 2
+    transfer = {"reference": "reference", "weak pump": "pump", "strong pump": "pump", "resistor": "resistor",
+                "ring": "ring"}
+    return np.abs(loop.magnitude(transfer[source], grid)) ** 2
+
+
 def output_noise(loop, inputs, grid=GRID):
     """Output phase noise (rad^2/Hz) from each source through its transfer function.
 
     inputs holds the spectra on grid: 'reference' (rad^2/Hz), 'weak pump' and 'strong pump' (A^2/Hz),
-    'resistor' (V^2/Hz) and 'ring' (rad^2/Hz, free running).
+    'resistor' (V^2/Hz), 'ring' (rad^2/Hz, free running), and 'header reference' and 'varactor bias'
+    (Hz^2/Hz, the ring's frequency noise from each).
     """
-    transfer = {"reference": "reference", "weak pump": "pump", "strong pump": "pump", "resistor": "resistor",
-                "ring": "ring"}
-    result = {}
-    for source in SOURCES:
-        gain = np.abs(loop.magnitude(transfer[source], grid)) ** 2
-        result[source] = gain * np.broadcast_to(inputs[source], grid.shape)
-    return result
+    return {source: gain(loop, source, grid) * np.broadcast_to(inputs[source], grid.shape) for source in SOURCES}
 
 
 def jitter_by_source(loop, inputs, fout, grid=GRID):
-    """rms jitter (s) of each source and their root-sum-square, 10 kHz to 100 MHz."""
+    """rms jitter (s) of each simulated source and their root-sum-square, 10 kHz to 100 MHz."""
     spectra = output_noise(loop, inputs, grid)
     jitter = {source: linear.integrated_jitter_s(grid, spectra[source], fout, LOW, HIGH) for source in SOURCES}
     jitter["total"] = np.sqrt(sum(value ** 2 for value in jitter.values()))

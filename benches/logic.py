@@ -28,6 +28,15 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 N_RANGE = range(14, 19)
 FREF = 250e6
 
+# The watchdog clears the lock pin after its synchroniser and eight quiet div_q edges, 10 reference
+# cycles at N = 16, read here to within one sample. Precharge must follow within 4 cycles of the
+# first returning edge (two-flop synchroniser, the failure edge, one sample). A fresh search takes
+# 50 + 273 cycles and reset to lock at N = 16 takes 374 to 412 cycles on the three corners' curves.
+WATCHDOG_CYCLES = (9, 11)
+PRECHARGE_LIMIT = 4
+SEARCH_LIMIT = PRECHARGE_LIMIT + 50 + 273
+RECOVERY_LIMIT = 450
+
 # synthetic curves at the ends of the plan's bank: band step, span in band steps across the
 # control window, and the Kvco they give at 4 GHz
 SYNTHETIC = {
@@ -123,6 +132,12 @@ def middle_frequency(parameters, band):
     return row[k] + (row[k + 1] - row[k]) * (v - voltages[k]) / (voltages[k + 1] - voltages[k])
 
 
+def nearest_band(parameters, target):
+    """The band that a fresh search finds, with the bounds at the geometric midpoints of the centres."""
+    middle = [middle_frequency(parameters, band) for band in range(BANDS)]
+    return min(range(BANDS), key=lambda band: abs(math.log(middle[band] / target)))
+
+
 def boundary_targets(parameters, n):
     """Ring scale and the nearer band for targets 0.1 band step either side of the boundary nearest N fref."""
     target = n * parameters.fref_hz
@@ -167,15 +182,22 @@ def plan_cases(curves):
 
     # reference outage
     for curve in CORNERS:
-        add(f"reference_gate_{curve}", "reference_gate", curve, outage_cycles=250, recovery_limit=1500)
-        add(f"reference_hold_{curve}", "reference_hold", curve, outage_cycles=250, watchdog_limit=20,
-            recovery_limit=1500)
+        band = nearest_band(curves[curve][1], 16 * FREF)
+        recovery = dict(precharge_limit=PRECHARGE_LIMIT, search_limit=SEARCH_LIMIT, recovery_limit=RECOVERY_LIMIT,
+                        expected_band=band)
+        add(f"reference_gate_{curve}", "reference_gate", curve, outage_cycles=250, **recovery)
+        add(f"reference_hold_{curve}", "reference_hold", curve, outage_cycles=250, watchdog_cycles=WATCHDOG_CYCLES,
+            **recovery)
 
-    # curve shifted three bands after lock
+    # curve shifted after lock, three bands down and two and three up
     for curve in CORNERS:
         parameters = curves[curve][1]
         _, step = boundary_targets(parameters, 16)
-        add(f"band_shift_{curve}", "band_shift", curve, bands=3, shift_factor=(1 + step) ** 3, loss_limit=1000)
+        first = nearest_band(parameters, 16 * FREF)
+        for label, bands in (("", 3), ("_up2", -2), ("_up3", -3)):
+            factor = (1 + step) ** bands
+            add(f"band_shift{label}_{curve}", "band_shift", curve, shift_factor=factor, loss_limit=1000,
+                first_band=first, expected_band=nearest_band(parameters, 16 * FREF / factor))
 
     # hold windows with edge jitter
     for n in (15, 16, 17):
@@ -248,6 +270,15 @@ def main():
         if not record["passed"]:
             failures += 1
             print(f"{'':32s} reason: {record['reason']}")
+
+    searches = [records[entry["name"]]["figures"] for entry in plan if entry["kind"] == "search"]
+    spans = [figures["search_cycles"] for figures in searches if "search_cycles" in figures]
+    locks = [figures["lock_time_us"] for figures in searches if "lock_time_us" in figures]
+    if spans:
+        print(f"band search {min(spans)} to {max(spans)} cycles ({min(spans) / FREF * 1e6:.2f} to "
+              f"{max(spans) / FREF * 1e6:.2f} us) in {len(spans)} search cases")
+    if locks:
+        print(f"reset to lock {min(locks):.2f} to {max(locks):.2f} us in {len(locks)} search cases")
 
     children = os.times()
     cpu = time.process_time() - started + children.children_user + children.children_system

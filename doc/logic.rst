@@ -27,7 +27,7 @@ div, div_q                                   input      divided clock and its qu
 lock_ind                                     input      lock indicator
 dcomp[3:0]                                   input      duty detector decisions, high when the duty is above half
 band[5:0]                                    output     band code
-search_half                                  output     half-step capacitor, high during the band search
+search_half                                  output     half-step capacitor, held low
 n[4:0]                                       output     division ratio
 restart                                      output     holds the divider in restart
 pre                                          output     precharge of vctrl and C1's node to vmid
@@ -49,7 +49,7 @@ After reset the core precharges the filter, searches the band, and then acquires
 State      Outputs                                     Exit
 =========  ==========================================  =================================================================
 precharge  restart and pre high, pumps off             after 50 cycles (200 ns) to the search
-search     pre and search_half high, gates on restart  after seven gates to acquisition, with restart released
+search     pre high, gates on restart                  after seven gates to acquisition, with restart released
 acquire    strong pump on from the second cycle        lock_ind high on two samples, 16 or more cycles after the release
 settle     weak pump on, hold high                     after the settle wait (16 cycles at reset)
 watch      weak pump on, lock high after a match       stays until a failure
@@ -58,20 +58,21 @@ watch      weak pump on, lock high after a match       stays until a failure
 Band search
 ~~~~~~~~~~~
 
-The divider is held in restart between gates and released on the reference edge that opens a gate. A counter clocked by div counts the divider's periods from the release and sets a flag when the gate's count is reached, which is 16 periods in a gate of 16 reference cycles and 128 periods in the final gate of 128 cycles. The gate is closed by restart, which stops div before the flag is read. The flag crosses on a two-flop synchroniser, is decided three cycles after the close, and the counter is then cleared asynchronously by a reference-domain flop while div is stopped. A ring that reaches the count is fast.
+The divider is held in restart between gates and released on the reference edge that opens a gate. A counter clocked by div counts the divider's periods from the release and sets a flag when the gate's count is reached, which is 16 periods in a gate of 16 reference cycles and 128 periods in the final gate of 128 cycles. Every gate runs its first half on the code below the trial code and its second half on the trial code, and the divider counts on across the change. The gate is closed by restart, which stops div before the flag is read. The flag crosses on a two-flop synchroniser, is decided three cycles after the close, and the counter is then cleared asynchronously by a reference-domain flop while div is stopped. A ring that reaches the count is fast.
 
 =====  ==========  ============================================================
 Cycle  Final gate  Event
 =====  ==========  ============================================================
-0      0           decision of the previous gate, next band code applied
+0      0           decision of the previous gate, code below the trial applied
 4      4           release, gate opens
+12     68          trial code applied
 20     132         restart, gate closes
 23     135         decision
 =====  ==========  ============================================================
 
-The search is binary over the six bits with one 16-cycle gate a bit, and a fast ring clears the bit under test. search_half is high throughout the search. The half-step capacitor moves every band down by half a band step, so each gate compares the target with the point half way between two bands, and the last decision leaves the band whose centre is nearer. The final gate then tests the code above the binary result again, and a slow ring there moves the result up by one. No final gate is run after a result of 63. The search takes 273 cycles (1.09 us). A search that ends at code 0 or 63 sets the band search failed bit, since the target may lie outside the bank. Acquisition is still tried there, because the varactor reaches past the end band's centre.
+The search is binary over the six bits with one 16-cycle gate a bit, and a fast ring clears the bit under test. A gate reaches its count when the mean of its two bands' frequencies is above N x fref, so each gate compares the target with the midpoint of the trial code and the code below it, and the last decision leaves the band whose centre is nearer. The mean of two frequencies a step apart differs from their geometric midpoint by less than 0.001% at a 1.65% step. At code 0 the whole gate runs on code 0. The final gate then repeats the decision on the code above the binary result, and a slow ring there moves the result up by one. No final gate is run after a result of 63. The search takes 273 cycles (1.09 us). A search that ends at code 0 or 63 sets the band search failed bit, since the target may lie outside the bank. Acquisition is still tried there, because the varactor reaches past the end band's centre.
 
-The divider starts counting on the first ring edge after its release, so the part of a ring period that has passed at the release is lost. A gate of M cycles therefore calls a ring fast when it runs above N x fref x (1 - p / (M N)), where p is the ring's phase at the release, between 0 and 1 period. The offset does not come from the restart latency, which is the same at the release and at the close, nor from the sampling of the flag. It cannot be centred by a fixed change of the gate, because the logic neither sees nor sets the ring's phase. The error is one-sided. A gate can call a ring fast that is slow by up to 1/(M N), and never calls a fast ring slow. With 16-cycle gates only the decision at the boundary nearest the target can be wrong, because 1/(16 N) (0.45% at N = 14) is less than a band step, and that decision is the fast one on the code above the binary result. The final gate repeats it with an error of at most 1/(128 N), which is 0.056% at N = 14 (0.04 of a 1.5% band step). Note that this holds only while the divider's release and stop latencies match to a small part of a ring period. A mismatch of d periods moves the threshold by d / (M N) and can make a 16-cycle gate call a fast ring slow.
+The divider starts counting on the first ring edge after its release, so the part of a ring period that has passed at the release is lost. A gate of M cycles therefore calls a ring fast when it runs above N x fref x (1 - p / (M N)), where p is the ring's phase at the release, between 0 and 1 period. The offset does not come from the restart latency, which is the same at the release and at the close, nor from the sampling of the flag. It cannot be centred by a fixed change of the gate, because the logic neither sees nor sets the ring's phase. The error is one-sided. A gate can call a ring fast that is slow by up to 1/(M N), and never calls a fast ring slow. With 16-cycle gates only the decision at the boundary nearest the target can be wrong, because 1/(16 N) (0.45% at N = 14) is less than the spacing of two midpoints (0.78% or more on the committed curves), and that decision is the fast one on the code above the binary result. The final gate repeats it with an error of at most 1/(128 N), which is 0.056% at N = 14 (0.04 of a 1.5% band step). Note that this holds only while the divider's release and stop latencies match to a small part of a ring period. A mismatch of d periods moves the threshold by d / (M N) and can make a 16-cycle gate call a fast ring slow.
 
 ====================  ================  ==========================  ====================
 Decision              Gates             Threshold error, N = 14     Search time
@@ -80,28 +81,32 @@ six gates             6 x 16 cycles     0 to -0.45%                 138 cycles (
 six and a final gate  6 x 16, 1 x 128   0 to -0.056%                273 cycles (1.09 us)
 ====================  ================  ==========================  ====================
 
-The final gate costs 135 cycles (0.54 us) in every search and walk. Six gates of 128 cycles would reach the same resolution in 3.2 us. In the logic bench (``benches/logic.py``, stepping model, in build/runs/logic) every search case on the synthetic curves with the half step finds the nearer band, and reset to lock takes 1.53 to 1.98 us, against 1.00 to 1.42 us with six gates.
+The bank's half-step capacitor is not used, and search_half stays low. The capacitor slows every band by a fixed fraction of its frequency (0.59 to 0.74% in the case files), while the bank's steps at vmid run from 0.78 to 1.65% over the bands that N = 14 to 18 use on the committed curves. A gate with the capacitor therefore missed the midpoint by up to 0.26 of a step where a step is small, and the search missed the nearer band there (see the failure note on the band search against uneven band steps). The split gate follows the bank's own steps.
 
-A walk after a failure also ends with the final gate, so a return spends at least 231 cycles (0.92 us) in precharge and gates before the next acquisition. The stepping model's lock time from reset (``model.lock_time`` on the logic bench's case files, seed 1) is given below. At ff_cold and N = 15 the first acquisition fails, because the strong pump drives vctrl to the rail in the cycle after the release and lock_ind drops in hold, and the lock comes after one return.
+The change of band falls inside a counting gate, so the bank's settling is counted. A change that leaves the ring k steps off for a time t moves the threshold by about k x t / (M x 4 ns) of a step in a gate of M cycles, and the binary search's changes flip up to six bits (31 to 32). The bank's bits must therefore settle together and within a small part of a half gate. The stepping model switches the band at once, and no transistor run of a change inside a gate has been made.
 
-=======  ============================  =============================
-Corner   Six gates, N = 14 to 18 (us)  Final gate, N = 14 to 18 (us)
-=======  ============================  =============================
-tt       1.06 to 1.11                  1.59 to 1.74
-ss_hot   1.10 to 1.12                  1.62 to 1.68
-ff_cold  1.15 to 1.75                  1.58 to 2.82
-=======  ============================  =============================
+The final gate costs 135 cycles (0.54 us) in every search and walk. Six gates of 128 cycles would reach the same resolution in 3.2 us. In the logic bench (``benches/logic.py``, stepping model, working tree of h-logic) every one of the 82 search cases finds the nearer band, the search takes 273 cycles (1.09 us) in each, and reset to lock takes 1.50 to 1.96 us, against 1.00 to 1.42 us with six gates and the half step.
 
-The half-step capacitor was taken instead of a comparison of the two candidate bands' frequencies. A count that tells the nearer of two bands apart must resolve a fraction of a band step on each candidate, which takes about 1 us a candidate at 250 MHz, against a lock budget of 3 us. With the capacitor a single boundary is tested again.
+A walk after a failure also ends with the final gate, so a return spends at least 231 cycles (0.92 us) in precharge and gates before the next acquisition. The stepping model's lock time from reset (``model.lock_time`` on the logic bench's case files, seed 1) is given below. The first two columns are from the search with the half-step capacitor. There the first acquisition at ff_cold and N = 15 failed, because the strong pump drove vctrl to the rail in the cycle after the release and lock_ind dropped in hold, and the lock came after one return. The split gates' column comes from the working tree of h-logic, where every corner and N locked without a return, within the specification's 3 us.
 
-After a failure the search starts from the current band when the last search did not end at a code limit. It gates the current band and then walks one code at a time in the direction of the first decision until the decision changes, and the final gate then tests the code above the result. A walk that has not ended after three moves falls back to the full binary search. A write to NDIV or BAND, a soft reset and a reference outage during a search always run the full search.
+=======  ============================  =============================  ==============================
+Corner   Six gates, N = 14 to 18 (us)  Final gate, N = 14 to 18 (us)  Split gates, N = 14 to 18 (us)
+=======  ============================  =============================  ==============================
+tt       1.06 to 1.11                  1.59 to 1.74                   1.59 to 1.72
+ss_hot   1.10 to 1.12                  1.62 to 1.68                   1.62 to 1.73
+ff_cold  1.15 to 1.75                  1.58 to 2.82                   1.56 to 1.72
+=======  ============================  =============================  ==============================
+
+A count of each candidate on its own would have to resolve a fraction of a band step on each, which takes about 1 us a candidate at 250 MHz, against a lock budget of 3 us. The split gate needs only the sum of the two counts, so one gate of the usual length decides.
+
+After a failure the search starts from the current band when the last search did not end at a code limit. It gates the current band and then walks one code at a time in the direction of the first decision until the decision changes, and the final gate then repeats the decision on the code above the result. A walk that has not ended after three moves falls back to the full binary search. A write to NDIV or BAND, a soft reset and a reference outage during a search always run the full search.
 
 Acquisition and handover
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 restart and pre are released on the same reference edge, and the strong pump is enabled one cycle later. While the divider is held in restart the PFD's up stays high, so a strong pump enabled on the release edge would drive the filter for a whole reference period (see the failure note on the strong pump at the release). An idle PFD reads as locked, so lock_ind is ignored for the first 16 cycles after the release. lock_ind passes a two-flop synchroniser and must then be high on two consecutive samples, and the handover turns the strong pump off and the weak pump and hold on in the same cycle.
 
-The hold pump code follows N as icp = (N - 8) / 2, rounded down, so Iw = 2.5 uA x (4 + icp) is 17.5, 17.5, 20, 20 and 22.5 uA at N = 14 to 18. The ICP register can override it.
+The hold pump code falls with N as icp = (24 - N) / 2, rounded down, so Iw = 2.5 uA x (4 + icp) is 22.5, 20, 20, 17.5 and 17.5 uA at N = 14 to 18 and Iw x N stays within 297.5 to 320 uA. The ICP register can override it.
 
 Lock
 ~~~~
@@ -116,7 +121,7 @@ After lock the core trims each phase in turn by a 5-bit successive approximation
 Failure paths
 -------------
 
-Every failure returns the core to precharge and then to the search, with pumps off, restart high and lock low. Each return is counted. When the count reaches the retry limit in LOCKCFG the core sets acquisition failed and stays in the search state with the divider held, the filter precharged and the pumps off, and never claims lock. The count is cleared by a lock, a write to NDIV or BAND, a soft reset, and a change of enable.
+Every failure returns the core to precharge and then to the search, with pumps off, restart high and lock low. Each return is counted. When the count reaches or passes the retry limit in LOCKCFG the core sets acquisition failed and stays in the search state with the divider held, the filter precharged and the pumps off, and never claims lock. A limit written below the count therefore stops the core at the next failure. The count is cleared by a lock, a write to NDIV or BAND, a soft reset, and a change of enable.
 
 =======================================  =================================================  =====================================
 Event                                    Detection                                          Action
@@ -131,7 +136,7 @@ write of NDIV or BAND, soft reset        bus write                              
 NDIV outside 14 to 18                    bus write                                          old value kept, sticky bit
 =======================================  =================================================  =====================================
 
-The watchdog runs on div_q. A reference flop toggles on every edge and crosses into the div_q domain on a two-flop synchroniser. When eight div_q edges pass without a change, the watchdog clears the lock output directly, because the reference-domain logic can no longer do so. The watchdog's flag crosses back, and its rising edge starts the failure path once reference edges return. An outage shorter than about eight div_q periods inside a search gate can go unseen and spoil that one decision, and the acquisition time-out then catches a wrong band. While the divider is held in restart div_q stops, so the watchdog sees nothing between gates, and the search simply resumes when the reference returns.
+The watchdog runs on div_q. A reference flop toggles on every edge and crosses into the div_q domain on a two-flop synchroniser. When eight div_q edges pass without a change, the watchdog clears the lock output directly, because the reference-domain logic can no longer do so. The watchdog's flag crosses back, and its rising edge starts the failure path once reference edges return. The flag is held until the reference domain's copy of it crosses back to div_q, so it falls only after lock_flag has been cleared, and the lock output cannot pulse while the reference returns. An outage shorter than about eight div_q periods inside a search gate can go unseen and spoil that one decision, and the acquisition time-out then catches a wrong band. While the divider is held in restart div_q stops, so the watchdog sees nothing between gates, and the search simply resumes when the reference returns.
 
 With the band override set the band comes from the BAND register, precharge and search are skipped, and every return goes straight to acquisition at that band.
 
@@ -185,6 +190,7 @@ gate counter clear                  ref_clk, div      asynchronous clear that ch
 div_q count                         div_q, ref_clk    gray code, two-flop synchroniser, decoded after the crossing
 reference toggle                    ref_clk, div_q    two-flop synchroniser, watchdog counts div_q edges without a change
 watchdog flag                       div_q, ref_clk    two-flop synchroniser and edge detector, and directly into the lock output
+watchdog acknowledge                ref_clk, div_q    two-flop synchroniser, the watchdog flag is cleared only after it
 lock_ind                            pin, ref_clk      two-flop synchroniser and a third sample for the two-sample rule
 dcomp[3:0]                          pin, ref_clk      two-flop synchroniser on each bit, decided four cycles after dd_clk rises
 register values and write requests  bus_clk, ref_clk  bundle handshake, requests held in the bus domain until taken
@@ -236,8 +242,43 @@ Verification
 =================  ==========================================================================================
 Target             Check
 =================  ==========================================================================================
-make rtl-test      Icarus testbench of pll_cosim with the override start and of pll_ctrl around a ring and divider model: search to the nearer band, a target 0.1 band step above a boundary with the divider released late in a ring period (found only by the final gate), the strong pump held off at every release, lock, trim codes, refused NDIV, a drift of two bands found by the walk, a new N, and a target outside every band ending in acquisition failed. Passes when the log ends ``pll_ctrl_tb: failures 0 unknowns 0``.
+make rtl-test      Icarus testbench of pll_cosim with the override start and of pll_ctrl around a ring and divider model: search to the nearer band, a target 0.1 band step above a boundary with the divider released late in a ring period (found only by the final gate), the strong pump held off at every release, lock, trim codes, refused NDIV, a drift of two bands found by the walk, a new N, a reference outage in lock with the ring running 1.5 times fast (the lock pin must be low 12 periods into the outage and stay low for 100 cycles after the reference returns), a target outside every band ending in acquisition failed, and a retry limit of 2 written when the count is 5, which must stop the core at the next return. Passes when the log ends ``pll_ctrl_tb: failures 0 unknowns 0``.
 make reset-test    Icarus reset of pll_ctrl with every input driven, reads of all 32 addresses in reset, after release and with the dividers running. Every output bit, bus_rdata included, is sampled on every falling edge of both clocks from the reset edge on, and the log prints ``reset_unknowns = N``, the number of x or z bits over all samples. A crash, a missing line or N above 0 fails.
 make rtl-lint      ``verilator --lint-only -Wall`` on pll_ctrl and on pll_cosim
 make rtl-synth     yosys ``synth -top pll_ctrl`` with ``check -assert`` and no latch allowed
 =================  ==========================================================================================
+
+Logic bench
+~~~~~~~~~~~
+
+``benches/logic.py`` runs pll_ctrl in Icarus closed around the stepping model, one cocotb test a case, on the committed tuning curves of the three corners and on four synthetic banks, and then runs make reset-run. It prints each case's figures, the band search's length and the reset-to-lock time over the search cases, ``failures`` and ``reset_unknowns``. A case that misses stays in the count and writes its cycle record to build/runs/logic.
+
+===========================  =====  ===============================================================================================
+Cases                        Count  Passes when
+===========================  =====  ===============================================================================================
+search beside a boundary     70     lock within 750 cycles at the nearer band, for targets 0.1 band step either side of the boundary nearest N x fref, N = 14 to 18, on each of the seven curves
+release phase                12     as above, target at a band's centre at N = 16, four seeds a corner
+NDIV while locked            4      lock low within 40 cycles of the write and relock at the new N within 750 cycles
+outage in the first gate     3      no lock in the 250-cycle outage, precharge within 4 cycles of the reference's return and held for 40 cycles, the search ended at the nearer band within 327 cycles of the return, lock at that band within 450 cycles, ref_lost set
+outage in lock               3      lock cleared 9 to 11 cycles into the outage and low to its end, then as above
+band shift after lock        9      the curve moved three bands down, two bands up and three bands up: first lock at the nearer band, loss of lock within 1000 cycles, relock at the band that a fresh search finds, loss of lock in STATUS
+hold windows                 3      no loss of lock in 1000 windows with edge jitter, N = 15 to 17
+reset in every state         6      lock after a reset in precharge, search, acquisition, settle, lock and trim
+target outside every band    2      acquisition failed in STATUS within 8000 cycles and never a lock
+===========================  =====  ===============================================================================================
+
+The bounds follow the design. The watchdog clears the lock pin after its two-flop synchroniser and eight quiet div_q edges, 10 cycles at N = 16. Precharge starts on the third reference edge after the return. A fresh search is 50 cycles of precharge and 273 of gates, and reset to lock at N = 16 takes 374 to 412 cycles on the three corners' curves. In the run of the working tree of h-logic (signoff sim signoff/pll.toml logic) all 112 cases passed (100 CPU seconds), the watchdog took 10 cycles and precharge 2 cycles at every corner, the search after an outage in a gate ended 325 cycles after the return, and lock came 374 to 416 cycles after it.
+
+Each bound was tried against a planted slip. The patch was applied to a copy of the working tree of h-logic with its own build/cosim, and the logic bench was run there once.
+
+==============================  ==============================================  ===============================================
+Patch in tests/faults/          Slip                                            Cases missed
+==============================  ==============================================  ===============================================
+watchdog-doubled.patch          watchdog waits for 16 quiet div_q edges         3 of 112, the outage in lock at every corner
+search-outage-ignored.patch     no failure on an outage in search or acquire    3 of 112, the outage in a gate at every corner
+search-walk-result.patch        an upward walk's result one band high           6 of 112, the outage in lock and the two-band upward shift at every corner
+search-gate-off-by-one.patch    17-cycle search gates                           110 of 112
+==============================  ==============================================  ===============================================
+
+The two-band upward shift relocked one band high with the walk slip (band 37 for 36 at tt), which the earlier bound of one band either way let pass.
+

@@ -61,6 +61,8 @@ module pll_core (
   localparam logic [7:0] RELEASE_SLOT = 8'd3;
   localparam logic [7:0] CLOSE_SLOT = RELEASE_SLOT + 8'(GATE_CYCLES);
   localparam logic [7:0] FINAL_CLOSE_SLOT = RELEASE_SLOT + 8'(FINAL_GATE_CYCLES);
+  localparam logic [7:0] SPLIT_SLOT = RELEASE_SLOT + 8'(GATE_CYCLES / 2);
+  localparam logic [7:0] FINAL_SPLIT_SLOT = RELEASE_SLOT + 8'(FINAL_GATE_CYCLES / 2);
 
   // the count wraps and is sized for a div_q of up to 8x the reference rate over the longest window
   localparam int COUNT_BITS = $clog2(8 * 128 + 1);
@@ -167,6 +169,8 @@ module pll_core (
   logic       ref_toggle_last;
   logic [2:0] quiet_edges;
   logic       ref_stopped;
+  logic       ref_stopped_seen;
+  logic       stopped_acknowledged;
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) ref_toggle <= 1'b0;
@@ -179,6 +183,15 @@ module pll_core (
       .sync_out(ref_toggle_sync)
   );
 
+  pll_sync acknowledge_sync (
+      .clk     (div_q),
+      .reset_n (divided_reset_n),
+      .async_in(ref_stopped_seen),
+      .sync_out(stopped_acknowledged)
+  );
+
+  // ref_stopped gates the lock pin, so it is held until the reference domain has seen it and
+  // cleared lock_flag, or the pin would pulse on the first returning edges
   always_ff @(posedge div_q or negedge divided_reset_n)
     if (!divided_reset_n) begin
       ref_toggle_last <= 1'b0;
@@ -188,7 +201,7 @@ module pll_core (
       ref_toggle_last <= ref_toggle_sync;
       if (ref_toggle_sync != ref_toggle_last) begin
         quiet_edges <= '0;
-        ref_stopped <= 1'b0;
+        if (stopped_acknowledged) ref_stopped <= 1'b0;
       end else if (quiet_edges != 3'(WATCHDOG_EDGES - 1)) begin
         quiet_edges <= quiet_edges + 1'b1;
       end else begin
@@ -197,7 +210,6 @@ module pll_core (
     end
 
   logic ref_stopped_sync;
-  logic ref_stopped_seen;
   logic outage;
 
   pll_sync stopped_sync (
@@ -218,6 +230,7 @@ module pll_core (
   logic [7:0]            timer;
   logic [7:0]            timeout;
   logic [5:0]            band_code;
+  logic                  band_below;
   logic [5:0]            search_base;
   logic [5:0]            search_bit;
   logic                  search_walk;
@@ -255,6 +268,7 @@ module pll_core (
 
   // search decision
   logic [7:0] close_slot;
+  logic [7:0] split_slot;
   logic       decide;
   logic       last_bit;
   logic       slow;
@@ -268,14 +282,17 @@ module pll_core (
   logic [5:0] found_band;
 
   assign close_slot     = final_gate ? FINAL_CLOSE_SLOT : CLOSE_SLOT;
+  assign split_slot     = final_gate ? FINAL_SPLIT_SLOT : SPLIT_SLOT;
   assign decide         = state == STATE_SEARCH && timer == close_slot + 8'd3;
   assign last_bit       = search_bit == 6'b000001;
   assign slow           = ~gate_full;
   assign binary_base    = slow ? band_code : search_base;
   assign walk_direction = walk_steps == '0 ? slow : walk_up;
 
-  // A short gate can call a ring fast that is up to 1/(16 N) slow, and never calls a fast ring
-  // slow, so the code above the result is gated again for longer and a slow ring there wins.
+  // Every gate runs its first half on the code below the trial code and its second half on the
+  // trial code, so the count compares the target with the midpoint of the two bands, however
+  // uneven the bank's steps. A short gate can call a ring fast that is up to 1/(16 N) slow, and
+  // never calls a fast ring slow, so the code above the result is gated again for longer.
   assign search_end = final_gate || (search_done && search_result == 6'd63);
   assign found_band = !final_gate ? search_result : slow ? band_code : band_code - 1'b1;
 
@@ -309,6 +326,7 @@ module pll_core (
       timer            <= 8'(PRECHARGE_CYCLES - 1);
       timeout          <= '0;
       band_code        <= BAND_START;
+      band_below       <= 1'b0;
       search_base      <= '0;
       search_bit       <= 6'b100000;
       search_walk      <= 1'b0;
@@ -321,7 +339,6 @@ module pll_core (
       restart          <= 1'b1;
       count_clear      <= 1'b1;
       final_gate       <= 1'b0;
-      search_half      <= 1'b0;
       en_strong        <= 1'b0;
       en_weak          <= 1'b0;
       hold             <= 1'b0;
@@ -340,7 +357,7 @@ module pll_core (
       restart        <= 1'b1;
       count_clear    <= 1'b1;
       final_gate     <= 1'b0;
-      search_half    <= 1'b0;
+      band_below     <= 1'b0;
       en_strong      <= 1'b0;
       en_weak        <= 1'b0;
       hold           <= 1'b0;
@@ -354,13 +371,13 @@ module pll_core (
       restart     <= 1'b1;
       count_clear <= 1'b1;
       final_gate  <= 1'b0;
-      search_half <= 1'b0;
+      band_below  <= 1'b0;
       en_strong   <= 1'b0;
       en_weak     <= 1'b0;
       hold        <= 1'b0;
       timer       <= 8'(PRECHARGE_CYCLES - 1);
       search_walk <= state != STATE_SEARCH && !search_failed;
-      if (retries == retry_limit) begin
+      if (retries >= retry_limit) begin
         state          <= STATE_STOPPED;
         acquire_failed <= 1'b1;
       end else begin
@@ -379,7 +396,7 @@ module pll_core (
             timeout   <= '0;
           end else if (timer == '0) begin
             state       <= STATE_SEARCH;
-            search_half <= 1'b1;
+            band_below  <= 1'b1;
             walk_steps  <= '0;
             if (!search_walk) begin
               band_code   <= BAND_START;
@@ -399,6 +416,9 @@ module pll_core (
           end else if (timer == close_slot) begin
             restart <= 1'b1;
             timer   <= timer + 1'b1;
+          end else if (timer == split_slot) begin
+            band_below <= 1'b0;
+            timer      <= timer + 1'b1;
           end else if (decide) begin
             count_clear <= 1'b1;
             timer       <= '0;
@@ -407,14 +427,15 @@ module pll_core (
               band_code     <= found_band;
               final_gate    <= 1'b0;
               search_failed <= found_band == 6'd0 || found_band == 6'd63;
-              search_half   <= 1'b0;
               restart       <= 1'b0;
               precharge     <= 1'b0;
               timeout       <= '0;
             end else if (search_done) begin
               band_code  <= search_result + 1'b1;
+              band_below <= 1'b1;
               final_gate <= 1'b1;
             end else begin
+              band_below  <= 1'b1;
               band_code   <= next_trial;
               search_base <= binary_base;
               search_bit  <= search_bit >> 1;
@@ -562,10 +583,12 @@ module pll_core (
 
   assign icp_follow = (ndiv <= 5'd10) ? 3'd7 : (ndiv >= 5'd24) ? 3'd0 : 3'((5'd24 - ndiv) >> 1);
 
-  assign band = band_override ? band_value : band_code;
-  assign pre  = precharge & ~band_override;
-  assign n    = ndiv;
-  assign icp  = icp_override ? icp_value : icp_follow;
-  assign lock = lock_flag & ~ref_stopped;
+  // the bank's half-step capacitor is not used, the split gates find the midpoints
+  assign band        = band_override ? band_value : band_code - 6'(band_below && band_code != '0);
+  assign search_half = 1'b0;
+  assign pre         = precharge & ~band_override;
+  assign n           = ndiv;
+  assign icp         = icp_override ? icp_value : icp_follow;
+  assign lock        = lock_flag & ~ref_stopped;
 
 endmodule

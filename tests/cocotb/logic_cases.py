@@ -88,9 +88,33 @@ async def stays(harness, predicate, cycles, reason):
         await harness.cycles(1)
 
 
+async def search_span(harness, limit):
+    """Cycles from the end of precharge to the end of the band search, or None within limit."""
+    began = None
+    held = 0
+    for _ in range(limit):
+        outputs = harness.outputs
+        if outputs.get("pre") == 1 and outputs.get("restart") == 1:
+            held += 1
+        else:
+            # restart is high for at most 7 cycles between gates, and falls 4 cycles into the search
+            if outputs.get("pre") == 1 and held > 7:
+                began = harness.cycle - 4
+            held = 0
+        if outputs.get("pre") == 0 and began is not None:
+            return harness.cycle - began
+        await harness.cycles(1)
+    return None
+
+
 # cases
 async def search(harness, entry, figures):
-    await lock_once(harness, figures)
+    start = harness.cycle
+    span = await search_span(harness, LOCK_LIMIT)
+    check(span is not None, f"no end of the band search within {LOCK_LIMIT} reference cycles")
+    figures["search_cycles"] = span
+    await lock_once(harness, figures, limit=LOCK_LIMIT - (harness.cycle - start))
+    figures["lock_cycles"] = harness.cycle - start
     figures["lock_time_us"] = round((harness.cycle - harness.release_cycle) / harness.parameters.fref_hz * 1e6, 3)
     band = await harness.read_register(BAND)
     check(band == harness.outputs["band"], f"BAND reads {band}, the band output is {harness.outputs['band']}")
@@ -116,7 +140,7 @@ async def ndiv_change(harness, entry, figures):
 
 
 async def reference_gate(harness, entry, figures):
-    opened = await harness.wait_for(lambda o: o["search_half"] == 1 and o["restart"] == 0, 400)
+    opened = await harness.wait_for(gate_open, 400)
     check(opened is not None, "no search gate opened")
     await harness.cycles(entry.get("offset", 5))
     harness.remove_reference(harness.cycle + 1, entry["outage_cycles"])
@@ -125,10 +149,35 @@ async def reference_gate(harness, entry, figures):
     await recovers(harness, entry, figures)
 
 
+def gate_open(outputs):
+    return outputs["pre"] == 1 and outputs["restart"] == 0
+
+
+def precharging(outputs):
+    return outputs["pre"] == 1 and outputs["restart"] == 1 and outputs["en_strong"] == 0 and outputs["en_weak"] == 0
+
+
 async def recovers(harness, entry, figures):
+    """From the first cycle with the reference back: precharge, a fresh search to the nearer band, lock."""
     back = harness.cycle
-    await lock_once(harness, figures, limit=entry["recovery_limit"], label="recovery")
+    started = await harness.wait_for(precharging, entry["precharge_limit"])
+    check(started is not None, f"no precharge within {entry['precharge_limit']} cycles of the reference's return")
+    figures["precharge_cycles"] = harness.cycle - back
+
+    # restart is also high between search gates, for at most 7 cycles
+    await stays(harness, precharging, 40, "precharge ended early after the outage")
+
+    searched = await harness.wait_for(lambda o: o["pre"] == 0, entry["search_limit"] - (harness.cycle - back))
+    figures["search_band"] = harness.outputs["band"]
+    check(searched is not None, f"search not ended within {entry['search_limit']} cycles of the reference's return")
+    figures["search_cycles"] = harness.cycle - back
+    check(harness.outputs["band"] == entry["expected_band"],
+          f"search after the outage ended at band {harness.outputs['band']}, the nearer band is {entry['expected_band']}")
+
+    await lock_once(harness, figures, limit=entry["recovery_limit"] - (harness.cycle - back), label="recovery")
     figures["recovery_cycles"] = harness.cycle - back
+    check(harness.outputs["band"] == entry["expected_band"],
+          f"relocked at band {harness.outputs['band']}, the nearer band is {entry['expected_band']}")
     status = status_bits(await harness.read_register(STATUS))
     check(status["ref_lost"], "ref_lost is not set in STATUS after the outage")
     check(in_window(harness), f"vctrl {harness.loop.vctrl:.3f} V at relock is outside the control window")
@@ -145,16 +194,20 @@ async def reference_hold(harness, entry, figures):
     first = harness.cycle + 1
     harness.remove_reference(first, entry["outage_cycles"])
     await harness.cycles(1)
-    cleared = await harness.wait_for(unlocked, entry["watchdog_limit"])
-    check(cleared is not None, f"lock flag still high {entry['watchdog_limit']} cycles into the outage")
+    shortest, longest = entry["watchdog_cycles"]
+    cleared = await harness.wait_for(unlocked, longest)
+    check(cleared is not None, f"lock flag still high {longest} cycles into the outage")
     figures["watchdog_cycles"] = harness.cycle - first
+    check(harness.cycle - first >= shortest, f"lock flag cleared {harness.cycle - first} cycles into the outage, "
+                                             f"before the watchdog's {shortest}")
     await stays(harness, unlocked, first + entry["outage_cycles"] - harness.cycle, "lock flag high in the outage")
     await recovers(harness, entry, figures)
 
 
 async def band_shift(harness, entry, figures):
     await lock_once(harness, figures, label="first")
-    old = harness.outputs["band"]
+    check(harness.outputs["band"] == entry["first_band"],
+          f"first lock at band {harness.outputs['band']}, the nearer band is {entry['first_band']}")
     await harness.cycles(20)
     harness.loop.frequency_scale *= entry["shift_factor"]
     shifted = harness.cycle
@@ -166,7 +219,7 @@ async def band_shift(harness, entry, figures):
     status = status_bits(await harness.read_register(STATUS))
     check(status["lock_lost"], "loss of lock is not set in STATUS")
     new = harness.outputs["band"]
-    check(abs(new - (old - entry["bands"])) <= 1, f"relocked at band {new}, about {old - entry['bands']} expected")
+    check(new == entry["expected_band"], f"relocked at band {new}, the nearer band is {entry['expected_band']}")
     check(in_window(harness), f"vctrl {harness.loop.vctrl:.3f} V at relock is outside the control window")
 
 
@@ -182,7 +235,7 @@ async def hold_windows(harness, entry, figures):
 
 STATES = {
     "precharge": lambda o: o["pre"] == 1,
-    "search": lambda o: o["search_half"] == 1 and o["restart"] == 0,
+    "search": lambda o: o["pre"] == 1 and o["restart"] == 0,
     "acquire": lambda o: o["en_strong"] == 1,
     "settle": lambda o: o["hold"] == 1 and o["lock"] == 0,
     "locked": lambda o: o["lock"] == 1,

@@ -14,6 +14,7 @@ module pll_ctrl_tb;
   localparam int FINAL_GATE = 128;
 
   logic ref_clk = 1'b0;
+  logic ref_running = 1'b1;
   logic bus_clk = 1'b0;
   logic rst_n = 1'b1;
 
@@ -22,7 +23,7 @@ module pll_ctrl_tb;
   int unknowns = 0;
   logic reset_seen = 1'b0;
 
-  always #(PERIOD / 2) ref_clk = ~ref_clk;
+  always #(PERIOD / 2) ref_clk = ref_running ? ~ref_clk : 1'b0;
   always #(BUS_PERIOD / 2) bus_clk = ~bus_clk;
   always @(posedge ref_clk) edge_index <= edge_index + 1;
 
@@ -260,8 +261,8 @@ module pll_ctrl_tb;
   int gate_length = 0;
   int last_gate = 0;
   always @(posedge ref_clk)
-    if (search_half && !restart) gate_length <= gate_length + 1;
-    else if (search_half && gate_length != 0) begin
+    if (pre && !restart) gate_length <= gate_length + 1;
+    else if (pre && gate_length != 0) begin
       last_gate <= gate_length;
       gate_length <= 0;
     end
@@ -282,9 +283,16 @@ module pll_ctrl_tb;
   always @(posedge ref_clk) begin
     #(0.5);
     if (rst_n && restart_last && !restart && en_strong) fail("strong pump on at the release");
-    if (rst_n && search_half && (!pre || en_strong || en_weak)) fail("search gate without precharge");
+    if (rst_n && search_half) fail("search_half high");
+    if (rst_n && pre && (en_strong || en_weak)) fail("pump on in precharge or search");
     restart_last = restart;
   end
+
+  // returns to precharge, and any rise of the lock pin while the reference comes back
+  int  returns = 0;
+  logic outage_watch = 1'b0;
+  always @(posedge pre) returns++;
+  always @(posedge lock) if (outage_watch) fail("lock pin high as the reference returns");
 
   task automatic bus_write(input logic [4:0] address, input logic [7:0] data);
     @(negedge bus_clk);
@@ -385,6 +393,23 @@ module pll_ctrl_tb;
     if (band !== 6'(expected_band)) fail($sformatf("band %0d near a boundary, expected %0d", band, expected_band));
     if (last_gate != FINAL_GATE) fail($sformatf("final gate of %0d cycles", last_gate));
 
+    // A reference outage in lock clears the pin through the watchdog, and the pin stays low from
+    // the first returning edge until the core has taken the failure path. The ring runs 1.5x fast
+    // in the outage, so div_q sees the returning edges before the reference domain can react.
+    ref_running = 1'b0;
+    pulled_offset = 0.5;
+    #(12 * PERIOD);
+    if (lock !== 1'b0) fail("lock pin high 12 periods into the outage");
+    outage_watch = 1'b1;
+    #(28 * PERIOD);
+    ref_running = 1'b1;
+    repeat (100) @(negedge ref_clk);
+    outage_watch = 1'b0;
+    pulled_offset = 0.0;
+    wait_lock("after the outage", 1000);
+    repeat (10) @(negedge bus_clk);
+    expect_register("after the outage", 5'h01, 8'b00100011);
+
     // a target outside every band ends in the search with the failure flagged
     ring_centre = 10.0;
     bus_write(5'h02, 8'd16);
@@ -394,6 +419,18 @@ module pll_ctrl_tb;
     repeat (6000) @(negedge ref_clk);
     if (lock || en_strong || en_weak || !pre || !restart) fail("failed search claims lock or runs a pump");
     expect_register("search failed", 5'h01, 8'b00001100);
+
+    // a retry limit written below the count stops the core at the next return
+    bus_write(5'h09, 8'hf0);
+    bus_write(5'h02, 8'd16);
+    wait (pre);
+    returns = 0;
+    wait (returns == 5);
+    bus_write(5'h09, 8'h20);
+    repeat (1200) @(negedge ref_clk);
+    if (lock || en_strong || en_weak || !pre || !restart) fail("stopped core claims lock or runs a pump");
+    if (returns != 6) fail($sformatf("%0d returns after the limit of 2 was written at 5", returns - 5));
+    expect_register("limit below the count", 5'h01, 8'b00001100);
   endtask
 
   initial begin
@@ -406,7 +443,7 @@ module pll_ctrl_tb;
   end
 
   initial begin
-    #(100000);
+    #(150000);
     $fatal(1, "pll_ctrl_tb timed out");
   end
 

@@ -26,16 +26,18 @@ CASES = ROOT / "tests" / "cases"
 RUNS = ROOT / "build" / "runs" / "logic"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 N_RANGE = range(14, 19)
+RELEASE_SEEDS = range(201, 207)
 FREF = 250e6
 
 # The watchdog clears the lock pin after its synchroniser and eight quiet div_q edges, 10 reference
 # cycles at N = 16, read here to within one sample. Precharge must follow within 4 cycles of the
 # first returning edge (two-flop synchroniser, the failure edge, one sample). A fresh search takes
-# 50 + 273 cycles and reset to lock at N = 16 takes 374 to 412 cycles on the three corners' curves.
+# 50 cycles of precharge, six gates of 23 cycles and one or two final gates of 135. Acquisition is
+# allowed 123 cycles after the longest search.
 WATCHDOG_CYCLES = (9, 11)
 PRECHARGE_LIMIT = 4
-SEARCH_LIMIT = PRECHARGE_LIMIT + 50 + 273
-RECOVERY_LIMIT = 450
+SEARCH_LIMIT = PRECHARGE_LIMIT + 50 + 6 * 23 + 2 * 135
+RECOVERY_LIMIT = SEARCH_LIMIT + 123
 
 # synthetic curves at the ends of the plan's bank: band step, span in band steps across the
 # control window, and the Kvco they give at 4 GHz
@@ -168,6 +170,17 @@ def plan_cases(curves):
                 add(f"search_{curve}_n{n}_{label}", "search", curve, n=n, scale=scale, expected_band=band,
                     seed=n)
 
+    # the same targets on the measured curves at further release phases
+    for curve in CORNERS:
+        parameters = curves[curve][1]
+        for n in N_RANGE:
+            targets, _ = boundary_targets(parameters, n)
+            for side, scale, band in targets:
+                label = "below" if side < 0 else "above"
+                for seed in RELEASE_SEEDS:
+                    add(f"search_{curve}_n{n}_{label}_seed{seed}", "search", curve, n=n, scale=scale,
+                        expected_band=band, seed=seed)
+
     # random ring phase at release, with the target at a band's centre so that only the phase varies
     for curve in CORNERS:
         parameters = curves[curve][1]
@@ -188,6 +201,18 @@ def plan_cases(curves):
         add(f"reference_gate_{curve}", "reference_gate", curve, outage_cycles=250, **recovery)
         add(f"reference_hold_{curve}", "reference_hold", curve, outage_cycles=250, watchdog_cycles=WATCHDOG_CYCLES,
             **recovery)
+
+    # outage in lock beside code boundaries, where the walk after the return meets the half step's
+    # offset from the midpoints
+    for curve in CORNERS:
+        parameters = curves[curve][1]
+        for n in N_RANGE:
+            targets, _ = boundary_targets(parameters, n)
+            for side, scale, band in targets:
+                label = "below" if side < 0 else "above"
+                add(f"reference_hold_{curve}_n{n}_{label}", "reference_hold", curve, n=n, scale=scale, seed=n,
+                    outage_cycles=250, watchdog_cycles=WATCHDOG_CYCLES, precharge_limit=PRECHARGE_LIMIT,
+                    search_limit=SEARCH_LIMIT, recovery_limit=RECOVERY_LIMIT, expected_band=band)
 
     # curve shifted after lock, three bands down and two and three up
     for curve in CORNERS:
@@ -279,6 +304,15 @@ def main():
               f"{max(spans) / FREF * 1e6:.2f} us) in {len(spans)} search cases")
     if locks:
         print(f"reset to lock {min(locks):.2f} to {max(locks):.2f} us in {len(locks)} search cases")
+    for curve in CORNERS:
+        for n in N_RANGE:
+            chosen = [records[entry["name"]]["figures"] for entry in plan
+                      if entry["kind"] == "search" and entry["corner"] == curve and entry.get("n") == n]
+            spans = sorted({figures["search_cycles"] for figures in chosen if "search_cycles" in figures})
+            locks = [figures["lock_time_us"] for figures in chosen if "lock_time_us" in figures]
+            if locks:
+                print(f"{curve:8s} N = {n}: search {', '.join(map(str, spans))} cycles, reset to lock "
+                      f"{min(locks):.2f} to {max(locks):.2f} us in {len(locks)} of {len(chosen)} cases")
 
     children = os.times()
     cpu = time.process_time() - started + children.children_user + children.children_system

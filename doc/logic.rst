@@ -27,7 +27,7 @@ div, div_q                                   input      divided clock and its qu
 lock_ind                                     input      lock indicator
 dcomp[3:0]                                   input      duty detector decisions, high when the duty is above half
 band[5:0]                                    output     band code
-search_half                                  output     half-step capacitor, held low
+search_half                                  output     half-step capacitor, high in the 16-cycle search gates
 n[4:0]                                       output     division ratio
 restart                                      output     holds the divider in restart
 pre                                          output     precharge of vctrl and C1's node to vmid
@@ -49,7 +49,7 @@ After reset the core precharges the filter, searches the band, and then acquires
 State      Outputs                                     Exit
 =========  ==========================================  =================================================================
 precharge  restart and pre high, pumps off             after 50 cycles (200 ns) to the search
-search     pre high, gates on restart                  after seven gates to acquisition, with restart released
+search     pre high, gates on restart                  after seven or eight gates to acquisition, with restart released
 acquire    strong pump on from the second cycle        lock_ind high on two samples, 16 or more cycles after the release
 settle     weak pump on, hold high                     after the settle wait (16 cycles at reset)
 watch      weak pump on, lock high after a match       stays until a failure
@@ -58,48 +58,52 @@ watch      weak pump on, lock high after a match       stays until a failure
 Band search
 ~~~~~~~~~~~
 
-The divider is held in restart between gates and released on the reference edge that opens a gate. A counter clocked by div counts the divider's periods from the release and sets a flag when the gate's count is reached, which is 16 periods in a gate of 16 reference cycles and 128 periods in the final gate of 128 cycles. Every gate runs its first half on the code below the trial code and its second half on the trial code, and the divider counts on across the change. The gate is closed by restart, which stops div before the flag is read. The flag crosses on a two-flop synchroniser, is decided three cycles after the close, and the counter is then cleared asynchronously by a reference-domain flop while div is stopped. A ring that reaches the count is fast.
+The divider is held in restart between gates and released on the reference edge that opens a gate. A counter clocked by div counts the divider's periods from the release and sets a flag when the gate's count is reached, which is 16 periods in a gate of 16 reference cycles and 128 periods in a final gate of 128 cycles. The gate is closed by restart, which stops div before the flag is read. The flag crosses on a two-flop synchroniser, is decided three cycles after the close, and the counter is then cleared asynchronously by a reference-domain flop while div is stopped. A ring that reaches the count is fast.
 
-=====  ==========  ============================================================
-Cycle  Final gate  Event
-=====  ==========  ============================================================
-0      0           decision of the previous gate, code below the trial applied
-4      4           release, gate opens
-12     68          trial code applied
-20     132         restart, gate closes
-23     135         decision
-=====  ==========  ============================================================
+The search is binary over the six bits with one 16-cycle gate a bit, and a fast ring clears the bit under test. search_half is high in these gates. The half-step capacitor slows every band by about half a band step, so a gate on code c runs near the midpoint of bands c - 1 and c and compares the target with that midpoint rather than with the edge of band c. The result b of the six gates is then checked by a final stage with search_half low, which keeps the nearest of b - 1, b and b + 1.
 
-The search is binary over the six bits with one 16-cycle gate a bit, and a fast ring clears the bit under test. A gate reaches its count when the mean of its two bands' frequencies is above N x fref, so each gate compares the target with the midpoint of the trial code and the code below it, and the last decision leaves the band whose centre is nearer. The mean of two frequencies a step apart differs from their geometric midpoint by less than 0.001% at a 1.65% step. At code 0 the whole gate runs on code 0. The final gate then repeats the decision on the code above the binary result, and a slow ring there moves the result up by one. No final gate is run after a result of 63. The search takes 273 cycles (1.09 us). A search that ends at code 0 or 63 sets the band search failed bit, since the target may lie outside the bank. Acquisition is still tried there, because the varactor reaches past the end band's centre.
+Each final gate is a split gate. It runs 64 cycles on the lower code of a pair of neighbouring codes and 64 on the upper code, and the divider counts on across the change of band. The count reaches 128 when the mean of the two bands' frequencies is above N x fref, so the gate compares the target with the true midpoint of the two bands, however uneven the bank's local step. The mean of two frequencies a step apart differs from their geometric midpoint by less than 0.001% at a 1.65% step. The first final gate is on b and b + 1, and a slow ring there ends the search at b + 1. A fast ring is followed by a second final gate on b - 1 and b, which ends the search at b - 1 when the ring is fast and at b when it is slow. After a result of 63 only the gate on 62 and 63 is run, and after a result of 0 only the gate on 0 and 1.
 
-The divider starts counting on the first ring edge after its release, so the part of a ring period that has passed at the release is lost. A gate of M cycles therefore calls a ring fast when it runs above N x fref x (1 - p / (M N)), where p is the ring's phase at the release, between 0 and 1 period. The offset does not come from the restart latency, which is the same at the release and at the close, nor from the sampling of the flag. It cannot be centred by a fixed change of the gate, because the logic neither sees nor sets the ring's phase. The error is one-sided. A gate can call a ring fast that is slow by up to 1/(M N), and never calls a fast ring slow. With 16-cycle gates only the decision at the boundary nearest the target can be wrong, because 1/(16 N) (0.45% at N = 14) is less than the spacing of two midpoints (0.78% or more on the committed curves), and that decision is the fast one on the code above the binary result. The final gate repeats it with an error of at most 1/(128 N), which is 0.056% at N = 14 (0.04 of a 1.5% band step). Note that this holds only while the divider's release and stop latencies match to a small part of a ring period. A mismatch of d periods moves the threshold by d / (M N) and can make a 16-cycle gate call a fast ring slow.
+=================================================  ============  ==========
+Event                                              16-cycle      Final
+=================================================  ============  ==========
+decision of the previous gate, next codes applied  0             0
+release, gate opens                                4             4
+upper code of the pair applied                                   68
+restart, gate closes                               20            132
+decision                                           23            135
+=================================================  ============  ==========
 
-====================  ================  ==========================  ====================
-Decision              Gates             Threshold error, N = 14     Search time
-====================  ================  ==========================  ====================
-six gates             6 x 16 cycles     0 to -0.45%                 138 cycles (0.55 us)
-six and a final gate  6 x 16, 1 x 128   0 to -0.056%                273 cycles (1.09 us)
-====================  ================  ==========================  ====================
+The search takes 273 cycles (1.09 us) with one final gate and 408 cycles (1.63 us) with two. A target near a band's centre needs both when the binary result is right. A search that ends at code 0 or 63 sets the band search failed bit, since the target may lie outside the bank. Acquisition is still tried there, because the varactor reaches past the end band's centre.
 
-The bank's half-step capacitor is not used, and search_half stays low. The capacitor slows every band by a fixed fraction of its frequency (0.59 to 0.74% in the case files), while the bank's steps at vmid run from 0.78 to 1.65% over the bands that N = 14 to 18 use on the committed curves. A gate with the capacitor therefore missed the midpoint by up to 0.26 of a step where a step is small, and the search missed the nearer band there (see the failure note on the band search against uneven band steps). The split gate follows the bank's own steps.
+The architecture (section Normal operation) specifies a seventh gate that keeps the nearer of the last two codes. The final stage is that gate. It compares the binary result with the code above on their true midpoint, and when the code above loses it compares the result with the code below in the same way, so each final gate keeps the nearer of its two codes. The second gate is needed because the binary result can be off by one band in either direction. The half-step capacitor slows every band by a fixed fraction of its frequency (0.59 to 0.74% in the case files), while the bank's steps at vmid run from 0.78 to 1.65% over the bands that N = 14 to 18 use on the committed curves. Over the bands from 3.4 to 4.6 GHz a binary gate's threshold therefore lies below the midpoint by up to 0.17 of a step at tt, 0.11 at ss_hot and 0.26 at ff_cold, and above it by up to 0.08 of a step. A target between the threshold and the midpoint leaves b one band high where the threshold is below and one band low where it is above, and the 16-cycle gate's own error can also leave b one band low. A final gate with the half step would carry the same offset (see the failure note on the band search against uneven band steps).
 
-The change of band falls inside a counting gate, so the bank's settling is counted. A change that leaves the ring k steps off for a time t moves the threshold by about k x t / (M x 4 ns) of a step in a gate of M cycles, and the binary search's changes flip up to six bits (31 to 32). The bank's bits must therefore settle together and within a small part of a half gate. The stepping model switches the band at once, and no transistor run of a change inside a gate has been made.
+The divider starts counting on the first ring edge after its release, so the part of a ring period that has passed at the release is lost. A gate of M cycles therefore calls a ring fast when it runs above N x fref x (1 - p / (M N)), where p is the ring's phase at the release, between 0 and 1 period. The offset does not come from the restart latency, which is the same at the release and at the close, nor from the sampling of the flag. It cannot be centred by a fixed change of the gate, because the logic neither sees nor sets the ring's phase. The error is one-sided. A gate can call a ring fast that is slow by up to 1/(M N), and never calls a fast ring slow. Note that this holds only while the divider's release and stop latencies match to a small part of a ring period. A mismatch of d periods moves the threshold by d / (M N) and can make a 16-cycle gate call a fast ring slow.
 
-The final gate costs 135 cycles (0.54 us) in every search and walk. Six gates of 128 cycles would reach the same resolution in 3.2 us. In the logic bench (``benches/logic.py``, stepping model, working tree of h-logic) every one of the 82 search cases finds the nearer band, the search takes 273 cycles (1.09 us) in each, and reset to lock takes 1.50 to 1.96 us, against 1.00 to 1.42 us with six gates and the half step.
+=====================  ===============  ==========================
+Gate                   Cycles           Threshold error, N = 14
+=====================  ===============  ==========================
+binary or walk         16               0 to -0.45%
+final                  64 + 64          0 to -0.056%
+=====================  ===============  ==========================
 
-A walk after a failure also ends with the final gate, so a return spends at least 231 cycles (0.92 us) in precharge and gates before the next acquisition. The stepping model's lock time from reset (``model.lock_time`` on the logic bench's case files, seed 1) is given below. The first two columns are from the search with the half-step capacitor. There the first acquisition at ff_cold and N = 15 failed, because the strong pump drove vctrl to the rail in the cycle after the release and lock_ind dropped in hold, and the lock came after one return. The split gates' column comes from the working tree of h-logic, where every corner and N locked without a return, within the specification's 3 us.
+With the half step's offset and an error of up to 1/(16 N), every binary threshold on the committed curves lies at least 0.6 of a step inside the midpoints on either side of it (a calculation on the logic bench's case files at N = 14 over the bands from 3.4 to 4.6 GHz), so the binary result is within one band of the nearer band, which the final stage reaches. The final gates' error of 0.056% is 0.04 of a 1.5% band step. A count of each candidate on its own would have to resolve a fraction of a band step on each, which takes about 1 us a candidate at 250 MHz, against a lock budget of 3 us. The split gate needs only the sum of the two counts.
 
-=======  ============================  =============================  ==============================
-Corner   Six gates, N = 14 to 18 (us)  Final gate, N = 14 to 18 (us)  Split gates, N = 14 to 18 (us)
-=======  ============================  =============================  ==============================
-tt       1.06 to 1.11                  1.59 to 1.74                   1.59 to 1.72
-ss_hot   1.10 to 1.12                  1.62 to 1.68                   1.62 to 1.73
-ff_cold  1.15 to 1.75                  1.58 to 2.82                   1.56 to 1.72
-=======  ============================  =============================  ==============================
+The split gates change the band while the divider counts, and no transistor run has checked such a change. The stepping model switches the band at once. In the band-buffer bench the band bits settle within 2 ns of their buffers' inputs. A change that leaves the ring k steps off for a time t moves the threshold by about k x t / (M x 4 ns) of a step in a gate of M cycles. The final gates change the code by one, which can flip all six bits (31 to 32), so bits settling up to 2 ns apart could leave the ring up to 32 steps off for that time and move the threshold by up to 0.125 of a step. The bank's bits must therefore settle together. The binary and walk gates change the band and search_half three cycles before their release.
 
-A count of each candidate on its own would have to resolve a fraction of a band step on each, which takes about 1 us a candidate at 250 MHz, against a lock budget of 3 us. The split gate needs only the sum of the two counts, so one gate of the usual length decides.
+In the logic bench (``benches/logic.py`` on the stepping model with the measured tuning curves, working tree of h-logic) every one of the 262 search cases found the nearer band. The search took 273 cycles in 58 and 408 cycles in 164 of the 222 cases on the measured curves. Reset to lock, search included, is given below in us.
 
-After a failure the search starts from the current band when the last search did not end at a code limit. It gates the current band and then walks one code at a time in the direction of the first decision until the decision changes, and the final gate then repeats the decision on the code above the result. A walk that has not ended after three moves falls back to the full binary search. A write to NDIV or BAND, a soft reset and a reference outage during a search always run the full search.
+=======  ============  ============  ============  ============  ============
+Corner   N = 14        N = 15        N = 16        N = 17        N = 18
+=======  ============  ============  ============  ============  ============
+tt       1.60 to 2.29  1.72 to 2.28  1.53 to 2.19  1.60 to 2.23  1.60 to 2.22
+ss_hot   1.64 to 2.30  1.64 to 2.28  1.58 to 2.21  1.65 to 2.27  1.64 to 2.22
+ff_cold  1.75 to 2.30  1.57 to 2.28  1.50 to 2.21  1.58 to 2.26  1.57 to 2.25
+=======  ============  ============  ============  ============  ============
+
+On the four synthetic banks reset to lock took 1.60 to 2.46 us. Every case is within the specification's 3 us. The margin on the measured curves is 0.70 us, less than a return to the search takes, so a first acquisition that fails cannot end in lock within 3 us.
+
+After a failure the search starts from the current band when the last search did not end at a code limit. It gates the current band with search_half high and then walks one code at a time in the direction of the first decision until the decision changes. The final stage then runs on the walk's result as it does on a binary result. A walk that has not ended after three moves falls back to the full binary search. A write to NDIV or BAND, a soft reset and a reference outage during a search always run the full search. A return spends 50 cycles in precharge, 23 cycles a walk gate and 135 a final gate, at least 231 cycles (0.92 us), before the next acquisition.
 
 Acquisition and handover
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -242,7 +246,7 @@ Verification
 =================  ==========================================================================================
 Target             Check
 =================  ==========================================================================================
-make rtl-test      Icarus testbench of pll_cosim with the override start and of pll_ctrl around a ring and divider model: search to the nearer band, a target 0.1 band step above a boundary with the divider released late in a ring period (found only by the final gate), the strong pump held off at every release, lock, trim codes, refused NDIV, a drift of two bands found by the walk, a new N, a reference outage in lock with the ring running 1.5 times fast (the lock pin must be low 12 periods into the outage and stay low for 100 cycles after the reference returns), a target outside every band ending in acquisition failed, and a retry limit of 2 written when the count is 5, which must stop the core at the next return. Passes when the log ends ``pll_ctrl_tb: failures 0 unknowns 0``.
+make rtl-test      Icarus testbench of pll_cosim with the override start and of pll_ctrl around a ring and divider model: search to the nearer band, search_half high in every 16-cycle gate and low in every 128-cycle final gate, a target 0.1 band step above a boundary with the divider released late in a ring period (found only by the final stage), the strong pump held off at every release, lock, trim codes, refused NDIV, a drift of two bands found by the walk, a new N, a reference outage in lock with the ring running 1.5 times fast (the lock pin must be low 12 periods into the outage and stay low for 100 cycles after the reference returns), a target outside every band ending in acquisition failed, and a retry limit of 2 written when the count is 5, which must stop the core at the next return. Passes when the log ends ``pll_ctrl_tb: failures 0 unknowns 0``.
 make reset-test    Icarus reset of pll_ctrl with every input driven, reads of all 32 addresses in reset, after release and with the dividers running. Every output bit, bus_rdata included, is sampled on every falling edge of both clocks from the reset edge on, and the log prints ``reset_unknowns = N``, the number of x or z bits over all samples. A crash, a missing line or N above 0 fails.
 make rtl-lint      ``verilator --lint-only -Wall`` on pll_ctrl and on pll_cosim
 make rtl-synth     yosys ``synth -top pll_ctrl`` with ``check -assert`` and no latch allowed
@@ -251,34 +255,35 @@ make rtl-synth     yosys ``synth -top pll_ctrl`` with ``check -assert`` and no l
 Logic bench
 ~~~~~~~~~~~
 
-``benches/logic.py`` runs pll_ctrl in Icarus closed around the stepping model, one cocotb test a case, on the committed tuning curves of the three corners and on four synthetic banks, and then runs make reset-run. It prints each case's figures, the band search's length and the reset-to-lock time over the search cases, ``failures`` and ``reset_unknowns``. A case that misses stays in the count and writes its cycle record to build/runs/logic.
+``benches/logic.py`` runs pll_ctrl in Icarus closed around the stepping model, one cocotb test a case, on the committed tuning curves of the three corners and on four synthetic banks, and then runs make reset-run. It prints each case's figures, the band search's length and the reset-to-lock time over the search cases and for each measured corner and N, ``failures`` and ``reset_unknowns``. A case that misses stays in the count and writes its cycle record to build/runs/logic.
 
 ===========================  =====  ===============================================================================================
 Cases                        Count  Passes when
 ===========================  =====  ===============================================================================================
 search beside a boundary     70     lock within 750 cycles at the nearer band, for targets 0.1 band step either side of the boundary nearest N x fref, N = 14 to 18, on each of the seven curves
+further release phases       180    as above on the three measured curves, at release seeds 201 to 206
 release phase                12     as above, target at a band's centre at N = 16, four seeds a corner
 NDIV while locked            4      lock low within 40 cycles of the write and relock at the new N within 750 cycles
-outage in the first gate     3      no lock in the 250-cycle outage, precharge within 4 cycles of the reference's return and held for 40 cycles, the search ended at the nearer band within 327 cycles of the return, lock at that band within 450 cycles, ref_lost set
+outage in the first gate     3      no lock in the 250-cycle outage, precharge within 4 cycles of the reference's return and held for 40 cycles, the search ended at the nearer band within 462 cycles of the return, lock at that band within 585 cycles, ref_lost set
 outage in lock               3      lock cleared 9 to 11 cycles into the outage and low to its end, then as above
+outage in lock, boundary     30     as above, for the targets of the search beside a boundary on the three measured curves
 band shift after lock        9      the curve moved three bands down, two bands up and three bands up: first lock at the nearer band, loss of lock within 1000 cycles, relock at the band that a fresh search finds, loss of lock in STATUS
 hold windows                 3      no loss of lock in 1000 windows with edge jitter, N = 15 to 17
 reset in every state         6      lock after a reset in precharge, search, acquisition, settle, lock and trim
 target outside every band    2      acquisition failed in STATUS within 8000 cycles and never a lock
 ===========================  =====  ===============================================================================================
 
-The bounds follow the design. The watchdog clears the lock pin after its two-flop synchroniser and eight quiet div_q edges, 10 cycles at N = 16. Precharge starts on the third reference edge after the return. A fresh search is 50 cycles of precharge and 273 of gates, and reset to lock at N = 16 takes 374 to 412 cycles on the three corners' curves. In the run of the working tree of h-logic (signoff sim signoff/pll.toml logic) all 112 cases passed (100 CPU seconds), the watchdog took 10 cycles and precharge 2 cycles at every corner, the search after an outage in a gate ended 325 cycles after the return, and lock came 374 to 416 cycles after it.
+The bounds follow the design. The watchdog clears the lock pin after its two-flop synchroniser and eight quiet div_q edges, 10 cycles at every N because div_q runs at the reference rate in lock. Precharge starts on the third reference edge after the return. A fresh search is 50 cycles of precharge, six gates of 23 cycles and one or two final gates of 135, so it must end within 462 cycles of the return, and lock is allowed 123 cycles more. In the run of the working tree of h-logic (signoff sim signoff/pll.toml logic) all 322 cases passed (215 CPU seconds). The watchdog took 10 cycles and precharge 2 cycles in every outage case. After an outage in a gate the search ended 460 cycles after the return and lock came 511 to 552 cycles after it. After an outage in lock the walk and the final stage ended 233 to 391 cycles after the return and lock came 284 to 466 cycles after it.
 
 Each bound was tried against a planted slip. The patch was applied to a copy of the working tree of h-logic with its own build/cosim, and the logic bench was run there once.
 
-==============================  ==============================================  ===============================================
+==============================  ==============================================  =====================================================
 Patch in tests/faults/          Slip                                            Cases missed
-==============================  ==============================================  ===============================================
-watchdog-doubled.patch          watchdog waits for 16 quiet div_q edges         3 of 112, the outage in lock at every corner
-search-outage-ignored.patch     no failure on an outage in search or acquire    3 of 112, the outage in a gate at every corner
-search-walk-result.patch        an upward walk's result one band high           6 of 112, the outage in lock and the two-band upward shift at every corner
-search-gate-off-by-one.patch    17-cycle search gates                           110 of 112
-==============================  ==============================================  ===============================================
+==============================  ==============================================  =====================================================
+watchdog-doubled.patch          watchdog waits for 16 quiet div_q edges         33 of 322, every outage in lock
+search-outage-ignored.patch     no failure on an outage in search or acquire    3 of 322, the outage in a gate at every corner
+search-walk-result.patch        an upward walk's result one band high           2 of 322, the outage in lock at N = 14 below the boundary at tt and ff_cold
+search-gate-off-by-one.patch    17-cycle search gates                           320 of 322, all but the two targets outside every band
+==============================  ==============================================  =====================================================
 
-The two-band upward shift relocked one band high with the walk slip (band 37 for 36 at tt), which the earlier bound of one band either way let pass.
-
+The final stage moves the result down by one band when the code above loses, so it repairs the walk slip wherever the walk's own result was right, and the slip is caught only where the walk itself ends one band high. That happens after an outage in lock beside the boundaries where the half step's offset from the midpoint is largest (bands 22 and 23 at tt, 10 and 11 at ff_cold), and there the slip relocked one band high.

@@ -61,8 +61,7 @@ module pll_core (
   localparam logic [7:0] RELEASE_SLOT = 8'd3;
   localparam logic [7:0] CLOSE_SLOT = RELEASE_SLOT + 8'(GATE_CYCLES);
   localparam logic [7:0] FINAL_CLOSE_SLOT = RELEASE_SLOT + 8'(FINAL_GATE_CYCLES);
-  localparam logic [7:0] SPLIT_SLOT = RELEASE_SLOT + 8'(GATE_CYCLES / 2);
-  localparam logic [7:0] FINAL_SPLIT_SLOT = RELEASE_SLOT + 8'(FINAL_GATE_CYCLES / 2);
+  localparam logic [7:0] SPLIT_SLOT = RELEASE_SLOT + 8'(FINAL_GATE_CYCLES / 2);
 
   // the count wraps and is sized for a div_q of up to 8x the reference rate over the longest window
   localparam int COUNT_BITS = $clog2(8 * 128 + 1);
@@ -231,6 +230,7 @@ module pll_core (
   logic [7:0]            timeout;
   logic [5:0]            band_code;
   logic                  band_below;
+  logic                  pair_above;
   logic [5:0]            search_base;
   logic [5:0]            search_bit;
   logic                  search_walk;
@@ -268,7 +268,6 @@ module pll_core (
 
   // search decision
   logic [7:0] close_slot;
-  logic [7:0] split_slot;
   logic       decide;
   logic       last_bit;
   logic       slow;
@@ -282,19 +281,18 @@ module pll_core (
   logic [5:0] found_band;
 
   assign close_slot     = final_gate ? FINAL_CLOSE_SLOT : CLOSE_SLOT;
-  assign split_slot     = final_gate ? FINAL_SPLIT_SLOT : SPLIT_SLOT;
   assign decide         = state == STATE_SEARCH && timer == close_slot + 8'd3;
   assign last_bit       = search_bit == 6'b000001;
   assign slow           = ~gate_full;
   assign binary_base    = slow ? band_code : search_base;
   assign walk_direction = walk_steps == '0 ? slow : walk_up;
 
-  // Every gate runs its first half on the code below the trial code and its second half on the
-  // trial code, so the count compares the target with the midpoint of the two bands, however
-  // uneven the bank's steps. A short gate can call a ring fast that is up to 1/(16 N) slow, and
-  // never calls a fast ring slow, so the code above the result is gated again for longer.
-  assign search_end = final_gate || (search_done && search_result == 6'd63);
-  assign found_band = !final_gate ? search_result : slow ? band_code : band_code - 1'b1;
+  // With search_half high a gate on code c runs near the midpoint of c - 1 and c, only as close as
+  // the half step matches the local band step, and a short gate can call a slow ring fast. The
+  // final gates run 64 cycles on each of two neighbouring codes with search_half low, so that they
+  // compare the target with the true midpoint, first above the result and then below it.
+  assign search_end = final_gate && (!pair_above || slow || band_code == 6'd1);
+  assign found_band = slow ? band_code : band_code - 1'b1;
 
   always_comb begin
     search_done   = 1'b0;
@@ -327,6 +325,8 @@ module pll_core (
       timeout          <= '0;
       band_code        <= BAND_START;
       band_below       <= 1'b0;
+      pair_above       <= 1'b0;
+      search_half      <= 1'b0;
       search_base      <= '0;
       search_bit       <= 6'b100000;
       search_walk      <= 1'b0;
@@ -358,6 +358,7 @@ module pll_core (
       count_clear    <= 1'b1;
       final_gate     <= 1'b0;
       band_below     <= 1'b0;
+      search_half    <= 1'b0;
       en_strong      <= 1'b0;
       en_weak        <= 1'b0;
       hold           <= 1'b0;
@@ -372,6 +373,7 @@ module pll_core (
       count_clear <= 1'b1;
       final_gate  <= 1'b0;
       band_below  <= 1'b0;
+      search_half <= 1'b0;
       en_strong   <= 1'b0;
       en_weak     <= 1'b0;
       hold        <= 1'b0;
@@ -396,7 +398,7 @@ module pll_core (
             timeout   <= '0;
           end else if (timer == '0) begin
             state       <= STATE_SEARCH;
-            band_below  <= 1'b1;
+            search_half <= 1'b1;
             walk_steps  <= '0;
             if (!search_walk) begin
               band_code   <= BAND_START;
@@ -416,7 +418,8 @@ module pll_core (
           end else if (timer == close_slot) begin
             restart <= 1'b1;
             timer   <= timer + 1'b1;
-          end else if (timer == split_slot) begin
+          end else if (final_gate && timer == SPLIT_SLOT) begin
+            // upper code of the pair, changed while the divider counts
             band_below <= 1'b0;
             timer      <= timer + 1'b1;
           end else if (decide) begin
@@ -430,12 +433,17 @@ module pll_core (
               restart       <= 1'b0;
               precharge     <= 1'b0;
               timeout       <= '0;
-            end else if (search_done) begin
-              band_code  <= search_result + 1'b1;
+            end else if (final_gate) begin
+              band_code  <= band_code - 1'b1;
               band_below <= 1'b1;
-              final_gate <= 1'b1;
-            end else begin
+              pair_above <= 1'b0;
+            end else if (search_done) begin
+              band_code   <= search_result == 6'd63 ? search_result : search_result + 1'b1;
               band_below  <= 1'b1;
+              pair_above  <= search_result != 6'd63;
+              final_gate  <= 1'b1;
+              search_half <= 1'b0;
+            end else begin
               band_code   <= next_trial;
               search_base <= binary_base;
               search_bit  <= search_bit >> 1;
@@ -583,12 +591,10 @@ module pll_core (
 
   assign icp_follow = (ndiv <= 5'd10) ? 3'd7 : (ndiv >= 5'd24) ? 3'd0 : 3'((5'd24 - ndiv) >> 1);
 
-  // the bank's half-step capacitor is not used, the split gates find the midpoints
-  assign band        = band_override ? band_value : band_code - 6'(band_below && band_code != '0);
-  assign search_half = 1'b0;
-  assign pre         = precharge & ~band_override;
-  assign n           = ndiv;
-  assign icp         = icp_override ? icp_value : icp_follow;
-  assign lock        = lock_flag & ~ref_stopped;
+  assign band = band_override ? band_value : band_code - 6'(band_below);
+  assign pre  = precharge & ~band_override;
+  assign n    = ndiv;
+  assign icp  = icp_override ? icp_value : icp_follow;
+  assign lock = lock_flag & ~ref_stopped;
 
 endmodule

@@ -11,6 +11,7 @@ module pll_ctrl_tb;
   localparam int WINDOW = 16;
   localparam real BAND_STEP = 0.015;
   localparam real HALF_STEP = -0.5;
+  localparam int GATE = 16;
   localparam int FINAL_GATE = 128;
 
   logic ref_clk = 1'b0;
@@ -257,12 +258,20 @@ module pll_ctrl_tb;
     dcomp[3] = trim3 > trim_target[3];
   end
 
-  // length of the last search gate
-  int gate_length = 0;
-  int last_gate = 0;
+  // length of the last search gate, and the half step in every gate: high in the 16-cycle gates,
+  // low in the final gates
+  int   gate_length = 0;
+  int   last_gate = 0;
+  logic gate_half = 1'b0;
   always @(posedge ref_clk)
-    if (pre && !restart) gate_length <= gate_length + 1;
-    else if (pre && gate_length != 0) begin
+    if (!rst_n) gate_length <= 0;
+    else if (pre && !restart) begin
+      if (gate_length == 0) gate_half <= search_half;
+      else if (search_half !== gate_half) fail("search_half changed inside a gate");
+      gate_length <= gate_length + 1;
+    end else if (pre && gate_length != 0) begin
+      if (!(gate_length == GATE && gate_half) && !(gate_length == FINAL_GATE && !gate_half))
+        fail($sformatf("gate of %0d cycles with search_half %b", gate_length, gate_half));
       last_gate <= gate_length;
       gate_length <= 0;
     end
@@ -283,7 +292,7 @@ module pll_ctrl_tb;
   always @(posedge ref_clk) begin
     #(0.5);
     if (rst_n && restart_last && !restart && en_strong) fail("strong pump on at the release");
-    if (rst_n && search_half) fail("search_half high");
+    if (rst_n && search_half && !pre) fail("search_half high outside the search");
     if (rst_n && pre && (en_strong || en_weak)) fail("pump on in precharge or search");
     restart_last = restart;
   end

@@ -88,8 +88,8 @@ Cases of the second review of the plan
      - ``make drift`` keeps the band of a lock at tt while temperature and supply move, on the stepping model with transistor ring sweeps (run at commit 67ef95a, outside CI: one calibration holds from -2.6 to 33.1 C at 0.7 V and from 0.694 to 0.724 V at 25 C, never at 125 C, so the case stays open as drift_after_lock)
    * - 2
      - The last gate of the band search counts whole divided periods, so it cannot pick the nearer of two bands, and the error reaches 1.3 band steps.
-     - A half-step capacitor on every ring node, switched in only during the search, chosen over a final comparison of the two candidates, which would take about 1 us a candidate. The logic raises search_half during the search and ends it with a 128-cycle gate on the code above the binary result. The capacitor is not in the bank yet.
-     - logic bench with targets 0.1 step either side of code boundaries (run: every case on the synthetic curves, which carry the half step, finds the nearer band; on the three measured curves, with no half step, the 15 cases above a boundary and 12 release-phase cases at a band's centre end one band low)
+     - A half-step capacitor on every ring node, switched in by search_half during the six binary gates. The measured bank has local steps of 0.76 to 0.93% beside neighbours of 1.05 to 1.1%, where the half step passes the midpoint, so the search ends with split gates of 64 + 64 cycles on the binary result and each neighbour, search_half low, which compare the target with the true midpoint of two bands and keep the nearest.
+     - logic bench with targets 0.1 step either side of code boundaries on the synthetic and the three measured curves, release seeds 201 to 206 and outages in lock (run: ``signoff sim logic`` at commit 97d0c76, 322 of 322 cases, stepping model on the committed tuning curves; reset to lock at most 2.30 us). No transistor run has changed the band inside a gate.
    * - 3
      - Model agreement never tests the hold loop, so a factor of 2 in the XOR gain or the weak pump passes the agreement row.
      - A second reference phase step in hold, and step_error_pct is the largest error of three responses.

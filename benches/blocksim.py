@@ -158,14 +158,14 @@ def period_table(time, difference):
     return (starts + ends) / 2, ends - starts, starts, ends
 
 
-def sweep_ring(context, band):
+def sweep_ring(context, band, ramp=SWEEP_RAMP):
     """Frequency and varactor capacitance against vctrl at one band, from one up and down sweep."""
     vdd = context["vdd"]
     start = context.get("ring_state")
     settle = SWEEP_SETTLE if start else FIRST_SETTLE
     high = vdd - SWEEP_LOW
-    up_end = settle + SWEEP_RAMP
-    stop = up_end + SWEEP_RAMP
+    up_end = settle + ramp
+    stop = up_end + ramp
     control = [(0.0, SWEEP_LOW), (settle, SWEEP_LOW), (up_end, high), (stop, SWEEP_LOW)]
     name = f"ring_band{band}"
     datafile = os.path.join(context["workdir"], f"{name}.dat")
@@ -180,7 +180,7 @@ def sweep_ring(context, band):
     os.remove(raw)
 
     middle, length, starts, ends = period_table(time, columns["p0"] - columns["p4"])
-    slope = (high - SWEEP_LOW) / SWEEP_RAMP
+    slope = (high - SWEEP_LOW) / ramp
     rising = (starts > settle) & (ends < up_end)
     falling = (starts > up_end) & (ends < stop)
     control_at = np.interp(middle, [c[0] for c in control], [c[1] for c in control])

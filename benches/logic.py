@@ -60,19 +60,6 @@ def pump(vdd, rail, current):
     return voltages, [current, current, current, 0.0], [0.0, current, current, current]
 
 
-def kvco(voltages, frequency, vdd):
-    """Kvco at the band nearest 4.0 GHz at mid control, at both ends of the control window."""
-    middle = [sum(row) / len(row) for row in frequency]
-    band = min(range(BANDS), key=lambda b: abs(middle[b] - 4.0e9))
-
-    def slope(v):
-        k = min(max(sum(1 for x in voltages if x <= v) - 1, 0), len(voltages) - 2)
-        row = frequency[band]
-        return (row[k + 1] - row[k]) / (voltages[k + 1] - voltages[k])
-
-    return slope(0.2 + 1e-6), slope(vdd - 0.2 - 1e-6)
-
-
 def corner_parameters(corner, voltages=None, frequency=None, half_step=None, source=None):
     values = tomllib.loads((CASES / f"loop_{corner}.toml").read_text())
     if voltages is None:
@@ -85,7 +72,6 @@ def corner_parameters(corner, voltages=None, frequency=None, half_step=None, sou
         _, up, down = pump(vdd, values["strong_rail_v"], values["weak_unit_a"] * (4 + code))
         weak_up.append(up)
         weak_down.append(down)
-    low, high = kvco(voltages, frequency, vdd)
     return LoopParameters(
         corner=corner, vdd_v=vdd, fref_hz=values["fref_hz"],
         tuning_vctrl_v=voltages, tuning_frequency_hz=frequency,
@@ -93,11 +79,12 @@ def corner_parameters(corner, voltages=None, frequency=None, half_step=None, sou
         strong_vctrl_v=strong_v, strong_up_a=strong_up, strong_down_a=strong_down,
         weak_vctrl_v=weak_v, weak_up_a=weak_up, weak_down_a=weak_down,
         r_ohm=values["r_ohm"], c1_f=values["c1_f"], c2_f=values["c2_f"],
+        # no ring sweeps behind the case files, so no band carries a Kvco or varactor load for the linear loop
+        band_codes=[], band_vctrl_v=[], band_kvco_hz_per_v=[], band_varactor_f=[],
         vmid_v=values["vmid_v"], precharge_tau_s=values["precharge_tau_s"], pfd_reset_s=values["pfd_reset_s"],
         lockind_tau_s=values["lockind_tau_s"], lockind_assert_deg=values["lockind_assert_deg"],
         lockind_release_deg=values["lockind_release_deg"], div_delay_s=values["div_delay_s"],
         div_q_offset_deg=values["div_q_offset_deg"], restart_latency_s=values["restart_latency_s"],
-        kvco_low_hz_per_v=low, kvco_high_hz_per_v=high,
         source=source or f"tests/cases/loop_{corner}.toml and {values['tuning']}"), values
 
 

@@ -423,7 +423,6 @@ def beside(context):
 
 # comparison with the linear model
 
-HOLD_CODE = (NDIV - 8) // 2
 BASE_EDGES = 20
 
 
@@ -436,28 +435,29 @@ class Model:
 
     def __init__(self, context, preset, pump_result):
         import modelsim
-        self.curves = preset["curves"]
-        self.pumps = pump_result
-        self.filter = modelsim.filter_values(context["header"], context["netlist"])
+        from model.parameters import WEAK_CODES, LoopValues
+        filter_values = modelsim.filter_values(context["header"], context["netlist"])
+        codes = sorted(preset["curves"])
+        curves = [preset["curves"][code] for code in codes]
+        window = np.linspace(max(curve["low"] for curve in curves), min(curve["high"] for curve in curves), 41)
+        self.values = LoopValues(
+            fref_hz=FREF,
+            strong_vctrl_v=list(pump_result["vctrl"]), strong_up_a=list(pump_result["strong_up"]),
+            strong_down_a=list(pump_result["strong_down"]), weak_vctrl_v=list(pump_result["vctrl"]),
+            weak_up_a=[list(pump_result[f"weak_up{code}"]) for code in range(WEAK_CODES)],
+            weak_down_a=[list(pump_result[f"weak_down{code}"]) for code in range(WEAK_CODES)],
+            r_ohm=filter_values["r"], c1_f=filter_values["c1"], c2_f=filter_values["c2"],
+            band_codes=codes, band_vctrl_v=list(window),
+            band_kvco_hz_per_v=[list(np.polyval(np.polyder(curve["frequency"]), window)) for curve in curves],
+            band_varactor_f=[list(np.polyval(curve["capacitance"], window)) for curve in curves])
 
     def loop(self, mode, band, vctrl):
-        if band not in self.curves:
-            raise LoopError(f"band {band} has no ring sweep, so the model has no Kvco there")
-        curve = self.curves[band]
-        kvco = float(np.polyval(np.polyder(curve["frequency"]), vctrl))
-        # the varactors sit on vctrl beside C2
-        varactors = float(np.polyval(curve["capacitance"], vctrl))
-        c2 = self.filter["c2"] + varactors
-        if mode == "acquisition":
-            current = mean_current(self.pumps, ("strong_up", "strong_down"), vctrl)
-            loop = linear.Loop.acquisition(current, kvco, self.filter["r"], self.filter["c1"], c2, NDIV)
-        else:
-            current = mean_current(self.pumps, (f"weak_up{HOLD_CODE}", f"weak_down{HOLD_CODE}"), vctrl)
-            loop = linear.Loop.hold(current, kvco, self.filter["r"], self.filter["c1"], c2, NDIV)
-        print(f"model, {mode} at band {band} and vctrl {vctrl:.4f} V: pump {current * 1e6:.2f} uA, "
-              f"Kvco {kvco / 1e6:.0f} MHz/V, R {self.filter['r'] / 1e3:.2f} kOhm, C1 {self.filter['c1'] * 1e12:.2f} pF, "
-              f"C2 {self.filter['c2'] * 1e12:.3f} pF and varactors {varactors * 1e15:.0f} fF")
-        return loop, kvco
+        loop = linear.Loop.build(self.values, mode, NDIV, band, vctrl)
+        print(f"model, {mode} at band {band} and vctrl {vctrl:.4f} V: pump {loop.current * 1e6:.2f} uA, "
+              f"Kvco {loop.kvco / 1e6:.0f} MHz/V, R {self.values.r_ohm / 1e3:.2f} kOhm, "
+              f"C1 {self.values.c1_f * 1e12:.2f} pF, C2 {self.values.c2_f * 1e12:.3f} pF and varactors "
+              f"{loop.varactors * 1e15:.0f} fF")
+        return loop, loop.kvco
 
 
 def phase_errors(ref, div, start, end):

@@ -44,17 +44,18 @@ def context_from_environment():
 # block simulations
 
 def ring_blocks(workdir, header, netlist, vdd):
-    tuning = modelsim.ring_tuning(workdir, header, netlist, vdd)
+    # the search runs from vmid, so the precharge comes first
+    precharge = modelsim.precharge(workdir, header, netlist, vdd)
+    tuning = modelsim.ring_tuning(workdir, header, netlist, vdd, precharge["vmid"], [ndiv * FREF for ndiv in RATIOS])
     pumps_noise = modelsim.pump_noise(workdir, header, netlist, vdd, tuning["vctrl"])
     isf = modelsim.ring_isf(workdir, header, netlist, vdd, tuning["band"], tuning["vctrl"], tuning["frequency"])
     devices = modelsim.ring_device_noise(workdir, header, netlist, vdd, isf["bias"])
-    return {"tuning": tuning, "pump_noise": pumps_noise, "isf": isf, "ring_noise": devices}
+    return {"precharge": precharge, "tuning": tuning, "pump_noise": pumps_noise, "isf": isf, "ring_noise": devices}
 
 
 def other_blocks(workdir, header, netlist, vdd):
     results = {"pumps": modelsim.pump_currents(workdir, header, netlist, vdd),
-               "reference": modelsim.reference_noise(workdir, header, netlist, vdd),
-               "precharge": modelsim.precharge(workdir, header, netlist, vdd)}
+               "reference": modelsim.reference_noise(workdir, header, netlist, vdd)}
     results["lockind"] = modelsim.lock_indicator(workdir, header, netlist, vdd)
     results["divider"] = modelsim.divider(workdir, header, netlist, vdd)
     return results
@@ -63,17 +64,19 @@ def other_blocks(workdir, header, netlist, vdd):
 def simulate(context):
     """Both groups of block runs side by side, one ngspice run each at a time."""
     arguments = (context["workdir"], context["header"], context["netlist"], context["vdd"])
-    blocks, failures = {}, []
+    blocks, failures, groups = {}, [], {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         pending = {pool.submit(ring_blocks, *arguments): "ring", pool.submit(other_blocks, *arguments): "other"}
         for future in concurrent.futures.as_completed(pending):
             try:
-                blocks.update(future.result())
+                results = future.result()
+                blocks.update(results)
+                groups[pending[future]] = sum(seconds for _, seconds in block_cpu(results))
             except (modelsim.SimulationError, blocksim.BlockError, ValueError) as failure:
                 failures.append(f"{pending[future]} block runs: {failure}")
             except Exception:
                 failures.append(f"{pending[future]} block runs: {traceback.format_exc()}")
-    return blocks, failures
+    return blocks, failures, groups
 
 
 def block_cpu(blocks):
@@ -95,14 +98,14 @@ def fill_parameters(context, blocks):
         if not np.isclose(filter_values[key], nominal * context[scale]):
             raise BenchError(f"the header's {scale} differs from SIGNOFF_{scale.upper()}")
     lockind, divider, precharge = blocks["lockind"], blocks["divider"], blocks["precharge"]
-    source = (f"model bench at {context['corner']} in {context['workdir']}: ring sweeps of bands "
+    source = (f"model bench at {context['corner']} in {context['workdir']}: ring_half and ring sweeps of bands "
               f"{' '.join(str(code) for code in tuning['swept'])} (others fitted), pump_dc, precharge, "
               f"lockind_assert0-2 and lockind_release0-2, divider at N = 16 (transistors)")
     return LoopParameters(
         corner=context["corner"], vdd_v=vdd, fref_hz=FREF,
         tuning_vctrl_v=[float(v) for v in tuning["tuning_vctrl"]],
         tuning_frequency_hz=[[float(f) for f in row] for row in tuning["surface"]],
-        half_step=0.0,
+        half_step=float(tuning["half_step"]),
         strong_vctrl_v=[float(v) for v in pumps["vctrl"]],
         strong_up_a=[float(i) for i in pumps["strong_up"]],
         strong_down_a=[float(i) for i in pumps["strong_down"]],
@@ -110,34 +113,31 @@ def fill_parameters(context, blocks):
         weak_up_a=[[float(i) for i in pumps[f"weak_up{code}"]] for code in range(8)],
         weak_down_a=[[float(i) for i in pumps[f"weak_down{code}"]] for code in range(8)],
         r_ohm=filter_values["r"], c1_f=filter_values["c1"], c2_f=filter_values["c2"],
+        band_codes=[int(code) for code in tuning["swept"]],
+        band_vctrl_v=[float(v) for v in tuning["window"]],
+        band_kvco_hz_per_v=[[float(k) for k in tuning["kvco"][code]] for code in tuning["swept"]],
+        band_varactor_f=[[float(c) for c in tuning["varactors"][code]] for code in tuning["swept"]],
         vmid_v=precharge["vmid"], precharge_tau_s=precharge["tau"],
         pfd_reset_s=lockind["reset"], lockind_tau_s=lockind["tau"],
         lockind_assert_deg=lockind["assert_deg"], lockind_release_deg=lockind["release_deg"],
         div_delay_s=divider["div_delay"], div_q_offset_deg=divider["offset_deg"],
         restart_latency_s=divider["restart_latency"],
-        kvco_low_hz_per_v=float(tuning["kvco_low"]), kvco_high_hz_per_v=float(tuning["kvco_high"]),
         source=source,
     )
 
 
-def hold_current(parameters, ndiv, vctrl):
-    """The hold pump's current at the code for N, mean of up and down at vctrl."""
-    code = hold_code(ndiv)
-    up = np.interp(vctrl, parameters.weak_vctrl_v, parameters.weak_up_a[code])
-    down = np.interp(vctrl, parameters.weak_vctrl_v, parameters.weak_down_a[code])
-    return (up + down) / 2
-
-
 def hold_cases(parameters):
-    """Every N from 14 to 18 with Kvco and the pump current at each end of the control window."""
-    ends = (("0.2 V", modelsim.MARGIN, parameters.kvco_low_hz_per_v),
-            ("vdd - 0.2 V", parameters.vdd_v - modelsim.MARGIN, parameters.kvco_high_hz_per_v))
+    """Every N from 14 to 18 in the band that the search ends on there, at each end of the control window."""
+    ends = (("0.2 V", modelsim.MARGIN), ("vdd - 0.2 V", parameters.vdd_v - modelsim.MARGIN))
     for ndiv in RATIOS:
-        for label, vctrl, kvco in ends:
-            iw = hold_current(parameters, ndiv, vctrl)
-            loop = linear.Loop.hold(iw, kvco, parameters.r_ohm, parameters.c1_f, parameters.c2_f, ndiv,
-                                    fref=parameters.fref_hz)
-            yield {"ndiv": ndiv, "end": label, "iw": iw, "kvco": kvco, "loop": loop}
+        band = parameters.search_band(ndiv)
+        for label, vctrl in ends:
+            try:
+                loop = linear.Loop.build(parameters, "hold", ndiv, band, vctrl)
+            except linear.LoopError as failure:
+                raise BenchError(f"no hold loop at N = {ndiv}: {failure}") from None
+            yield {"ndiv": ndiv, "end": label, "band": band, "iw": loop.current, "kvco": loop.kvco,
+                   "varactors": loop.varactors, "loop": loop}
 
 
 def limit_margin(bandwidth):
@@ -146,12 +146,12 @@ def limit_margin(bandwidth):
 
 
 def hold_figures(parameters):
-    print(f"{'N':>3} {'window end':>12} {'icp':>4} {'Iw uA':>7} {'Kvco MHz/V':>10} {'unity MHz':>9} "
-          f"{'margin deg':>10} {'bw MHz':>7} {'peak dB':>7}")
+    print(f"{'N':>3} {'band':>4} {'window end':>12} {'icp':>4} {'Iw uA':>7} {'Kvco MHz/V':>10} {'var fF':>6} "
+          f"{'unity MHz':>9} {'margin deg':>10} {'bw MHz':>7} {'peak dB':>7}")
     rows, unstable = [], []
     for case in hold_cases(parameters):
-        start = (f"{case['ndiv']:3d} {case['end']:>12} {hold_code(case['ndiv']):4d} {case['iw'] * 1e6:7.2f} "
-                 f"{case['kvco'] / 1e6:10.0f}")
+        start = (f"{case['ndiv']:3d} {case['band']:4d} {case['end']:>12} {hold_code(case['ndiv']):4d} "
+                 f"{case['iw'] * 1e6:7.2f} {case['kvco'] / 1e6:10.0f} {case['varactors'] * 1e15:6.0f}")
         try:
             unity, margin = case["loop"].unity_gain()
             case.update(unity=unity, margin=margin, bandwidth=case["loop"].bandwidth(),
@@ -163,7 +163,8 @@ def hold_figures(parameters):
         rows.append(case)
         print(f"{start} {unity / 1e6:9.2f} {margin:10.1f} {case['bandwidth'] / 1e6:7.2f} {case['peaking']:7.2f}")
     if unstable:
-        cases = ", ".join(f"N = {case['ndiv']} with Kvco {case['kvco'] / 1e6:.0f} MHz/V at {case['end']}"
+        cases = ", ".join(f"N = {case['ndiv']} (band {case['band']}) with Kvco {case['kvco'] / 1e6:.0f} MHz/V at "
+                          f"{case['end']}"
                           for case in unstable)
         raise BenchError(f"the hold loop is unstable at {cases}, so it has no bandwidth, peaking or jitter")
     lowest = min(rows, key=lambda row: row["bandwidth"])
@@ -242,10 +243,12 @@ def main():
         target.write(source.read())
     print(f"model: corner {context['corner']}, vdd {context['vdd']} V, runs in {workdir}")
 
-    blocks, failures = simulate(context)
+    blocks, failures, groups = simulate(context)
     cpu = block_cpu(blocks)
     for key, seconds in cpu:
         print(f"model blocks: {key} runs {seconds:.0f} s cpu")
+    for group, seconds in sorted(groups.items()):
+        print(f"model blocks: {seconds:.0f} s cpu in the {group} group")
     print(f"model blocks: {sum(seconds for _, seconds in cpu):.0f} s cpu in all block runs")
     if failures:
         raise SystemExit("model: " + "; ".join(failures))
@@ -263,13 +266,14 @@ def main():
         failures.append(str(failure))
     else:
         for label, row in (("lowest", lowest), ("highest", highest)):
-            print(f"hold bandwidth, {label}: {row['bandwidth'] / 1e6:.3f} MHz at N = {row['ndiv']}, "
-                  f"Kvco at {row['end']}")
+            print(f"hold bandwidth, {label}: {row['bandwidth'] / 1e6:.3f} MHz at N = {row['ndiv']} (band "
+                  f"{row['band']}), Kvco at {row['end']}")
         nearer = "2 MHz" if worst is lowest else "16 MHz"
         print(f"hold_bw_mhz is the {('lowest' if worst is lowest else 'highest')} bandwidth, the one nearer to "
               f"its limit of {nearer} ({run})")
         print(f"hold_bw_mhz = {worst['bandwidth'] / 1e6:.4f}")
-        print(f"hold_peaking_db is the largest peaking, at N = {peak['ndiv']} with Kvco at {peak['end']} ({run})")
+        print(f"hold_peaking_db is the largest peaking, at N = {peak['ndiv']} (band {peak['band']}) with Kvco at "
+              f"{peak['end']} ({run})")
         print(f"hold_peaking_db = {peak['peaking']:.4f}")
 
         _, jitter = jitter_figures(context, blocks, parameters)

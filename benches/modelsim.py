@@ -17,15 +17,26 @@ sys.path.insert(0, HERE)
 import blocksim  # noqa: E402
 import spicerun  # noqa: E402
 import tb_lockind  # noqa: E402
-from model import edges  # noqa: E402
+from model import edges, parameters  # noqa: E402
 
 FREF = 250e6
 TREF = 1 / FREF
 MARGIN = 0.2
 SWEEP_STEPS = 70
 TUNING_POINTS = 9
-SURFACE_BANDS = (32, 8, 56)
-PRESET_SWEEPS = 3
+SURFACE_START = 32
+SWEEP_LIMIT = 9
+BAND_POINTS = 7
+# The model's sweeps ramp in 2 ns instead of blocksim's 3 ns to fit the bench's CPU budget. Their up and
+# down curves differ by 0.12 to 0.19% at tt, as at 3 ns, against the sweep's own 0.5% limit. At 1.5 ns
+# the local quadratics read Kvco at the top of the window 5 to 7% low.
+MODEL_RAMP = 2e-9
+# With 2 ns ramps at tt, twelve periods (about 60 mV either side) kept one band's Kvco within about 1%
+# between runs, where eight gave up to 5%.
+MODEL_NEAREST = 12
+HALF_SETTLE = 9e-9
+HALF_MEASURE = 1e-9
+HALF_WAIT = 0.2e-9
 NOISE_CODES = (3, 4, 5)
 NOISE_SPAN = "dec 10 1k 10g"
 
@@ -123,11 +134,11 @@ def common(header, netlist, title):
 
 # ring tuning
 
-def swept_points(workdir, band, voltages):
+def swept_points(workdir, band, voltages, nearest=8):
     """Frequency and its slope at each control voltage, from a local quadratic through one sweep's periods.
 
     The tuning curve flattens near the top of the window, where the sweep's cubic fit can turn over, so
-    the figures come from the sweep's own periods within 50 mV of each voltage, or the nearest eight.
+    the figures come from the sweep's own periods within 50 mV of each voltage, or the nearest few.
     """
     name = os.path.join(workdir, f"ring_band{band}")
     with open(f"{name}.sp") as handle:
@@ -145,10 +156,10 @@ def swept_points(workdir, band, voltages):
     values, slopes = [], []
     for voltage in voltages:
         distance = np.abs(control - voltage)
-        if distance.size < 8:
+        if distance.size < nearest:
             raise SimulationError(f"ring_band{band}: too few periods in the sweep")
-        # at least eight periods, which reach further at the ends of the sweep
-        near = distance <= max(0.05, np.sort(distance)[7])
+        # at least the nearest few periods, which reach further at the ends of the sweep
+        near = distance <= max(0.05, np.sort(distance)[nearest - 1])
         fit = np.polyfit(control[near] - voltage, frequency[near], 2)
         values.append(fit[2])
         slopes.append(fit[1])
@@ -166,7 +177,7 @@ def tuning_surface(workdir, curves):
     high = min(curve["high"] for curve in curves.values())
     vctrl = np.linspace(low, high, TUNING_POINTS)
     codes = np.array(sorted(curves))
-    periods = np.array([1 / swept_points(workdir, code, vctrl)[0] for code in codes])
+    periods = np.array([1 / swept_points(workdir, code, vctrl, MODEL_NEAREST)[0] for code in codes])
     fit = np.polyfit(codes, periods, 2)
     surface = 1 / np.array([np.polyval(fit[:, k], np.arange(64)) for k in range(vctrl.size)]).T
     misfit = float(np.max(np.abs(periods * surface[codes] - 1)))
@@ -174,35 +185,141 @@ def tuning_surface(workdir, curves):
     return vctrl, surface, misfit
 
 
-def ring_tuning(workdir, header, netlist, vdd):
-    """Band for 4.0 GHz near mid-window, its Kvco at both window ends, and the tuning of all 64 bands."""
-    context = {"header": header, "netlist": netlist, "workdir": workdir, "vdd": vdd, "cpu": 0.0}
-    curves = {band: blocksim.sweep_ring(context, band) for band in SURFACE_BANDS}
-    for _ in range(PRESET_SWEEPS):
-        vctrl, surface, misfit = tuning_surface(workdir, curves)
-        middle = np.array([np.interp(vdd / 2, vctrl, row) for row in surface])
-        band = int(np.argmin(np.abs(np.log(middle / blocksim.TARGET))))
-        if band in curves:
-            break
-        say(f"band {band} puts {blocksim.TARGET / 1e9:.1f} GHz nearest mid-window on the fitted surface")
-        curves[band] = blocksim.sweep_ring(context, band)
-    else:
-        raise SimulationError(f"no band settled after {PRESET_SWEEPS} ring sweeps beyond the surface bands")
+def ring_half_step(context, band, vmid):
+    """The ring's frequency at vmid with search_half low, and its relative change with search_half high.
 
+    This is the first ring run, so it settles the ring from its operating point and leaves its end state for
+    the sweeps. The first sweep's ramp then starts later than blocksim's own first sweep would, and the
+    measurement brackets the high window with two low ones, which takes out the bias's slow drift.
+    """
+    workdir, vdd = context["workdir"], context["vdd"]
+    rise = HALF_SETTLE + HALF_MEASURE
+    fall = rise + HALF_WAIT + HALF_MEASURE
+    again = fall + HALF_WAIT + HALF_MEASURE
+
+    # A sweep that began with a step of vctrl from vmid read its band's Kvco 6% low at 0.2 V, so the run
+    # ends the way a sweep does, back at the bottom at the sweeps' own rate.
+    stop = again + MODEL_RAMP * (vmid - blocksim.SWEEP_LOW) / (vdd - 2 * blocksim.SWEEP_LOW)
+    control = [(0.0, vmid), (again, vmid), (stop, blocksim.SWEEP_LOW)]
+    name = "ring_half"
+    datafile = os.path.join(workdir, f"{name}.dat")
+    text = blocksim.ring_deck(context["header"], context["netlist"], vdd, band, control, stop, datafile, keep=True)
+    text, count = re.subn(r"(?m)^(Xring vctrl b0 b1 b2 b3 b4 b5) 0 ", r"\1 half ", text)
+    if count != 1:
+        raise SimulationError("the ring deck has changed its ring instance")
+    edge = blocksim.BIT_EDGE
+    source = f"Vhalf half 0 PWL(0 0 {rise:.6e} 0 {rise + edge:.6e} {vdd} {fall:.6e} {vdd} {fall + edge:.6e} 0)"
+    text = text.replace("Xbias ", f"{source}\nXbias ", 1)
+    time, columns, cpu = blocksim.run(workdir, name, text, ["p0", "p4", "i(vctrl)", "i(vdd)"], stop)
+    context["cpu"] += cpu
+    raw = os.path.join(workdir, f"{name}.raw")
+    try:
+        context["ring_state"] = (band, blocksim.final_state(raw))
+    except (ValueError, OSError) as error:
+        raise SimulationError(f"{name}: no end state ({error})")
+    os.remove(raw)
+
+    _, length, starts, ends = blocksim.period_table(time, columns["p0"] - columns["p4"])
+    windows = [(starts > begin) & (ends < end) for begin, end in
+               ((HALF_SETTLE, rise), (rise + HALF_WAIT, fall), (fall + HALF_WAIT, again))]
+    if min(np.count_nonzero(window) for window in windows) < 3:
+        raise SimulationError(f"{name}: too few periods to measure")
+    first, high, last = (np.mean(length[window]) for window in windows)
+    frequency = 2 / (first + last)
+    step = float((first + last) / 2 / high - 1)
+    say(f"{name}: band {band} at vctrl {vmid:.4f} V runs at {frequency / 1e9:.4f} GHz, search_half changes it "
+        f"by {step * 100:+.3f}% (drift between the low windows {(first / last - 1) * 100:+.3f}%); {cpu:.1f} s cpu")
+    if step >= 0:
+        raise SimulationError("search_half does not slow the ring, so the search cannot end on the nearer band")
+    return {"band": band, "frequency": frequency, "step": step}
+
+
+def predicted_bands(workdir, curves, half, vmid, targets):
+    """The bands that the search ends on for the targets, and the surface they come from.
+
+    With three or more sweeps the surface is tuning_surface's. With fewer, only vmid matters to the search,
+    so the bands follow from the sweeps at vmid with a constant band step. Before the first sweep the
+    half-step run's band stands in, though it reads about 0.2% above a sweep at the same band and vctrl.
+    """
+    if len(curves) >= 3:
+        vctrl, surface, misfit = tuning_surface(workdir, curves)
+    else:
+        points = {code: swept_points(workdir, code, [vmid], MODEL_NEAREST)[0][0] for code in curves}
+        if not points:
+            points = {half["band"]: half["frequency"]}
+        codes = sorted(points)
+        if len(codes) == 1:
+            step = 1 + blocksim.STEP_GUESS
+        else:
+            step = (points[codes[-1]] / points[codes[0]]) ** (1 / (codes[-1] - codes[0]))
+        vctrl = np.array([vmid - 0.01, vmid + 0.01])
+        surface = np.array([[points[codes[0]] * step ** (band - codes[0])] * 2 for band in range(64)])
+        # a guess beyond the bank's ends only picks the next sweep, so it is held at the end bands
+        gated = surface[:, 0] * (1 + half["step"])
+        found = {target: int(np.clip(np.count_nonzero(gated < target) - 1, 1, 62)) for target in targets}
+        return found, vctrl, surface, float("nan")
+    try:
+        found = {target: parameters.search_band(vctrl, surface, vmid, half["step"], target) for target in targets}
+    except ValueError as failure:
+        raise SimulationError(f"tuning surface: {failure}") from None
+    return found, vctrl, surface, misfit
+
+
+def ring_tuning(workdir, header, netlist, vdd, vmid, targets):
+    """Tuning of all 64 bands, and each swept band's Kvco and varactor load across the control window.
+
+    The bands that the logic's search ends on for the targets are the sweeps of the surface, so the hold
+    loop takes simulated rather than fitted Kvco there. The half-step run comes first, then the sweep of the
+    middle target's band, and then, one at a time, the missing band in use nearest to a swept one, whose
+    prediction is the surest.
+    """
+    context = {"header": header, "netlist": netlist, "workdir": workdir, "vdd": vdd, "cpu": 0.0}
+    half = ring_half_step(context, SURFACE_START, vmid)
+    curves = {}
+    while True:
+        found, vctrl, surface, misfit = predicted_bands(workdir, curves, half, vmid, targets)
+        missing = set(found.values()) - set(curves)
+        if not missing:
+            break
+        if len(curves) == SWEEP_LIMIT:
+            raise SimulationError(f"the bands in use still lack a ring sweep after {SWEEP_LIMIT} sweeps")
+        # the middle target's band first, then the one nearest a swept band
+        if curves:
+            band = min(sorted(missing), key=lambda code: min(abs(code - other) for other in curves))
+        else:
+            band = found[targets[len(targets) // 2]]
+        say(f"the search ends on bands {' '.join(str(found[target]) for target in targets)} for "
+            f"{' '.join(f'{target / 1e9:.2f}' for target in targets)} GHz after sweeps of bands "
+            f"{' '.join(str(code) for code in sorted(curves)) or 'none'}; sweeping band {band}")
+        curves[band] = blocksim.sweep_ring(context, band, MODEL_RAMP)
+    if len(curves) < 3:
+        raise SimulationError("fewer than three bands swept, so the surface has no quadratic")
+
+    band = found[blocksim.TARGET]
     preset = blocksim.control_for(curves[band], blocksim.TARGET, vdd)
     if preset is None or not MARGIN <= preset <= vdd - MARGIN:
         raise SimulationError(f"band {band} does not reach {blocksim.TARGET / 1e9} GHz inside the control window")
-    _, (kvco_low, kvco_high) = swept_points(workdir, band, [MARGIN, vdd - MARGIN])
+
+    # Kvco from the sweep's own periods, the varactors' load from the two ramps' charge
+    window = np.linspace(MARGIN, vdd - MARGIN, BAND_POINTS)
+    kvco, varactors = {}, {}
+    for code in sorted(curves):
+        kvco[code] = swept_points(workdir, code, window, MODEL_NEAREST)[1]
+        varactors[code] = np.polyval(curves[code]["capacitance"], window)
     swept = sorted(curves)
     say(f"tuning surface: bands {' '.join(str(code) for code in swept)} swept, the others from a quadratic of "
         f"the period in the code at each of {vctrl.size} control voltages, misfit at the swept bands at most "
-        f"{misfit * 100:.2f}%")
-    say(f"band {band} gives {blocksim.TARGET / 1e9:.1f} GHz at vctrl {preset:.4f} V; Kvco {kvco_low / 1e6:.0f} MHz/V "
-        f"at {MARGIN} V and {kvco_high / 1e6:.0f} MHz/V at {vdd - MARGIN:.3f} V; {context['cpu']:.0f} s cpu "
-        f"for {len(swept)} ring sweeps")
-    return {"band": band, "vctrl": preset, "frequency": blocksim.TARGET, "kvco_low": kvco_low,
-            "kvco_high": kvco_high, "tuning_vctrl": vctrl, "surface": surface, "swept": swept,
-            "misfit": misfit, "cpu": context["cpu"]}
+        f"{misfit * 100:.2f}%; {context['cpu']:.0f} s cpu for {len(swept)} ring sweeps")
+    for target in targets:
+        code = found[target]
+        say(f"{target / 1e9:.2f} GHz: the search ends on band {code} (swept), Kvco {kvco[code][0] / 1e6:.0f} and "
+            f"{kvco[code][-1] / 1e6:.0f} MHz/V, varactors {varactors[code][0] * 1e15:.0f} and "
+            f"{varactors[code][-1] * 1e15:.0f} fF at {MARGIN} and {vdd - MARGIN:.3f} V")
+    say(f"band {band} gives {blocksim.TARGET / 1e9:.1f} GHz at vctrl {preset:.4f} V")
+    return {"band": band, "vctrl": preset, "frequency": blocksim.TARGET, "half_step": half["step"],
+            "tuning_vctrl": vctrl,
+            "surface": surface, "swept": swept, "misfit": misfit, "in_use": found, "window": window,
+            "kvco": kvco, "varactors": varactors, "cpu": context["cpu"]}
 
 
 # pumps

@@ -18,6 +18,8 @@ filter resistor voltage    C1 / (C1 + C2 + s R C1 C2) x 2 pi Kvco / s / (1 + G)
 ring phase                 1 / (1 + G)
 =========================  ==================================================
 
+``Loop.build(values, mode, N, band, vctrl)`` is the one place where a loop is made from block runs, and the model bench and the loop bench's comparison both call it. The pump current is the mean of up and down at vctrl, from the strong pump in acquisition and from the hold pump at the logic's code for N in hold (``hold_code``: icp 5, 4, 4, 3 and 3 for N = 14 to 18, so that Iw falls as 1 / N). Kvco is the band's own slope at vctrl from its ring sweep, and the varactors' load on vctrl at that band and vctrl is added to C2. ``values`` is a ``LoopValues``, which holds the pumps, the filter and a table of Kvco and varactor load against vctrl for every ring-swept band. ``LoopParameters`` extends it with what the stepping model needs and keeps it in ``parameters.json``. A band without a ring sweep, or a vctrl outside its table, is refused.
+
 ``Loop.step_response(times)`` gives the output phase after a unit reference phase step as a fraction of N times the step. The detectors act at edges, so the response is stepped: every update (each reference edge for the PFD, each edge of ref or div_q for the XOR) puts Kd times the error times the update period onto vctrl, and the filter and ring run freely between updates. This leads the continuous-time response by about half an update period.
 
 Block runs of the model bench
@@ -26,11 +28,14 @@ Block runs of the model bench
 ================================  ===============================================================  ================================
 Parameter                         Block run                                                        Deck or function
 ================================  ===============================================================  ================================
-tuning surface, band, Kvco        ring, bank, varactors and eight buffers, vctrl swept up and      ``blocksim.sweep_ring``
-                                  down at bands 8, 32 and 56 and at the band that puts 4.0 GHz
-                                  nearest mid-window; other bands from a quadratic of the period
-                                  in the code at nine control voltages; frequency and Kvco from a
-                                  local quadratic through each sweep's periods
+half step                         ring at band 32 and vmid after the first settling, search_half    ``ring_half``
+                                  low and then high
+tuning surface and bands in use   ring, bank, varactors and eight buffers, vctrl swept up and      ``blocksim.sweep_ring``
+                                  down in 2 ns each way at every band that the search ends on for
+                                  N = 14 to 18; other bands from a quadratic of the period in the
+                                  code at nine control voltages; frequency and Kvco from a local
+                                  quadratic through each sweep's periods, varactor load from the
+                                  charge into vctrl on the two ramps
 pump currents                     both pumps against vctrl rail to rail, weak pump at every code,  ``pump_dc``
                                   bias block driving
 pump current noise                .noise with the weak pump on (x high and low) at icp 3, 4 and    ``pump_noise``
@@ -41,35 +46,35 @@ lock indicator, PFD reset pulse   PFD into the lock indicator, bisection of the 
                                   release levels; time constant from an unlocked run's average
 divider delays                    divider at N = 16 and 4 GHz from ring-like edges                 ``tb_div.sp``
 ring sensitivity                  20 charge kicks of 10 fC into p0 and 4 empty slots in one        ``ring_isf``
-                                  transient of the ring at the preset band and vctrl
+                                  transient of the ring at the band that N = 16 ends on, at the
+                                  vctrl that gives 4.0 GHz there
 ring device noise                 .noise of the four devices that drive p0, held at 16 bias        ``ring_noise``
                                   points across the cycle
 reference receiver                .noise at its switching point over its edge rate                 ``refbuf_noise``
 ================================  ===============================================================  ================================
 
-R, C1 and C2 are read from the filter in the netlist with the corner's scales. The bench prints every run's CPU time.
+R, C1 and C2 are read from the filter in the netlist with the corner's scales. The two groups of block runs (the ring group: precharge, half step, sweeps, pump noise, sensitivity and ring noise; the other group: pump currents, reference receiver, lock indicator and divider) run side by side, one ngspice run each at a time, and the bench prints every run's CPU time and each group's sum.
 
 Figures
 -------
 
-``hold_bw_mhz`` and ``hold_peaking_db`` come from the hold loop at N = 14 to 18, each with Kvco and the hold pump's current (at its code, icp = (N - 8) / 2) at both ends of the control window. The bench prints the lowest and the highest bandwidth and gives as ``hold_bw_mhz`` the one nearer to its limit by ratio. ``jitter_ps`` is the largest total over the same cases. ``lock_time_us`` is the longest lock of the stepping model over N = 14 to 18.
+``hold_bw_mhz`` and ``hold_peaking_db`` come from the hold loop at N = 14 to 18, each in the band that the logic's search ends on at that N, and at both ends of the control window (0.2 V and vdd - 0.2 V). The search keeps the highest code whose ring, slowed by the half step, runs below N fref with vctrl precharged to vmid, which is the logic's rule (``search_band``). The first ring run (``ring_half``, band 32 at vmid) settles the ring from its operating point and measures the half step, which the stepping model uses as well. The sweeps then take the bands in use one at a time, nearest to a band already measured first, until every N ends on a swept band, so that Kvco and varactor load are simulated wherever the figures read them. The same sweeps make the tuning surface, and the bench prints which bands were swept and which N ends on each. The bench prints the lowest and the highest bandwidth and gives as ``hold_bw_mhz`` the one nearer to its limit by ratio. ``jitter_ps`` is the largest total over the same cases. ``lock_time_us`` is the longest lock of the stepping model over N = 14 to 18. The stepping model takes the divider's measured restart latency with its sign. A negative latency (the first div edge earlier than N ring periods and the divider delay after the release) cannot act before the reference edge, so the divider then counts from the ring's phase that much before the edge.
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise is the sum over its eight nodes, which carry the same devices and sensitivity shifted in time. White noise enters through the mean square of the sensitivity weighted by the noise at each bias point, and flicker noise through the square of its mean. The reference receiver's figure overstates its jitter, because its edge crosses the high-gain region in picoseconds. The divider, the XOR, the ring header, the bias block's ring branch and gate noise are not simulated.
 
 Results
 -------
 
-The model bench was run by hand at each corner at commit 2cbd8b6 with the header and netlist that sign-off makes, and the clean-clone sign-off run of commit abf0ce3 gave the same figures except the lock time at ff_cold, 3.524 us, because by then the stepping model's PFD again keeps its state through the divider's restart, as the circuit does (its block runs took 936, 853 and 941 CPU s). Every figure comes from the model on transistor block runs at that corner. CPU is the sum of the block runs' ngspice CPU time, with two runs at a time.
+The model bench was run by sign-off at tt and ss_hot on the working tree of h-model (``signoff sim signoff/pll.toml model``). Every figure comes from the model on transistor block runs at that corner. CPU is the sum of the block runs' ngspice CPU time, two runs at a time, against the bench's budget of 800 CPU s (two thirds of its 20-minute limit).
 
-=======  ===========  ==========  ===========  =========  ============  ====  ===============  =======
-Corner   hold_bw_mhz  Highest bw  hold_peak    jitter_ps  lock_time_us  Band  Kvco at 0.2 V    CPU s
-         (lowest)     MHz         ing_db                                      and vdd - 0.2 V
-=======  ===========  ==========  ===========  =========  ============  ====  ===============  =======
-tt       0.761        8.438       4.446        1.475      none          31    805, 47 MHz/V    747
-ss_hot   2.391        11.791      1.195        1.367      2.468         49    885, 184 MHz/V   559
-ff_cold  0.163        6.544       18.31        9.192      3.520         18    803, 2 MHz/V     617
-=======  ===========  ==========  ===========  =========  ============  ====  ===============  =======
+=======  ===========  ===========  ===============  =========  ============  ===============  ====================
+Corner   hold_bw_mhz  hold_peak    Bands for        jitter_ps  lock_time_us  Half step        CPU s (ring, other)
+                      ing_db       N = 14 to 18
+=======  ===========  ===========  ===============  =========  ============  ===============  ====================
+tt       4.803        0.997        23 29 34 39 43   0.954      1.788         -0.619%          722 (326, 395)
+ss_hot   8.449        0.596        42 47 52 56 60   1.052      1.756         -0.589%          649 (281, 369)
+=======  ===========  ===========  ===============  =========  ============  ===============  ====================
 
-At tt the stepping model does not lock at N = 14 within 2500 reference cycles (its band search ends on band 18, which tops out at 3.493 GHz) and locks at N = 16 only after 5.456 us, so the bench gives no lock time there. The lowest bandwidth, the largest peaking and the largest jitter at tt and ff_cold all come from Kvco at vdd - 0.2 V, where the ring's tuning curve is flat (see the failure note on the hold bandwidth at the top of the control window).
+At tt the figure is the lowest bandwidth (N = 17 in band 39 at 0.2 V), and at ss_hot the highest (N = 18 in band 60 at vdd - 0.2 V), the one nearer its limit. Kvco runs from 380 MHz/V (band 23) to 628 MHz/V (band 43) at 0.2 V at tt, and the hold code's 1 / N steps keep the bandwidth within 4.80 to 5.28 MHz over N and window. The varactors add 243 to 244 fF at 0.2 V and 147 to 148 fF at vdd - 0.2 V to C2 at tt, and 191 to 193 and 124 to 125 fF at ss_hot. At ss_hot N = 18 ends on band 60, three codes from the top of the bank. The stepping model locks at every N at both corners. The divider's restart latency is -6.3 ps at tt, so the negative case is the one the stepping model takes there.
 
-The block runs take 9 to 12.5 CPU minutes a corner against the plan's 10. The lock indicator's six runs (208 to 229 s), the ring's sweeps (160 to 215 s), the divider run (97 to 151 s) and the sensitivity transient (69 to 126 s) take most of it.
+The CPU of a run moves with the machine's load. Two ss_hot runs took 88 and 123 s for the sensitivity transient and 249 and 286 s for the lock indicator, and the earlier one, with 1.5 ns ramps, took 739 s in all, so the margin to 800 s is a few tens of seconds. The bench was not run at ff_cold, where its divider block run stops with a time step too small, so neither its figures nor its CPU there are known for these ring runs.

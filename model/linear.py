@@ -52,6 +52,24 @@ class Loop:
     def acquisition(cls, istrong, kvco_hz_per_v, r, c1, c2, ndiv, fref=FREF):
         return cls(pfd_gain(istrong), kvco_hz_per_v, r, c1, c2, ndiv, update_hz=fref, fref=fref)
 
+    @classmethod
+    def build(cls, values, mode, ndiv, band, vctrl):
+        """The hold or acquisition loop at ratio N, band and vctrl, from the block simulations' values.
+
+        values is a model.parameters.LoopValues (or LoopParameters). The pump current is the mean of up and
+        down at vctrl, at the logic's hold code for N in hold. The varactors' load sits on vctrl beside C2.
+        """
+        current = values.pump_current(mode, ndiv, vctrl)
+        try:
+            kvco, varactors = values.band_values(band, vctrl)
+        except ValueError as failure:
+            raise LoopError(str(failure)) from None
+        maker = cls.hold if mode == "hold" else cls.acquisition
+        loop = maker(current, kvco, values.r_ohm, values.c1_f, values.c2_f + varactors, ndiv, fref=values.fref_hz)
+        loop.mode, loop.band, loop.vctrl = mode, band, vctrl
+        loop.current, loop.varactors = current, varactors
+        return loop
+
     # transfer functions to the output phase
 
     def closed(self):

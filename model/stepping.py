@@ -73,6 +73,9 @@ class Loop:
         p = parameters
         self.p = p
         self.period = 1.0 / p.fref_hz
+        if p.restart_latency_s <= -self.period / 4:
+            raise ValueError(f"a restart latency of {p.restart_latency_s * 1e12:.0f} ps lies before the ring edges "
+                             f"that the divider counts from")
         self.filter = Filter(p.r_ohm, p.c1_f, p.c2_f)
         self.tuning_v = list(p.tuning_vctrl_v)
         self.tuning_f = [list(map(float, row)) for row in p.tuning_frequency_hz]
@@ -218,14 +221,17 @@ class Loop:
         edges = []
         on_time = 0.0
 
-        # restart is sampled on the reference edge, the divider acts restart_latency_s later
+        # Restart is sampled on the reference edge and the divider acts restart_latency_s later. A negative
+        # latency (a first div edge earlier than N periods and the delay) cannot act before the edge, so the
+        # release then counts from the ring's phase that much earlier.
         events = []
         if reference:
             events.append((start, "ref", True))
             events.append((start + self.period / 2, "ref", False))
         if controls.restart != self.held:
             self.held = controls.restart
-            events.append((start + self.p.restart_latency_s, "hold" if self.held else "release", None))
+            latency = self.p.restart_latency_s
+            events.append((start + max(latency, 0.0), "hold" if self.held else "release", max(-latency, 0.0)))
         events.sort(key=lambda item: item[0])
 
         now = start
@@ -276,7 +282,8 @@ class Loop:
                     self.hold_divider(now)
                 else:
                     self.counting = True
-                    self.divider_cycle(math.floor(self.theta) + controls.n, controls.n)
+                    released = self.theta - level * self.frequency(controls)
+                    self.divider_cycle(math.floor(released) + controls.n, controls.n)
                 continue
             if self.queue and self.queue[0][0] <= now:
                 time, signal, level = self.queue.pop(0)

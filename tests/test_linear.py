@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import linear  # noqa: E402
+from model.parameters import LoopValues  # noqa: E402
 
 KVCO = 500e6
 R, C1, C2 = 10e3, 30e-12, 0.8e-12
@@ -48,6 +49,49 @@ def test_detector_gains():
 def test_bandwidth_grows_with_kvco_and_falls_with_n():
     assert hold(kvco=250e6).bandwidth() < hold().bandwidth() < hold(kvco=1000e6).bandwidth()
     assert hold(ndiv=18).bandwidth() < hold(ndiv=14).bandwidth()
+
+
+# the loop built from block values
+
+def values(**changes):
+    """Flat pumps of 2.5 uA x (4 + code) and 200 uA, two bands with Kvco and varactor load rising with vctrl."""
+    weak = [[2.5e-6 * (4 + code)] * 2 for code in range(8)]
+    fields = dict(fref_hz=250e6, strong_vctrl_v=[0.0, 0.7], strong_up_a=[200e-6] * 2, strong_down_a=[180e-6] * 2,
+                  weak_vctrl_v=[0.0, 0.7], weak_up_a=weak, weak_down_a=weak, r_ohm=R, c1_f=C1, c2_f=C2,
+                  band_codes=[20, 21], band_vctrl_v=[0.2, 0.5],
+                  band_kvco_hz_per_v=[[400e6, 600e6], [420e6, 630e6]],
+                  band_varactor_f=[[150e-15, 210e-15], [140e-15, 200e-15]])
+    fields.update(changes)
+    return LoopValues(**fields)
+
+
+def test_build_takes_the_hold_code_band_and_varactors():
+    loop = linear.Loop.build(values(), "hold", 14, 21, 0.35)
+    assert loop.current == pytest.approx(2.5e-6 * (4 + 5))
+    assert loop.kvco == pytest.approx(525e6)
+    assert loop.c2 == pytest.approx(C2 + 170e-15)
+    assert loop.kd == pytest.approx(linear.xor_gain(22.5e-6))
+    assert linear.Loop.build(values(), "hold", 18, 21, 0.35).current == pytest.approx(2.5e-6 * (4 + 3))
+
+
+def test_build_acquisition_takes_the_mean_of_up_and_down():
+    loop = linear.Loop.build(values(), "acquisition", 16, 20, 0.2)
+    assert loop.kd == pytest.approx(linear.pfd_gain(190e-6))
+    assert loop.update_hz == 250e6
+
+
+def test_varactor_load_lowers_the_phase_margin():
+    bare = linear.Loop.build(values(band_varactor_f=[[0.0, 0.0]] * 2), "hold", 16, 20, 0.5)
+    loaded = linear.Loop.build(values(), "hold", 16, 20, 0.5)
+    assert loaded.unity_gain()[1] < bare.unity_gain()[1] - 1.0
+    assert loaded.peaking_db() > bare.peaking_db()
+
+
+def test_build_refuses_a_band_without_a_sweep_and_vctrl_outside_it():
+    with pytest.raises(linear.LoopError, match="band 22"):
+        linear.Loop.build(values(), "hold", 16, 22, 0.35)
+    with pytest.raises(linear.LoopError, match="outside"):
+        linear.Loop.build(values(), "hold", 16, 20, 0.6)
 
 
 # transfer functions

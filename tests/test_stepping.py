@@ -32,7 +32,8 @@ def parameters(frequency=N * FREF, kvco=0.0, **changes):
         r_ohm=10e3, c1_f=C1, c2_f=C2, vmid_v=0.35, precharge_tau_s=20e-9,
         pfd_reset_s=40e-12, lockind_tau_s=32e-9, lockind_assert_deg=17.5, lockind_release_deg=36.7,
         div_delay_s=0.0, div_q_offset_deg=0.0, restart_latency_s=0.0,
-        kvco_low_hz_per_v=kvco, kvco_high_hz_per_v=kvco, source="synthetic")
+        band_codes=[31, 32], band_vctrl_v=vctrl, band_kvco_hz_per_v=[[kvco] * 2] * 2,
+        band_varactor_f=[[150e-15, 200e-15]] * 2, source="synthetic")
     values.update(changes)
     return LoopParameters(**values)
 
@@ -73,6 +74,24 @@ def test_first_edge_after_release():
     release = TREF
     expected = release + (N - 0.25) / (N * FREF) + delay
     assert rises(edges, "div")[0] == pytest.approx(expected, abs=1e-15)
+
+
+def test_negative_restart_latency_moves_the_first_edge_earlier():
+    latency = -100e-12
+    edges = {}
+    for value in (0.0, latency):
+        loop = Loop(parameters(restart_latency_s=value), ring_phase=0.25, vctrl=0.35)
+        loop.step(Controls(restart=True))
+        found = loop.step(Controls(restart=False)) + loop.step(Controls(restart=False))
+        edges[value] = rises(found, "div")[0]
+
+    # 100 ps before the release the ring stood at phase -0.15, so its count starts a period earlier
+    assert edges[0.0] - edges[latency] == pytest.approx(1 / (N * FREF), abs=1e-15)
+
+
+def test_restart_latency_before_the_counted_edges_is_refused():
+    with pytest.raises(ValueError, match="restart latency"):
+        Loop(parameters(restart_latency_s=-2e-9))
 
 
 def test_div_q_quarter_period_after_div():
@@ -207,3 +226,18 @@ def test_parameters_reject_missing_field(tmp_path):
 def test_parameters_reject_short_tuning():
     with pytest.raises(ValueError):
         parameters(tuning_frequency_hz=[[4e9, 4.1e9]] * 63)
+
+
+def test_search_band_is_the_highest_slow_band():
+    tuning = [[4e9 * 1.01 ** (band - 32)] * 2 for band in range(64)]
+    assert parameters(tuning_frequency_hz=tuning).search_band(16) == 31
+    assert parameters(tuning_frequency_hz=tuning, half_step=-0.005).search_band(16) == 32
+    with pytest.raises(ValueError, match="edge of the bank"):
+        parameters(tuning_frequency_hz=tuning).search_band(30)
+
+
+def test_parameters_reject_band_tables_of_the_wrong_shape():
+    with pytest.raises(ValueError, match="band_varactor_f"):
+        parameters(band_varactor_f=[[150e-15, 200e-15]])
+    with pytest.raises(ValueError, match="band_codes"):
+        parameters(band_codes=[31, 31])

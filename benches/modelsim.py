@@ -805,7 +805,7 @@ RING_BIAS_ELEMENTS = re.compile(r"(nhead|rvbtop|rvbbottom|cvbvar|cwire_vbvar|nva
 HEADER_STEP = 5e-3
 VARACTOR_STEP = 5e-3
 GAIN_SETTLE = 2e-9
-GAIN_STOP = 5e-9
+GAIN_STOP = 4.25e-9
 
 
 def ring_bias_noise(workdir, header, netlist, vdd, vctrl, vr):

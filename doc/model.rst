@@ -55,7 +55,7 @@ reference receiver                .noise at its switching point over its edge ra
 pring and vbvar noise             .noise at pring (bias block with its filter, the header copied   ``ring_bias_noise``
                                   with its drain at the ring's mean vr) and at vbvar (the ring's
                                   divider, gate resistors, couplers and varactors)
-ring gain from pring and vbvar    three 5 ns ring transients at the preset band and vctrl, pring   ``ring_gain_base``,
+ring gain from pring and vbvar    three 4.25 ns ring transients at the preset band and vctrl, pring   ``ring_gain_base``,
                                   and vbvar held by sources, one stepped 5 mV in each of the       ``ring_gain_pring``,
                                   others; frequency from the periods after 2 ns                    ``ring_gain_vbvar``
 ================================  ===============================================================  ================================

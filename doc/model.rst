@@ -55,9 +55,9 @@ reference receiver                .noise at its switching point over its edge ra
 pring and vbvar noise             .noise at pring (bias block with its filter, the header copied   ``ring_bias_noise``
                                   with its drain at the ring's mean vr) and at vbvar (the ring's
                                   divider, gate resistors, couplers and varactors)
-ring gain from pring and vbvar    three 4.25 ns ring transients at the preset band and vctrl, pring   ``ring_gain_base``,
-                                  and vbvar held by sources, one stepped 5 mV in each of the       ``ring_gain_pring``,
-                                  others; frequency from the periods after 2 ns                    ``ring_gain_vbvar``
+ring gain from pring and vbvar    three 4.25 ns ring transients at the preset band and             ``ring_gain_base``,
+                                  vctrl, pring and vbvar held by sources, one stepped 5 mV         ``ring_gain_pring``,
+                                  in each of the others; frequency from the periods after 2 ns     ``ring_gain_vbvar``
 ================================  ===============================================================  ================================
 
 R, C1 and C2 are read from the filter in the netlist with the corner's scales. The two groups of block runs (the ring group: precharge, half step, sweeps, pump noise, sensitivity and ring noise; the other group: pump currents, reference receiver, lock indicator and divider) run side by side, one ngspice run each at a time, and the bench prints every run's CPU time and each group's sum.

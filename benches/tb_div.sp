@@ -96,8 +96,6 @@ cwxb xb 0 {1f*wire_scale}
 
 .options method=trap
 
-* um of each buffer has no dc path while its input is low, so the operating point holds it at the supply
-.ic v(xclk0.um)={vdd} v(xclk1.um)={vdd} v(xclk2.um)={vdd} v(xclk3.um)={vdd}
 .save v(div) v(div_q) v(restart) v(p1)
 
 * edges after release; rise k of div and div_q are the k-th after release
@@ -123,7 +121,9 @@ cwxb xb 0 {1f*wire_scale}
 .meas tran latency param='(rise1 - release)*fring'
 .meas tran stop_time find v(div) at={tstop - 1p}
 
-.tran 1p {tstop} 0 {period/100}
+* at ff_cold a clock buffer's output falls 0.3 v within 2.5 ps; taken in one step, newton then failed at
+* every shorter step
+.tran 1p {tstop} 0 {period/200}
 
 .control
 set xtrtol=7

@@ -171,51 +171,32 @@ The loop values are those of the plan's budget: Iw = 20 uA, Is = 200 uA, R = 10 
 Model
 -----
 
-The model (``model/``, described in ``doc/model.rst``) is the loop in three forms: a linear phase-domain loop of both modes with the transfer function of every noise source, a jitter estimate from simulated device noise, and a stepping form, one reference period a step, that runs the RTL through cocotb. The model bench (``benches/model_bench.py``, the ``model`` bench of sign-off) takes every parameter from transistor block runs that it makes at the corner (ring sweeps and tuning surface, pump currents from rail to rail, pump and ring device noise, the ring's impulse sensitivity from 20 charge kicks, precharge, lock indicator levels and time constant, divider delays). Hold bandwidth and peaking are taken over N = 14 to 18 with Kvco and the hold pump's current at both ends of the control window.
+The model (``model/``, described in ``doc/model.rst``) is the loop in three forms: a linear phase-domain loop of both modes with the transfer function of every noise source, a jitter estimate from simulated device noise, and a stepping form, one reference period a step, that runs the RTL through cocotb. The model bench (``benches/model_bench.py``, the ``model`` bench of sign-off) takes every parameter from transistor block runs that it makes at the corner (ring sweeps and tuning surface, pump currents from rail to rail, pump and ring device noise, the ring's impulse sensitivity from 20 charge kicks, precharge, lock indicator levels and time constant, divider delays). Hold bandwidth and peaking are taken at each N = 14 to 18 in the band that the search ends on at that N, with that band's own Kvco and the varactors' load on vctrl at both ends of the control window and the hold pump at the logic's code for N, which falls as 1 / N.
 
-========================  ====================  ====================  ====================
-Figure (model)            tt                    ss_hot                ff_cold
-========================  ====================  ====================  ====================
-4.0 GHz band, vctrl       31, 0.314 V           49, 0.328 V           18, 0.416 V
-Kvco at 0.2 V / vdd-0.2V  805 / 47 MHz/V        885 / 184 MHz/V       803 / 2 MHz/V
-hold_bw_mhz, lowest       0.761                 2.391                 0.163
-hold bandwidth, highest   8.438 MHz             11.791 MHz            6.544 MHz
-hold_peaking_db           4.446                 1.195                 18.31
-jitter_ps (estimate)      1.475                 1.367                 9.192
-lock_time_us              no lock at N = 14     2.468                 3.524 (N = 15)
-                          (band 18), 5.476 at
-                          N = 16
-CPU of the block runs     929 s                 863 s                 934 s
-========================  ====================  ====================  ====================
+==========================  ====================  ====================  ====================
+Figure (model)              tt                    ss_hot                ff_cold
+==========================  ====================  ====================  ====================
+Bands for N = 14 to 18      23 29 34 39 43        42 47 52 56 60        10 17 22 27 31
+Kvco at 0.2 V, those bands  380 to 628 MHz/V      441 to 733 MHz/V      304 to 506 MHz/V
+hold_bw_mhz                 4.803 (lowest)        8.449 (highest)       3.296 (lowest)
+hold bandwidth over N       4.80 to 5.28 MHz      7.07 to 8.45 MHz      3.30 to 3.83 MHz
+hold_peaking_db             0.997                 0.596                 1.884
+jitter_ps (estimate)        1.366                 1.111                 3.486
+of which pring              1.001                 0.427                 3.383
+lock_time_us                2.296                 2.324                 2.344
+CPU of the block runs       959 s                 916 s                 1026 s
+==========================  ====================  ====================  ====================
 
-The tt and ff_cold columns come from the model bench run by hand at commit 3af1658 and the ss_hot column from ``signoff sim`` at commit cb6362d, each with sign-off's header and netlist. Only ss_hot meets the model's rows. The ring's tuning curve flattens above about 0.45 V, so at the top of the control window Kvco falls to 47 MHz/V at tt and 2 MHz/V at ff_cold, and the hold loop there has 0.76 and 0.16 MHz of bandwidth with 4.4 and 18.3 dB of peaking. The jitter estimate at ff_cold is almost all the ring's noise, which that narrow loop no longer suppresses. The same flattening leaves each band less than one band step of reach above its mid-window frequency, so with no half-step capacitor in the bank the search can end on a band whose top misses the target. At tt and N = 14 the search ends on band 18, which reaches 3.493 GHz against 3.5 GHz, and the stepping model does not lock within 2500 reference cycles. The fix belongs to the ring's varactor (see the failure note on the hold bandwidth at the top of the control window).
+Every column comes from ``signoff sim signoff/pll.toml model`` at commit 7ce9817 (model on transistor block runs, three corners side by side). Every row of the model is met at every corner, and the jitter estimate misses only the 3 ps stretch goal at ff_cold. There the ring's gain from pring is -20.6 GHz/V, 51 times Kvco, and pring alone gives 3.38 ps. ``doc/model.rst`` gives the jitter by source at each corner, and the output phase noise by source at tt is plotted below. The block runs take more CPU than two thirds of the bench's 20-minute limit at every corner.
+
+.. image:: phase_noise_tt.png
 
 Logic
 -----
 
-The control logic (``rtl/``, described in ``doc/logic.rst``) is one top, pll_ctrl, with the reference-domain core, the register block on bus_clk and listed crossings. After reset it precharges the filter for 200 ns, searches the band with six 16-cycle gates and a final 128-cycle gate on the divider's restart, acquires with the strong pump (enabled one reference cycle after the divider's release), hands over to the weak pump when lock_ind has held for two samples after 16 cycles, and sets the lock flag from the div_q count. The hold pump code follows N. Every failure path returns to the band search, and STATUS flags a failure after the retry limit.
+The control logic (``rtl/``, described in ``doc/logic.rst``) is one top, pll_ctrl, with the reference-domain core, the register block on bus_clk and listed crossings. After reset it precharges the filter for 200 ns and searches the band with six 16-cycle gates on the divider's restart with the half step in, then one or two split gates of 64 + 64 cycles with the half step out, which compare the target with the true midpoint of the binary result and each neighbour and keep the nearer band (273 or 408 reference cycles). It acquires with the strong pump (enabled one reference cycle after the divider's release), hands over to the weak pump when lock_ind has held for two samples after 16 cycles, and sets the lock flag from the div_q count. The hold pump code falls as 1 / N (icp 5, 4, 4, 3, 3 for N = 14 to 18). Every failure path returns to the band search, and STATUS flags a failure after the retry limit.
 
-The logic bench (``benches/logic.py``, the ``logic`` bench of sign-off) runs pll_ctrl in Icarus through cocotb, closed around the stepping model on the three corners' tuning curves (``tests/cases/tuning_*.csv``, written by ``make tuning-cases`` from the oscillator bench) and on four synthetic curves at the ends of the plan's bank, and then runs the Icarus reset test. Its figures come from the RTL and the stepping model, never from transistors.
-
-========================================================  ====================================================
-Case family                                               Result (logic bench at commit 5cda2a4)
-========================================================  ====================================================
-search, synthetic curves, 0.1 band step either side       40 of 40 find the nearer band
-of a boundary, N = 14 to 18
-search, measured curves, 0.1 band step above a boundary   15 of 15
-search, measured curves, 0.1 band step below a boundary   12 of 15, one band high at bands 22 and 23 (tt),
-                                                          10 and 11 and 16 and 17 (ff_cold)
-release phase, target at a band's centre                  12 of 12
-NDIV changed while locked                                 4 of 4 relock within 3 us (385 to 416 cycles)
-reference removed for 1 us, in a gate and in hold         6 of 6 recover, ref_lost set
-tuning curve shifted three bands after lock               3 of 3 lose lock and search again
-1000 hold windows with 4 ps edge jitter, N = 15, 16, 17   3 of 3, no false loss of lock
-reset in each of six states                               6 of 6
-target above and below every band                         2 of 2, failure flagged, lock flag never high
-Icarus reset test                                         0 unknown output bits after reset
-========================================================  ====================================================
-
-The bench therefore printed failures = 3 and reset_unknowns = 0 (92 CPU s), on the tuning curves of ``signoff sim osc`` at commit 4abd328 with the half step measured there. The three misses sit where the measured step between two bands is 0.76 to 0.93%, against 1.05 to 1.1% for the neighbouring steps, so half the mean step carries the gated ring past the midpoint between those two bands.
+The logic bench (``benches/logic.py``, the ``logic`` bench of sign-off) runs pll_ctrl in Icarus through cocotb, closed around the stepping model on the three corners' tuning curves (``tests/cases/tuning_*.csv``, written by ``make tuning-cases`` from the oscillator bench) and on four synthetic curves at the ends of the plan's bank, and then runs the Icarus reset test. Its figures come from the RTL and the stepping model, never from transistors. At commit 97d0c76 (``signoff sim logic``) it passed all 322 cases with 0 unknown output bits after reset, in 215 CPU s. Every search case found the nearer band, including the targets 0.1 band step either side of the boundary nearest N x fref at N = 14 to 18 on the measured curves, at the bench's own release seed and at seeds 201 to 206, and reset to lock took at most 2.30 us. The watchdog cleared the lock pin 10 cycles into an outage and precharge began 2 cycles after the reference returned. Four slips planted on copies (a doubled watchdog, an ignored outage in search, a walk result one band high and 17-cycle gates) each failed cases: 33, 3, 2 and 320 of 322. The last is registered as a fault of sign-off.
 
 Lock runs
 ---------

@@ -212,13 +212,13 @@ Review of the second transistor cut
    * - 29
      - The hold pump code rises with N while Kvco grows as f squared, and the model takes the 4 GHz band's Kvco at every N, which hides 1.93 MHz at N = 14 at ss_hot.
      - serious
-     - Iw scales as 1/N, and hold bandwidth and peaking are taken at each N in its own band at both window ends.
-     - not built yet (the model bench over N at every corner); listed
+     - Iw scales as 1/N (icp 5, 4, 4, 3, 3 for N = 14 to 18), and hold bandwidth and peaking are taken at each N in the band the search ends on, with that band's swept Kvco and varactor load at both window ends.
+     - ``model`` bench (run at commit 7ce9817 at tt, ss_hot and ff_cold: 4.80 to 5.28, 7.07 to 8.45 and 3.30 to 3.83 MHz over N and window, peaking at most 1.00, 0.60 and 1.88 dB; ``hold_bw_mhz`` 4.80, 8.45 and 3.30 MHz)
    * - 30
      - The ring's 8000-fin header was mirrored about 2000:1 from a 4-fin diode, which moved the ring +5% to -35% across seeds, and pring's noise was left out of the jitter estimate.
      - serious
-     - pring comes from a 64-fin diode at 125:1. The quad bench prints the ring's frequency spread over its seeds before any retuning. pring's noise in the jitter estimate is not built yet.
-     - ``quad`` bench frequency spread (run at tt on commit c8f60fb: -10.63 to +3.45% off 4.0 GHz, sigma 3.53% over 20 seeds, so the ring still moves by more than a few percent (listed)); jitter by source not built (listed)
+     - pring comes from a 64-fin diode at 125:1. The quad bench prints the ring's frequency spread over its seeds before any retuning. pring's noise enters the jitter estimate through the ring's measured gain from pring.
+     - ``quad`` bench frequency spread (run at tt on commit c8f60fb: -10.63 to +3.45% off 4.0 GHz, sigma 3.53% over 20 seeds, so the ring still moves by more than a few percent (listed)); ``model`` bench jitter by source (run at commit 7ce9817: pring gives 1.00, 0.43 and 3.38 ps at tt, ss_hot and ff_cold, the last over the 3 ps stretch goal (listed))
    * - 31
      - The settling run starts on frequency with lock_ind high, count_error measures the preset ring, nothing ties the divider's ratio to N, and a constant offset from the lock point reads as no drift.
      - serious
@@ -233,7 +233,7 @@ Review of the second transistor cut
      - step_error_pct is blind to the ring's gain, and the compared loop is not the model bench's.
      - serious
      - One loop-building function for every bench; the ten cycles measure df/dvctrl against the model's Kvco.
-     - not built yet; ring_gain listed
+     - ``Loop.build`` serves the model bench and the loop bench's comparison (unit tests; the model bench at commit 7ce9817); the ten cycles' df/dvctrl is not built yet (ring_gain listed)
    * - 34
      - The PFD has no restart input, so its up stays high while the divider is held, and the first div edge after the release pairs with it.
      - serious
@@ -263,12 +263,12 @@ Review of the second transistor cut
      - The logic bench's watchdog, outage and band-shift cases pass the slips they should catch.
      - serious
      - Tighter cases, each tried against its slip on a copy.
-     - not built yet (logic bench); listed
+     - logic bench (run at commit 97d0c76: 322 of 322 cases; on copies the doubled watchdog missed 33, the ignored outage 3, the walk result one band high 2 and the 17-cycle gate 320 cases); the last is a registered fault
    * - 40
      - The retry count compares with equality, and the lock pin mixes two clock domains when the reference returns.
      - moderate
      - Compare with greater or equal; hold ref_stopped until the reference domain acknowledges it.
-     - not built yet (rtl-test cases); listed
+     - ``make rtl-test`` (run at commit 97d0c76: passes; with equality put back it fails on the retry count, and without the acknowledge the lock pin pulses at 9.56 us)
    * - 41
      - The phase-tap-swap fault stops the quad bench's settling check, the logic fault waits although rtl-test fails under it, and the hold-pump fault targets a row that fails without it.
      - serious
@@ -311,7 +311,7 @@ Review of the plan revised after the second cut
      - A pring filter near a few hundred kHz adds more noise than it removes.
      - serious
      - The filter corner is near 10 kHz, bypassed while pre is high. On pring itself (1.6 Mohm and 10 pF) the header's gate current through the resistor moved pring by 2.6 to 19 mV after the release, so the filter (6.4 Mohm and 2.5 pF, so that nbias still starts quickly through the bypass) sits on the gate of the 64-fin sink that sets the diode's current, whose gate leaks about a hundredth as much. pring moves by 36 and 66 uV between pre high and low at tt and ss_hot. The sink's and the diode's own noise reach pring unfiltered.
-     - ``benches/tb_filter_leak.sp`` (run at tt and ss_hot on the final filter, pring_offset); the failure note on the header's gate leakage; pring's line in the jitter estimate is not built (listed)
+     - ``benches/tb_filter_leak.sp`` (run at tt and ss_hot on the final filter, pring_offset); the failure note on the header's gate leakage; pring's line in the ``model`` bench's jitter estimate (run at commit 7ce9817: 1.00, 0.43 and 3.38 ps at tt, ss_hot and ff_cold, the ring's gain from pring 14, 5 and 51 times Kvco)
    * - 46
      - A 1 Mohm bias resistor on the coupled varactor gates puts their corner at the loop's zero, so the loop sees 0.75 to 0.85 of the static Kvco, and the gates take 0.7 us to settle.
      - serious

@@ -91,7 +91,7 @@ With the half step's offset and an error of up to 1/(16 N), every binary thresho
 
 The split gates change the band while the divider counts, and no transistor run has checked such a change. The stepping model switches the band at once. In the band-buffer bench the band bits settle within 2 ns of their buffers' inputs. A change that leaves the ring k steps off for a time t moves the threshold by about k x t / (M x 4 ns) of a step in a gate of M cycles. The final gates change the code by one, which can flip all six bits (31 to 32), so bits settling up to 2 ns apart could leave the ring up to 32 steps off for that time and move the threshold by up to 0.125 of a step. The bank's bits must therefore settle together. The binary and walk gates change the band and search_half three cycles before their release.
 
-In the logic bench (``benches/logic.py`` on the stepping model with the measured tuning curves, working tree of h-logic) every one of the 262 search cases found the nearer band. The search took 273 cycles in 58 and 408 cycles in 164 of the 222 cases on the measured curves. Reset to lock, search included, is given below in us.
+In the logic bench (``benches/logic.py`` on the stepping model with the measured tuning curves, commit 97d0c76) every one of the 262 search cases found the nearer band. The search took 273 cycles in 58 and 408 cycles in 164 of the 222 cases on the measured curves. Reset to lock, search included, is given below in us.
 
 =======  ============  ============  ============  ============  ============
 Corner   N = 14        N = 15        N = 16        N = 17        N = 18
@@ -273,9 +273,9 @@ reset in every state         6      lock after a reset in precharge, search, acq
 target outside every band    2      acquisition failed in STATUS within 8000 cycles and never a lock
 ===========================  =====  ===============================================================================================
 
-The bounds follow the design. The watchdog clears the lock pin after its two-flop synchroniser and eight quiet div_q edges, 10 cycles at every N because div_q runs at the reference rate in lock. Precharge starts on the third reference edge after the return. A fresh search is 50 cycles of precharge, six gates of 23 cycles and one or two final gates of 135, so it must end within 462 cycles of the return, and lock is allowed 123 cycles more. In the run of the working tree of h-logic (signoff sim signoff/pll.toml logic) all 322 cases passed (215 CPU seconds). The watchdog took 10 cycles and precharge 2 cycles in every outage case. After an outage in a gate the search ended 460 cycles after the return and lock came 511 to 552 cycles after it. After an outage in lock the walk and the final stage ended 233 to 391 cycles after the return and lock came 284 to 466 cycles after it.
+The bounds follow the design. The watchdog clears the lock pin after its two-flop synchroniser and eight quiet div_q edges, 10 cycles at every N because div_q runs at the reference rate in lock. Precharge starts on the third reference edge after the return. A fresh search is 50 cycles of precharge, six gates of 23 cycles and one or two final gates of 135, so it must end within 462 cycles of the return, and lock is allowed 123 cycles more. In the run of the commit 97d0c76 (signoff sim signoff/pll.toml logic) all 322 cases passed (215 CPU seconds). The watchdog took 10 cycles and precharge 2 cycles in every outage case. After an outage in a gate the search ended 460 cycles after the return and lock came 511 to 552 cycles after it. After an outage in lock the walk and the final stage ended 233 to 391 cycles after the return and lock came 284 to 466 cycles after it.
 
-Each bound was tried against a planted slip. The patch was applied to a copy of the working tree of h-logic with its own build/cosim, and the logic bench was run there once.
+Each bound was tried against a planted slip. The patch was applied to a copy of the commit 97d0c76 with its own build/cosim, and the logic bench was run there once.
 
 ==============================  ==============================================  =====================================================
 Patch in tests/faults/          Slip                                            Cases missed

@@ -74,51 +74,49 @@ The ring's frequency also moves with the header's gate (pring) and with the vara
 Results
 -------
 
-The model bench was run by sign-off at tt and ss_hot on the working tree of h-model (``signoff sim signoff/pll.toml model``). Every figure comes from the model on transistor block runs at that corner. CPU is the sum of the block runs' ngspice CPU time, two runs at a time, against the bench's budget of 800 CPU s (two thirds of its 20-minute limit).
+The model bench was run by ``signoff sim signoff/pll.toml model`` at commit 7ce9817 at each corner, with three corners running side by side. Every figure comes from the model on transistor block runs at that corner. CPU is the sum of the block runs' ngspice CPU time in the two groups.
 
 =======  ===========  ===========  ===============  =========  ============  ===============  ====================
 Corner   hold_bw_mhz  hold_peak    Bands for        jitter_ps  lock_time_us  Half step        CPU s (ring, other)
                       ing_db       N = 14 to 18
 =======  ===========  ===========  ===============  =========  ============  ===============  ====================
-tt       4.803        0.997        23 29 34 39 43   0.954      1.788         -0.619%          722 (326, 395)
-ss_hot   8.449        0.596        42 47 52 56 60   1.052      1.756         -0.589%          649 (281, 369)
+tt       4.803        0.997        23 29 34 39 43   1.366      2.296         -0.619%          959 (447, 512)
+ss_hot   8.449        0.596        42 47 52 56 60   1.111      2.324         -0.589%          916 (391, 525)
+ff_cold  3.296        1.884        10 17 22 27 31   3.486      2.344         -0.655%          1026 (491, 535)
 =======  ===========  ===========  ===============  =========  ============  ===============  ====================
 
-At tt the figure is the lowest bandwidth (N = 17 in band 39 at 0.2 V), and at ss_hot the highest (N = 18 in band 60 at vdd - 0.2 V), the one nearer its limit. Kvco runs from 380 MHz/V (band 23) to 628 MHz/V (band 43) at 0.2 V at tt, and the hold code's 1 / N steps keep the bandwidth within 4.80 to 5.28 MHz over N and window. The varactors add 243 to 244 fF at 0.2 V and 147 to 148 fF at vdd - 0.2 V to C2 at tt, and 191 to 193 and 124 to 125 fF at ss_hot. At ss_hot N = 18 ends on band 60, three codes from the top of the bank. The stepping model locks at every N at both corners. The divider's restart latency is -6.3 ps at tt, so the negative case is the one the stepping model takes there.
+At tt and ff_cold the figure is the lowest bandwidth (N = 17 in band 39 and N = 15 in band 17, both at 0.2 V), and at ss_hot the highest (N = 18 in band 60 at vdd - 0.2 V), the one nearer its limit. The hold code's 1 / N steps keep the bandwidth within 4.80 to 5.28 MHz over N and window at tt, 7.07 to 8.45 MHz at ss_hot and 3.30 to 3.83 MHz at ff_cold. Kvco at 0.2 V runs from 380 to 628 MHz/V over the bands in use at tt, 441 to 733 at ss_hot and 304 to 506 at ff_cold, and the two window ends stay within 1.07 x of each other in every band. The varactors add 243 to 244 fF at 0.2 V and 147 to 148 fF at vdd - 0.2 V to C2 at tt, 191 to 193 and 124 to 125 fF at ss_hot, and 320 to 321 and 176 to 177 fF at ff_cold. The stepping model locks at every N at every corner, in 1.60 to 2.30 us at tt, 2.19 to 2.32 us at ss_hot and 2.11 to 2.34 us at ff_cold. The divider's restart latency is -6.4 ps at tt, +3.4 ps at ss_hot and -11.3 ps at ff_cold, so the stepping model takes the negative case at two corners.
 
-The CPU of a run moves with the machine's load. Two ss_hot runs took 88 and 123 s for the sensitivity transient and 249 and 286 s for the lock indicator, and the earlier one, with 1.5 ns ramps, took 739 s in all, so the margin to 800 s is a few tens of seconds. The bench was not run at ff_cold, where its divider block run stops with a time step too small, so neither its figures nor its CPU there are known for these ring runs.
+The block runs take 916 to 1026 CPU s a corner, over the 800 s that two thirds of the bench's 20-minute limit allow. The lock indicator's six runs (257 to 281 s), the divider run (227 to 245 s, at a maximum step of a two-hundredth of the ring period since the clock buffers' edge at ff_cold needs it), the ring sweeps (215 to 250 s), the sensitivity transient (92 to 151 s) and the three ring gain runs (79 to 95 s) take most of it. A maximum step of 8 ps in the lock indicator runs stopped at the first reference edge (see the failure note on it). The runs took place with about eight ngspice processes on the machine, which raises every run's CPU time.
 
 Jitter by source
 ----------------
 
-The model bench was run once at tt on the working tree of h-jitter, with the header and netlist that sign-off makes. Its block runs took 847 CPU s, of which the three ring gain transients took 92 s (33, 30 and 29 s) and the noise run at pring and vbvar 0.2 s. Every figure below comes from the model on transistor block runs at tt. The ring ran at band 34 and vctrl 0.3415 V.
+The largest total at every corner comes at N = 14 with Kvco at 0.2 V, where the sources give (ps rms, 10 kHz to 100 MHz, same runs). The divider's noise is not simulated, so it has no figure and stays out of the total.
 
-==============================  =================================
-Figure                          Value at tt
-==============================  =================================
-pring                           0.348 V, header at 13.2 mA
-Ring gain from pring            -6.98 GHz/V (14 x Kvco at 0.2 V)
-Ring gain from vbvar            -606 MHz/V
-Noise at 1 MHz, pring, vbvar    5.37 and 4.36 nV/rtHz
-Ring's own supply power         9.31 mW at 4.0016 GHz
-Ring phase noise at 1 MHz       -100.5 dBc/Hz (FOM -162.9 dB)
-With pring and vbvar            -91.0 dBc/Hz (FOM -153.4 dB)
-==============================  =================================
+==================  ========  ========  ========
+Source              tt        ss_hot    ff_cold
+==================  ========  ========  ========
+reference           0.183     0.279     0.104
+weak pump           0.797     0.822     0.726
+strong pump         0.001     0.003     0.000
+filter resistor     0.145     0.178     0.114
+ring devices        0.409     0.505     0.385
+pring               1.001     0.427     3.383
+vbvar               0.085     0.105     0.077
+divider             none      none      none
+total               1.366     1.111     3.486
+==================  ========  ========  ========
 
-The largest total, ``jitter_ps`` = 1.282 ps, came at N = 15 with Kvco at 0.2 V, where the sources gave (ps rms, 10 kHz to 100 MHz):
+==============================  ===================  ===================  ===================
+Figure                          tt                   ss_hot               ff_cold
+==============================  ===================  ===================  ===================
+Ring at the gain runs' band     band 34, 0.340 V     band 52, 0.335 V     band 22, 0.370 V
+pring, header current           0.348 V, 13.2 mA     0.315 V, 9.1 mA      0.379 V, 17.8 mA
+Ring gain from pring            -6.98 GHz/V          -2.78 GHz/V          -20.56 GHz/V
+Ring gain from vbvar            -597 MHz/V           -679 MHz/V           -562 MHz/V
+Noise at 1 MHz, pring / vbvar   5.37 / 4.36 nV/rtHz  6.28 / 5.51 nV/rtHz  5.42 / 3.45 nV/rtHz
+Ring's own supply power         9.31 mW              6.14 mW              13.18 mW
+==============================  ===================  ===================  ===================
 
-==================  ========
-Source              Jitter
-==================  ========
-reference           0.193
-weak pump           0.858
-strong pump         0.001
-filter resistor     0.173
-ring devices        0.357
-pring               0.841
-vbvar               0.074
-divider             not simulated
-total               1.282
-==================  ========
-
-The output phase noise by source at that case is plotted in ``phase_noise_tt.png`` (model, same run). pring is about as large as the weak pump. The weak pump leads below about 80 kHz, pring from there to about 1.5 MHz, and the two are within 2.5 dB of each other from 60 kHz to 10 MHz.
+pring's gain on the ring is 14, 5 and 51 times Kvco at 0.2 V at the three corners, so the header's reference is the largest source at tt and ff_cold. At ff_cold it alone gives 3.38 ps, which holds the estimate within the specification's 4 ps but over its 3 ps stretch goal. The sink's and the diode's own noise reach pring unfiltered, because the reference filter sits on the sink's gate (see the review of the bias block). At tt the ring free-running at 4.0006 GHz gives -100.7 dBc/Hz at 1 MHz from its devices alone (figure of merit -163.1 dB) and -91.0 dBc/Hz with pring and vbvar (-153.4 dB). The output phase noise by source at tt is plotted in ``phase_noise_tt.png`` (model, same run, made by ``benches/plot_noise.py`` from the bench's ``phase_noise.csv``).

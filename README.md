@@ -19,9 +19,9 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Oscillator range, tt / ss_hot / ff_cold | 2.75 to 6.40 / 2.26 to 4.80 / 3.10 to 8.05 GHz, least overlap 67.9% | schematic | `osc` bench, `signoff sim` at commit 1214b55 |
-| Kvco at the two ends of the control window, bands that N = 14 to 18 use, tt / ss_hot / ff_cold | 374 to 691 / 453 to 811 / 320 to 609 MHz/V, the ends within 1.15 / 1.09 / 1.19 x of each other | schematic | `osc` bench, same run |
-| Half step during the search's gates | +0.44 to +0.50 of a band step (faster, where the search needs slower) | schematic | `osc` bench, same run |
+| Oscillator range, tt / ss_hot / ff_cold | 2.769 to 6.480 / 2.272 to 4.855 / 3.115 to 8.172 GHz, least overlap 67.9% | schematic | `osc` bench, `signoff sim` at commit 4abd328 |
+| Kvco at the two ends of the control window, bands that N = 14 to 18 use, tt / ss_hot / ff_cold | the ends within 1.16 / 1.09 / 1.20 x of each other | schematic | `osc` bench, same run |
+| Half step during the search's binary gates, tt / ss_hot / ff_cold | slows the bands in use by 0.50 to 0.61 / 0.51 to 0.53 / 0.47 to 0.81 of the step to the next band | schematic | `osc` bench, same run |
 | Band bits and search_half settled within 2% of vdd | at most 1.78 ns (band5 on BUFx24) at every corner | schematic | `benches/tb_bandbuf.sp` at commit 4abd328 |
 | Ring frequency over 20 mismatch seeds before retuning, tt / ss_hot / ff_cold | -10.4 to +3.5 / -2.6 to +1.6 / -27.1 to +8.2% off 4.0 GHz | schematic | `quad` bench, clean-clone sign-off run of commit 9f927bf |
 | Quadrature spacing error, worst of 20 seeds, tt / ss_hot / ff_cold | 0.530 / 0.743 / 0.622 ps (limit 3 ps) | schematic | `signoff sim quad` at commit 9a022b2 |
@@ -33,13 +33,14 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | Settling run, tt / ss_hot | drift 0.463 / 0.255 ps and lock flag 1 over the last ten reference cycles; at ff_cold the deck finds no operating point | schematic with behavioural oscillator and divider | `loop` bench, same run |
 | Ten transistor cycles started in lock, ss_hot | count error 0.016 periods, correction sign 1, spur -70.1 dBc, power 8.32 mW; at tt the second ring block run found no operating point in the divider, so tt gave no figure (11.52 mW and count error 0.009 in `signoff sim loop` at tt on the ring of commit c8f60fb) | schematic | `loop` bench, same run |
 | Model against the loop, ss_hot | step_error_pct 16.3% | linear model on block runs, against the two runs | `loop` bench, same run |
-| Hold bandwidth, the end nearer its limit over N = 14 to 18 and the window, tt / ss_hot | 4.82 / 8.65 MHz, peaking 0.93 / 0.54 dB; at ff_cold no figure | model on transistor block runs | `model` bench, same run |
-| Jitter, 10 kHz to 100 MHz, tt / ss_hot | 0.99 / 1.10 ps (estimate, without pring and the varactor bias as sources) | model on transistor block runs | `model` bench, same run |
-| Lock time from reset, tt / ss_hot | 1.76 / 1.78 us; at ff_cold no figure | stepping model with the RTL | `model` bench, same run |
-| Logic bench | 3 of 106 cases missed (targets just below the midpoint of two bands whose measured step is small), 0 unknown bits after reset | RTL with the stepping model on the tuning curves of `signoff sim osc` at commit 4abd328 | `benches/logic.py` at commit 5cda2a4 |
+| Hold bandwidth, the end nearer its limit over N = 14 to 18 in the bands the search ends on and the window, tt / ss_hot / ff_cold | 4.80 / 8.45 / 3.30 MHz, peaking 1.00 / 0.60 / 1.88 dB | model on transistor block runs | `signoff sim model` at commit 7ce9817 |
+| Jitter, 10 kHz to 100 MHz, tt / ss_hot / ff_cold | 1.37 / 1.11 / 3.49 ps (estimate; pring gives 1.00 / 0.43 / 3.38 ps of it) | model on transistor block runs | `model` bench, same run |
+| Ring free-running at 4.0 GHz, tt | -100.7 dBc/Hz at 1 MHz from its devices (figure of merit -163.1 dB), -91.0 dBc/Hz with pring and the varactor bias | model on transistor block runs | `model` bench, same run |
+| Lock time from reset, the longest over N = 14 to 18, tt / ss_hot / ff_cold | 2.30 / 2.32 / 2.34 us | stepping model with the RTL | `model` bench, same run |
+| Logic bench | 322 of 322 cases, 0 unknown bits after reset; each of four planted slips caught | RTL with the stepping model on the tuning curves of `signoff sim osc` at commit 4abd328 | `signoff sim logic` at commit 97d0c76 |
 | One calibration holds | -2.6 to 33.1 C at 0.7 V, 0.694 to 0.724 V at 25 C | stepping model on transistor ring runs | `make drift` at commit 67ef95a |
 
-The ring's varactor gates are now coupled to their nodes and biased from a divider at 0.77 of vdd, which centres the varactor's C-V transition in the control window, so Kvco at the two ends of the window stays within 1.2 x of each other in every band that N = 14 to 18 uses, at every corner. With that gain the model bench meets lock time, hold bandwidth, peaking and jitter at tt and ss_hot (1.76 / 1.78 us, 4.82 / 8.65 MHz, 0.93 / 0.54 dB, 0.99 / 1.10 ps, model on transistor block runs, clean-clone run of commit 9f927bf), but at ff_cold its divider block run still stops (with DC paths on every divider and buffer node it ran, and the stepping model then did not lock at N = 17, but those ties stopped the oscillator bench and are reverted), so those rows stay open, and the jitter estimate does not yet carry the header's reference or the varactor bias. The loop meets the lock at tt and ss_hot in the settling run, but the settling deck at ff_cold finds no operating point, and in the clean-clone run the ten transistor cycles at tt lost their second ring block run's operating point in the divider. On the half-step bank the same run went through at tt in the clean-clone run of commit 8fc10a7 (drift 0.394 ps, lock flag 1, 11.53 mW, schematic), so the typical lock and power rows are met again, while the every-corner lock rows stand open for ff_cold. The duty row misses at ss_hot (2.156%, `signoff sim duty` at commit 9a022b2, schematic), because of the duty detector's offset and its average of the phase's mean. The bank's half step now slows the ring by about half a band step during the search's gates, and the logic bench misses 3 of its 106 cases, where the measured step between two bands is small. The header's reference comes from a 64-fin diode at 125:1, yet the ring still moves by -10.6 to +3.5% across mismatch seeds, because the bias core and the diode's sink set the header's current. One calibration held only about 36 C or 30 mV on the first cut's ring, and ``make drift`` has not been run on the new one. The crossings of the specification's ranges stop several block benches (see the datasheet). The whole transistor run at tt (`make lock-full`, commit a451310, on the earlier buffer, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the details.
+The ring's varactor gates are coupled to their nodes and biased from a divider at 0.77 of vdd, which centres the varactor's C-V transition in the control window, so Kvco at the two ends of the window stays within 1.2 x of each other in every band that N = 14 to 18 uses, at every corner. The hold pump's code now falls as 1 / N, and the model bench takes each N in the band the search ends on with that band's own Kvco and the varactors' load on vctrl. It meets lock time, hold bandwidth, peaking and jitter at tt, ss_hot and ff_cold (`signoff sim model` at commit 7ce9817, model on transistor block runs). The jitter estimate now counts the header's reference (pring) and the varactor bias, and pring is its largest source at tt and ff_cold. At ff_cold it gives 3.38 of 3.49 ps, over the 3 ps stretch goal, because the ring's gain from pring is 51 times Kvco there and the sink's and diode's own noise reach pring unfiltered. The band search runs its six binary gates with the half step and ends in split gates on the binary result's neighbours, which compare the target with the true midpoint of two bands, so it returns the nearer band on the measured curves of every corner, including where the bank's step is small. The model bench's block runs take 916 to 1026 CPU s a corner, over two thirds of its limit. The loop meets the lock at tt and ss_hot in the settling run, but the settling deck at ff_cold stops, so the every-corner lock rows stand open for ff_cold. The duty row misses at ss_hot (2.156%, `signoff sim duty` at commit 9a022b2, schematic), because of the duty detector's offset and its average of the phase's mean. The header's reference comes from a 64-fin diode at 125:1, yet the ring still moves by -10.4 to +3.5% across mismatch seeds at tt, because the bias core and the diode's sink set the header's current. One calibration held only about 36 C or 30 mV on the first cut's ring, and `make drift` has not been run on the new one. The crossings of the specification's ranges stop several block benches (see the datasheet). The whole transistor run at tt (`make lock-full`, commit a451310, on the earlier buffer, 715.7 ns in 12204 CPU s, schematic) ended with the lock flag high but a drift of 3.70 ps over its last ten cycles, so it has not locked by the 1 ps measure. `doc/datasheet.rst` gives the details.
 
 ## Set-up and use
 

@@ -273,7 +273,7 @@ Review of the second transistor cut
      - The phase-tap-swap fault stops the quad bench's settling check, the logic fault waits although rtl-test fails under it, and the hold-pump fault targets a row that fails without it.
      - serious
      - Register the logic fault, plant a circuit slip that the quad or duty bench measures after settling, and register the model-row fault once its row passes.
-     - not built yet (sign-off's fault runs); listed
+     - sign-off's faults check runs the 17-cycle search gate against logic_bench (320 of 322 cases missed on a copy at commit 97d0c76) and the hold pump's mirror ratio against hold_bandwidth (20.4 MHz at ss_hot under it, ``signoff sim model`` on a patched copy of commit 7ce9817); the circuit slip for the quad or duty bench is not planted yet (listed as fault_circuit)
    * - 42
      - CI took 63 minutes without its circuit faults; the settling run sits at a 4 ps step and the osc bench took 1750 s a corner.
      - serious

@@ -308,19 +308,17 @@ Doubled wires break the duty row at tt as well as at ss_hot, and the cause has n
 Sign-off run
 ------------
 
-A clean clone of commit 9f927bf with ``.ci/run`` (empty HOME, ``signoff run -j 4 signoff/pll.toml``, four bench runs at a time on an 8-core machine) took about 75 minutes of wall time, 4358 s of it in the spec check. The unit tests (201), ``make rtl-test``, ``make rtl-lint`` and ``make rtl-synth`` passed. The verdict was SIGNOFF FAIL because the loop bench at tt exited non-zero: its settling run locked (drift 0.463 ps, lock flag 1), but the ten transistor cycles' second ring block run found no operating point in the divider, so lock_typical and power gave no value. Both now stand in ``signoff/pending``, and every other failing row already did. The quad bench gave 0.542, 0.714 and 0.501 ps, the duty bench 1.793, 2.134 and 1.695%, the oscillator bench the band rows of the oscillator section, and the model bench met its rows at tt and ss_hot (its divider block run still stops at ff_cold). The planted trim-reset fault turned logic_reset from pass to fail.
+A clean clone of commit 36b5778 with ``.ci/run`` (empty HOME, ``signoff run -j 4 signoff/pll.toml``, four bench runs at a time on an 8-core machine) took 89 minutes of wall time, 4019 s of it in the spec check and 1251 s in the faults check. The unit tests, ``make rtl-test``, ``make rtl-lint`` and ``make rtl-synth`` passed, and the verdict was SIGNOFF OPEN, with 16 of the spec check's 28 items met and every other one in ``signoff/pending``. The oscillator bench met the band rows, the model bench every model row at every corner, the quad bench gave 0.530, 0.743 and 0.622 ps and the duty bench 1.779, 2.156 and 1.684%. The loop bench ran through at tt (drift 0.394 ps, lock flag 1, 11.53 mW, step_error_pct 12.5) and ss_hot (0.261 ps, 15.5%), while at ff_cold its settling deck stopped at 16.8 ns. The logic bench passed 322 of 322 cases. Each of the three planted faults turned its row from pass to fail: the trim-reset fault logic_reset, the 17-cycle search gate logic_bench, and the hold pump's mirror ratio hold_bandwidth.
 
 =========  ==============================================  ==========  ===========  =====  =====  =====
 Corner     loop                                            osc         model        quad   duty   logic
 =========  ==============================================  ==========  ===========  =====  =====  =====
-tt         ring sweeps 191, settling run 1746; ten-cycle   1099        902 (block   751    541    97 s
-           run stopped after its first ring run (216)                  runs)
-ss_hot     ring sweeps 173, settling run 1778; ten-cycle   1201        798          734    571    none
-           run 2118 beside it
-ff_cold    ring sweeps 239, settling deck without an       1108        304, the     782    548    none
-           operating point; ten-cycle run 2869 beside it               divider
-                                                                       block run
-                                                                       stopped
+tt         ring sweeps 240, settling run 1343; ten-cycle   990         905 (block   610    523    183 s
+           run 2153 beside it                                          runs)
+ss_hot     ring sweeps 218, settling run 1357; ten-cycle   1177        811          607    537    none
+           run 2025 beside it
+ff_cold    ring sweeps 237, settling run stopped (32);     984         976          621    548    none
+           ten-cycle run 2248 beside it
 =========  ==============================================  ==========  ===========  =====  =====  =====
 
 The figures in CPU seconds come from that run. The text below describes the earlier clean-clone run of commit 27064f0.

@@ -141,6 +141,16 @@ def boundary_targets(parameters, n):
     return targets, step
 
 
+def measured_boundaries(curves):
+    """Every target beside a boundary on the measured curves: corner, N, side, ring scale and nearer band."""
+    for curve in CORNERS:
+        parameters = curves[curve][1]
+        for n in N_RANGE:
+            targets, _ = boundary_targets(parameters, n)
+            for side, scale, band in targets:
+                yield curve, n, "below" if side < 0 else "above", scale, band
+
+
 # the plan
 def plan_cases(curves):
     plan = []
@@ -158,15 +168,10 @@ def plan_cases(curves):
                     seed=n)
 
     # the same targets on the measured curves at further release phases
-    for curve in CORNERS:
-        parameters = curves[curve][1]
-        for n in N_RANGE:
-            targets, _ = boundary_targets(parameters, n)
-            for side, scale, band in targets:
-                label = "below" if side < 0 else "above"
-                for seed in RELEASE_SEEDS:
-                    add(f"search_{curve}_n{n}_{label}_seed{seed}", "search", curve, n=n, scale=scale,
-                        expected_band=band, seed=seed)
+    for curve, n, label, scale, band in measured_boundaries(curves):
+        for seed in RELEASE_SEEDS:
+            add(f"search_{curve}_n{n}_{label}_seed{seed}", "search", curve, n=n, scale=scale,
+                expected_band=band, seed=seed)
 
     # random ring phase at release, with the target at a band's centre so that only the phase varies
     for curve in CORNERS:
@@ -191,15 +196,10 @@ def plan_cases(curves):
 
     # outage in lock beside code boundaries, where the walk after the return meets the half step's
     # offset from the midpoints
-    for curve in CORNERS:
-        parameters = curves[curve][1]
-        for n in N_RANGE:
-            targets, _ = boundary_targets(parameters, n)
-            for side, scale, band in targets:
-                label = "below" if side < 0 else "above"
-                add(f"reference_hold_{curve}_n{n}_{label}", "reference_hold", curve, n=n, scale=scale, seed=n,
-                    outage_cycles=250, watchdog_cycles=WATCHDOG_CYCLES, precharge_limit=PRECHARGE_LIMIT,
-                    search_limit=SEARCH_LIMIT, recovery_limit=RECOVERY_LIMIT, expected_band=band)
+    for curve, n, label, scale, band in measured_boundaries(curves):
+        add(f"reference_hold_{curve}_n{n}_{label}", "reference_hold", curve, n=n, scale=scale, seed=n,
+            outage_cycles=250, watchdog_cycles=WATCHDOG_CYCLES, precharge_limit=PRECHARGE_LIMIT,
+            search_limit=SEARCH_LIMIT, recovery_limit=RECOVERY_LIMIT, expected_band=band)
 
     # curve shifted after lock, three bands down and two and three up
     for curve in CORNERS:

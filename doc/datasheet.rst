@@ -220,7 +220,7 @@ Model comparison                acquisition 6.8%, hold step 3.1%,      acquisiti
 Ten cycles: start phase         -0.45 degrees                          -0.67 degrees                          -0.49 degrees
 count_error                     0.072 periods                          0.011 periods                          0.019 periods
 correction_sign                 1 (+8.73 mV for 10 degrees)            1 (+7.84 mV)                           1 (+8.38 mV)
-spur_dbc                        -68.9 dBc                              -64.7 dBc                              -69.9 dBc
+spur_dbc, reference offset      -68.9 dBc                              -64.7 dBc                              -69.9 dBc
 power_mw                        11.19 mW                               8.01 mW                                15.26 mW
 CPU, ring sweeps                184 s                                  200 s                                  244 s
 CPU, settling run               1748 s (253040 points, 559567          1717 s (253040 points, 566338          none
@@ -230,11 +230,13 @@ CPU, ten-cycle run              1964 s (ring block runs 471 s,         1862 s (r
 CPU, pump run                   11 s                                   9 s                                    21 s
 ==============================  =====================================  =====================================  ======================================
 
+spur_dbc is the sideband at the reference offset. The component at twice the reference offset, from the XOR detector's ripple, is not measured.
+
 The loop bench exits with an error at ff_cold because its settling deck finds no operating point there (gmin and source stepping fail on the PFD's and the XOR's latch nodes), so sign-off counts none of that corner's loop figures, the ten cycles' included. In the earlier run with the smaller buffer (preset band 18) the same deck solved its operating point and then stopped numerically at 28.8 ns (see the note on the settling run stopped at ff_cold). The power grew from 9.79 to 11.19 mW at tt with the buffers' larger input stage, against the 20 mW row.
 
 At tt and ss_hot lock_ind is high from the operating point (no PFD pulses there) and stays high, because a 20 degree start error lies below its release level (36.7 degrees at tt). The logic ignores lock_ind for the first 16 reference cycles of acquisition, so the handover comes at the end of that time, 72.6 ns, when pull-in has brought div within about 30 ps of ref_i at tt (``doc/lock_tt.png``, plotted from the sign-off run of commit abf0ce3). The hold loop then bleeds the charge that acquisition left on C1 through its filter zero (R C1 = 300 ns), which sets the run's length. The settling run stays at a 4 ps maximum step because 5 ps stopped twice in hold at tt with a time step too small (see the failure note on the stops in hold).
 
-The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. Its third run, at commit a451310 (with the output buffer's earlier 2 + 2-fin input stage, and not run again since the stage grew), ran to its end in the background: 387 CPU s of ring block runs, a 21.8 ns timing slice in 478 s (11000 time points, 43869 Newton iterations), and the whole run of 715.7 ns in 12204 CPU s (360000 time points, 1438366 Newton iterations, no rejected point), about 17 CPU s a simulated nanosecond. It released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns, handed over to hold at 99.8 ns and raised the lock flag at 227.8 ns, which stayed high. Over its last ten reference cycles, to 703.8 ns, div moved from 28.3 to 24.6 ps before ref_i: a drift of 3.70 ps, with the lock flag high, a spur of -50.0 dBc and 9.79 mW. The run has not locked by the specification's measure (drift at most 1 ps). Two causes show in it. vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge (see the note on the strong pump running through the restart); pull-in from there ended in a handover with div about 6.4 degrees early (at 99.4 ns), which grew to 14.6 degrees early in hold at 179 ns. The hold loop then bleeds that error through its filter zero (R C1 = 300 ns): the phase error fell with a time constant of about 282 ns, so by its own decay the drift would reach 1 ps near 1070 ns (an estimate from the run, not a run). The reference source ends one period after the stop, so lock_ind fell at 711 ns, after the measured cycles. The whole transistor lock at tt therefore stays open as lock_full.
+The whole transistor run (``make lock-full``, ``benches/lock_full.py``) runs the whole deck with the logic in d_cosim at tt from the end of precharge, with band 31 preset from the ring's own block run and a 20 degree start error, to 700 ns. Its third run, at commit a451310 (with the output buffer's earlier 2 + 2-fin input stage, and not run again since the stage grew), ran to its end in the background: 387 CPU s of ring block runs, a 21.8 ns timing slice in 478 s (11000 time points, 43869 Newton iterations), and the whole run of 715.7 ns in 12204 CPU s (360000 time points, 1438366 Newton iterations, no rejected point), about 17 CPU s a simulated nanosecond. It released the divider with div 20.0 degrees after ref_i, asserted lock_ind at 86.3 ns, handed over to hold at 99.8 ns and raised the lock flag at 227.8 ns, which stayed high. Over its last ten reference cycles, to 703.8 ns, div moved from 28.3 to 24.6 ps before ref_i: a drift of 3.70 ps, with the lock flag high, a spur at the reference offset of -50.0 dBc and 9.79 mW. The run has not locked by the specification's measure (drift at most 1 ps). Two causes show in it. vctrl reached 0.679 V, above its window, within 4 ns of the release, because the PFD's up output stays high while the divider is held in restart and the strong pump is enabled at the release edge (see the note on the strong pump running through the restart); pull-in from there ended in a handover with div about 6.4 degrees early (at 99.4 ns), which grew to 14.6 degrees early in hold at 179 ns. The hold loop then bleeds that error through its filter zero (R C1 = 300 ns): the phase error fell with a time constant of about 282 ns, so by its own decay the drift would reach 1 ps near 1070 ns (an estimate from the run, not a run). The reference source ends one period after the stop, so lock_ind fell at 711 ns, after the measured cycles. The whole transistor lock at tt therefore stays open as lock_full.
 
 Crossings
 ---------

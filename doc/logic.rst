@@ -108,7 +108,7 @@ After a failure the search starts from the current band when the last search did
 Acquisition and handover
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-restart and pre are released on the same reference edge, and the strong pump is enabled one cycle later. While the divider is held in restart the PFD's up stays high, so a strong pump enabled on the release edge would drive the filter for a whole reference period (see the failure note on the strong pump at the release). An idle PFD reads as locked, so lock_ind is ignored for the first 16 cycles after the release. lock_ind passes a two-flop synchroniser and must then be high on two consecutive samples, and the handover turns the strong pump off and the weak pump and hold on in the same cycle.
+restart and pre are released on the same reference edge, and the strong pump is enabled one cycle later. While the divider is held in restart the PFD's up stays high, so a strong pump enabled on the release edge would drive the filter for a whole reference period (see the failure note on the strong pump at the release). The delay removes only that first period. A first div edge that comes before the second reference edge (a ring slightly fast, or an early release phase) still resets the stale up, and the PFD then pumps up for most of every period until a cycle slips, which can take vctrl to the rail (listed as pfd_restart_pump). An idle PFD reads as locked, so lock_ind is ignored for the first 16 cycles after the release. lock_ind passes a two-flop synchroniser and must then be high on two consecutive samples, and the handover turns the strong pump off and the weak pump and hold on in the same cycle.
 
 The hold pump code falls with N as icp = (24 - N) / 2, rounded down, so Iw = 2.5 uA x (4 + icp) is 22.5, 20, 20, 17.5 and 17.5 uA at N = 14 to 18 and Iw x N stays within 297.5 to 320 uA. The ICP register can override it.
 

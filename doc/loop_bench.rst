@@ -81,7 +81,7 @@ lock_flag           1           settling run
 step_error_pct      11.42       acquisition of the settling run
 count_error         0.104       ten-cycle run, 159.896 ring periods, start error -0.61 degrees
 correction_sign     1           ten-cycle run, vctrl step +8.37 mV
-spur_dbc            -73.36      ten-cycle run
+spur_dbc            -73.36      ten-cycle run, sideband at the reference offset
 power_mw            9.79        ten-cycle run
 ==================  ==========  ===========================================================
 
@@ -106,7 +106,7 @@ Figure at ff_cold   Value       Run
 ==================  ==========  ==========================================================
 count_error         0.160       ten-cycle run, 159.840 ring periods, start error -0.24 degrees
 correction_sign     1           ten-cycle run, vctrl step +10.45 mV
-spur_dbc            -72.41      ten-cycle run
+spur_dbc            -72.41      ten-cycle run, sideband at the reference offset
 power_mw            13.75       ten-cycle run
 ==================  ==========  ==========================================================
 

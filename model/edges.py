@@ -81,7 +81,7 @@ def drift_ps(ref_edges, out_edges, cycles=10):
 
 
 def spur_dbc(edges, fref):
-    """Reference spur of a clock from its rising edges, as a narrowband PM sideband."""
+    """The spur at the reference offset of a clock from its rising edges, as a narrowband PM sideband; the sideband at twice the reference offset is not read."""
     edges = _edges("edges", edges, 3)
     if not (np.isfinite(fref) and fref > 0):
         raise ValueError("fref must be positive")

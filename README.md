@@ -31,7 +31,7 @@ Every figure below comes from the transistor schematic (no block is drawn, so no
 | Divider, N = 14 to 18, every corner | every ratio right, XOR lock point within 0.65 degrees of the PFD's | schematic | `benches/tb_div.py` |
 | Precharge within 2 mV of vmid, from either rail | 40.8 to 105.7 ns over the three corners; at the ss_cold crossing the precharge from vdd finds no operating point (commit 4493ebe) | schematic | `benches/tb_filter.sp` |
 | Settling run, tt / ss_hot | drift 0.394 / 0.261 ps and lock flag 1 over the last ten reference cycles; at ff_cold the deck stops at 16.8 ns | schematic with behavioural oscillator and divider | `loop` bench, clean-clone sign-off run of commit 36b5778 |
-| Ten transistor cycles started in lock, tt / ss_hot / ff_cold | count error 0.011 / 0.012 / 0.012 periods, correction sign 1, spur -71.1 / -67.5 / -66.0 dBc, power 11.53 mW at tt | schematic | `loop` bench, same run |
+| Ten transistor cycles started in lock, tt / ss_hot / ff_cold | count error 0.011 / 0.012 / 0.012 periods, correction sign 1, spur at the reference offset -71.1 / -67.5 / -66.0 dBc, power 11.53 mW at tt | schematic | `loop` bench, same run |
 | Model against the loop, tt / ss_hot | step_error_pct 12.5 / 15.5% | linear model on block runs (Loop.build), against the two runs | `loop` bench, same run |
 | Hold bandwidth, the end nearer its limit over N = 14 to 18 in the bands the search ends on and the window, tt / ss_hot / ff_cold | 4.80 / 8.45 / 3.30 MHz, peaking 1.00 / 0.60 / 1.88 dB | model on transistor block runs | `signoff sim model` at commit 7ce9817 |
 | Jitter, 10 kHz to 100 MHz, tt / ss_hot / ff_cold | 1.37 / 1.11 / 3.49 ps (estimate; pring gives 1.00 / 0.43 / 3.38 ps of it) | model on transistor block runs | `model` bench, same run |
